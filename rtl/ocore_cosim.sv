@@ -1,0 +1,22 @@
+// Co-simulation wrapper: one input and one output vector for ngspice's d_cosim.
+`timescale 1ns / 1ps
+
+module ocore_cosim (
+    input  wire [6:0]  inputs,
+    output wire [10:0] outputs
+);
+
+  ocore_ctrl control (
+      .clk(inputs[0]),
+      .rst_n(inputs[1]),
+      .cmp(inputs[2]),
+      .thr(inputs[6:3]),
+      .dac(outputs[5:0]),
+      .cal(outputs[6]),
+      .cal_done(outputs[7]),
+      .edge_pos(outputs[8]),
+      .edge_neg(outputs[9]),
+      .valid(outputs[10])
+  );
+
+endmodule

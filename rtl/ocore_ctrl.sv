@@ -1,0 +1,132 @@
+// Trim search and edge decisions of the OCORE read-out.
+// After reset release the controller waits for the bias lines to settle, then shorts the read-out
+// inputs and finds the 6-bit trim code MSB first, one settling cycle before each compare. It then
+// compares the addressed pixel at code + thr and code - thr, over and over, and flags positive and
+// negative edges, with a valid pulse once both flags of a pair are fresh.
+`timescale 1ns / 1ps
+
+module ocore_ctrl #(
+    parameter int WAIT_CYCLES = 40
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    input  logic [3:0] thr,
+    output logic [5:0] dac,
+    output logic       cal,
+    output logic       cal_done,
+    output logic       edge_pos,
+    output logic       edge_neg,
+    output logic       valid
+);
+
+  localparam logic [5:0] MID_CODE = 6'b100000;
+
+  typedef enum logic [1:0] {
+    WAIT,
+    SEARCH,
+    SCAN
+  } state_t;
+
+  state_t state;
+  logic [1:0] reset_sync;
+  logic reset_n;
+  logic [5:0] wait_count;
+  logic [5:0] code;
+  logic [2:0] bit_index;
+  logic [1:0] phase;
+  logic cmp_sampled;
+
+  // reset: asserted at once, released on the clock
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+  assign reset_n = reset_sync[1];
+
+  // The StrongARM fires on the rising edge and its SR latch holds through the low phase,
+  // so the decision is taken on the falling edge, well clear of the latch delay.
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) cmp_sampled <= 1'b0;
+    else cmp_sampled <= cmp;
+  end
+
+  function automatic logic [5:0] offset_code(input logic [5:0] base, input logic [3:0] step, input logic up);
+    logic [6:0] sum;
+    if (up) begin
+      sum = {1'b0, base} + {3'b000, step};
+      return sum[6] ? 6'd63 : sum[5:0];
+    end
+    return (base < {2'b00, step}) ? 6'd0 : base - {2'b00, step};
+  endfunction
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state      <= WAIT;
+      wait_count <= '0;
+      code       <= '0;
+      bit_index  <= 3'd5;
+      phase      <= '0;
+      dac        <= MID_CODE;
+      cal        <= 1'b0;
+      cal_done   <= 1'b0;
+      edge_pos   <= 1'b0;
+      edge_neg   <= 1'b0;
+      valid      <= 1'b0;
+    end else begin
+      valid <= 1'b0;
+      case (state)
+
+        // bias settling
+        WAIT: begin
+          wait_count <= wait_count + 1'b1;
+          if (wait_count == 6'(WAIT_CYCLES - 1)) begin
+            state     <= SEARCH;
+            cal       <= 1'b1;
+            code      <= '0;
+            bit_index <= 3'd5;
+            phase     <= '0;
+            dac       <= MID_CODE;
+          end
+        end
+
+        // binary search, two cycles a bit
+        SEARCH: begin
+          phase <= phase + 1'b1;
+          if (phase[0]) begin
+            logic [5:0] kept;
+            kept = cmp_sampled ? dac : code;
+            code  <= kept;
+            phase <= '0;
+            if (bit_index == 0) begin
+              state    <= SCAN;
+              cal      <= 1'b0;
+              cal_done <= 1'b1;
+              dac      <= offset_code(kept, thr, 1'b1);
+            end else begin
+              bit_index <= bit_index - 1'b1;
+              dac       <= kept | (6'b000001 << (bit_index - 1'b1));
+            end
+          end
+        end
+
+        // edge compares: code + thr, then code - thr
+        SCAN: begin
+          phase <= phase + 1'b1;
+          if (phase == 2'd1) begin
+            edge_pos <= cmp_sampled;
+            dac      <= offset_code(code, thr, 1'b0);
+          end
+          if (phase == 2'd3) begin
+            edge_neg <= !cmp_sampled;
+            valid    <= 1'b1;
+            dac      <= offset_code(code, thr, 1'b1);
+          end
+        end
+
+        default: state <= WAIT;
+      endcase
+    end
+  end
+
+endmodule

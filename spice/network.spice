@@ -1,0 +1,138 @@
+* OCORE network: raw and network followers, saturating elements
+
+* source follower, input in its own source-tied well
+.subckt network_follower in out vsfb VDD VSS
+* gm/ID 19, weak inversion at 100 nA; 100 um2 for 1.1 mV sigma
+xin VSS in out out sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* 125 nA, 1:1 from the isf diode
+xload out vsfb VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+.ends
+
+* saturating element between nodes a and b
+* M1, M2 and MDM share one n-well tied to VDD. VDD is the only fixed potential that keeps both
+* sources reverse biased whatever the image, and the tanh law only needs diode and mirror to share
+* source and well, so the body effect costs G some headroom but not accuracy.
+.subckt network_element a b vsatb VDD VSS
+* gm/ID about 20, weak inversion at 12.5 nA
+xm1 g g a VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 g g b VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MDM as two copies of M1, so K = 2 holds by construction
+xdma a g b VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdmb a g b VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Ibias 25 nA, 1:1 from the isat diode
+xbias g vsatb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+* end-node dummy half-element
+.subckt network_half a vsatb VDD VSS
+xm1 g g a VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Ibias/2 from two unit sinks in series, which track the unit better than a narrower device
+xbiasa g vsatb mid VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiasb mid vsatb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+* raw-side dummy, an element with both halves on one node and no MDM
+.subckt network_dummy a vsatb VDD VSS
+xm1 g g a VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 g g a VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias g vsatb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+.subckt network in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 raw9 raw10 raw11 raw12 raw13 raw14 raw15 sm0 sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sm9 sm10 sm11 sm12 sm13 sm14 sm15
++ vsfb vsatb VDD VSS
+
+* followers
+xraw0 in0 raw0 vsfb VDD VSS network_follower
+xsm0 in0 sm0 vsfb VDD VSS network_follower
+xraw1 in1 raw1 vsfb VDD VSS network_follower
+xsm1 in1 sm1 vsfb VDD VSS network_follower
+xraw2 in2 raw2 vsfb VDD VSS network_follower
+xsm2 in2 sm2 vsfb VDD VSS network_follower
+xraw3 in3 raw3 vsfb VDD VSS network_follower
+xsm3 in3 sm3 vsfb VDD VSS network_follower
+xraw4 in4 raw4 vsfb VDD VSS network_follower
+xsm4 in4 sm4 vsfb VDD VSS network_follower
+xraw5 in5 raw5 vsfb VDD VSS network_follower
+xsm5 in5 sm5 vsfb VDD VSS network_follower
+xraw6 in6 raw6 vsfb VDD VSS network_follower
+xsm6 in6 sm6 vsfb VDD VSS network_follower
+xraw7 in7 raw7 vsfb VDD VSS network_follower
+xsm7 in7 sm7 vsfb VDD VSS network_follower
+xraw8 in8 raw8 vsfb VDD VSS network_follower
+xsm8 in8 sm8 vsfb VDD VSS network_follower
+xraw9 in9 raw9 vsfb VDD VSS network_follower
+xsm9 in9 sm9 vsfb VDD VSS network_follower
+xraw10 in10 raw10 vsfb VDD VSS network_follower
+xsm10 in10 sm10 vsfb VDD VSS network_follower
+xraw11 in11 raw11 vsfb VDD VSS network_follower
+xsm11 in11 sm11 vsfb VDD VSS network_follower
+xraw12 in12 raw12 vsfb VDD VSS network_follower
+xsm12 in12 sm12 vsfb VDD VSS network_follower
+xraw13 in13 raw13 vsfb VDD VSS network_follower
+xsm13 in13 sm13 vsfb VDD VSS network_follower
+xraw14 in14 raw14 vsfb VDD VSS network_follower
+xsm14 in14 sm14 vsfb VDD VSS network_follower
+xraw15 in15 raw15 vsfb VDD VSS network_follower
+xsm15 in15 sm15 vsfb VDD VSS network_follower
+
+* raw-side dummies
+xdummy0 raw0 vsatb VDD VSS network_dummy
+xdummy1 raw1 vsatb VDD VSS network_dummy
+xdummy2 raw2 vsatb VDD VSS network_dummy
+xdummy3 raw3 vsatb VDD VSS network_dummy
+xdummy4 raw4 vsatb VDD VSS network_dummy
+xdummy5 raw5 vsatb VDD VSS network_dummy
+xdummy6 raw6 vsatb VDD VSS network_dummy
+xdummy7 raw7 vsatb VDD VSS network_dummy
+xdummy8 raw8 vsatb VDD VSS network_dummy
+xdummy9 raw9 vsatb VDD VSS network_dummy
+xdummy10 raw10 vsatb VDD VSS network_dummy
+xdummy11 raw11 vsatb VDD VSS network_dummy
+xdummy12 raw12 vsatb VDD VSS network_dummy
+xdummy13 raw13 vsatb VDD VSS network_dummy
+xdummy14 raw14 vsatb VDD VSS network_dummy
+xdummy15 raw15 vsatb VDD VSS network_dummy
+
+* elements
+xe0 sm0 sm1 vsatb VDD VSS network_element
+xe1 sm1 sm2 vsatb VDD VSS network_element
+xe2 sm2 sm3 vsatb VDD VSS network_element
+xe3 sm3 sm4 vsatb VDD VSS network_element
+xe4 sm4 sm5 vsatb VDD VSS network_element
+xe5 sm5 sm6 vsatb VDD VSS network_element
+xe6 sm6 sm7 vsatb VDD VSS network_element
+xe7 sm7 sm8 vsatb VDD VSS network_element
+xe8 sm8 sm9 vsatb VDD VSS network_element
+xe9 sm9 sm10 vsatb VDD VSS network_element
+xe10 sm10 sm11 vsatb VDD VSS network_element
+xe11 sm11 sm12 vsatb VDD VSS network_element
+xe12 sm12 sm13 vsatb VDD VSS network_element
+xe13 sm13 sm14 vsatb VDD VSS network_element
+xe14 sm14 sm15 vsatb VDD VSS network_element
+
+* end halves
+xhalf0 sm0 vsatb VDD VSS network_half
+xhalf15 sm15 vsatb VDD VSS network_half
+
+* node wiring, about 40 um a pixel at 0.1 fF/um
+csm0 sm0 VSS 4f
+csm1 sm1 VSS 4f
+csm2 sm2 VSS 4f
+csm3 sm3 VSS 4f
+csm4 sm4 VSS 4f
+csm5 sm5 VSS 4f
+csm6 sm6 VSS 4f
+csm7 sm7 VSS 4f
+csm8 sm8 VSS 4f
+csm9 sm9 VSS 4f
+csm10 sm10 VSS 4f
+csm11 sm11 VSS 4f
+csm12 sm12 VSS 4f
+csm13 sm13 VSS 4f
+csm14 sm14 VSS 4f
+csm15 sm15 VSS 4f
+
+* bias lines along the row, about 640 um at 0.1 fF/um
+csfb vsfb VSS 64f
+csatb vsatb VSS 64f
+.ends
