@@ -1,0 +1,26 @@
+PYTHON ?= python3
+LIGHT ?= tests/cases/step_100p.txt
+
+.PHONY: all rtl gmid run test clean
+
+all: rtl gmid
+
+rtl: build/rtl/ocore_ctrl.vvp
+
+build/rtl/ocore_ctrl.vvp: rtl/ocore_ctrl.sv rtl/ocore_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s ocore_cosim -o $@ $^
+
+gmid:
+	$(PYTHON) tools/gmid.py --out build/gmid
+
+run: all
+	@echo "make run: the channel top and its bench are not built yet, so no light pattern is simulated" >&2
+	@exit 1
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ocore.toml
+
+clean:
+	rm -rf build
