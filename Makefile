@@ -1,5 +1,4 @@
 PYTHON ?= python3
-LIGHT ?= tests/cases/step_100p.txt
 
 .PHONY: all rtl gmid run test clean
 
