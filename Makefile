@@ -1,4 +1,5 @@
 PYTHON ?= python3
+LIGHT ?= tests/cases/light_step_100p.txt
 
 .PHONY: all rtl gmid run test clean
 
@@ -13,9 +14,8 @@ build/rtl/ocore_ctrl.vvp: rtl/ocore_ctrl.sv rtl/ocore_cosim.sv
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
 
-run: all
-	@echo "make run: the channel top and its bench are not built yet, so no light pattern is simulated" >&2
-	@exit 1
+run: rtl
+	$(PYTHON) tools/run_channel.py $(LIGHT)
 
 test: all
 	$(PYTHON) -m pytest -q tests

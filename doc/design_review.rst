@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan of the channel was read against its specification before design work, a second time
+after that, and once more with the first cuts of the bias, network, read-out and controller in
+hand. Each finding below is a failing case that was worked through by hand or shown in a short
+run, with the fix that the plan now carries and the bench or row that keeps it covered. Rows named
+here are rows of ``signoff/ocore.toml`` and its locked limits. Where the covering bench is not
+built yet, the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The level stack of three gate-source voltages falls about 0.6 V from slow to fast, so at
+       fast and 10 pA the network sits near 0.3 to 0.5 V and the read-out tails starve.
+     - serious
+     - Replica level loop on the receptors' shared source line vsrc, holding the network level.
+     - level_stability (level_loop), edge_light and channel at every corner
+   * - R2
+     - Element diodes as regular pMOS need about 1 V of source-gate voltage, so G sits at ground
+       and the element barely conducts.
+     - serious
+     - M1, M2 and MDM are lvt pMOS in one common well. G stays at least 0.15 V.
+     - project row gate_min (edge_light.gate_min_v), edge_decisions_tt
+   * - R3
+     - Placement judged on the largest responses passes a channel whose thresholded decisions
+       are wrong on about 10% of samples.
+     - serious
+     - Placement is judged on the decisions at the sample's own threshold, with the receptor's
+       mismatch in the budget.
+     - placement
+   * - R4
+     - Edge lobes are smaller than first budgeted, so a threshold of 10 LSB leaves 1 to 2 mV of
+       dark-lobe margin at slow.
+     - moderate
+     - Threshold about 7 LSB, K at 2 or below.
+     - edge_decisions, placement
+   * - R5
+     - Raw and network followers biased by different mirrors put a flat-field offset on every far
+       pixel and fill the falloff margin.
+     - serious
+     - Both followers carry the same load current, the raw follower gets a dummy of Ibias, and the
+       end nodes a dummy half-element.
+     - project row flat_offset (edge_light.flat_offset_mv, under 0.3 mV)
+   * - R6
+     - With an amplifier gain near 10 the receptor loop's poles cross near 10 nA with 41 to 44
+       degrees of margin at slow.
+     - serious
+     - The output pole stays at least three times above the 10 nA input pole at every corner.
+     - receptor_stability (receptor_loop at 10 pA and 10 nA)
+   * - R7
+     - A single voltage injection at the feedback gate over-reads the phase margin by 12 to 23
+       degrees.
+     - serious
+     - Voltage and current injections combined by Tian's method, confirmed by a small transient
+       step, with a known-answer test of the calculation on a two-pole loop.
+     - receptor_stability, level_stability, tests/test_loopgain.py
+   * - R8
+     - A search that starts at reset release decides every bit before the DAC line has charged.
+     - serious
+     - The controller waits 40 cycles after reset release.
+     - cal_settle and edge_decisions in the channel bench, which releases reset 5 us after the
+       supply ramp
+   * - R9
+     - A read-out gain set by gm falls to about 3.1 at fast.
+     - moderate
+     - Load and degeneration resistors carry the gain.
+     - project row readout_gain (readout_dc, 3.7 to 4.9)
+   * - R10
+     - CI time was undercounted.
+     - moderate
+     - A CPU table per bench, faults aimed at short benches.
+     - CI's own time, printed on the last line of ``.ci/run`` and kept in the README
+   * - R11
+     - Calibration on the addressed pixel after a dim power-up can run with the pair cut off and
+       keep a wrong code.
+     - serious
+     - In calibration both multiplexer outputs are opened and both read-out inputs are tied to
+       the level block's reference vref.
+     - project row cal_code_dim (channel: a second power-up with pixel 0 at 10 pA must reach the
+       same trim code)
+   * - R12
+     - Without a valid signal an address change just before a compare loses an edge.
+     - serious
+     - The controller pulses valid after each pair of compares. Flags are read on valid and the
+       address moves only in the cycle after it.
+     - tests/test_ctrl.py, and the channel bench, whose address counter steps on valid
+   * - R13
+     - The receptors' load on vsrc changes about fivefold with light, so a margin taken at one
+       light can hide ringing at the other.
+     - serious
+     - level_loop runs with the whole row at 10 pA and at 10 nA and reports the lower margin.
+     - level_stability
+   * - R14
+     - At slow with a 60 mV decade, 30 seeds of the network leave a 0.4 mV threshold window.
+     - serious
+     - More signal per decade and less pixel mismatch, chosen with figures in the network sizing
+       note.
+     - placement, and the window figures of network_op
+   * - R15
+     - At W/L = 2 the level stack needs vsrc below 0 V at slow.
+     - serious
+     - Wider amplifier and feedback devices, level kept under about 1.35 V.
+     - vsrc_v in level_loop and edge_light at slow
+   * - R16
+     - Read-out gain is 3.54 at fast.
+     - moderate
+     - Mended at its cause in the read-out.
+     - project row readout_gain
+   * - R17
+     - The end half-element's series sinks draw less than Ibias/2, giving the end pixels up to
+       0.43 mV of flat-field offset.
+     - moderate
+     - The end load is built from the inner element's own devices.
+     - project row flat_offset, network_op
+   * - R18
+     - The edge peak follows the step up to one decade, so the saturation acts only above it.
+     - moderate
+     - The datasheet gives the peak at 3:1, 10:1 and 100:1 and the receptor's decade step.
+     - edge_light figures peak_3to1_mv, peak_10to1_mv, peak_100to1_mv, decade_10p_mv,
+       decade_10n_mv

@@ -1,0 +1,108 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import decisions  # noqa: E402
+
+
+def log_text(flags, responses=None):
+    lines = ["some ngspice output", "cal_cycles = 55"]
+    for pixel, (pos, neg) in enumerate(flags):
+        response = responses[pixel] if responses else 0.0
+        lines.append(f"decision pixel {pixel} pos {pos} neg {neg} response_mv {response}")
+    return "\n".join(lines) + "\n"
+
+
+def step_flags():
+    flags = [(0, 0)] * 16
+    flags[7] = (0, 1)
+    flags[8] = (1, 0)
+    return flags
+
+
+def test_right_step_has_no_wrong_pixel():
+    rows = decisions.read_decisions(log_text(step_flags()))
+    assert decisions.wrong_decisions(rows, {8}, {7}) == 0
+
+
+def test_swapped_signs_count_both_pixels():
+    flags = step_flags()
+    flags[7], flags[8] = flags[8], flags[7]
+    rows = decisions.read_decisions(log_text(flags))
+    assert decisions.wrong_decisions(rows, {8}, {7}) == 2
+
+
+def test_extra_positive_edge_counts_once():
+    flags = step_flags()
+    flags[9] = (1, 0)
+    rows = decisions.read_decisions(log_text(flags))
+    assert decisions.wrong_decisions(rows, {8}, {7}) == 1
+
+
+def test_responses_are_kept_per_pixel():
+    responses = [0.1 * pixel for pixel in range(16)]
+    rows = decisions.read_decisions(log_text(step_flags(), responses))
+    assert rows[8][2] == pytest.approx(0.8)
+    assert rows[3][2] == pytest.approx(0.3)
+
+
+def test_missing_pixel_fails():
+    text = log_text(step_flags()).replace("decision pixel 12 ", "decision pixel 99 ")
+    with pytest.raises(decisions.DecisionError):
+        decisions.read_decisions(text)
+
+
+def test_garbled_line_fails():
+    text = log_text(step_flags()).replace("neg 0 response_mv 0.0\ndecision pixel 3", "neg x response_mv 0.0\ndecision pixel 3")
+    with pytest.raises(decisions.DecisionError):
+        decisions.read_decisions(text)
+
+
+def test_flag_that_is_not_a_bit_fails():
+    text = log_text(step_flags()).replace("decision pixel 8 pos 1", "decision pixel 8 pos 2")
+    with pytest.raises(decisions.DecisionError):
+        decisions.read_decisions(text)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no log"):
+        decisions.main(["--log", str(tmp_path / "run.log"), "--positive", "8"])
+
+
+def test_main_prints_the_count(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    flags = step_flags()
+    flags[0] = (0, 1)
+    log.write_text(log_text(flags))
+    decisions.main(["--log", str(log), "--positive", "8", "--negative", "7"])
+    assert "wrong_decisions = 1" in capsys.readouterr().out
+
+
+def test_margins_take_the_weaker_lobe_in_either_order():
+    responses = [0.0] * 16
+    responses[8], responses[7], responses[9] = 12.0, -9.0, 3.0
+    rows = decisions.read_decisions(log_text(step_flags(), responses))
+    assert decisions.margins(rows, {8}, {7}) == (9.0, 3.0)
+    responses[8], responses[7], responses[6] = 9.0, -12.0, -3.5
+    rows = decisions.read_decisions(log_text(step_flags(), responses))
+    assert decisions.margins(rows, {8}, {7}) == (9.0, 3.5)
+
+
+def test_a_lobe_of_the_wrong_sign_is_negative():
+    responses = [0.0] * 16
+    responses[8], responses[7] = 12.0, 2.0
+    rows = decisions.read_decisions(log_text(step_flags(), responses))
+    assert decisions.margins(rows, {8}, {7})[0] == -2.0
+
+
+def test_main_prints_right_and_window(tmp_path, capsys):
+    responses = [0.5] * 16
+    responses[8], responses[7] = 10.0, -8.0
+    log = tmp_path / "run.log"
+    log.write_text(log_text(step_flags(), responses))
+    decisions.main(["--log", str(log), "--positive", "8", "--negative", "7"])
+    out = capsys.readouterr().out
+    assert "right = 1" in out
+    assert "window_mv = 7.5" in out

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Edge decisions of the channel bench, read from its log, against the expected edges."""
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+PIXELS = 16
+LINE = re.compile(r"^decision pixel (\d+) pos (\S+) neg (\S+) response_mv (\S+)\s*$")
+
+
+class DecisionError(ValueError):
+    pass
+
+
+def read_decisions(text):
+    rows = {}
+    for line in text.splitlines():
+        if not line.startswith("decision "):
+            continue
+        match = LINE.match(line.strip())
+        if not match:
+            raise DecisionError(f"unreadable decision line: {line!r}")
+        pixel = int(match.group(1))
+        try:
+            positive, negative, response = (float(match.group(i)) for i in (2, 3, 4))
+        except ValueError:
+            raise DecisionError(f"unreadable decision line: {line!r}") from None
+        if positive not in (0, 1) or negative not in (0, 1):
+            raise DecisionError(f"decision flags must be 0 or 1: {line!r}")
+        if pixel in rows:
+            raise DecisionError(f"pixel {pixel} is decided twice")
+        rows[pixel] = (int(positive), int(negative), response)
+    missing = sorted(set(range(PIXELS)) - set(rows))
+    if missing:
+        raise DecisionError(f"no decision for pixels {missing}")
+    extra = sorted(set(rows) - set(range(PIXELS)))
+    if extra:
+        raise DecisionError(f"decisions for pixels outside the row: {extra}")
+    return rows
+
+
+def wrong_decisions(rows, positive, negative):
+    wrong = 0
+    for pixel, (pos, neg, _) in rows.items():
+        if (pos, neg) != (int(pixel in positive), int(pixel in negative)):
+            wrong += 1
+    return wrong
+
+
+def margins(rows, positive, negative):
+    """Weakest expected lobe and largest response elsewhere, both in mV and as magnitudes."""
+    lobes = [rows[pixel][2] for pixel in positive] + [-rows[pixel][2] for pixel in negative]
+    others = [abs(rows[pixel][2]) for pixel in rows if pixel not in positive and pixel not in negative]
+    return (min(lobes) if lobes else None), (max(others) if others else None)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--positive", type=int, nargs="*", default=[], help="pixels that must be positive edges")
+    parser.add_argument("--negative", type=int, nargs="*", default=[], help="pixels that must be negative edges")
+    parser.add_argument("--log", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
+    options = parser.parse_args(argv)
+    log = Path(options.log) if options.log else Path(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    if not log.is_file():
+        raise SystemExit(f"decisions: no log at {log}")
+    try:
+        rows = read_decisions(log.read_text(errors="replace"))
+    except DecisionError as error:
+        raise SystemExit(f"decisions: {log}: {error}")
+    positive, negative = set(options.positive), set(options.negative)
+    wrong = wrong_decisions(rows, positive, negative)
+    print(f"wrong_decisions = {wrong}")
+    print(f"right = {int(wrong == 0)}")
+    lobe, other = margins(rows, positive, negative)
+    if lobe is not None and other is not None:
+        print(f"lobe_min_mv = {lobe:.6g}")
+        print(f"nonedge_max_mv = {other:.6g}")
+        print(f"window_mv = {lobe - other:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
