@@ -1,0 +1,27 @@
+* OCORE photoreceptor, source-follower feedback loop
+
+* receptor devices with the feedback gate on its own pin, so a bench can break the loop there
+.subckt receptor_open pd out fbg vsrc vprb VDD VSS
+
+* photodiode, n-well on substrate, 1 x 1 um
+* Kept small because its perimeter leaks about 0.17 pA/um at 70 C, and 10 x 10 um leaked 8 pA.
+xpd VSS pd sky130_fd_pr__photodiode area=1 perim=4
+
+* amplifier, W/L 20 for stack headroom; gm/ID 28, weak inversion at 200 nA; 80 um2 for 0.6 mV sigma
+xmn out pd vsrc VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* load, 200 nA, 1:1 from the xprb diode
+xload out vprb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* feedback, W/L 20 for stack headroom; gm/ID above 30 from 10 pA to 10 nA; 20 um2 for 1.2 mV sigma
+xfb VDD fbg pd VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Miller capacitor across the amplifier, about 30 fF of MiM
+* It makes pd the dominant pole at every light level, so the crossover follows the photocurrent
+* and stays under the output pole up to 10 nA.
+xcm out pd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends
+
+.subckt receptor pd out vsrc vprb VDD VSS
+xcore pd out out vsrc vprb VDD VSS receptor_open
+.ends
