@@ -90,26 +90,29 @@ ra2 a2src a2 10k
 ra3 a3src a3 10k
 
 .control
-save v(caldone) v(valid) v(edgepos) v(edgeneg) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd)
+save v(vdd) v(caldone) v(valid) v(edgepos) v(edgeneg) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd)
 + v(xch.rawbus) v(xch.smbus) v(xch.vsrc) v(xch.vref)
 tran 20n 150u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * calibration
 meas tran tdone when v(caldone)=$&half rise=1
-let cycles = ($&tdone - 15u) / 1u
+let cycles = (tdone - 15u) / 1u
 echo "cal_cycles = $&cycles"
+let tcode = tdone + 2u
 let code = 0
 foreach bit 0 1 2 3 4 5
-  meas tran dbit find v(d{$bit}) at=$&tdone+2u
-  if dbit > half
+  meas tran dbit find v(d{$bit}) at=$&tcode
+  if dbit gt half
     let code = code + 2^$bit
   end
 end
 echo "trim_code = $&code"
 
 * supply current over ten cycles of the scan
-meas tran idd avg i(vdd) from=$&tdone+20u to=$&tdone+30u
+let tfrom = tdone + 20u
+let tto = tdone + 30u
+meas tran idd avg i(vdd) from=$&tfrom to=$&tto
 let iddua = -1e6 * idd
 echo "idd_ua = $&iddua"
 meas tran vsrcv find v(xch.vsrc) at=$&tdone
@@ -121,13 +124,15 @@ echo "vref_v = $&vrefv"
 foreach pixel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let pulse = $pixel + 1
   meas tran tvalid when v(valid)=$&half rise=$&pulse
-  meas tran pos find v(edgepos) at=$&tvalid+100n
-  meas tran neg find v(edgeneg) at=$&tvalid+100n
-  meas tran resp find v(xch.rawbus) at=$&tvalid-100n
-  meas tran base find v(xch.smbus) at=$&tvalid-100n
+  let tread = tvalid + 100n
+  let tinput = tvalid - 100n
+  meas tran pos find v(edgepos) at=$&tread
+  meas tran neg find v(edgeneg) at=$&tread
+  meas tran resp find v(xch.rawbus) at=$&tinput
+  meas tran base find v(xch.smbus) at=$&tinput
   let respmv = 1000 * (resp - base)
-  let posbit = pos > half
-  let negbit = neg > half
+  let posbit = pos gt half
+  let negbit = neg gt half
   echo "decision pixel $pixel pos $&posbit neg $&negbit response_mv $&respmv"
 end
 .endc

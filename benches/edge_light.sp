@@ -63,12 +63,12 @@ foreach background 1e-11 1e-10 1e-9 1e-8
   let level = $level + 1
   set level = $&level
   let vs = v(xch.vsrc)
-  if vs < $vsrcmin
+  if vs lt $vsrcmin
     set vsrcmin = $&vs
   end
   foreach e 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     let g = v(xch.xnet.xe{$e}.g)
-    if g < $gatemin
+    if g lt $gatemin
       set gatemin = $&g
     end
   end
@@ -101,12 +101,12 @@ foreach index 1 2 3 4 5
     echo "edge $background $ratio $p $&d"
   end
   let vs = v(xch.vsrc)
-  if vs < $vsrcmin
+  if vs lt $vsrcmin
     set vsrcmin = $&vs
   end
   foreach e 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     let g = v(xch.xnet.xe{$e}.g)
-    if g < $gatemin
+    if g lt $gatemin
       set gatemin = $&g
     end
   end

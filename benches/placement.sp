@@ -62,7 +62,7 @@ foreach bit 5 4 3 2 1 0
     alter vd$line dc = $&level
   end
   op
-  if v(xch.outp) > v(xch.outn)
+  if v(xch.outp) gt v(xch.outn)
     let code = trial
   end
 end
@@ -72,10 +72,10 @@ alter vcal dc = 0
 * compares at code + thr and code - thr for every address
 let high = code + thr
 let low = code - thr
-if high > 63
+if high gt 63
   let high = 63
 end
-if low < 0
+if low lt 0
   let low = 0
 end
 foreach pixel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -88,14 +88,14 @@ foreach pixel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alter vd$line dc = $&level
   end
   op
-  let pos = v(xch.outp) > v(xch.outn)
+  let pos = v(xch.outp) gt v(xch.outn)
   let resp = 1000 * (v(xch.rawbus) - v(xch.smbus))
   foreach line 0 1 2 3 4 5
     let level = supply * (floor(low / 2^$line) - 2 * floor(low / 2^($line + 1)))
     alter vd$line dc = $&level
   end
   op
-  let neg = v(xch.outp) < v(xch.outn)
+  let neg = v(xch.outp) lt v(xch.outn)
   echo "decision pixel $pixel pos $&pos neg $&neg response_mv $&resp"
 end
 .endc
