@@ -19,23 +19,26 @@ xm2 g g b VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 p
 * MDM as two copies of M1, so K = 2 holds by construction
 xdma a g b VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdmb a g b VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Ibias 25 nA, 1:1 from the isat diode
-xbias g vsatb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Ibias as two half units of the end half-element's own sink. A half unit is l=16 rather than
+* w=1, because narrow nMOS carry 10 to 18% less per um. It gives 13.1 nA at every corner.
+xbiasa g vsatb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiasb g vsatb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
 * end-node dummy half-element
+* One half unit of the element's own sink, so the end node draws Ibias/2 through a diode at the
+* same current density as M1. A series pair of unit sinks drew less than half.
 .subckt network_half a vsatb VDD VSS
 xm1 g g a VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Ibias/2 from two unit sinks in series, which track the unit better than a narrower device
-xbiasa g vsatb mid VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbiasb mid vsatb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias g vsatb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
 * raw-side dummy, an element with both halves on one node and no MDM
 .subckt network_dummy a vsatb VDD VSS
 xm1 g g a VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 g g a VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias g vsatb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiasa g vsatb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiasb g vsatb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
 .subckt network in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 raw9 raw10 raw11 raw12 raw13 raw14 raw15 sm0 sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sm9 sm10 sm11 sm12 sm13 sm14 sm15
