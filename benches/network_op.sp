@@ -152,8 +152,8 @@ foreach shift $shiftlist
   end
 end
 
-* step between pixels 7 and 8, 60 mV for a decade
-foreach shift $shiftlist
+* step between pixels 7 and 8, 60 mV for a decade, at the light ends
+foreach shift -0.1 0.1
   let vdark = $level + $shift
   let vbright = vdark + 0.06
   set vd = $&vdark
@@ -177,34 +177,96 @@ foreach shift $shiftlist
       set gatemin = $&g
     end
   end
-  if $shift = 0
-    foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      let r = 1000 * (v(raw{$p}) - v(sm{$p}))
-      echo "resp{$p}_mv = $&r"
-      if $p = 7
-        set dark = $&r
-      end
-      if $p = 8
-        set peak = $&r
-      end
-    end
-    set tailmax = 0
-    foreach p 0 1 2 3 4 11 12 13 14 15
-      let t = 1000 * abs(v(raw{$p}) - v(sm{$p}))
-      if t > $tailmax
-        set tailmax = $&t
-      end
+end
+
+* steps at the regulated level
+* The step stands for one receptor decade step, so each size is one receptor slope (or a 3:1
+* step at 20 mV and a 100:1 step at 180 mV on the present 60 mV slope). 60 mV runs last, so
+* the node voltages left for the per-pixel responses are its own.
+foreach mv 20 80 100 120 180 60
+  let vbright = $level + $mv / 1000
+  set vb = $&vbright
+  foreach p 0 1 2 3 4 5 6 7
+    alter vin$p dc = $level
+  end
+  foreach p 8 9 10 11 12 13 14 15
+    alter vin$p dc = $vb
+  end
+  op
+  foreach e 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    let g = v(xnet.xe{$e}.g)
+    if g < $gatemin
+      set gatemin = $&g
     end
   end
+  foreach p 0 15
+    let g = v(xnet.xhalf{$p}.g)
+    if g < $gatemin
+      set gatemin = $&g
+    end
+  end
+
+  * weakest lobe against the largest response elsewhere
+  let bright = 1000 * (v(raw8) - v(sm8))
+  let darklobe = 1000 * (v(sm7) - v(raw7))
+  let weak = bright
+  if darklobe < bright
+    let weak = darklobe
+  end
+  set nonedge = 0
+  foreach p 0 1 2 3 4 5 6 9 10 11 12 13 14 15
+    let t = 1000 * abs(v(raw{$p}) - v(sm{$p}))
+    if t > $nonedge
+      set nonedge = $&t
+    end
+  end
+  let window = weak - $nonedge
+  set peak_$mv = $&bright
+  set weak_$mv = $&weak
+  set nonedge_$mv = $nonedge
+  set window_$mv = $&window
+
+  set tailmax = 0
+  foreach p 0 1 2 3 4 11 12 13 14 15
+    let t = 1000 * abs(v(raw{$p}) - v(sm{$p}))
+    if t > $tailmax
+      set tailmax = $&t
+    end
+  end
+  let tail = 100 * $tailmax / bright
+  set tail_$mv = $&tail
+  let dk = -darklobe
+  set dark_$mv = $&dk
 end
 
 * figures
-let tail = 100 * $tailmax / abs($peak)
-echo "level_in_v = $level"
+* The placement window over many samples is the least lobe_min less the greatest nonedge_max.
 echo "flat_offset_mv = $flatmax"
 echo "gate_min_v = $gatemin"
-echo "peak_mv = $peak"
-echo "dark_mv = $dark"
-echo "tail_pct = $&tail"
+echo "peak_mv = $peak_60"
+echo "dark_mv = $dark_60"
+echo "tail_pct = $tail_60"
+echo "lobe_min_60_mv = $weak_60"
+echo "nonedge_max_60_mv = $nonedge_60"
+echo "window_60_mv = $window_60"
+echo "lobe_min_80_mv = $weak_80"
+echo "nonedge_max_80_mv = $nonedge_80"
+echo "window_80_mv = $window_80"
+echo "lobe_min_100_mv = $weak_100"
+echo "nonedge_max_100_mv = $nonedge_100"
+echo "window_100_mv = $window_100"
+echo "lobe_min_120_mv = $weak_120"
+echo "nonedge_max_120_mv = $nonedge_120"
+echo "window_120_mv = $window_120"
+echo "peak_20_mv = $peak_20"
+echo "peak_60_mv = $peak_60"
+echo "peak_120_mv = $peak_120"
+echo "peak_180_mv = $peak_180"
+echo "tail_20_pct = $tail_20"
+echo "level_in_v = $level"
+foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let r = 1000 * (v(raw{$p}) - v(sm{$p}))
+  echo "resp{$p}_mv = $&r"
+end
 .endc
 .end
