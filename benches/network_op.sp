@@ -138,6 +138,10 @@ foreach shift $shiftlist
     alter vin$p dc = $vf
   end
   op
+  if $shift = 0
+    let idd = -1e6 * i(vdd)
+    set iddflat = $&idd
+  end
   foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let d = 1000 * abs(v(raw$p) - v(sm$p))
     if d > $flatmax
@@ -240,6 +244,7 @@ foreach mv 20 80 100 120 180 60
 end
 
 * figures
+* idd_ua counts the isf and isat reference branches (0.15 uA) with the 32 follower loads.
 * The placement window over many samples is the least lobe_min less the greatest nonedge_max.
 echo "flat_offset_mv = $flatmax"
 echo "gate_min_v = $gatemin"
@@ -263,6 +268,7 @@ echo "peak_60_mv = $peak_60"
 echo "peak_120_mv = $peak_120"
 echo "peak_180_mv = $peak_180"
 echo "tail_20_pct = $tail_20"
+echo "idd_ua = $iddflat"
 echo "level_in_v = $level"
 foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let r = 1000 * (v(raw{$p}) - v(sm{$p}))

@@ -2,10 +2,10 @@
 
 * source follower, input in its own source-tied well
 .subckt network_follower in out vsfb VDD VSS
-* gm/ID 19, weak inversion at 100 nA; 100 um2 for 1.1 mV sigma
-xin VSS in out out sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-* 125 nA, 1:1 from the isf diode
-xload out vsfb VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* gm/ID 20, weak inversion at 100 nA; 200 um2 for 0.77 mV sigma, two fingers of 25
+xin VSS in out out sky130_fd_pr__pfet_01v8_lvt w=50 l=4 nf=2 ad=14.5 as=14.5 pd=51.16 ps=101.16
+* 125 nA at W/L 1.5 as the isf diode; gm/ID 18 keeps VSD(sat) near 0.1 V, 216 um2 for 0.4 mV sigma
+xload out vsfb VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=12 nf=2 ad=5.22 as=5.22 pd=19.16 ps=37.16
 .ends
 
 * saturating element between nodes a and b
@@ -13,7 +13,7 @@ xload out vsfb VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=
 * sources reverse biased whatever the image, and the tanh law only needs diode and mirror to share
 * source and well, so the body effect costs G some headroom but not accuracy.
 .subckt network_element a b vsatb VDD VSS
-* gm/ID about 20, weak inversion at 12.5 nA
+* gm/ID 20, weak inversion at 13 nA
 xm1 g g a VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 g g b VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MDM as two copies of M1, so K = 2 holds by construction
