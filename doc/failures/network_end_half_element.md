@@ -21,4 +21,5 @@ same devices as an inner load, at the same current density and drain voltage.
 
 The figures are from the schematic, measured with
 `signoff sim signoff/ocore.toml network_op --corner tt` (and `--corner slow`, `--corner fast`),
-over flat fields at the regulated level and 100 mV either side of it.
+over flat fields at the regulated level and 100 mV either side of it, on the netlist of the
+repair with the first-cut followers.
