@@ -148,8 +148,14 @@ foreach shift $shiftlist
       set flatmax = $&d
     end
   end
-  foreach e 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  foreach e 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     let g = v(xnet.xe{$e}.g)
+    if g < $gatemin
+      set gatemin = $&g
+    end
+  end
+  foreach p 0 15
+    let g = v(xnet.xhalf{$p}.g)
     if g < $gatemin
       set gatemin = $&g
     end
