@@ -8,18 +8,19 @@ OCORE channel from a supply ramp: calibration, then one scan of the row
 
 .param period=1u thr=7
 
-* supply ramp and bias currents
+* supply and bias currents: power-up, then a power cycle at 264 us
 * The bias currents ramp with the supply, so no bench source forces an unpowered node.
-vdd vdd 0 pwl(0 0 10u {vdd})
-iipr ipr 0 pwl(0 0 10u 200n)
-iisf isf 0 pwl(0 0 10u 125n)
-iisat vdd isat pwl(0 0 10u 25n)
-iird vdd ird pwl(0 0 10u 1u)
-iidac vdd idac pwl(0 0 10u 6n)
-iilvl ilvl 0 pwl(0 0 10u 300p)
+vdd vdd 0 pwl(0 0 10u {vdd} 265u {vdd} 270u 0 275u 0 285u {vdd})
+iipr ipr 0 pwl(0 0 10u 200n 265u 200n 270u 0 275u 0 285u 200n)
+iisf isf 0 pwl(0 0 10u 125n 265u 125n 270u 0 275u 0 285u 125n)
+iisat vdd isat pwl(0 0 10u 25n 265u 25n 270u 0 275u 0 285u 25n)
+iird vdd ird pwl(0 0 10u 1u 265u 1u 270u 0 275u 0 285u 1u)
+iidac vdd idac pwl(0 0 10u 6n 265u 6n 270u 0 275u 0 285u 6n)
+iilvl ilvl 0 pwl(0 0 10u 300p 265u 300p 270u 0 275u 0 285u 300p)
 
 * photocurrents
-ipd0 pd0 0 {iph0}
+* Pixel 0, addressed during calibration, is dimmed to 10 pA for the second power-up.
+ipd0 pd0 0 pwl(0 {iph0} 264u {iph0} 264.1u 10p)
 ipd1 pd1 0 {iph1}
 ipd2 pd2 0 {iph2}
 ipd3 pd3 0 {iph3}
@@ -39,7 +40,7 @@ ipd15 pd15 0 {iph15}
 * clock and reset, 1 kOhm drivers with 2 ns edges
 vclk clksrc 0 pulse(0 {vdd} 12u 2n 2n {period/2-2n} {period})
 rclk clksrc clk 1k
-vrst rstsrc 0 pwl(0 0 15u 0 15.002u {vdd})
+vrst rstsrc 0 pwl(0 0 15u 0 15.002u {vdd} 264u {vdd} 264.002u 0 290u 0 290.002u {vdd})
 rrst rstsrc rst 1k
 
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
@@ -89,41 +90,46 @@ ra1 a1src a1 10k
 ra2 a2src a2 10k
 ra3 a3src a3 10k
 
+* KLU takes about a third off the run time here.
+.options klu
+
 .control
 save v(vdd) v(caldone) v(valid) v(edgepos) v(edgeneg) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd)
 + v(xch.rawbus) v(xch.smbus) v(xch.vsrc) v(xch.vref)
-tran 20n 150u
+* The receptors discharge their photodiode nodes only by the photocurrent after the supply ramp,
+* so the row needs about 200 us at 100 pA. The third scan, from 200 us, is the one read.
+tran 20n 348u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * calibration
 meas tran tdone when v(caldone)=$&half rise=1
 let cycles = (tdone - 15u) / 1u
 echo "cal_cycles = $&cycles"
-let tcode = tdone + 2u
-let code = 0
+* The DAC holds code + thr for the two cycles after cal_done, then code - thr.
+let thigh = tdone + 0.5u
+let tlow = tdone + 2.5u
+let high = 0
+let low = 0
 foreach bit 0 1 2 3 4 5
-  meas tran dbit find v(d{$bit}) at=$&tcode
+  meas tran dbit find v(d{$bit}) at=$&thigh
   if dbit gt half
-    let code = code + 2^$bit
+    let high = high + 2^$bit
+  end
+  meas tran dbit find v(d{$bit}) at=$&tlow
+  if dbit gt half
+    let low = low + 2^$bit
   end
 end
+let code = (high + low) / 2
 echo "trim_code = $&code"
 
-* supply current over ten cycles of the scan
-let tfrom = tdone + 20u
-let tto = tdone + 30u
-meas tran idd avg i(vdd) from=$&tfrom to=$&tto
-let iddua = -1e6 * idd
-echo "idd_ua = $&iddua"
-meas tran vsrcv find v(xch.vsrc) at=$&tdone
-meas tran vrefv find v(xch.vref) at=$&tdone
-echo "vsrc_v = $&vsrcv"
-echo "vref_v = $&vrefv"
-
-* decisions, read on each valid
+* decisions of the third scan, read on each valid
 foreach pixel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let pulse = $pixel + 1
+  let pulse = 32 + $pixel + 1
   meas tran tvalid when v(valid)=$&half rise=$&pulse
+  if $pixel = 0
+    let tscan = tvalid
+  end
   let tread = tvalid + 100n
   let tinput = tvalid - 100n
   meas tran pos find v(edgepos) at=$&tread
@@ -135,5 +141,40 @@ foreach pixel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let negbit = neg gt half
   echo "decision pixel $pixel pos $&posbit neg $&negbit response_mv $&respmv"
 end
+let scanus = tscan * 1e6
+echo "scan_start_us = $&scanus"
+
+* supply current over ten cycles of that scan
+let tfrom = tscan
+let tto = tscan + 10u
+meas tran idd avg i(vdd) from=$&tfrom to=$&tto
+let iddua = -1e6 * idd
+echo "idd_ua = $&iddua"
+meas tran vsrcv find v(xch.vsrc) at=$&tscan
+meas tran vrefv find v(xch.vref) at=$&tscan
+echo "vsrc_v = $&vsrcv"
+echo "vref_v = $&vrefv"
+
+* second power-up with the addressed pixel at 10 pA
+* Calibration runs on vref, so the dim pixel must not move the trim code.
+meas tran tdone2 when v(caldone)=$&half rise=1 td=280u
+let thigh = tdone2 + 0.5u
+let tlow = tdone2 + 2.5u
+let high = 0
+let low = 0
+foreach bit 0 1 2 3 4 5
+  meas tran dbit find v(d{$bit}) at=$&thigh
+  if dbit gt half
+    let high = high + 2^$bit
+  end
+  meas tran dbit find v(d{$bit}) at=$&tlow
+  if dbit gt half
+    let low = low + 2^$bit
+  end
+end
+let code2 = (high + low) / 2
+let shift = abs(code2 - code)
+echo "trim_code_dim = $&code2"
+echo "code_shift = $&shift"
 .endc
 .end

@@ -4,8 +4,8 @@
 * A copy, because a block may only use listed cells and its own subcircuits. Keep it device for
 * device equal to network_follower.
 .subckt level_follower in out vsfb VDD VSS
-xin VSS in out out sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xload out vsfb VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xin VSS in out out sky130_fd_pr__pfet_01v8_lvt w=50 l=4 nf=2 ad=14.5 as=14.5 pd=51.16 ps=101.16
+xload out vsfb VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=12 nf=2 ad=5.22 as=5.22 pd=19.16 ps=37.16
 .ends
 
 * level devices with the line driver's gate on its own pin, so a bench can break the loop there
