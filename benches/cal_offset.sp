@@ -1,0 +1,112 @@
+OCORE read-out trim: offset before and after calibration, controller co-simulated
+.include ../spice/channel.spice
+
+vdd vdd 0 {vdd}
+
+* bias currents
+iipr ipr 0 200n
+iisf isf 0 125n
+iisat vdd isat 25n
+iird vdd ird 1u
+iidac vdd idac 6n
+xbias ipr isf isat ird idac vdd 0 bias
+
+* level reference, through the level block's output impedance
+vref refsrc 0 1.25
+rref refsrc vref 10k
+cref vref 0 64f
+
+* pixel inputs
+* Pixel 8 carries the ramps, the others sit flat. 270 kOhm stands in for a network follower
+* at 125 nA. The ramps are symmetric about 1.25 V.
+* coarse ramp -36 to +36 mV during reset (4.5 mV a cycle), +20 mV during calibration to show
+* that the trim ignores the pixel, then the fine ramp -5 to +3.4 mV (0.3 mV a cycle). The fine
+* ramp leans negative because the search leaves its residual between -1 LSB and 0.
+vraw rawsrc 0 pwl(0 1.232 2u 1.232 18u 1.268 19u 1.268 20u 1.26 74u 1.26 75u 1.2475 103u 1.2517)
+vsm smsrc 0 pwl(0 1.268 2u 1.268 18u 1.232 19u 1.232 20u 1.24 74u 1.24 75u 1.2525 103u 1.2483)
+rraw rawsrc raw8 270k
+rsm smsrc sm8 270k
+vflat flatsrc 0 1.25
+rflat flatsrc flat 10k
+
+* address 8
+va0 a0 0 0
+va1 a1 0 0
+va2 a2 0 0
+va3 a3 0 {vdd}
+
+xmuxraw flat flat flat flat flat flat flat flat raw8 flat flat flat flat flat flat flat
++ rawbus a0 a1 a2 a3 vdd 0 mux16
+xmuxsm flat flat flat flat flat flat flat flat sm8 flat flat flat flat flat flat flat
++ smbus a0 a1 a2 a3 vdd 0 mux16
+crawbus rawbus 0 10f
+csmbus smbus 0 10f
+
+* read-out, trim and comparator
+xread rawbus smbus vref calin outp outn ird vdd 0 readout
+xtrim din0 din1 din2 din3 din4 din5 outp outn idac vdd 0 trimdac
+xcmp outp outn clkin q vdd 0 strongarm
+
+* clock and reset
+* Reset is released at 19.2 us, off the clock edge, and the controller's synchroniser aligns it.
+vclk clk 0 pulse(0 {vdd} 1u 2n 2n 498n 1u)
+xbufclk clk clkin vdd 0 channel_buffer
+vrst rst 0 pwl(0 0 19.2u 0 19.202u {vdd})
+vthr thr 0 0
+
+* controller
+* The adc bridge switches at half the supply with 100 ps delays. The dac bridge gives 1 ns edges
+* into the channel's buffers, which then drive the kit gates.
+aadc [clk rst q thr] [dclk drst dcmp dthr] tologic
+actrl [dthr dthr dthr dthr dcmp drst dclk] [dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
+adac [dd0 dd1 dd2 dd3 dd4 dd5 dcal ddone] [d0 d1 d2 d3 d4 d5 cal done] toanalog
+.model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+.model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ocore_ctrl.vvp"]
+
+xbufcal cal calin vdd 0 channel_buffer
+xbufd0 d0 din0 vdd 0 channel_buffer
+xbufd1 d1 din1 vdd 0 channel_buffer
+xbufd2 d2 din2 vdd 0 channel_buffer
+xbufd3 d3 din3 vdd 0 channel_buffer
+xbufd4 d4 din4 vdd 0 channel_buffer
+xbufd5 d5 din5 vdd 0 channel_buffer
+
+* Device bypass saves about a third of the run, which d_cosim lengthens by forcing trtol to 1.
+* Trip points and code match a run without it. Do not loosen chgtol instead: at 1e-13 the SR
+* latch flips for a time step at some clock edges.
+.option bypass=1
+
+.control
+set num_threads=1
+save v(q) v(rawsrc) v(smsrc) v(rst) v(done) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(vdd)
+tran 100n 103u
+
+let vin = v(rawsrc) - v(smsrc)
+let half = v(vdd)[0] / 2
+
+* trip points
+* The first clock edge above the offset flips q, so half a ramp step comes off each reading.
+meas tran trip_before_v find vin when v(q)=half rise=1 from=2.5u to=18u
+meas tran trip_after_v find vin when v(q)=half rise=1 from=75.5u to=103u
+let offset_before = 1000 * trip_before_v - 2.25
+let offset_after = 1000 * trip_after_v - 0.15
+
+* calibration time and code
+meas tran release_s when v(rst)=half rise=1
+meas tran done_s when v(done)=half rise=1
+let cycles = ceil((done_s - release_s) / 1u)
+meas tran bit0_v find v(din0) at=102u
+meas tran bit1_v find v(din1) at=102u
+meas tran bit2_v find v(din2) at=102u
+meas tran bit3_v find v(din3) at=102u
+meas tran bit4_v find v(din4) at=102u
+meas tran bit5_v find v(din5) at=102u
+let code = floor(0.5 + (bit0_v + 2 * bit1_v + 4 * bit2_v + 8 * bit3_v + 16 * bit4_v + 32 * bit5_v) / v(vdd)[0])
+
+echo "offset_before_mv = $&offset_before"
+echo "offset_after_mv = $&offset_after"
+echo "cal_cycles = $&cycles"
+echo "code = $&code"
+.endc
+.end
