@@ -15,7 +15,7 @@ iipr ipr 0 pwl(0 0 10u 200n 265u 200n 270u 0 275u 0 285u 200n)
 iisf isf 0 pwl(0 0 10u 125n 265u 125n 270u 0 275u 0 285u 125n)
 iisat vdd isat pwl(0 0 10u 25n 265u 25n 270u 0 275u 0 285u 25n)
 iird vdd ird pwl(0 0 10u 1u 265u 1u 270u 0 275u 0 285u 1u)
-iidac vdd idac pwl(0 0 10u 6n 265u 6n 270u 0 275u 0 285u 6n)
+iidac vdd idac pwl(0 0 10u 60n 265u 60n 270u 0 275u 0 285u 60n)
 iilvl ilvl 0 pwl(0 0 10u 300p 265u 300p 270u 0 275u 0 285u 300p)
 
 * photocurrents

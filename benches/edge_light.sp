@@ -6,7 +6,7 @@ iipr ipr 0 200n
 iisf isf 0 125n
 iisat vdd isat 25n
 iird vdd ird 1u
-iidac vdd idac 6n
+iidac vdd idac 60n
 iilvl ilvl 0 300p
 
 ipd0 pd0 0 100p

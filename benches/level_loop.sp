@@ -11,7 +11,7 @@ iipr ipr 0 200n
 iisf isf 0 125n
 iisat vdd isat 25n
 iird vdd ird 1u
-iidac vdd idac 6n
+iidac vdd idac 60n
 xbias ipr isf isat ird idac vdd 0 bias
 
 * replica light

@@ -14,7 +14,7 @@ iipr ipr 0 200n
 iisf isf 0 125n
 iisat vdd isat 25n
 iird vdd ird 1u
-iidac vdd idac 6n
+iidac vdd idac 60n
 xbias ipr isf isat ird idac vdd 0 bias
 
 * vsrc line, the level driver stood in by a source behind 10 kOhm and the row's wire
