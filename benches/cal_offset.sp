@@ -19,11 +19,14 @@ cref vref 0 64f
 * pixel inputs
 * Pixel 8 carries the ramps, the others sit flat. 270 kOhm stands in for a network follower
 * at 125 nA. The ramps are symmetric about 1.25 V.
-* coarse ramp -36 to +36 mV during reset (4.5 mV a cycle), +20 mV during calibration to show
-* that the trim ignores the pixel, then the fine ramp -5 to +3.4 mV (0.3 mV a cycle). The fine
-* ramp leans negative because the search leaves its residual between -1 LSB and 0.
-vraw rawsrc 0 pwl(0 1.232 2u 1.232 18u 1.268 19u 1.268 20u 1.26 74u 1.26 75u 1.2475 103u 1.2517)
-vsm smsrc 0 pwl(0 1.268 2u 1.268 18u 1.232 19u 1.232 20u 1.24 74u 1.24 75u 1.2525 103u 1.2483)
+* The coarse ramp runs from -36 to +36 mV during reset, in 3 mV steps within +/-12 mV and 6 mV
+* steps outside. The pixel then sits at +20 mV through calibration to show that the trim ignores
+* it. The fine ramp runs from -7 to +4 mV, in 0.25 mV steps from -2.5 to +1 mV, where the
+* search leaves its residual (between -1 LSB and 0).
+vraw rawsrc 0 pwl(0 1.232 2u 1.232 6u 1.244 14u 1.256 18u 1.268 19u 1.268 20u 1.26
++ 74u 1.26 75u 1.2465 78u 1.24875 92u 1.2505 94u 1.252)
+vsm smsrc 0 pwl(0 1.268 2u 1.268 6u 1.256 14u 1.244 18u 1.232 19u 1.232 20u 1.24
++ 74u 1.24 75u 1.2535 78u 1.25125 92u 1.2495 94u 1.248)
 rraw rawsrc raw8 270k
 rsm smsrc sm8 270k
 vflat flatsrc 0 1.25
@@ -46,6 +49,14 @@ csmbus smbus 0 10f
 xread rawbus smbus vref calin outp outn ird vdd 0 readout
 xtrim din0 din1 din2 din3 din4 din5 outp outn idac vdd 0 trimdac
 xcmp outp outn clkin q vdd 0 strongarm
+
+* trip detector
+* After a long quiet time step the first point of a rising clock edge can flip the SR latch for
+* about 1.5 ns before the StrongARM decides, which the controller never samples. The ramps read
+* a filtered copy of q so that such a step does not count as a trip.
+xbufq q qbuf vdd 0 channel_buffer
+rqf qbuf qf 1meg
+cqf qf 0 100f
 
 * clock and reset
 * Reset is released at 19.2 us, off the clock edge, and the controller's synchroniser aligns it.
@@ -79,29 +90,38 @@ xbufd5 d5 din5 vdd 0 channel_buffer
 
 .control
 set num_threads=1
-save v(q) v(rawsrc) v(smsrc) v(rst) v(done) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(vdd)
-tran 100n 103u
+save v(q) v(qf) v(rawsrc) v(smsrc) v(rst) v(done) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(vdd)
+tran 100n 94u
 
 let vin = v(rawsrc) - v(smsrc)
 let half = v(vdd)[0] / 2
 
 * trip points
-* The first clock edge above the offset flips q, so half a ramp step comes off each reading.
-meas tran trip_before_v find vin when v(q)=half rise=1 from=2.5u to=18u
-meas tran trip_after_v find vin when v(q)=half rise=1 from=75.5u to=103u
-let offset_before = 1000 * trip_before_v - 2.25
-let offset_after = 1000 * trip_after_v - 0.15
+* The first clock edge above the offset flips q, so each offset is the mean of the input at that
+* edge and at the edge before. Clock edges fall on whole microseconds.
+meas tran trip_before_s when v(qf)=half rise=1 from=2.5u to=18u
+meas tran trip_after_s when v(qf)=half rise=1 from=75.5u to=94u
+let above_before_s = 1u * floor(trip_before_s / 1u)
+let below_before_s = above_before_s - 1u
+let above_after_s = 1u * floor(trip_after_s / 1u)
+let below_after_s = above_after_s - 1u
+meas tran above_before_v find vin at=$&above_before_s
+meas tran below_before_v find vin at=$&below_before_s
+meas tran above_after_v find vin at=$&above_after_s
+meas tran below_after_v find vin at=$&below_after_s
+let offset_before = 500 * (above_before_v + below_before_v)
+let offset_after = 500 * (above_after_v + below_after_v)
 
 * calibration time and code
 meas tran release_s when v(rst)=half rise=1
 meas tran done_s when v(done)=half rise=1
 let cycles = ceil((done_s - release_s) / 1u)
-meas tran bit0_v find v(din0) at=102u
-meas tran bit1_v find v(din1) at=102u
-meas tran bit2_v find v(din2) at=102u
-meas tran bit3_v find v(din3) at=102u
-meas tran bit4_v find v(din4) at=102u
-meas tran bit5_v find v(din5) at=102u
+meas tran bit0_v find v(din0) at=93u
+meas tran bit1_v find v(din1) at=93u
+meas tran bit2_v find v(din2) at=93u
+meas tran bit3_v find v(din3) at=93u
+meas tran bit4_v find v(din4) at=93u
+meas tran bit5_v find v(din5) at=93u
 let code = floor(0.5 + (bit0_v + 2 * bit1_v + 4 * bit2_v + 8 * bit3_v + 16 * bit4_v + 32 * bit5_v) / v(vdd)[0])
 
 echo "offset_before_mv = $&offset_before"

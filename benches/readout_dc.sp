@@ -69,7 +69,7 @@ alter vsm dc = $cm
 op
 let mid = v(outp) - v(outn)
 let gain = ($outhi - $outlo) / 0.008
-let offset = 1000 * mid / gain
+let offset = -1000 * mid / gain
 let outcm = (v(outp) + v(outn)) / 2
 let vds = v(outp) - v(xread.srcp)
 echo "gain = $&gain"
