@@ -8,7 +8,7 @@ iipr ipr 0 200n
 iisf isf 0 125n
 iisat vdd isat 25n
 iird vdd ird 1u
-iidac vdd idac 6n
+iidac vdd idac 60n
 xbias ipr isf isat ird idac vdd 0 bias
 
 * inputs through the multiplexer's on resistance
@@ -69,7 +69,7 @@ alter vsm dc = $cm
 op
 let mid = v(outp) - v(outn)
 let gain = ($outhi - $outlo) / 0.008
-let offset = 1000 * mid / gain
+let offset = -1000 * mid / gain
 let outcm = (v(outp) + v(outn)) / 2
 let vds = v(outp) - v(xread.srcp)
 echo "gain = $&gain"
