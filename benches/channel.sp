@@ -8,19 +8,19 @@ OCORE channel from a supply ramp: calibration, then one scan of the row
 
 .param period=1u thr=7
 
-* supply and bias currents: power-up, then a power cycle at 264 us
+* supply and bias currents: power-up, then a power cycle at 572 us
 * The bias currents ramp with the supply, so no bench source forces an unpowered node.
-vdd vdd 0 pwl(0 0 10u {vdd} 265u {vdd} 270u 0 275u 0 285u {vdd})
-iipr ipr 0 pwl(0 0 10u 200n 265u 200n 270u 0 275u 0 285u 200n)
-iisf isf 0 pwl(0 0 10u 125n 265u 125n 270u 0 275u 0 285u 125n)
-iisat vdd isat pwl(0 0 10u 25n 265u 25n 270u 0 275u 0 285u 25n)
-iird vdd ird pwl(0 0 10u 1u 265u 1u 270u 0 275u 0 285u 1u)
-iidac vdd idac pwl(0 0 10u 60n 265u 60n 270u 0 275u 0 285u 60n)
-iilvl ilvl 0 pwl(0 0 10u 300p 265u 300p 270u 0 275u 0 285u 300p)
+vdd vdd 0 pwl(0 0 10u {vdd} 573u {vdd} 578u 0 583u 0 593u {vdd})
+iipr ipr 0 pwl(0 0 10u 200n 573u 200n 578u 0 583u 0 593u 200n)
+iisf isf 0 pwl(0 0 10u 125n 573u 125n 578u 0 583u 0 593u 125n)
+iisat vdd isat pwl(0 0 10u 25n 573u 25n 578u 0 583u 0 593u 25n)
+iird vdd ird pwl(0 0 10u 1u 573u 1u 578u 0 583u 0 593u 1u)
+iidac vdd idac pwl(0 0 10u 60n 573u 60n 578u 0 583u 0 593u 60n)
+iilvl ilvl 0 pwl(0 0 10u 300p 573u 300p 578u 0 583u 0 593u 300p)
 
 * photocurrents
 * Pixel 0, addressed during calibration, is dimmed to 10 pA for the second power-up.
-ipd0 pd0 0 pwl(0 {iph0} 264u {iph0} 264.1u 10p)
+ipd0 pd0 0 pwl(0 {iph0} 572u {iph0} 572.1u 10p)
 ipd1 pd1 0 {iph1}
 ipd2 pd2 0 {iph2}
 ipd3 pd3 0 {iph3}
@@ -38,9 +38,12 @@ ipd14 pd14 0 {iph14}
 ipd15 pd15 0 {iph15}
 
 * clock and reset, 1 kOhm drivers with 2 ns edges
-vclk clksrc 0 pulse(0 {vdd} 12u 2n 2n {period/2-2n} {period})
+* The clock is held low from 74.75 us to 500.75 us, in its low phase, while the row settles
+* from the supply ramp. The controller and comparator only wait, and the run is cut by two thirds.
+vclk clkfree 0 pulse(0 {vdd} 12u 2n 2n {period/2-2n} {period})
+bclk clksrc 0 v = (time < 74.75u || time > 500.75u) ? v(clkfree) : 0
 rclk clksrc clk 1k
-vrst rstsrc 0 pwl(0 0 15u 0 15.002u {vdd} 264u {vdd} 264.002u 0 290u 0 290.002u {vdd})
+vrst rstsrc 0 pwl(0 0 15u 0 15.002u {vdd} 572u {vdd} 572.002u 0 598u 0 598.002u {vdd})
 rrst rstsrc rst 1k
 
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
@@ -96,9 +99,9 @@ ra3 a3src a3 10k
 .control
 save v(vdd) v(caldone) v(valid) v(edgepos) v(edgeneg) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd)
 + v(xch.rawbus) v(xch.smbus) v(xch.vsrc) v(xch.vref)
-* The receptors discharge their photodiode nodes only by the photocurrent after the supply ramp,
-* so the row needs about 200 us at 100 pA. The third scan, from 200 us, is the one read.
-tran 20n 348u
+* The receptors can discharge their photodiode nodes only by the photocurrent after the supply
+* ramp, so the row needs about 400 us at 100 pA (tt) and about 500 us at slow before it is read.
+tran 20n 656u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 * calibration
@@ -123,11 +126,14 @@ end
 let code = (high + low) / 2
 echo "trim_code = $&code"
 
-* decisions of the third scan, read on each valid
-foreach pixel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let pulse = 32 + $pixel + 1
-  meas tran tvalid when v(valid)=$&half rise=$&pulse
-  if $pixel = 0
+* decisions of the scan after the clock resumes, read on each valid
+* Valid 1 ends the first pair before the pause, and the pair of valid 2 straddles it, so valids
+* 3 to 18 give one fresh scan, from pixel 2 round to pixel 1.
+foreach pulse 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  let pixelv = $pulse - 1 - 16 * floor(($pulse - 1) / 16)
+  set pixel = $&pixelv
+  meas tran tvalid when v(valid)=$&half rise=$pulse
+  if $pulse = 3
     let tscan = tvalid
   end
   let tread = tvalid + 100n
@@ -157,7 +163,7 @@ echo "vref_v = $&vrefv"
 
 * second power-up with the addressed pixel at 10 pA
 * Calibration runs on vref, so the dim pixel must not move the trim code.
-meas tran tdone2 when v(caldone)=$&half rise=1 td=280u
+meas tran tdone2 when v(caldone)=$&half rise=1 td=590u
 let thigh = tdone2 + 0.5u
 let tlow = tdone2 + 2.5u
 let high = 0

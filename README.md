@@ -7,46 +7,116 @@ decides the sign of that difference against a threshold, and trims its own offse
 power-up.
 
 ```
-make test          # builds everything and runs the tests and signoff
-make run           # the channel at the typical corner (not built yet, exits with an error)
+make run           # the channel at the typical corner on tests/cases/light_step_100p.txt
+make test          # builds everything, runs the project's tests and signoff
 ```
 
-`signoff` is a tool that this project needs. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. The project ends SIGNOFF OPEN today, because most rows are still in `signoff/pending`.
+`make run LIGHT=FILE` takes another pattern: 16 photocurrents in amperes, one a line, pixel 0
+first, each from 10 pA to 10 nA (`#` starts a comment). It prints each pixel's photocurrent, edge
+response and decision, and writes `build/run/responses.png`. A bad file stops with the line that is
+wrong, before anything is simulated.
+
+`signoff` is a tool that this project needs, and `make test` ends with its verdict. Only SIGNOFF
+PASS is signed off. Today the project ends SIGNOFF OPEN, because the rows and parts listed in
+`signoff/pending` are still open.
 
 ## Block diagram
 
 ```
- pd0..pd15 -> receptor x16 -> network (raw and smoothed followers, saturating elements)
-                 ^ vsrc                 | raw0..15          | sm0..15
-               level loop            mux16 (raw)         mux16 (smooth)
-                                          +---- readout <-- trimdac
-                                                  |
-                                               strongarm -> ocore_ctrl (SystemVerilog)
+ pd0..pd15 (bench photocurrents)                    ilvl
+     |                                                |
+ receptor x16, sources on vsrc  <--- vsrc ---  level: replica receptor and follower, reference vref,
+     | out0..15                                        amplifier, line driver
+ network: raw and network followers, 15 saturating elements
+     | raw0..15               | sm0..15
+ mux16 (raw)  <-- a[3:0] -->  mux16 (smooth)
+     |                        |
+ readout: degenerated nMOS pair, res_high_po loads  <--  trimdac (6 bit)      (inputs on vref in cal)
+     | outp, outn
+ strongarm + SR latch  <-- clk
+     | q
+ ocore_ctrl (SystemVerilog, co-simulated) --> dac[5:0], cal, cal_done, edge_pos, edge_neg, valid
 ```
 
-## Status
-
-| Part | State |
+| File | Block |
 |---|---|
-| bias reference (`spice/bias.spice`) | first cut |
-| network (`spice/network.spice`) | first cut, tt only, flat-field offset 0.37 mV against 0.3 mV |
-| readout (`spice/readout.spice`) | first cut, one tt operating point (gain near 3.9), no bench yet |
-| receptor, level, mux16, trimdac, strongarm, channel top | not built |
-| controller (`rtl/ocore_ctrl.sv`) | written, tested in Icarus with a comparator model and in ngspice d_cosim |
-| gm/ID tables (`tools/gmid.py`) | written, four device types at three corners |
+| `spice/receptor.spice` | source-follower feedback photoreceptor with its photodiode junction |
+| `spice/level.spice` | replica level loop on vsrc, and the reference vref |
+| `spice/network.spice` | followers, saturating elements, dummies |
+| `spice/mux16.spice` | 16:1 transmission-gate tree |
+| `spice/readout.spice` | degenerated pair, calibration switches |
+| `spice/trimdac.spice` | 6-bit current-steering trim DAC |
+| `spice/strongarm.spice` | StrongARM latch with SR latch |
+| `spice/bias.spice` | the bench currents' reference diodes |
+| `spice/channel.spice` | the channel top and its logic input buffers |
+| `rtl/ocore_ctrl.sv` | power-up wait, trim search, edge compares |
 
 ## Results
 
-No row of the specification has a figure yet. The network figures below are schematic, from
-`signoff sim signoff/ocore.toml network_op --corner tt`; slow and fast were not run.
+Every figure below is from the schematic (no block is drawn yet) and was printed by CI's
+`signoff run signoff/ocore.toml`, unless the table names another run. Corners are tt (1.8 V,
+27 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
 
-| Figure | tt | Target |
-|---|---|---|
-| edge peak at pixel 8, raw minus smoothed | 11.87 mV | 11 to 14 mV |
-| dark lobe at pixel 7 | -10.19 mV | -9 to -11 mV |
-| tail, 3 or more pixels from the step | 3.02 % | under 10 % |
-| lowest element gate | 0.629 V | at least 0.15 V |
-| flat-field offset | 0.373 mV | under 0.3 mV (unmet) |
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 4.6 % | 4.3 % | 10.3 % |
+| edge_falloff | at most 10 % | 1.41 % | 1.51 % | 1.36 % |
+| trim_offset, 3 sigma of 30 samples | within 6 mV | met | met | -1.39 to 0.55 mV (worst corner) |
+| offset_before_trim, 3 sigma of 30 samples | reported | -9.8 to 12.4 mV | -9.5 to 11.9 mV | -11.1 to 13.1 mV |
+| cal_settle | at most 100 cycles | 53 | 53 | 53 |
+| edge_decisions (wrong pixels) | 0 | 0 | 0 | 0 |
+| placement, 30 samples | at least 28 of 30 | | 28 of 30 | |
+| supply_current | at most 18 uA | 12.3 uA | | |
+| receptor_stability, 10 pA / 10 nA | at least 45 deg | 101.3 / 57.9 | 100.2 / 58.7 | 102.7 / 56.7 |
+| level_stability, lower of 10 pA and 10 nA rows | at least 45 deg | 89.9 | 92.1 | 88.0 |
+| readout_gain (project row) | 3.7 to 4.9 | 4.26 | 4.46 | 3.95 |
+| gate_min (project row) | at least 0.15 V | 0.675 V | 0.701 V | 0.664 V |
+| flat_offset (project row) | at most 0.3 mV | 0.0024 mV | 0.0025 mV | 0.0027 mV |
+| vsrc_headroom (project row) | at least 0.1 V | 0.295 V | 0.180 V | 0.453 V |
+| cal_code_dim (project row) | 0 codes | 0 | 0 | 0 |
 
-The whole CI time is printed by `.ci/run` on its last line.
+The trim rows were met at every corner, the worst 3-sigma bound being at fast. The stretch row
+(2 mV) is met as well.
+
+### Datasheet figures without a limit
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| edge peak, 10:1 on 10 pA / 100 pA / 1 nA (mV) | 13.0 / 13.8 / 14.1 | 12.1 / 12.7 / 13.1 | 13.4 / 15.4 / 15.9 |
+| dark lobe, 10:1 on 100 pA (mV) | -11.4 | -10.7 | -12.7 |
+| edge peak, 3:1 / 10:1 / 100:1 on 100 pA (mV) | 6.6 / 13.8 / 24.6 | 6.1 / 12.7 / 23.1 | 7.3 / 15.4 / 27.1 |
+| receptor decade step at 10 pA / 10 nA (mV) | 67.7 / 72.2 | 62.3 / 66.2 | 69.5 / 81.8 |
+| photodiode node dark current, receptor_loop (pA) | 1.36 | 0.99 | 4.64 |
+| receptor loop step overshoot at 10 nA (%) | 13.7 | 13.2 | 14.3 |
+| vref, the calibration level (V) | 1.251 | 1.349 | 1.135 |
+| read-out LSB, input-referred (mV) | 0.875 | 0.852 | 0.901 |
+| placement window over 30 samples (mV) | | 1.57 | |
+
+The peak follows the step up to about one decade and grows more slowly past it (0.48, 1 and 1.8
+times the 10:1 peak for 3:1, 10:1 and 100:1 at tt), so the element's saturation acts from about
+one decade on. The placement window is the weakest lobe over the 30 samples (6.45 mV) less the
+largest response of any other pixel (4.88 mV). Two samples place the edge wrongly, which is
+exactly what the row allows, so placement has no margin yet.
+
+The row takes time to settle after power-up. The photodiode nodes are charged high during the
+supply ramp and can only be discharged by their photocurrents, so a 100 pA row settles in about
+0.4 ms at tt and needs more than 0.6 ms at slow, and a 10 pA row about ten times longer. The
+channel bench holds its clock low while the row settles and reads one scan afterwards.
+
+### Run time
+
+CI_TIME
+
+## Open items
+
+`signoff/pending` lists what is not built or not met, each with its reason: the Verilog-A model,
+the logic bench and flow, the drawn network with its extraction (the edge rows are judged on the
+network schematic until then), the four planted faults, the photodiode node's dark current at fast
+(4.6 pA against an aim of 1 pA), the receptor light sweep, and the runs at the crossings of the
+corner ranges.
+
+## Documents
+
+- `doc/design_review.rst`: the review's findings and the test or run that covers each.
+- `doc/network_sizing.md`: how the followers were sized for the placement window.
+- `doc/failures/`: design failures met on the way, each with its cause and fix.
