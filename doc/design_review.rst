@@ -126,3 +126,17 @@ built yet, the case stands in ``signoff/pending``.
      - The datasheet gives the peak at 3:1, 10:1 and 100:1 and the receptor's decade step.
      - edge_light figures peak_3to1_mv, peak_10to1_mv, peak_100to1_mv, decade_10p_mv,
        decade_10n_mv
+   * - R19
+     - At 70 C the photodiode node leaks a few pA against the 10 pA background, which shrinks the
+       dim edge and spreads the peaks.
+     - moderate
+     - The junction is cut to 1 um2. The node still leaks 4.6 pA at fast, mostly the feedback
+       device's source junction and the simulator's gmin, so the case stays open.
+     - pd_dark_pa in receptor_loop at every corner, and edge_spread at fast (10.3 %)
+   * - R20
+     - On a new machine CI would fail late, or pass wrongly, when iverilog, the d_cosim code model
+       or signoff is missing.
+     - moderate
+     - ``.ci/run`` installs iverilog and the Python packages, and stops with the tool's name when
+       ngspice cannot load d_cosim or signoff is missing.
+     - ``.ci/run`` on a clean clone with an empty HOME

@@ -48,7 +48,7 @@ def plot(currents, rows, path):
     bottom.set_ylabel("raw - smoothed (mV)")
     bottom.set_xlabel("pixel")
     bottom.set_xticks(list(pixels))
-    top.set_title("OCORE channel, typical corner (schematic); red positive, blue negative edge")
+    top.set_title("OCORE channel at tt, schematic (red: positive edge, blue: negative)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 

@@ -61,7 +61,7 @@ Every figure below is from the schematic (no block is drawn yet) and was printed
 |---|---|---|---|---|
 | edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 4.6 % | 4.3 % | 10.3 % |
 | edge_falloff | at most 10 % | 1.41 % | 1.51 % | 1.36 % |
-| trim_offset, 3 sigma of 30 samples | within 6 mV | met | met | -1.39 to 0.55 mV (worst corner) |
+| trim_offset, 3 sigma of 30 samples | within 6 mV | -1.30 to 0.55 mV | -1.24 to 0.34 mV | -1.39 to 0.47 mV |
 | offset_before_trim, 3 sigma of 30 samples | reported | -9.8 to 12.4 mV | -9.5 to 11.9 mV | -11.1 to 13.1 mV |
 | cal_settle | at most 100 cycles | 53 | 53 | 53 |
 | edge_decisions (wrong pixels) | 0 | 0 | 0 | 0 |
@@ -75,8 +75,16 @@ Every figure below is from the schematic (no block is drawn yet) and was printed
 | vsrc_headroom (project row) | at least 0.1 V | 0.295 V | 0.180 V | 0.453 V |
 | cal_code_dim (project row) | 0 codes | 0 | 0 | 0 |
 
-The trim rows were met at every corner, the worst 3-sigma bound being at fast. The stretch row
-(2 mV) is met as well.
+The stretch row of the trim offset (2 mV at 3 sigma) is met at every corner as well. The residual
+is one-sided, between -1 LSB and 0, because the search keeps a bit only when the comparator says
+so.
+
+`make run` on the default pattern (10:1 step on 100 pA, tt, schematic, the whole channel with the
+logic co-simulated) decides pixel 7 negative and pixel 8 positive and nothing else, with responses
+of -11.46 and 13.53 mV. `doc/channel_step_tt.png` is that run's plot, written by
+`tools/run_channel.py`.
+
+![Edge response of the default pattern](doc/channel_step_tt.png)
 
 ### Datasheet figures without a limit
 
@@ -119,4 +127,5 @@ corner ranges.
 
 - `doc/design_review.rst`: the review's findings and the test or run that covers each.
 - `doc/network_sizing.md`: how the followers were sized for the placement window.
+- `doc/crossings.md`: the short benches at the supply crossings of the corner ranges.
 - `doc/failures/`: design failures met on the way, each with its cause and fix.
