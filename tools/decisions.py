@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Edge decisions of the channel bench, read from its log, against the expected edges."""
 import argparse
-import os
 import re
 import sys
-from pathlib import Path
+
+from benchlog import read_log
 
 PIXELS = 16
 LINE = re.compile(r"^decision pixel (\d+) pos (\S+) neg (\S+) response_mv (\S+)\s*$")
@@ -62,11 +62,9 @@ def main(argv=None):
     parser.add_argument("--negative", type=int, nargs="*", default=[], help="pixels that must be negative edges")
     parser.add_argument("--log", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
     options = parser.parse_args(argv)
-    log = Path(options.log) if options.log else Path(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    if not log.is_file():
-        raise SystemExit(f"decisions: no log at {log}")
+    log, text = read_log(options.log, "decisions")
     try:
-        rows = read_decisions(log.read_text(errors="replace"))
+        rows = read_decisions(text)
     except DecisionError as error:
         raise SystemExit(f"decisions: {log}: {error}")
     positive, negative = set(options.positive), set(options.negative)

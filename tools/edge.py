@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Edge figures of the edge_light bench: peak spread over the backgrounds, tail, flat-field offset."""
 import argparse
-import os
 import sys
-from pathlib import Path
+
+from benchlog import read_log
 
 PIXELS = 16
 PEAK_PIXEL = 8
@@ -81,11 +81,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--log", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
     options = parser.parse_args(argv)
-    log = Path(options.log) if options.log else Path(os.environ.get("SIGNOFF_DIR", "."), "run.log")
-    if not log.is_file():
-        raise SystemExit(f"edge: no log at {log}")
+    log, text = read_log(options.log, "edge")
     try:
-        result = figures(*read_responses(log.read_text(errors="replace")))
+        result = figures(*read_responses(text))
     except EdgeError as error:
         raise SystemExit(f"edge: {log}: {error}")
     for name, value in result.items():
