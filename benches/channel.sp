@@ -104,27 +104,39 @@ save v(vdd) v(caldone) v(valid) v(edgepos) v(edgeneg) v(d0) v(d1) v(d2) v(d3) v(
 tran 20n 656u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
-* calibration
-meas tran tdone when v(caldone)=$&half rise=1
-let cycles = (tdone - 15u) / 1u
-echo "cal_cycles = $&cycles"
+* trim codes of both power-ups
 * The DAC holds code + thr for the two cycles after cal_done, then code - thr.
-let thigh = tdone + 0.5u
-let tlow = tdone + 2.5u
-let high = 0
-let low = 0
-foreach bit 0 1 2 3 4 5
-  meas tran dbit find v(d{$bit}) at=$&thigh
-  if dbit gt half
-    let high = high + 2^$bit
+foreach start 0 590u
+  meas tran tdone when v(caldone)=$&half rise=1 td=$start
+  let thigh = tdone + 0.5u
+  let tlow = tdone + 2.5u
+  let high = 0
+  let low = 0
+  foreach bit 0 1 2 3 4 5
+    meas tran dbit find v(d{$bit}) at=$&thigh
+    if dbit gt half
+      let high = high + 2^$bit
+    end
+    meas tran dbit find v(d{$bit}) at=$&tlow
+    if dbit gt half
+      let low = low + 2^$bit
+    end
   end
-  meas tran dbit find v(d{$bit}) at=$&tlow
-  if dbit gt half
-    let low = low + 2^$bit
+  if $start = 0
+    let cycles = (tdone - 15u) / 1u
+    let code = (high + low) / 2
+  else
+    let code2 = (high + low) / 2
   end
 end
-let code = (high + low) / 2
+echo "cal_cycles = $&cycles"
 echo "trim_code = $&code"
+
+* second power-up with the addressed pixel at 10 pA
+* Calibration runs on vref, so the dim pixel must not move the trim code.
+let shift = abs(code2 - code)
+echo "trim_code_dim = $&code2"
+echo "code_shift = $&shift"
 
 * decisions of the scan after the clock resumes, read on each valid
 * Valid 1 ends the first pair before the pause, and the pair of valid 2 straddles it, so valids
@@ -161,26 +173,5 @@ meas tran vrefv find v(xch.vref) at=$&tscan
 echo "vsrc_v = $&vsrcv"
 echo "vref_v = $&vrefv"
 
-* second power-up with the addressed pixel at 10 pA
-* Calibration runs on vref, so the dim pixel must not move the trim code.
-meas tran tdone2 when v(caldone)=$&half rise=1 td=590u
-let thigh = tdone2 + 0.5u
-let tlow = tdone2 + 2.5u
-let high = 0
-let low = 0
-foreach bit 0 1 2 3 4 5
-  meas tran dbit find v(d{$bit}) at=$&thigh
-  if dbit gt half
-    let high = high + 2^$bit
-  end
-  meas tran dbit find v(d{$bit}) at=$&tlow
-  if dbit gt half
-    let low = low + 2^$bit
-  end
-end
-let code2 = (high + low) / 2
-let shift = abs(code2 - code)
-echo "trim_code_dim = $&code2"
-echo "code_shift = $&shift"
 .endc
 .end

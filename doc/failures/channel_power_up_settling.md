@@ -9,8 +9,9 @@ The cause is the receptor's power-up together with the shared source line. Durin
 amplifiers are off, their outputs follow the supply, and the feedback devices charge every
 photodiode node high. vsrc sits one amplifier gate-source voltage under those nodes, so it starts
 high as well (0.48 V at slow against 0.18 V settled). The level loop can lower vsrc only as fast as
-every photodiode node comes down, and only the photocurrent discharges a node. A transient of the
-channel without the logic from the supply ramp, 10:1 step on 100 pA, schematic, gave:
+every photodiode node comes down, and only the photocurrent discharges a node. A throwaway transient,
+not kept in the project, of the edge_light circuit (the channel without the logic) from a 10 us
+supply ramp with the bias currents ramped alongside, 10:1 step on 100 pA, schematic, gave:
 
 | Corner | vsrc at 10 us | raw8 - sm8 at 200 us | settled within 0.5 mV |
 |---|---|---|---|

@@ -5,8 +5,8 @@ schematic) the first power-up calibrated to code 4 while a second power-up of th
 code 31, and 15 of 16 decisions were wrong.
 
 The 63 unit sinks of the trim DAC hang on one bias line, about 1.5 pF of gate, and the bias block
-charged it from the 6 nA reference alone. A transient of the bias block and the DAC from the supply
-ramp showed the line within 5 mV of its final value only 143 us (tt) to 147 us (slow) after the
+charged it from the 6 nA reference alone. A throwaway transient of the bias block and the DAC from
+the supply ramp, not kept in the project (outputs held at 1.5 V, mid code), showed the line within 5 mV of its final value only 143 us (tt) to 147 us (slow) after the
 start, while the search begins 57 us after it. A unit current that is still rising makes the search
 settle on a code for a smaller LSB.
 
