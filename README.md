@@ -113,7 +113,7 @@ channel bench holds its clock low while the row settles and reads one scan after
 
 ### Run time
 
-`.ci/run` took 1019 s (17 minutes) on this 8-core machine, measured on a clean clone with an empty
+`.ci/run` took 1044 s (17 minutes) on this 8-core machine, measured on a clean clone with an empty
 HOME, for a run that ended SIGNOFF OPEN. Most of it is cal_offset (90 co-simulated transients), the
 channel bench (three co-simulated transients of about 6 minutes each) and placement (30 samples at
 slow). `.ci/run` prints the time on its last line.
