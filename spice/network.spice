@@ -117,25 +117,4 @@ xe14 sm14 sm15 vsatb VDD VSS network_element
 xhalf0 sm0 vsatb VDD VSS network_half
 xhalf15 sm15 vsatb VDD VSS network_half
 
-* node wiring, about 40 um a pixel at 0.1 fF/um
-csm0 sm0 VSS 4f
-csm1 sm1 VSS 4f
-csm2 sm2 VSS 4f
-csm3 sm3 VSS 4f
-csm4 sm4 VSS 4f
-csm5 sm5 VSS 4f
-csm6 sm6 VSS 4f
-csm7 sm7 VSS 4f
-csm8 sm8 VSS 4f
-csm9 sm9 VSS 4f
-csm10 sm10 VSS 4f
-csm11 sm11 VSS 4f
-csm12 sm12 VSS 4f
-csm13 sm13 VSS 4f
-csm14 sm14 VSS 4f
-csm15 sm15 VSS 4f
-
-* bias lines along the row, about 640 um at 0.1 fF/um
-csfb vsfb VSS 64f
-csatb vsatb VSS 64f
 .ends
