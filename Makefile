@@ -1,9 +1,9 @@
 PYTHON ?= python3
 LIGHT ?= tests/cases/light_step_100p.txt
 
-.PHONY: all rtl gmid run test clean
+.PHONY: all rtl gmid layout run test clean
 
-all: rtl gmid
+all: rtl gmid layout
 
 rtl: build/rtl/ocore_ctrl.vvp
 
@@ -14,11 +14,15 @@ build/rtl/ocore_ctrl.vvp: rtl/ocore_ctrl.sv rtl/ocore_cosim.sv
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
 
+layout:
+	$(PYTHON) layout/network.py
+
 run: rtl
 	$(PYTHON) tools/run_channel.py $(LIGHT)
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/network.toml
 	signoff run signoff/ocore.toml
 
 clean:

@@ -109,19 +109,25 @@ class Drawing:
         self.top = top
 
     def rect(self, layer, x0, y0, x1, y1):
-        self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                                     layer=layer[0], datatype=layer[1]))
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def cut(self, layer, x, y, size):
+        """A square cut of the given size with its lower left corner on the grid."""
+        x, y = snap(x), snap(y)
+        self.rect(layer, x, y, x + size, y + size)
 
     def place(self, device, x, y):
-        self.top.add(gdstk.Reference(device.cell, (x, y)))
+        self.top.add(gdstk.Reference(device.cell, (snap(x), snap(y))))
 
     def via1(self, x, y):
         self.rect(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-        self.rect(VIA, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.cut(VIA, x - 0.075, y - 0.075, 0.15)
 
     def via2(self, x, y):
         self.rect(MET2, x - RISER / 2, y - RISER / 2, x + RISER / 2, y + RISER / 2)
-        self.rect(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.cut(VIA2, x - 0.1, y - 0.1, 0.2)
 
     def track(self, y, x0, x1, vias=()):
         self.rect(MET2, x0 - TRACK / 2, y - TRACK / 2, x1 + TRACK / 2, y + TRACK / 2)
@@ -129,9 +135,7 @@ class Drawing:
             self.via1(x, y)
 
     def riser(self, x, y0, y1):
-        self.rect(MET3, x - RISER / 2, min(y0, y1) - RISER / 2, x + RISER / 2, max(y0, y1) + RISER / 2)
-        self.via2(x, y0)
-        self.via2(x, y1)
+        self.column(x, (y0, y1))
 
     def label(self, layer, text, x, y):
         self.top.add(gdstk.Label(text, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
@@ -149,13 +153,17 @@ class Drawing:
         for k in range(count):
             offset = start + k * 0.51
             if horizontal:
-                cx, cy = x0 + offset, (y0 + y1) / 2 - 0.085
-                box = (cx, cy, cx + 0.17, cy + 0.17)
+                corner = (x0 + offset, (y0 + y1) / 2 - 0.085)
             else:
-                cx, cy = (x0 + x1) / 2 - 0.085, y0 + offset
-                box = (cx, cy, cx + 0.17, cy + 0.17)
-            self.rect(LICON, *box)
-            self.rect(MCON, *box)
+                corner = ((x0 + x1) / 2 - 0.085, y0 + offset)
+            self.cut(LICON, *corner, 0.17)
+            self.cut(MCON, *corner, 0.17)
+
+    def column(self, x, heights):
+        """A met3 riser through several met2 tracks, with a via on each."""
+        self.rect(MET3, x - RISER / 2, min(heights) - RISER / 2, x + RISER / 2, max(heights) + RISER / 2)
+        for y in heights:
+            self.via2(x, y)
 
 
 def draw(devices):
@@ -205,7 +213,7 @@ def draw(devices):
         return (x_sm(i) + x_raw(i + 1)) / 2
 
     x_start = 1.0
-    x_end = x_element(PIXELS - 1) + sink_pitch + sink.width / 2 + 6.0
+    x_end = x_element(PIXELS - 1) + 6.0
 
     # rails and wells
     d.tap_strip(x_start, y_vss - 0.205, x_end, y_vss + 0.205, ntap=False)
@@ -322,9 +330,7 @@ def draw(devices):
         d.track(row_a, m1_left, max(m2_right, raw_node), vias=[m1_left, m2_right])
         d.track(row_g, m1_right, m2_left, vias=[m1_right, m2_left])
         d.riser(raw_node, row_a, y_input + follower_in.half_height / 2)
-        d.rect(MET3, x_raw(i) - RISER / 2, y_dummy_sinks + sink_drain, x_raw(i) + RISER / 2, y_pmos + pmos.bar_y)
-        for y in (y_dummy_sinks + sink_drain, row_g, y_pmos + pmos.bar_y):
-            d.via2(x_raw(i), y)
+        d.column(x_raw(i), (y_dummy_sinks + sink_drain, row_g, y_pmos + pmos.bar_y))
         sinks(x_raw(i), y_dummy_sinks, 2)
 
         # element to the right, or the end half-element
@@ -347,9 +353,7 @@ def draw(devices):
             d.track(row_g, m1[1], x_e, vias=[m1[1]])
             d.riser(sm_node, row_a, y_input + follower_in.half_height / 2)
             count = 1
-        d.rect(MET3, x_e - RISER / 2, y_element_sinks + sink_drain, x_e + RISER / 2, y_pmos + pmos.bar_y)
-        for y in (y_element_sinks + sink_drain, row_g, y_pmos + pmos.bar_y):
-            d.via2(x_e, y)
+        d.column(x_e, (y_element_sinks + sink_drain, row_g, y_pmos + pmos.bar_y))
         sinks(x_e, y_element_sinks, count)
 
     # end half-element left of pixel 0
@@ -360,12 +364,14 @@ def draw(devices):
     d.track(row_b, m1[0], x_sm(0) + 1.0, vias=[m1[0]])
     d.track(row_g, m1[1], x_e, vias=[m1[1]])
     d.riser(x_sm(0) + 1.0, row_b, y_input + follower_in.half_height / 2)
-    d.rect(MET3, x_e - RISER / 2, y_element_sinks + sink_drain, x_e + RISER / 2, y_pmos + pmos.bar_y)
-    for y in (y_element_sinks + sink_drain, row_g, y_pmos + pmos.bar_y):
-        d.via2(x_e, y)
+    d.column(x_e, (y_element_sinks + sink_drain, row_g, y_pmos + pmos.bar_y))
     sinks(x_e, y_element_sinks, 1)
 
     return library, top
+
+
+def snap(value):
+    return round(value * 200) / 200
 
 
 def frange(start, stop, step):
@@ -375,25 +381,29 @@ def frange(start, stop, step):
         value += step
 
 
-def picture(top, path):
+def picture(top, path, close_up=140.0):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
-    colours = {NWELL: "#d8d0a0", TAP: "#70c070", (65, 20): "#40a040", (66, 20): "#d04040",
-               MET1: "#4060d0", MET2: "#c060c0", MET3: "#30b0b0"}
+    colours = {NWELL: "#e6dca0", TAP: "#3c9c3c", (65, 20): "#7fc97f", (66, 20): "#d04040",
+               MET1: "#4060d0", MET2: "#b050b0", MET3: "#20a0a0"}
     flat = top.copy("picture").flatten()
     (x0, y0), (x1, y1) = flat.bounding_box()
-    figure, axes = plt.subplots(figsize=(12, 12 * (y1 - y0) / (x1 - x0) + 0.8), dpi=110)
-    for layer, colour in colours.items():
-        shapes = [p.points for p in flat.polygons if (p.layer, p.datatype) == layer]
-        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.55))
-    axes.set_xlim(x0, x1)
-    axes.set_ylim(y0, y1)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title(f"network, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    figure, (whole, detail) = plt.subplots(2, 1, figsize=(12, 6.5), dpi=100,
+                                           gridspec_kw={"height_ratios": [1, 3.2]})
+    for axes in (whole, detail):
+        for layer, colour in colours.items():
+            shapes = [p.points for p in flat.polygons if (p.layer, p.datatype) == layer]
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.6))
+        axes.set_ylim(y0, y1)
+        axes.set_aspect("equal")
+    whole.set_xlim(x0, x1)
+    whole.set_title(f"network, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    detail.set_xlim(x0, x0 + close_up)
+    detail.set_title("left end: half-element, pixels 0 and 1")
+    detail.set_xlabel("um")
     figure.tight_layout()
     figure.savefig(path)
 
