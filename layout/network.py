@@ -29,7 +29,7 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
-LABEL = {MET2: (69, 5), MET3: (70, 5)}
+LABEL = {MET2: (69, 5)}
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
@@ -49,6 +49,7 @@ def magic_devices():
     }
     lines = []
     for name, (kind, size) in devices.items():
+        # Magic takes the width of one finger.
         finger = size["w"] / size["nf"]
         lines += [
             f"load {name} -force",
@@ -178,9 +179,12 @@ def draw(devices):
     pmos = devices["dev_element"]
     sink = devices["dev_sink"]
 
+    # Devices keep their own met1. Wiring runs along the rows on met2 tracks, which drop a via
+    # onto the strips of their own net and pass over the rest, and met3 risers join the rows.
+
     # column and pitch
     tap_offset = 1.2
-    input_span = follower_in.width + tap_offset + 0.41
+    input_span = follower_in.width + 2 * (tap_offset + 0.41)
     column = max(input_span, load.width) + 2.0
     gap = 2.0
     pmos_pitch = pmos.width + 0.6
@@ -280,22 +284,24 @@ def draw(devices):
 
     row_a, row_g, row_b = y_pmos + pmos.half_height / 2, y_pmos, y_pmos - pmos.half_height / 2
 
-    def follower(x, y_row_out, name, input_tracks):
+    def follower(x, name, input_tracks):
         """Follower input in its own well with its source tap, load above; returns the input bars."""
         d.place(follower_in, x, y_input)
-        diff_left = x + follower_in.x0 + 0.18
-        tap_x1 = diff_left - tap_offset
-        tap_x0 = tap_x1 - 0.41
+
+        # A tap on either side keeps every part of a long input within the 15 um latch-up
+        # distance of its well tap.
+        reach = follower_in.x1 - 0.18 + tap_offset + 0.205
         strip_top = y_input + follower_in.half_height
         strip_bottom = y_input - follower_in.half_height
-        d.tap_strip(tap_x0, strip_bottom, tap_x1, strip_top, ntap=True)
-        d.rect(NWELL, tap_x0 - 0.18, y_input + follower_in.y0, x + follower_in.x1, y_input + follower_in.y1)
+        for tap_x in (x - reach, x + reach):
+            d.tap_strip(tap_x - 0.205, strip_bottom, tap_x + 0.205, strip_top, ntap=True)
+        d.rect(NWELL, x - reach - 0.385, y_input + follower_in.y0, x + reach + 0.385, y_input + follower_in.y1)
 
         out_y = y_input + follower_in.half_height / 2
         vss_y = y_input - follower_in.half_height / 2
         sources = [x + s for s in follower_in.strips[0::2]]
         drains = [x + s for s in follower_in.strips[1::2]]
-        d.track(out_y, tap_x0 + 0.205, max(sources + [x + 1.0]), vias=[tap_x0 + 0.205] + sources)
+        d.track(out_y, x - reach, x + reach, vias=[x - reach, x + reach] + sources)
         d.track(vss_y, x - 1.0, max(drains), vias=drains)
         d.riser(x - 1.0, vss_y, y_vss)
         for y in (y_dummy_sinks, y_element_sinks):
@@ -317,8 +323,8 @@ def draw(devices):
     for i in range(PIXELS):
         # followers
         bars = []
-        raw_node = follower(x_raw(i), None, f"raw{i}", bars)
-        sm_node = follower(x_sm(i), None, f"sm{i}", bars)
+        raw_node = follower(x_raw(i), f"raw{i}", bars)
+        sm_node = follower(x_sm(i), f"sm{i}", bars)
         y_in = y_input + follower_in.bar_y
         d.track(y_in, min(bars), max(bars), vias=bars)
         d.label(MET2, f"in{i}", (x_raw(i) + x_sm(i)) / 2, y_in)
