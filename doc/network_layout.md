@@ -72,5 +72,7 @@ must report the mismatch.
   one of them has its body on VDD in the schematic, so the circuit is the same.
 - Mismatch was not simulated on the extraction, and the edge rows of the channel still run on
   the network schematic until the models configuration points at this extraction.
-- The alternative follower sizes (input 50/8, load 24/16, both two fingers) were drawn and run
-  through DRC and LVS in a scratch copy only, to check that the slice follows the constants.
+- The alternative follower sizes (input 50/8, load 24/16, both two fingers) were drawn only in
+  a scratch copy, with the constants and the schematic changed together, to check that the slice
+  follows them. `signoff run signoff/network.toml --only drc,lvs` passed both there, at
+  1219.85 x 61.41 um (74917 um2). The row was not simulated at those sizes.
