@@ -67,7 +67,7 @@ foreach background 1e-11 1e-10 1e-9 1e-8
     set vsrcmin = $&vs
   end
   foreach e 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    let g = v(xch.xnet.xe{$e}.g)
+    let g = v(xch.xnet.xe{$e}_g)
     if g lt $gatemin
       set gatemin = $&g
     end
@@ -105,7 +105,7 @@ foreach index 1 2 3 4 5
     set vsrcmin = $&vs
   end
   foreach e 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    let g = v(xch.xnet.xe{$e}.g)
+    let g = v(xch.xnet.xe{$e}_g)
     if g lt $gatemin
       set gatemin = $&g
     end

@@ -149,13 +149,13 @@ foreach shift $shiftlist
     end
   end
   foreach e 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    let g = v(xnet.xe{$e}.g)
+    let g = v(xnet.xe{$e}_g)
     if g < $gatemin
       set gatemin = $&g
     end
   end
   foreach p 0 15
-    let g = v(xnet.xhalf{$p}.g)
+    let g = v(xnet.xhalf{$p}_g)
     if g < $gatemin
       set gatemin = $&g
     end
@@ -176,13 +176,13 @@ foreach shift -0.1 0.1
   end
   op
   foreach e 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    let g = v(xnet.xe{$e}.g)
+    let g = v(xnet.xe{$e}_g)
     if g < $gatemin
       set gatemin = $&g
     end
   end
   foreach p 0 15
-    let g = v(xnet.xhalf{$p}.g)
+    let g = v(xnet.xhalf{$p}_g)
     if g < $gatemin
       set gatemin = $&g
     end
@@ -204,13 +204,13 @@ foreach mv 20 80 100 120 180 60
   end
   op
   foreach e 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    let g = v(xnet.xe{$e}.g)
+    let g = v(xnet.xe{$e}_g)
     if g < $gatemin
       set gatemin = $&g
     end
   end
   foreach p 0 15
-    let g = v(xnet.xhalf{$p}.g)
+    let g = v(xnet.xhalf{$p}_g)
     if g < $gatemin
       set gatemin = $&g
     end
