@@ -28,23 +28,27 @@ ipd14 pd14 0 1n
 ipd15 pd15 0 1n
 
 * logic lines
-* During the search cal is high and the DAC holds the trial code. In the compare run each address
-* holds for 4 us, 2 us at code + thr and then 2 us at code - thr, as the controller does.
-.param code=32 thr=7 search=1
+* Each pixel takes 4 + settle clock periods of 1 us, counted from the rising edge E0 after which
+* the address changes. The DAC sits at code + thr from E0 and at code - thr from E(2 + settle).
+* Lines switch 5 ns after their edge with 2 ns ramps, as the controller's registers would.
+.param code=32 thr=7 search=1 settle=2
+.param period=1u skew=5n edge=2n
+.param slot={(4 + settle) * period}
+.param high={search > 0.5 ? code : min(code + thr, 63)}
+.param low={search > 0.5 ? code : max(code - thr, 0)}
+.csparam settle={settle} period={period}
 .func bit(value, index) {floor(value / 2^index) - 2 * floor(value / 2^(index + 1))}
-.func pixel(t) {floor(t / 4u)}
-.func trim(t) {search > 0.5 ? code : (t - 4u * pixel(t) < 2u ? min(code + thr, 63) : max(code - thr, 0))}
 vcal cal 0 {vdd * search}
-bd0 d0 0 v = {vdd} * bit(trim(time), 0)
-bd1 d1 0 v = {vdd} * bit(trim(time), 1)
-bd2 d2 0 v = {vdd} * bit(trim(time), 2)
-bd3 d3 0 v = {vdd} * bit(trim(time), 3)
-bd4 d4 0 v = {vdd} * bit(trim(time), 4)
-bd5 d5 0 v = {vdd} * bit(trim(time), 5)
-ba0 a0 0 v = {vdd} * bit(pixel(time), 0)
-ba1 a1 0 v = {vdd} * bit(pixel(time), 1)
-ba2 a2 0 v = {vdd} * bit(pixel(time), 2)
-ba3 a3 0 v = {vdd} * bit(pixel(time), 3)
+vd0 d0 0 pulse({vdd * bit(high, 0)} {vdd * bit(low, 0)} {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
+vd1 d1 0 pulse({vdd * bit(high, 1)} {vdd * bit(low, 1)} {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
+vd2 d2 0 pulse({vdd * bit(high, 2)} {vdd * bit(low, 2)} {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
+vd3 d3 0 pulse({vdd * bit(high, 3)} {vdd * bit(low, 3)} {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
+vd4 d4 0 pulse({vdd * bit(high, 4)} {vdd * bit(low, 4)} {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
+vd5 d5 0 pulse({vdd * bit(high, 5)} {vdd * bit(low, 5)} {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
+va0 a0 0 pulse(0 {vdd} {slot + skew} {edge} {edge} {slot - edge} {2 * slot})
+va1 a1 0 pulse(0 {vdd} {2 * slot + skew} {edge} {edge} {2 * slot - edge} {4 * slot})
+va2 a2 0 pulse(0 {vdd} {4 * slot + skew} {edge} {edge} {4 * slot - edge} {8 * slot})
+va3 a3 0 pulse(0 {vdd} {8 * slot + skew} {edge} {edge} {8 * slot - edge} {16 * slot})
 vclk clk 0 0
 
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
@@ -71,24 +75,33 @@ foreach weight 32 16 8 4 2 1
 end
 echo "trim_code = $code"
 
-* compares at code + thr and code - thr for every address
+* compares at the controller's instants
+* The bench reads outp - outn in place of the StrongARM at E(1 + settle) and E(3 + settle).
 alterparam code = $code
 alterparam search = 0
 reset
-tran 50n 64u
+let stop = 16 * (4 + settle) * period
+tran 50n $&stop
+let slot = (4 + settle) * period
 foreach pixel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let thigh = 4u * $pixel + 1.9u
-  let tlow = 4u * $pixel + 3.9u
-  meas tran plushigh find v(xch.outp) at=$&thigh
-  meas tran minushigh find v(xch.outn) at=$&thigh
-  meas tran pluslow find v(xch.outp) at=$&tlow
-  meas tran minuslow find v(xch.outn) at=$&tlow
-  meas tran raw find v(xch.rawbus) at=$&thigh
-  meas tran smooth find v(xch.smbus) at=$&thigh
+  let tpos = slot * $pixel + (1 + settle) * period
+  let tneg = slot * $pixel + (3 + settle) * period
+  meas tran plushigh find v(xch.outp) at=$&tpos
+  meas tran minushigh find v(xch.outn) at=$&tpos
+  meas tran pluslow find v(xch.outp) at=$&tneg
+  meas tran minuslow find v(xch.outn) at=$&tneg
+  meas tran rawhigh find v(xch.rawbus) at=$&tpos
+  meas tran smoothhigh find v(xch.smbus) at=$&tpos
+  meas tran rawlow find v(xch.rawbus) at=$&tneg
+  meas tran smoothlow find v(xch.smbus) at=$&tneg
   let pos = plushigh gt minushigh
   let neg = pluslow lt minuslow
-  let resp = 1000 * (raw - smooth)
+  let resp = 1000 * (rawhigh - smoothhigh)
+  let outhigh = 1000 * (plushigh - minushigh)
+  let outlow = 1000 * (pluslow - minuslow)
+  let inlow = 1000 * (rawlow - smoothlow)
   echo "decision pixel $pixel pos $&pos neg $&neg response_mv $&resp"
+  echo "compare pixel $pixel positive_out_mv $&outhigh positive_in_mv $&resp negative_out_mv $&outlow negative_in_mv $&inlow"
 end
 .endc
 .end
