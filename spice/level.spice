@@ -4,8 +4,8 @@
 * A copy, because a block may only use listed cells and its own subcircuits. Keep it device for
 * device equal to network_follower.
 .subckt level_follower in out vsfb VDD VSS
-xin VSS in out out sky130_fd_pr__pfet_01v8_lvt w=50 l=4 nf=2 ad=14.5 as=14.5 pd=51.16 ps=101.16
-xload out vsfb VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=12 nf=2 ad=5.22 as=5.22 pd=19.16 ps=37.16
+xin VSS in out out sky130_fd_pr__pfet_01v8_lvt w=50 l=8 nf=2 ad=14.5 as=14.5 pd=51.16 ps=101.16
+xload out vsfb VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=16 nf=2 ad=6.96 as=6.96 pd=25.16 ps=49.16
 .ends
 
 * level devices with the line driver's gate on its own pin, so a bench can break the loop there

@@ -2,10 +2,10 @@
 
 * source follower, input in its own source-tied well
 .subckt network_follower in out vsfb VDD VSS
-* gm/ID 20, weak inversion at 100 nA; 200 um2 for 0.77 mV sigma, two fingers of 25
-xin VSS in out out sky130_fd_pr__pfet_01v8_lvt w=50 l=4 nf=2 ad=14.5 as=14.5 pd=51.16 ps=101.16
-* 125 nA at W/L 1.5 as the isf diode; gm/ID 18 keeps VSD(sat) near 0.1 V, 216 um2 for 0.4 mV sigma
-xload out vsfb VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=12 nf=2 ad=5.22 as=5.22 pd=19.16 ps=37.16
+* gm/ID 20, weak inversion at 100 nA; 400 um2 for 0.55 mV sigma, two fingers of 25
+xin VSS in out out sky130_fd_pr__pfet_01v8_lvt w=50 l=8 nf=2 ad=14.5 as=14.5 pd=51.16 ps=101.16
+* 125 nA at W/L 1.5 as the isf diode; gm/ID 18 keeps VSD(sat) near 0.1 V, 384 um2 for 0.3 mV sigma
+xload out vsfb VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=16 nf=2 ad=6.96 as=6.96 pd=25.16 ps=49.16
 .ends
 
 * saturating element between nodes a and b
