@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIGHT ?= tests/cases/light_step_100p.txt
 
-.PHONY: all rtl gmid run test clean
+.PHONY: all rtl gmid run test placement-yield clean
 
 all: rtl gmid
 
@@ -20,6 +20,17 @@ run: rtl
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ocore.toml
+
+# 100 mismatch samples at slow, too long for CI
+# The run's status is ignored so that a missed margin row still gives a count. The script fails
+# unless all 100 samples left their logs.
+YIELD_RUN = signoff sim signoff/ocore.toml placement --corner slow --samples 100 -j 3 --out build/placement-yield
+
+placement-yield:
+	rm -rf build/placement-yield
+	-$(YIELD_RUN)
+	$(PYTHON) tools/placement_yield.py build/placement-yield/spec/placement --expect 100 \
+		--command "$(YIELD_RUN)" --out doc/placement_yield.md
 
 clean:
 	rm -rf build
