@@ -9,28 +9,31 @@ iisf isf 0 125n
 iisat vdd isat 25n
 iird vdd ird 1u
 iidac vdd idac 60n
+iilvl ilvl 0 300p
 xbias ipr isf isat ird idac vdd 0 bias
 
-* level reference, through the level block's output impedance
-vref refsrc 0 1.25
-rref refsrc vref 10k
-cref vref 0 64f
+* level block, which sets vref at the corner
+* Only the replica receptor hangs on vsrc here. vref comes from its own mirror and resistor, so it
+* does not depend on the row's load on the line.
+xlevel vsrc vref ilvl ipr isf isat vdd 0 level
+cvsrc vsrc 0 64f
+cvref vref 0 64f
 
 * pixel inputs
-* Pixel 8 carries the ramps, the others sit flat. 270 kOhm stands in for a network follower
-* at 125 nA. The ramps are symmetric about 1.25 V.
+* Pixel 8 carries the ramps and the others sit flat, all riding on vref. The gates draw no DC
+* current, so the sources load vref only while bus capacitance charges. 270 kOhm stands in for a
+* network follower at 125 nA.
 * The coarse ramp runs from -36 to +36 mV during reset, in 3 mV steps within +/-12 mV and 6 mV
 * steps outside. The pixel then sits at +20 mV through calibration to show that the trim ignores
 * it. The fine ramp runs from -7 to +4 mV, in 0.25 mV steps from -2.5 to +1 mV, where the
 * search leaves its residual (between -1 LSB and 0).
-vraw rawsrc 0 pwl(0 1.232 2u 1.232 6u 1.244 14u 1.256 18u 1.268 19u 1.268 20u 1.26
-+ 74u 1.26 75u 1.2465 78u 1.24875 92u 1.2505 94u 1.252)
-vsm smsrc 0 pwl(0 1.268 2u 1.268 6u 1.256 14u 1.244 18u 1.232 19u 1.232 20u 1.24
-+ 74u 1.24 75u 1.2535 78u 1.25125 92u 1.2495 94u 1.248)
+vraw rawsrc vref pwl(0 -0.018 2u -0.018 6u -0.006 14u 0.006 18u 0.018 19u 0.018 20u 0.01
++ 74u 0.01 75u -0.0035 78u -0.00125 92u 0.0005 94u 0.002)
+vsm smsrc vref pwl(0 0.018 2u 0.018 6u 0.006 14u -0.006 18u -0.018 19u -0.018 20u -0.01
++ 74u -0.01 75u 0.0035 78u 0.00125 92u -0.0005 94u -0.002)
 rraw rawsrc raw8 270k
 rsm smsrc sm8 270k
-vflat flatsrc 0 1.25
-rflat flatsrc flat 10k
+rflat vref flat 10k
 
 * address 8
 va0 a0 0 0
@@ -90,7 +93,7 @@ xbufd5 d5 din5 vdd 0 channel_buffer
 
 .control
 set num_threads=1
-save v(q) v(qf) v(rawsrc) v(smsrc) v(rst) v(done) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(vdd)
+save v(q) v(qf) v(vref) v(rawsrc) v(smsrc) v(rst) v(done) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(vdd)
 tran 100n 94u
 
 let vin = v(rawsrc) - v(smsrc)
@@ -122,11 +125,13 @@ meas tran bit2_v find v(din2) at=93u
 meas tran bit3_v find v(din3) at=93u
 meas tran bit4_v find v(din4) at=93u
 meas tran bit5_v find v(din5) at=93u
+meas tran vref_v find v(vref) at=93u
 let code = floor(0.5 + (bit0_v + 2 * bit1_v + 4 * bit2_v + 8 * bit3_v + 16 * bit4_v + 32 * bit5_v) / v(vdd)[0])
 
 echo "offset_before_mv = $&offset_before"
 echo "offset_after_mv = $&offset_after"
 echo "cal_cycles = $&cycles"
 echo "code = $&code"
+echo "vref_v = $&vref_v"
 .endc
 .end
