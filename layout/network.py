@@ -9,8 +9,8 @@ from pathlib import Path
 import gdstk
 
 # device sizes, as in spice/network.spice (w is the total width)
-FOLLOWER_INPUT = {"w": 50, "l": 4, "nf": 2}
-FOLLOWER_LOAD = {"w": 18, "l": 12, "nf": 2}
+FOLLOWER_INPUT = {"w": 50, "l": 8, "nf": 2}
+FOLLOWER_LOAD = {"w": 24, "l": 16, "nf": 2}
 ELEMENT_PMOS = {"w": 4, "l": 2, "nf": 1}
 ELEMENT_SINK = {"w": 2, "l": 16, "nf": 1}
 
