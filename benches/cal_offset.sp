@@ -26,7 +26,7 @@ cvref vref 0 64f
 * The coarse ramp runs from -36 to +36 mV during reset, in 3 mV steps within +/-12 mV and 6 mV
 * steps outside. The pixel then sits at +20 mV through calibration to show that the trim ignores
 * it. The fine ramp runs from -7 to +4 mV, in 0.25 mV steps from -2.5 to +1 mV, where the
-* search leaves its residual (between -1 LSB and 0).
+* search leaves its residual (within half an LSB of zero).
 vraw rawsrc vref pwl(0 -0.018 2u -0.018 6u -0.006 14u 0.006 18u 0.018 19u 0.018 20u 0.01
 + 74u 0.01 75u -0.0035 78u -0.00125 92u 0.0005 94u 0.002)
 vsm smsrc vref pwl(0 0.018 2u 0.018 6u 0.006 14u -0.006 18u -0.018 19u -0.018 20u -0.01
@@ -50,7 +50,7 @@ csmbus smbus 0 10f
 
 * read-out, trim and comparator
 xread rawbus smbus vref calin outp outn ird vdd 0 readout
-xtrim din0 din1 din2 din3 din4 din5 outp outn idac vdd 0 trimdac
+xtrim din0 din1 din2 din3 din4 din5 calin outp outn idac vdd 0 trimdac
 xcmp outp outn clkin q vdd 0 strongarm
 
 * trip detector

@@ -40,7 +40,7 @@ vclk clksrc 0 0
 xbufclk clksrc clkin vdd 0 channel_buffer
 
 xread rawin smin vref calin outp outn ird vdd 0 readout
-xtrim din0 din1 din2 din3 din4 din5 outp outn idac vdd 0 trimdac
+xtrim din0 din1 din2 din3 din4 din5 calin outp outn idac vdd 0 trimdac
 xcmp outp outn clkin q vdd 0 strongarm
 
 .control

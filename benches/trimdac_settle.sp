@@ -18,7 +18,7 @@ vd2 d2 0 0
 vd3 d3 0 0
 vd4 d4 0 0
 vd5 d5 0 {vdd}
-xtrim d0 d1 d2 d3 d4 d5 outp outn idac vdd 0 trimdac
+xtrim d0 d1 d2 d3 d4 d5 0 outp outn idac vdd 0 trimdac
 
 .ic v(idac)=0 v(xtrim.pref)={vdd} v(xtrim.vunit)=0
 

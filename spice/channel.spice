@@ -62,7 +62,7 @@ xbufclk clk clkin VDD VSS channel_buffer
 
 * read-out, trim and comparator
 xread rawbus smbus vref calin outp outn ird VDD VSS readout
-xtrim din0 din1 din2 din3 din4 din5 outp outn idac VDD VSS trimdac
+xtrim din0 din1 din2 din3 din4 din5 calin outp outn idac VDD VSS trimdac
 xcmp outp outn clkin q VDD VSS strongarm
 
 * row wiring, at 0.1 fF/um

@@ -1,5 +1,5 @@
 * OCORE 6-bit trim DAC, binary-weighted current steering
-.subckt trimdac d0 d1 d2 d3 d4 d5 outp outn vdacb VDD VSS
+.subckt trimdac d0 d1 d2 d3 d4 d5 cal outp outn vdacb VDD VSS
 
 * bit inverters
 xinvn0 d0b d0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -38,7 +38,7 @@ xswn5 outn d5b bit5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 * faster and each unit carries 4 nA, which sets the LSB near 0.8 mV.
 xcopy pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pMOS mirror, 6 nA each, deep weak inversion; small gates keep the pref node fast, and their
-* mismatch only scales the LSB
+* mismatch scales the LSB, and with it both compare thresholds
 xpref pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsrc0 vunit pref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpsrc1 vunit pref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -135,6 +135,15 @@ xu5_28 bit5 vunit VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 p
 xu5_29 bit5 vunit VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu5_30 bit5 vunit VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu5_31 bit5 vunit VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* search offset, half a unit on outn while cal is high
+* The search keeps the highest code that leaves outp above outn, so without it the residual lies
+* between 0 and one LSB. Half an LSB during the search only moves it to -0.5 to +0.5 LSB once cal
+* falls, and code + thr and code - thr then sit symmetrically about the trimmed zero. Two unit
+* devices in series make the half unit, so it tracks the unit over corners.
+xswh outn cal half VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xuha half vunit halfmid VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xuhb halfmid vunit VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wiring at 0.1 fF/um
 * the unit line runs about 200 um over the array, the upper bit nodes about 50 um

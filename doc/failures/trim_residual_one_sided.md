@@ -14,3 +14,12 @@ during the compares (or the other way round), for example a half unit switched b
 DAC has no cal input, and its ports are fixed by the channel top, so the fix needs a cal pin on the
 DAC in the channel top, or a controller that compares at code + thr and code - thr + 1, which puts
 both thresholds on average half an LSB inside thr.
+
+## Fix
+
+The trim DAC now has a cal input. While cal is high, half a unit (two unit devices in series,
+0.53 of a unit at tt, slow and fast in a DC probe of the DAC alone) sinks from outn. The search
+then ends where the residual without it lies between -0.5 and +0.5 LSB, and the half unit is off
+during the compares. `signoff sim signoff/ocore.toml cal_offset --corner tt --samples 30`
+(schematic) gives an offset after trim of -1.10 to 0.78 mV at 3 sigma, mean -0.16 mV, against a
+mean near -0.4 mV before.
