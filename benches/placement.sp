@@ -31,7 +31,7 @@ ipd15 pd15 0 1n
 * Each pixel takes 4 + settle clock periods of 1 us, counted from the rising edge E0 after which
 * the address changes. The DAC sits at code + thr from E0 and at code - thr from E(2 + settle).
 * Lines switch 5 ns after their edge with 2 ns ramps, as the controller's registers would.
-.param code=32 thr=7 search=1 settle=6
+.param code=32 thr=8 search=1 settle=6
 .param period=1u skew=5n edge=2n
 .param slot={(4 + settle) * period}
 .param high={search > 0.5 ? code : min(code + thr, 63)}
