@@ -1,12 +1,18 @@
 // Co-simulation wrapper: one input and one output vector for ngspice's d_cosim.
 `timescale 1ns / 1ps
 
-module ocore_cosim (
+module ocore_cosim #(
+    parameter int SETTLE_CYCLES = 6,
+    parameter int HOLD_CYCLES = 5000
+) (
     input  wire [6:0]  inputs,
     output wire [10:0] outputs
 );
 
-  ocore_ctrl control (
+  ocore_ctrl #(
+      .SETTLE_CYCLES(SETTLE_CYCLES),
+      .HOLD_CYCLES(HOLD_CYCLES)
+  ) control (
       .clk(inputs[0]),
       .rst_n(inputs[1]),
       .cmp(inputs[2]),

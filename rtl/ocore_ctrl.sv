@@ -1,12 +1,14 @@
 // Trim search and edge decisions of the OCORE read-out.
 // After reset release the controller waits for the bias lines to settle, then shorts the read-out
-// inputs and finds the 6-bit trim code MSB first, one settling cycle before each compare. It then
-// compares the addressed pixel at code + thr and code - thr, over and over, and flags positive and
-// negative edges, with a valid pulse once both flags of a pair are fresh.
+// inputs and finds the 6-bit trim code MSB first. After cal_done it holds valid low while the row
+// settles from power-up, then compares the addressed pixel at code + thr and at code - thr, pair
+// after pair, with a valid pulse once both flags of a pair are fresh.
 `timescale 1ns / 1ps
 
 module ocore_ctrl #(
-    parameter int WAIT_CYCLES = 40
+    parameter int WAIT_CYCLES = 40,
+    parameter int SETTLE_CYCLES = 6,
+    parameter int HOLD_CYCLES = 5000
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -21,20 +23,24 @@ module ocore_ctrl #(
 );
 
   localparam logic [5:0] MID_CODE = 6'b100000;
+  localparam int PAIR_CYCLES = 4 + SETTLE_CYCLES;
+  localparam int COUNT_BITS = $clog2(WAIT_CYCLES > HOLD_CYCLES ? WAIT_CYCLES + 1 : HOLD_CYCLES + 1);
+  localparam int PHASE_BITS = $clog2(PAIR_CYCLES);
 
   typedef enum logic [1:0] {
     WAIT,
     SEARCH,
+    HOLD,
     SCAN
   } state_t;
 
   state_t state;
   logic [1:0] reset_sync;
   logic reset_n;
-  logic [5:0] wait_count;
+  logic [COUNT_BITS-1:0] count;
   logic [5:0] code;
   logic [2:0] bit_index;
-  logic [1:0] phase;
+  logic [PHASE_BITS-1:0] phase;
   logic cmp_sampled;
 
   // reset: asserted at once, released on the clock
@@ -62,25 +68,25 @@ module ocore_ctrl #(
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      state      <= WAIT;
-      wait_count <= '0;
-      code       <= '0;
-      bit_index  <= 3'd5;
-      phase      <= '0;
-      dac        <= MID_CODE;
-      cal        <= 1'b0;
-      cal_done   <= 1'b0;
-      edge_pos   <= 1'b0;
-      edge_neg   <= 1'b0;
-      valid      <= 1'b0;
+      state     <= WAIT;
+      count     <= '0;
+      code      <= '0;
+      bit_index <= 3'd5;
+      phase     <= '0;
+      dac       <= MID_CODE;
+      cal       <= 1'b0;
+      cal_done  <= 1'b0;
+      edge_pos  <= 1'b0;
+      edge_neg  <= 1'b0;
+      valid     <= 1'b0;
     end else begin
       valid <= 1'b0;
       case (state)
 
         // bias settling
         WAIT: begin
-          wait_count <= wait_count + 1'b1;
-          if (wait_count == 6'(WAIT_CYCLES - 1)) begin
+          count <= count + 1'b1;
+          if (count == COUNT_BITS'(WAIT_CYCLES - 1)) begin
             state     <= SEARCH;
             cal       <= 1'b1;
             code      <= '0;
@@ -99,7 +105,8 @@ module ocore_ctrl #(
             code  <= kept;
             phase <= '0;
             if (bit_index == 0) begin
-              state    <= SCAN;
+              state    <= HOLD;
+              count    <= '0;
               cal      <= 1'b0;
               cal_done <= 1'b1;
               dac      <= offset_code(kept, thr, 1'b1);
@@ -110,17 +117,28 @@ module ocore_ctrl #(
           end
         end
 
-        // edge compares: code + thr, then code - thr
+        // The receptors settle from the start-up only after cal_done releases them, so no
+        // compare counts until the row has had HOLD_CYCLES to get there.
+        HOLD: begin
+          count <= count + 1'b1;
+          if (count == COUNT_BITS'(HOLD_CYCLES - 1)) begin
+            state <= SCAN;
+            phase <= '0;
+          end
+        end
+
+        // edge compares: settling, code + thr, then code - thr
         SCAN: begin
           phase <= phase + 1'b1;
-          if (phase == 2'd1) begin
+          if (phase == PHASE_BITS'(SETTLE_CYCLES + 1)) begin
             edge_pos <= cmp_sampled;
             dac      <= offset_code(code, thr, 1'b0);
           end
-          if (phase == 2'd3) begin
+          if (phase == PHASE_BITS'(PAIR_CYCLES - 1)) begin
             edge_neg <= !cmp_sampled;
             valid    <= 1'b1;
             dac      <= offset_code(code, thr, 1'b1);
+            phase    <= '0;
           end
         end
 
