@@ -41,7 +41,7 @@ va2 a2 0 0
 va3 a3 0 0
 
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal vdd d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
 
 .control
 set gatemin = 10

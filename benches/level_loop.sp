@@ -28,37 +28,37 @@ cvref vref 0 64f
 
 * row of receptors, all lit alike
 ilight0 pd0 0 1e-11
-xrec0 pd0 out0 vsrc ipr vdd 0 receptor
+xrec0 pd0 out0 vsrc ipr 0 vdd 0 receptor
 ilight1 pd1 0 1e-11
-xrec1 pd1 out1 vsrc ipr vdd 0 receptor
+xrec1 pd1 out1 vsrc ipr 0 vdd 0 receptor
 ilight2 pd2 0 1e-11
-xrec2 pd2 out2 vsrc ipr vdd 0 receptor
+xrec2 pd2 out2 vsrc ipr 0 vdd 0 receptor
 ilight3 pd3 0 1e-11
-xrec3 pd3 out3 vsrc ipr vdd 0 receptor
+xrec3 pd3 out3 vsrc ipr 0 vdd 0 receptor
 ilight4 pd4 0 1e-11
-xrec4 pd4 out4 vsrc ipr vdd 0 receptor
+xrec4 pd4 out4 vsrc ipr 0 vdd 0 receptor
 ilight5 pd5 0 1e-11
-xrec5 pd5 out5 vsrc ipr vdd 0 receptor
+xrec5 pd5 out5 vsrc ipr 0 vdd 0 receptor
 ilight6 pd6 0 1e-11
-xrec6 pd6 out6 vsrc ipr vdd 0 receptor
+xrec6 pd6 out6 vsrc ipr 0 vdd 0 receptor
 ilight7 pd7 0 1e-11
-xrec7 pd7 out7 vsrc ipr vdd 0 receptor
+xrec7 pd7 out7 vsrc ipr 0 vdd 0 receptor
 ilight8 pd8 0 1e-11
-xrec8 pd8 out8 vsrc ipr vdd 0 receptor
+xrec8 pd8 out8 vsrc ipr 0 vdd 0 receptor
 ilight9 pd9 0 1e-11
-xrec9 pd9 out9 vsrc ipr vdd 0 receptor
+xrec9 pd9 out9 vsrc ipr 0 vdd 0 receptor
 ilight10 pd10 0 1e-11
-xrec10 pd10 out10 vsrc ipr vdd 0 receptor
+xrec10 pd10 out10 vsrc ipr 0 vdd 0 receptor
 ilight11 pd11 0 1e-11
-xrec11 pd11 out11 vsrc ipr vdd 0 receptor
+xrec11 pd11 out11 vsrc ipr 0 vdd 0 receptor
 ilight12 pd12 0 1e-11
-xrec12 pd12 out12 vsrc ipr vdd 0 receptor
+xrec12 pd12 out12 vsrc ipr 0 vdd 0 receptor
 ilight13 pd13 0 1e-11
-xrec13 pd13 out13 vsrc ipr vdd 0 receptor
+xrec13 pd13 out13 vsrc ipr 0 vdd 0 receptor
 ilight14 pd14 0 1e-11
-xrec14 pd14 out14 vsrc ipr vdd 0 receptor
+xrec14 pd14 out14 vsrc ipr 0 vdd 0 receptor
 ilight15 pd15 0 1e-11
-xrec15 pd15 out15 vsrc ipr vdd 0 receptor
+xrec15 pd15 out15 vsrc ipr 0 vdd 0 receptor
 
 * network on the receptor outputs
 xnet out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15

@@ -48,7 +48,7 @@ ba3 a3 0 v = {vdd} * bit(pixel(time), 3)
 vclk clk 0 0
 
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal vdd d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
 
 * The controller's search and compares are repeated on the analog channel alone, with the sign
 * of outp - outn standing in for the StrongARM. Its own offset is trimmed out by the same search

@@ -27,7 +27,7 @@ ilight pd 0 {iph}
 istep pd 0 pwl(0 0 {10*tscale} 0 {10.1*tscale} {0.25*iph})
 
 * receptor, loop broken at the feedback gate
-xrec pd out fbg vsrc ipr vdd 0 receptor_open
+xrec pd out fbg vsrc ipr 0 vdd 0 receptor_open
 vinj fbg out dc 0 ac 0
 iinj 0 fbg dc 0 ac 0
 
@@ -41,7 +41,7 @@ csm sm 0 20f
 * The source current is the leakage of the pd node, photodiode and feedback source junction.
 edark pdcopy 0 pd 0 1
 esrc srccopy 0 vsrc 0 1
-xdark pdcopy outcopy 0 srccopy ipr vdd 0 receptor_open
+xdark pdcopy outcopy 0 srccopy ipr 0 vdd 0 receptor_open
 
 .control
 set num_threads=1

@@ -12,28 +12,28 @@ xp2 out mid VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.48
 .ends
 
 .subckt channel pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl VDD VSS
++ a0 a1 a2 a3 cal caldone d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl VDD VSS
 
 * bias reference
 xbias ipr isf isat ird idac VDD VSS bias
 
 * receptors
-xrec0 pd0 out0 vsrc ipr VDD VSS receptor
-xrec1 pd1 out1 vsrc ipr VDD VSS receptor
-xrec2 pd2 out2 vsrc ipr VDD VSS receptor
-xrec3 pd3 out3 vsrc ipr VDD VSS receptor
-xrec4 pd4 out4 vsrc ipr VDD VSS receptor
-xrec5 pd5 out5 vsrc ipr VDD VSS receptor
-xrec6 pd6 out6 vsrc ipr VDD VSS receptor
-xrec7 pd7 out7 vsrc ipr VDD VSS receptor
-xrec8 pd8 out8 vsrc ipr VDD VSS receptor
-xrec9 pd9 out9 vsrc ipr VDD VSS receptor
-xrec10 pd10 out10 vsrc ipr VDD VSS receptor
-xrec11 pd11 out11 vsrc ipr VDD VSS receptor
-xrec12 pd12 out12 vsrc ipr VDD VSS receptor
-xrec13 pd13 out13 vsrc ipr VDD VSS receptor
-xrec14 pd14 out14 vsrc ipr VDD VSS receptor
-xrec15 pd15 out15 vsrc ipr VDD VSS receptor
+xrec0 pd0 out0 vsrc ipr start VDD VSS receptor
+xrec1 pd1 out1 vsrc ipr start VDD VSS receptor
+xrec2 pd2 out2 vsrc ipr start VDD VSS receptor
+xrec3 pd3 out3 vsrc ipr start VDD VSS receptor
+xrec4 pd4 out4 vsrc ipr start VDD VSS receptor
+xrec5 pd5 out5 vsrc ipr start VDD VSS receptor
+xrec6 pd6 out6 vsrc ipr start VDD VSS receptor
+xrec7 pd7 out7 vsrc ipr start VDD VSS receptor
+xrec8 pd8 out8 vsrc ipr start VDD VSS receptor
+xrec9 pd9 out9 vsrc ipr start VDD VSS receptor
+xrec10 pd10 out10 vsrc ipr start VDD VSS receptor
+xrec11 pd11 out11 vsrc ipr start VDD VSS receptor
+xrec12 pd12 out12 vsrc ipr start VDD VSS receptor
+xrec13 pd13 out13 vsrc ipr start VDD VSS receptor
+xrec14 pd14 out14 vsrc ipr start VDD VSS receptor
+xrec15 pd15 out15 vsrc ipr start VDD VSS receptor
 
 * level loop
 xlevel vsrc vref ilvl ipr isf isat VDD VSS level
@@ -59,6 +59,11 @@ xbufd3 d3 din3 VDD VSS channel_buffer
 xbufd4 d4 din4 VDD VSS channel_buffer
 xbufd5 d5 din5 VDD VSS channel_buffer
 xbufclk clk clkin VDD VSS channel_buffer
+xbufdone caldone donein VDD VSS channel_buffer
+
+* receptor start-up, parked until cal_done
+xstartn start donein VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstartp start donein VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * read-out, trim and comparator
 xread rawbus smbus vref calin outp outn ird VDD VSS readout
@@ -66,9 +71,10 @@ xtrim din0 din1 din2 din3 din4 din5 outp outn idac VDD VSS trimdac
 xcmp outp outn clkin q VDD VSS strongarm
 
 * row wiring, at 0.1 fF/um
-* vsrc and vref run the 640 um row, the buses from the multiplexers to the read-out about 100 um
+* vsrc, vref and start run the 640 um row, the buses from the multiplexers to the read-out about 100 um
 cvsrc vsrc VSS 64f
 cvref vref VSS 64f
+cstart start VSS 64f
 crawbus rawbus VSS 10f
 csmbus smbus VSS 10f
 .ends

@@ -12,7 +12,8 @@ xload out vsfb VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=12 nf=2 ad=5.22 as=5.22 pd
 .subckt level_open vsrc vref ilvl vprb vsfb vsatb amp drvg VDD VSS
 
 * replica receptor, lit by the bench current sunk from ilvl, which is its photodiode node
-xrep ilvl rout vsrc vprb VDD VSS receptor
+* Its start-up switch stays off, so the loop regulates vsrc while the row is parked.
+xrep ilvl rout vsrc vprb VSS VDD VSS receptor
 
 * replica network follower, its node wired as a pixel's
 xfol rout node vsfb VDD VSS level_follower

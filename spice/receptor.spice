@@ -1,7 +1,7 @@
 * OCORE photoreceptor, source-follower feedback loop
 
 * receptor devices with the feedback gate on its own pin, so a bench can break the loop there
-.subckt receptor_open pd out fbg vsrc vprb VDD VSS
+.subckt receptor_open pd out fbg vsrc vprb start VDD VSS
 
 * photodiode, n-well on substrate, 1 x 1 um
 * Kept small because its perimeter leaks about 0.17 pA/um at 70 C, and 10 x 10 um leaked 8 pA.
@@ -16,12 +16,19 @@ xload out vprb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4
 * feedback, W/L 20 for stack headroom; gm/ID above 30 from 10 pA to 10 nA; 20 um2 for 1.2 mV sigma
 xfb VDD fbg pd VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* start-up switch, out to vsrc while start is high
+* Parking out on vsrc keeps the feedback device off through the supply ramp, so pd never charges
+* high, and the load current keeps flowing into vsrc as it will in operation. A switch to VSS
+* would take 3.2 uA off the level loop and hand it back as a step at release, and the bump on
+* vsrc would leave every pd node high again. Long and narrow for little leakage into out.
+xstart out start vsrc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Miller capacitor across the amplifier, about 30 fF of MiM
 * It makes pd the dominant pole at every light level, so the crossover follows the photocurrent
 * and stays under the output pole up to 10 nA.
 xcm out pd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 .ends
 
-.subckt receptor pd out vsrc vprb VDD VSS
-xcore pd out out vsrc vprb VDD VSS receptor_open
+.subckt receptor pd out vsrc vprb start VDD VSS
+xcore pd out out vsrc vprb start VDD VSS receptor_open
 .ends

@@ -106,3 +106,51 @@ def test_main_prints_right_and_window(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "right = 1" in out
     assert "window_mv = 7.5" in out
+
+
+def dim_text(flags):
+    return log_text(flags).replace("decision pixel", "decision_dim pixel")
+
+
+def test_the_dim_set_is_read_apart_from_the_first():
+    dim = step_flags()
+    dim[9] = (1, 0)
+    text = log_text(step_flags()) + dim_text(dim)
+    assert decisions.wrong_decisions(decisions.read_decisions(text), {8}, {7}) == 0
+    assert decisions.wrong_decisions(decisions.read_decisions(text, decisions.DIM), {8}, {7}) == 1
+
+
+def test_either_set_may_come_first_in_the_log():
+    dim = step_flags()
+    dim[7], dim[8] = dim[8], dim[7]
+    first_then_dim = log_text(step_flags()) + dim_text(dim)
+    dim_then_first = dim_text(dim) + log_text(step_flags())
+    for text in (first_then_dim, dim_then_first):
+        assert decisions.wrong_decisions(decisions.read_decisions(text, decisions.DIM), {8}, {7}) == 2
+        assert decisions.wrong_decisions(decisions.read_decisions(text), {8}, {7}) == 0
+
+
+def test_garbled_dim_line_fails():
+    text = log_text(step_flags()) + dim_text(step_flags()).replace("decision_dim pixel 5 pos 0", "decision_dim pixel 5 pos ?")
+    with pytest.raises(decisions.DecisionError):
+        decisions.read_decisions(text, decisions.DIM)
+
+
+def test_main_prints_the_dim_count(tmp_path, capsys):
+    dim = step_flags()
+    dim[9] = (1, 0)
+    dim[10] = (1, 0)
+    dim[8] = (0, 0)
+    log = tmp_path / "run.log"
+    log.write_text(log_text(step_flags()) + dim_text(dim))
+    decisions.main(["--log", str(log), "--positive", "8", "--negative", "7", "--dim"])
+    out = capsys.readouterr().out
+    assert "wrong_decisions = 0" in out
+    assert "wrong_decisions_dim = 3" in out
+
+
+def test_a_missing_dim_set_fails_when_asked_for(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(log_text(step_flags()))
+    with pytest.raises(SystemExit, match="no 'decision_dim' lines"):
+        decisions.main(["--log", str(log), "--positive", "8", "--negative", "7", "--dim"])

@@ -7,19 +7,22 @@ import sys
 from benchlog import read_log
 
 PIXELS = 16
-LINE = re.compile(r"^decision pixel (\d+) pos (\S+) neg (\S+) response_mv (\S+)\s*$")
+FIRST = "decision"
+DIM = "decision_dim"
 
 
 class DecisionError(ValueError):
     pass
 
 
-def read_decisions(text):
+def read_decisions(text, label=FIRST):
+    """Each pixel's (pos, neg, response in mV) from the lines that start with label."""
+    line_format = re.compile(rf"^{re.escape(label)} pixel (\d+) pos (\S+) neg (\S+) response_mv (\S+)\s*$")
     rows = {}
     for line in text.splitlines():
-        if not line.startswith("decision "):
+        if not line.startswith(label + " "):
             continue
-        match = LINE.match(line.strip())
+        match = line_format.match(line.strip())
         if not match:
             raise DecisionError(f"unreadable decision line: {line!r}")
         pixel = int(match.group(1))
@@ -32,9 +35,11 @@ def read_decisions(text):
         if pixel in rows:
             raise DecisionError(f"pixel {pixel} is decided twice")
         rows[pixel] = (int(positive), int(negative), response)
+    if not rows:
+        raise DecisionError(f"no '{label}' lines")
     missing = sorted(set(range(PIXELS)) - set(rows))
     if missing:
-        raise DecisionError(f"no decision for pixels {missing}")
+        raise DecisionError(f"no {label} for pixels {missing}")
     extra = sorted(set(rows) - set(range(PIXELS)))
     if extra:
         raise DecisionError(f"decisions for pixels outside the row: {extra}")
@@ -60,17 +65,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--positive", type=int, nargs="*", default=[], help="pixels that must be positive edges")
     parser.add_argument("--negative", type=int, nargs="*", default=[], help="pixels that must be negative edges")
+    parser.add_argument("--dim", action="store_true", help="also judge the second power-up's set (decision_dim lines)")
     parser.add_argument("--log", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
     options = parser.parse_args(argv)
     log, text = read_log(options.log, "decisions")
     try:
         rows = read_decisions(text)
+        dim_rows = read_decisions(text, DIM) if options.dim else None
     except DecisionError as error:
         raise SystemExit(f"decisions: {log}: {error}")
     positive, negative = set(options.positive), set(options.negative)
     wrong = wrong_decisions(rows, positive, negative)
     print(f"wrong_decisions = {wrong}")
     print(f"right = {int(wrong == 0)}")
+    if dim_rows is not None:
+        print(f"wrong_decisions_dim = {wrong_decisions(dim_rows, positive, negative)}")
     lobe, other = margins(rows, positive, negative)
     if lobe is not None and other is not None:
         print(f"lobe_min_mv = {lobe:.6g}")
