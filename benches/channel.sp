@@ -1,4 +1,4 @@
-OCORE channel from a supply ramp: calibration, then one scan of the row
+OCORE channel from a supply ramp: calibration, the power-up hold, then one scan of the row, twice
 .include spice/channel.spice
 
 * light pattern
@@ -8,61 +8,86 @@ OCORE channel from a supply ramp: calibration, then one scan of the row
 
 .param period=1u thr=7
 
-* supply and bias currents: power-up, then a power cycle at 572 us
+* controller timing
+* hold is the product's HOLD_CYCLES. The bench runs a controller built with HOLD_CYCLES = 4
+* (build/rtl/ocore_ctrl_bench.vvp) and stops the clock for the other hold - 4 periods, so the
+* analog row gets exactly the product's time before the first compare. The row's settling in
+* that time is shown by the startup bench.
+.param hold=5000 benchhold=4 pair=10
+.param gap={(hold-benchhold)*period}
+
+* instants on the 1 us clock grid
+* Reset released at 15 us gives cal_done on the edge at 68 us. The clock stops in its low phase
+* after the first hold edge and resumes in the same phase. The second power-up starts once the
+* first scan is over, and its reset is released 26 us later on the same grid.
+.param done1=68u
+.param stop1={done1+1.75u}
+.param down={done1+hold*period+(16*pair+15)*period}
+.param release2={down+26u}
+.param done2={release2+53u}
+.param stop2={done2+1.75u}
+.param tstop={done2+hold*period+(16*pair+5)*period}
+.csparam hold={hold}
+.csparam pair={pair}
+.csparam done1={done1}
+.csparam down={down}
+.csparam done2={done2}
+.csparam tstop={tstop}
+
+* supply and bias currents: power-up, then a power cycle at down
 * The bias currents ramp with the supply, so no bench source forces an unpowered node.
-vdd vdd 0 pwl(0 0 10u {vdd} 573u {vdd} 578u 0 583u 0 593u {vdd})
-iipr ipr 0 pwl(0 0 10u 200n 573u 200n 578u 0 583u 0 593u 200n)
-iisf isf 0 pwl(0 0 10u 125n 573u 125n 578u 0 583u 0 593u 125n)
-iisat vdd isat pwl(0 0 10u 25n 573u 25n 578u 0 583u 0 593u 25n)
-iird vdd ird pwl(0 0 10u 1u 573u 1u 578u 0 583u 0 593u 1u)
-iidac vdd idac pwl(0 0 10u 60n 573u 60n 578u 0 583u 0 593u 60n)
-iilvl ilvl 0 pwl(0 0 10u 300p 573u 300p 578u 0 583u 0 593u 300p)
+vdd vdd 0 pwl(0 0 10u {vdd} {down+1u} {vdd} {down+6u} 0 {down+11u} 0 {down+21u} {vdd})
+iipr ipr 0 pwl(0 0 10u 200n {down+1u} 200n {down+6u} 0 {down+11u} 0 {down+21u} 200n)
+iisf isf 0 pwl(0 0 10u 125n {down+1u} 125n {down+6u} 0 {down+11u} 0 {down+21u} 125n)
+iisat vdd isat pwl(0 0 10u 25n {down+1u} 25n {down+6u} 0 {down+11u} 0 {down+21u} 25n)
+iird vdd ird pwl(0 0 10u 1u {down+1u} 1u {down+6u} 0 {down+11u} 0 {down+21u} 1u)
+iidac vdd idac pwl(0 0 10u 60n {down+1u} 60n {down+6u} 0 {down+11u} 0 {down+21u} 60n)
+iilvl ilvl 0 pwl(0 0 10u 300p {down+1u} 300p {down+6u} 0 {down+11u} 0 {down+21u} 300p)
 
 * photocurrents
-* Pixel 0, addressed during calibration, is dimmed to 10 pA for the second power-up.
-ipd0 pd0 0 pwl(0 {iph0} 572u {iph0} 572.1u 10p)
-ipd1 pd1 0 {iph1}
-ipd2 pd2 0 {iph2}
-ipd3 pd3 0 {iph3}
-ipd4 pd4 0 {iph4}
-ipd5 pd5 0 {iph5}
-ipd6 pd6 0 {iph6}
-ipd7 pd7 0 {iph7}
-ipd8 pd8 0 {iph8}
-ipd9 pd9 0 {iph9}
-ipd10 pd10 0 {iph10}
-ipd11 pd11 0 {iph11}
-ipd12 pd12 0 {iph12}
-ipd13 pd13 0 {iph13}
-ipd14 pd14 0 {iph14}
-ipd15 pd15 0 {iph15}
+* While the supply is off the row is dimmed to a 10:1 step on 10 pA for the second power-up.
+ipd0 pd0 0 pwl(0 {iph0} {down+6u} {iph0} {down+6.1u} 10p)
+ipd1 pd1 0 pwl(0 {iph1} {down+6u} {iph1} {down+6.1u} 10p)
+ipd2 pd2 0 pwl(0 {iph2} {down+6u} {iph2} {down+6.1u} 10p)
+ipd3 pd3 0 pwl(0 {iph3} {down+6u} {iph3} {down+6.1u} 10p)
+ipd4 pd4 0 pwl(0 {iph4} {down+6u} {iph4} {down+6.1u} 10p)
+ipd5 pd5 0 pwl(0 {iph5} {down+6u} {iph5} {down+6.1u} 10p)
+ipd6 pd6 0 pwl(0 {iph6} {down+6u} {iph6} {down+6.1u} 10p)
+ipd7 pd7 0 pwl(0 {iph7} {down+6u} {iph7} {down+6.1u} 10p)
+ipd8 pd8 0 pwl(0 {iph8} {down+6u} {iph8} {down+6.1u} 100p)
+ipd9 pd9 0 pwl(0 {iph9} {down+6u} {iph9} {down+6.1u} 100p)
+ipd10 pd10 0 pwl(0 {iph10} {down+6u} {iph10} {down+6.1u} 100p)
+ipd11 pd11 0 pwl(0 {iph11} {down+6u} {iph11} {down+6.1u} 100p)
+ipd12 pd12 0 pwl(0 {iph12} {down+6u} {iph12} {down+6.1u} 100p)
+ipd13 pd13 0 pwl(0 {iph13} {down+6u} {iph13} {down+6.1u} 100p)
+ipd14 pd14 0 pwl(0 {iph14} {down+6u} {iph14} {down+6.1u} 100p)
+ipd15 pd15 0 pwl(0 {iph15} {down+6u} {iph15} {down+6.1u} 100p)
 
 * clock and reset, 1 kOhm drivers with 2 ns edges
-* The clock is held low from 74.75 us to 500.75 us, in its low phase, while the row settles
-* from the supply ramp. The controller and comparator only wait, and the run is cut by two thirds.
 vclk clkfree 0 pulse(0 {vdd} 12u 2n 2n {period/2-2n} {period})
-bclk clksrc 0 v = (time < 74.75u || time > 500.75u) ? v(clkfree) : 0
+bclk clksrc 0 v = ((time > {stop1} && time < {stop1+gap}) || (time > {stop2} && time < {stop2+gap})) ? 0 : v(clkfree)
 rclk clksrc clk 1k
-vrst rstsrc 0 pwl(0 0 15u 0 15.002u {vdd} 572u {vdd} 572.002u 0 598u 0 598.002u {vdd})
+vrst rstsrc 0 pwl(0 0 15u 0 15.002u {vdd} {down} {vdd} {down+2n} 0 {release2} 0 {release2+2n} {vdd})
 rrst rstsrc rst 1k
 
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal caldone d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
 
 * controller, co-simulated
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ocore_ctrl.vvp"]
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ocore_ctrl_bench.vvp"]
 vthr3 thr3 0 {vdd*floor(thr/8)}
 vthr2 thr2 0 {vdd*(floor(thr/4)-2*floor(thr/8))}
 vthr1 thr1 0 {vdd*(floor(thr/2)-2*floor(thr/4))}
 vthr0 thr0 0 {vdd*(thr-2*floor(thr/2))}
 ain [thr3 thr2 thr1 thr0 q rst clk] [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk] tologic
 actrl [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk] [dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
-aout [dcal dd5 dd4 dd3 dd2 dd1 dd0] [calsrc d5src d4src d3src d2src d1src d0src] toanalog
-aflags [dvalid dneg dpos ddone] [valid edgeneg edgepos caldone] toanalog
+aout [ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] [donesrc calsrc d5src d4src d3src d2src d1src d0src] toanalog
+aflags [dvalid dneg dpos] [valid edgeneg edgepos] toanalog
 
 * logic lines into the channel, 1 kOhm and 20 fF of wiring each
+rdone donesrc caldone 1k
 rcal calsrc cal 1k
 rd0 d0src d0 1k
 rd1 d1src d1 1k
@@ -70,6 +95,7 @@ rd2 d2src d2 1k
 rd3 d3src d3 1k
 rd4 d4src d4 1k
 rd5 d5src d5 1k
+cdone caldone 0 20f
 ccal cal 0 20f
 cd0 d0 0 20f
 cd1 d1 0 20f
@@ -93,23 +119,31 @@ ra1 a1src a1 10k
 ra2 a2src a2 10k
 ra3 a3src a3 10k
 
-* KLU takes about a third off the run time here.
+* KLU takes about a third off the run time here. The 250 ns step limit keeps the 10 ms run short,
+* since ngspice would otherwise cap every step at the 20 ns print step; the clock and logic edges
+* are breakpoints, so the compares are still resolved.
 .options klu
 
 .control
 save v(vdd) v(caldone) v(valid) v(edgepos) v(edgeneg) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd)
-+ v(xch.rawbus) v(xch.smbus) v(xch.vsrc) v(xch.vref)
-* The receptors can discharge their photodiode nodes only by the photocurrent after the supply
-* ramp, so the row needs about 400 us at 100 pA (tt) and about 500 us at slow before it is read.
-tran 20n 656u
++ v(a0) v(a1) v(a2) v(a3) v(xch.rawbus) v(xch.smbus) v(xch.vsrc) v(xch.vref)
+tran 20n $&tstop 0 250n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
-* trim codes of both power-ups
-* The DAC holds code + thr for the two cycles after cal_done, then code - thr.
-foreach start 0 590u
-  meas tran tdone when v(caldone)=$&half rise=1 td=$start
+foreach run 1 2
+  if $run = 1
+    let from = done1 - 5u
+    set label = decision
+  else
+    let from = done2 - 5u
+    set label = decision_dim
+  end
+
+  * trim code, from code + thr on the hold and code - thr before the first valid
+  meas tran tdone when v(caldone)=$&half rise=1 td=$&from
+  meas tran tfirst when v(valid)=$&half rise=1 td=$&tdone
   let thigh = tdone + 0.5u
-  let tlow = tdone + 2.5u
+  let tlow = tfirst - 0.5u
   let high = 0
   let low = 0
   foreach bit 0 1 2 3 4 5
@@ -122,47 +156,62 @@ foreach start 0 590u
       let low = low + 2^$bit
     end
   end
-  if $start = 0
+
+  * valid pulses inside the hold, each one clock period wide
+  let tholdend = tdone + hold * 1u
+  meas tran validarea integ v(valid) from=$&tdone to=$&tholdend
+  let early = floor(0.5 + validarea / (2 * half * 1u))
+
+  * the first full scan after the hold, read on each valid
+  * The pixel is the address on the lines just before valid, since the address moves after it.
+  foreach pulse 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    meas tran tvalid when v(valid)=$&half rise=$pulse td=$&tdone
+    let tread = tvalid + 100n
+    let tinput = tvalid - 100n
+    let pixelv = 0
+    foreach bit 0 1 2 3
+      meas tran abit find v(a{$bit}) at=$&tinput
+      if abit gt half
+        let pixelv = pixelv + 2^$bit
+      end
+    end
+    set pixel = $&pixelv
+    meas tran pos find v(edgepos) at=$&tread
+    meas tran neg find v(edgeneg) at=$&tread
+    meas tran resp find v(xch.rawbus) at=$&tinput
+    meas tran base find v(xch.smbus) at=$&tinput
+    let respmv = 1000 * (resp - base)
+    let posbit = pos gt half
+    let negbit = neg gt half
+    echo "$label pixel $pixel pos $&posbit neg $&negbit response_mv $&respmv"
+  end
+
+  if $run = 1
     let cycles = (tdone - 15u) / 1u
     let code = (high + low) / 2
+    let early1 = early
+    let tscan = tfirst
   else
     let code2 = (high + low) / 2
+    let early2 = early
   end
 end
+
 echo "cal_cycles = $&cycles"
 echo "trim_code = $&code"
 
-* second power-up with the addressed pixel at 10 pA
-* Calibration runs on vref, so the dim pixel must not move the trim code.
+* second power-up on the dim row
+* Calibration runs on vref, so the dim row must not move the trim code.
 let shift = abs(code2 - code)
 echo "trim_code_dim = $&code2"
 echo "code_shift = $&shift"
 
-* decisions of the scan after the clock resumes, read on each valid
-* Valid 1 ends the first pair before the pause, and the pair of valid 2 straddles it, so valids
-* 3 to 18 give one fresh scan, from pixel 2 round to pixel 1.
-foreach pulse 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-  let pixelv = $pulse - 1 - 16 * floor(($pulse - 1) / 16)
-  set pixel = $&pixelv
-  meas tran tvalid when v(valid)=$&half rise=$pulse
-  if $pulse = 3
-    let tscan = tvalid
-  end
-  let tread = tvalid + 100n
-  let tinput = tvalid - 100n
-  meas tran pos find v(edgepos) at=$&tread
-  meas tran neg find v(edgeneg) at=$&tread
-  meas tran resp find v(xch.rawbus) at=$&tinput
-  meas tran base find v(xch.smbus) at=$&tinput
-  let respmv = 1000 * (resp - base)
-  let posbit = pos gt half
-  let negbit = neg gt half
-  echo "decision pixel $pixel pos $&posbit neg $&negbit response_mv $&respmv"
-end
+let earlyvalids = early1 + early2
+echo "early_valids = $&earlyvalids"
 let scanus = tscan * 1e6
 echo "scan_start_us = $&scanus"
 
-* supply current over ten cycles of that scan
+* supply current over ten cycles of the first scan
 let tfrom = tscan
 let tto = tscan + 10u
 meas tran idd avg i(vdd) from=$&tfrom to=$&tto

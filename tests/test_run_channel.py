@@ -39,3 +39,31 @@ def test_a_bad_pattern_stops_before_any_simulation(tmp_path, monkeypatch):
     pattern.write_text("1e-10\n" * 15)
     with pytest.raises(SystemExit, match="15 photocurrents"):
         run_channel.main([str(pattern)])
+
+
+def test_the_dim_case_is_a_step_on_10_pa():
+    import light
+    currents = light.read_pattern(ROOT / "tests/cases/light_step_10p.txt")
+    assert currents[:8] == [10e-12] * 8
+    assert currents[8:] == [100e-12] * 8
+
+
+def test_the_report_is_the_first_power_up_and_not_the_dim_one(tmp_path, monkeypatch, capsys):
+    def fake_signoff(*args, **kwargs):
+        log = tmp_path / "build/signoff/channel_run/spec/channel_run/tt/run.log"
+        log.parent.mkdir(parents=True)
+        lines = []
+        for pixel in range(16):
+            lines.append(f"decision pixel {pixel} pos {int(pixel == 8)} neg {int(pixel == 7)} response_mv {pixel}.5")
+        for pixel in range(16):
+            lines.append(f"decision_dim pixel {pixel} pos 1 neg 0 response_mv -{pixel}.25")
+        log.write_text("\n".join(lines) + "\n")
+        return run_channel.subprocess.CompletedProcess(args, 0, "", "")
+
+    monkeypatch.setattr(run_channel, "ROOT", tmp_path)
+    monkeypatch.setattr(run_channel.subprocess, "run", fake_signoff)
+    monkeypatch.setattr(run_channel, "plot", lambda *args: None)
+    run_channel.main([str(ROOT / "tests/cases/light_step_10p.txt")])
+    out = capsys.readouterr().out
+    assert "positive edge" in out and "negative edge" in out
+    assert "9.50" in out and "-9.25" not in out

@@ -2,7 +2,8 @@
 
 `ocore_ctrl.sv` holds the trim search and the edge decisions. `ocore_cosim.sv` wraps it in one input
 and one output vector for ngspice's d_cosim, and `make rtl` compiles both with Icarus into
-`build/rtl/ocore_ctrl.vvp`.
+`build/rtl/ocore_ctrl.vvp`. It also builds `build/rtl/ocore_ctrl_bench.vvp` with a 4-cycle
+power-up hold for the channel bench, which stops its clock for the rest of the hold.
 
 ## Ports
 
@@ -14,7 +15,7 @@ and one output vector for ngspice's d_cosim, and `make rtl` compiles both with I
 | thr | in | 4 | edge threshold in trim LSBs |
 | dac | out | 6 | trim DAC code, 32 in reset |
 | cal | out | 1 | read-out inputs shorted during the search |
-| cal_done | out | 1 | trim code settled |
+| cal_done | out | 1 | trim code settled, also the receptors' start-up release |
 | edge_pos, edge_neg | out | 1 each | decisions for the addressed pixel |
 | valid | out | 1 | one-cycle pulse once both decisions of a pair are fresh |
 
@@ -23,12 +24,32 @@ and one output vector for ngspice's d_cosim, and `make rtl` compiles both with I
 Reset release passes a two-stage synchroniser, then the controller waits 40 cycles for the bias
 and DAC lines. The search takes two cycles a bit: the trial code is set on a rising edge, the
 StrongARM fires on the next rising edge, and the decision is read on the edge after that. A bit is
-kept when cmp is 1, since a higher code lowers outp - outn. cal_done rises about 54 cycles after
+kept when cmp is 1, since a higher code lowers outp - outn. cal_done rises 54 cycles after
 reset release.
 
-After the search the controller compares at code + thr and at code - thr, two cycles each, so a
-pair takes four cycles and ends with valid. The pixel address may change only in the cycle after
-valid, and the flags are read on valid. Codes saturate at 0 and 63.
+cal_done releases the receptors from their start-up, and the row then needs milliseconds to
+settle. The controller holds valid and both flags low for HOLD_CYCLES after cal_done and only
+then starts the first pair.
+
+| Parameter | Value | Set by |
+|---|---|---|
+| WAIT_CYCLES | 40 | bias and DAC line settling after power-up |
+| SETTLE_CYCLES | 6 | bus settling after an address change, 5.2 us at fast |
+| HOLD_CYCLES | 5000 | row settling after cal_done, 3.8 ms at slow (startup bench) |
+
+A pair takes 4 + SETTLE_CYCLES = 10 cycles. Counting from the rising edge E0 that raises valid:
+
+| Edge | Action |
+|---|---|
+| E0 | valid, DAC to code + thr; the address may change just after it |
+| E7 (E1 + SETTLE_CYCLES) | StrongARM compares at code + thr |
+| E8 | edge_pos captured, DAC to code - thr |
+| E9 | StrongARM compares at code - thr |
+| E10 (the next E0) | edge_neg captured, valid |
+
+The flags are read on valid, and the address may change only in the cycle after it. A scan of
+the 16 pixels takes 160 cycles (160 us at 1 MHz), and the first valid comes 5010 cycles after
+cal_done. Codes saturate at 0 and 63.
 
 ## Co-simulation
 

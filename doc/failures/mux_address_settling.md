@@ -36,5 +36,5 @@ on 1 nA 2.82 and 3.26 us, so 100 pA with 1 nA is the worst of the three backgrou
 The controller now waits SETTLE_CYCLES = 6 clock cycles after valid before the positive compare,
 so the compare is taken 7 us after the address change at 1 MHz, against 5.2 us measured at fast.
 A pair takes 10 cycles and a scan of 16 pixels 160 cycles. A multiplexer that does not disturb
-the nodes would need a buffer between the followers and the buses or a reset of the bus to the
-new pixel's level, and both add offset at the read-out input, so the wait was chosen.
+the nodes was not tried. It would need a buffer between the followers and the buses, or smaller
+input devices on the followers, and both would cost offset or placement margin.
