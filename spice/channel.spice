@@ -62,6 +62,7 @@ xbufclk clk clkin VDD VSS channel_buffer
 xbufdone caldone donein VDD VSS channel_buffer
 
 * receptor start-up, parked until cal_done
+* one inverter of minimum size, since start only moves twice a power-up
 xstartn start donein VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstartp start donein VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
