@@ -6,14 +6,14 @@ OCORE channel from a supply ramp: calibration, the power-up hold, then one scan 
 .param iph8=1n iph9=1n iph10=1n iph11=1n iph12=1n iph13=1n iph14=1n iph15=1n
 * end of light pattern
 
-.param period=1u thr=7
+.param period=1u thr=8
 
 * controller timing
 * hold is the product's HOLD_CYCLES. The bench runs a controller built with HOLD_CYCLES = 4
 * (build/rtl/ocore_ctrl_bench.vvp) and stops the clock for the other hold - 4 periods, so the
 * analog row gets exactly the product's time before the first compare. The row's settling in
 * that time is shown by the startup bench.
-.param hold=5000 benchhold=4 pair=10
+.param hold=7000 benchhold=4 pair=10
 .param gap={(hold-benchhold)*period}
 
 * instants on the 1 us clock grid

@@ -3,7 +3,7 @@
 
 module ocore_cosim #(
     parameter int SETTLE_CYCLES = 6,
-    parameter int HOLD_CYCLES = 5000
+    parameter int HOLD_CYCLES = 7000
 ) (
     input  wire [6:0]  inputs,
     output wire [10:0] outputs

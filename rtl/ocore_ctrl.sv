@@ -8,7 +8,7 @@
 module ocore_ctrl #(
     parameter int WAIT_CYCLES = 40,
     parameter int SETTLE_CYCLES = 6,
-    parameter int HOLD_CYCLES = 5000
+    parameter int HOLD_CYCLES = 7000
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -35,7 +35,7 @@ then starts the first pair.
 |---|---|---|
 | WAIT_CYCLES | 40 | bias and DAC line settling after power-up |
 | SETTLE_CYCLES | 6 | bus settling after an address change, 5.2 us at fast (schematic probe, in the failure note "Edge compare taken before the buses settle") |
-| HOLD_CYCLES | 5000 | row settling after cal_done, 3825 us at slow (schematic, `signoff sim signoff/ocore.toml startup --corner slow`) |
+| HOLD_CYCLES | 7000 | row settling after cal_done, 5254 us at slow (extracted network, `signoff sim signoff/ocore.toml startup --corner slow`) |
 
 A pair takes 4 + SETTLE_CYCLES = 10 cycles. Counting from the rising edge E0 that raises valid:
 

@@ -42,6 +42,7 @@ not kept), the row at tt settled 372 us after the release, with edge responses o
 
 Not done yet. The replica must come up from below as well, or the row must stay parked until
 vsrc has settled. Both need a change in the level block or a separate start line from the
-logic. Until then the controller holds valid low for HOLD_CYCLES = 5000 cycles (5 ms at 1 MHz)
-after cal_done, which covers the 3825 us measured at slow with 30 % to spare, and the
-startup_settle row holds settle_us under that hold.
+logic. Until then the controller holds valid low for HOLD_CYCLES = 7000 cycles (7 ms at 1 MHz)
+after cal_done. With the network at four times the follower area and simulated from its
+extraction, the same bench gave 5254 us at slow (2056 us at tt), and the hold covers that with
+30 % to spare. The startup_settle row holds settle_us under the hold.
