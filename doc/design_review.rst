@@ -3,10 +3,10 @@ Design review
 
 The plan of the channel was read against its specification before design work, a second time
 after that, and once more with the first cuts of the bias, network, read-out and controller in
-hand. Each finding below is a failing case that was worked through by hand or shown in a short
+hand, and a fourth time on the whole channel on schematics (R19 to R25). Each finding below is a failing case that was worked through by hand or shown in a short
 run, with the fix that the plan now carries and the bench or row that keeps it covered. Rows named
 here are rows of ``signoff/ocore.toml`` and its locked limits. Where the covering bench is not
-built yet, the case stands in ``signoff/pending``.
+built yet, the case stands in ``signoff/pending``. Rows marked P are the project's own findings.
 
 .. list-table::
    :header-rows: 1
@@ -127,13 +127,57 @@ built yet, the case stands in ``signoff/pending``.
      - edge_light figures peak_3to1_mv, peak_10to1_mv, peak_100to1_mv, decade_10p_mv,
        decade_10n_mv
    * - R19
-     - At 70 C the photodiode node leaks a few pA against the 10 pA background, which shrinks the
-       dim edge and spreads the peaks.
-     - moderate
-     - The junction is cut to 1 um2. The node still leaks 4.6 pA at fast, mostly the feedback
-       device's source junction and the simulator's gmin, so the case stays open.
-     - pd_dark_pa in receptor_loop at every corner, and edge_spread at fast (10.3 %)
+     - The simulator's default gmin (1e-12 S) across each junction on the photodiode node adds
+       about 1 pA that silicon does not have, and biases every dim-light figure.
+     - serious
+     - gmin = 1e-15 S in the configuration's spice options, every bench converging at every
+       corner. The feedback device has two fingers around one shared source on pd, which brings
+       the node's dark current at fast from 2.85 to 1.33 pA. The 1 pA aim stays open after three
+       recorded attempts.
+     - pd_dark_pa in receptor_loop at every corner, edge_spread, the receptor_dark_current row
+       of ``signoff/pending``
    * - R20
+     - Placement met 28 of 30 at slow with no margin. The one-sided trim residual moved both
+       compare thresholds towards the weaker dark lobe.
+     - serious
+     - Half a DAC unit on outn during the search centres the residual. Followers at four times
+       the area (window 3.39 mV over 30 samples at slow), threshold 8 LSB. A per-sample margin
+       figure with a project row of 1 mV, still open at 0.64 mV after four recorded attempts.
+     - placement (30 of 30), project row placement_margin, cal_offset, ``make placement-yield``
+   * - R21
+     - cal_offset held vref at 1.25 V at every corner, so the pair was never trimmed at the low
+       common mode of fast.
+     - moderate
+     - cal_offset takes vref from the level block with its bench currents at the corner.
+     - trim_offset, offset_before_trim
+   * - R22
+     - After power-up the row needs milliseconds at 10 pA, and the first scans decide wrongly.
+     - moderate
+     - A start-up switch parks each receptor's output on vsrc until cal_done, and the controller
+       holds valid and both flags low for 7000 cycles after cal_done. The 1 ms aim is missed
+       because the level block's replica charges high during the ramp.
+     - startup bench with project row startup_settle, early_valids in the channel bench,
+       the power_up_settling row of ``signoff/pending``
+   * - R23
+     - The level block carries a hand copy of the network follower.
+     - moderate
+     - tests/test_follower.py fails when the two differ device for device.
+     - tests/test_follower.py
+   * - R24
+     - make run on a 10:1 step on 10 pA reported an unsettled row and a false edge at pixel 9.
+     - serious
+     - The channel flags nothing before the hold ends, and make run reads the scan after it.
+     - make run on tests/cases/light_step_10p.txt (within 0.04 mV of edge_light at tt), the
+       channel bench's second power-up (wrong_decisions_dim, early_valids)
+   * - R25
+     - The deciding compare came 0.9 us after the address change, while the charge left on the
+       buses and read-out gates pulls the new pixel's followers and, through their gate
+       capacitance, its receptor output.
+     - serious
+     - Six settling cycles after each address change, so the compare comes 7 us after it against
+       5.2 us of measured settling at fast. A pair takes 10 cycles and a scan 160.
+     - tests/ctrl_tb.sv, the channel bench's decisions, placement at the controller's instants
+   * - P1
      - On a new machine CI would fail late, or pass wrongly, when iverilog, the d_cosim code model
        or signoff is missing.
      - moderate
