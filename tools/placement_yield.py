@@ -38,7 +38,8 @@ def page(right, total, command):
     return (
         "# Placement yield\n\n"
         f"{right} of {total} mismatch samples placed the 10:1 edge on 100 pA at the right pixel with "
-        "the right sign at the slow corner (1.62 V, 0 C), from the schematic. The figure was written "
+        "the right sign at the slow corner (1.62 V, 0 C), with the network simulated from its "
+        "extraction and every other block from its schematic. The figure was written "
         "by `make placement-yield`, which ran\n\n"
         f"```\n{command}\n```\n"
     )

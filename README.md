@@ -26,13 +26,13 @@ PASS is signed off. Today the project ends SIGNOFF OPEN, because the rows and pa
  pd0..pd15 (bench photocurrents)                    ilvl
      |                                                |
  receptor x16, sources on vsrc  <--- vsrc ---  level: replica receptor and follower, reference vref,
-     | out0..15                                        amplifier, line driver
- network: raw and network followers, 15 saturating elements
+     | out0..15   (parked on vsrc until caldone)       amplifier, line driver
+ network (drawn): raw and network followers, 15 saturating elements
      | raw0..15               | sm0..15
  mux16 (raw)  <-- a[3:0] -->  mux16 (smooth)
      |                        |
- readout: degenerated nMOS pair, res_high_po loads  <--  trimdac (6 bit)      (inputs on vref in cal)
-     | outp, outn
+ readout: degenerated nMOS pair, res_high_po loads  <--  trimdac (6 bit, half unit during cal)
+     | outp, outn                                          (inputs on vref in cal)
  strongarm + SR latch  <-- clk
      | q
  ocore_ctrl (SystemVerilog, co-simulated) --> dac[5:0], cal, cal_done, edge_pos, edge_neg, valid
@@ -40,16 +40,32 @@ PASS is signed off. Today the project ends SIGNOFF OPEN, because the rows and pa
 
 | File | Block |
 |---|---|
-| `spice/receptor.spice` | source-follower feedback photoreceptor with its photodiode junction |
+| `spice/receptor.spice` | source-follower feedback photoreceptor with its photodiode junction and start-up switch |
 | `spice/level.spice` | replica level loop on vsrc, and the reference vref |
-| `spice/network.spice` | followers, saturating elements, dummies |
+| `spice/network.spice` | followers, saturating elements, dummies (drawn by `layout/network.py`) |
 | `spice/mux16.spice` | 16:1 transmission-gate tree |
 | `spice/readout.spice` | degenerated pair, calibration switches |
-| `spice/trimdac.spice` | 6-bit current-steering trim DAC |
+| `spice/trimdac.spice` | 6-bit current-steering trim DAC with the search's half unit |
 | `spice/strongarm.spice` | StrongARM latch with SR latch |
 | `spice/bias.spice` | the bench currents' reference diodes |
 | `spice/channel.spice` | the channel top and its logic input buffers |
-| `rtl/ocore_ctrl.sv` | power-up wait, trim search, edge compares |
+| `rtl/ocore_ctrl.sv` | power-up wait, trim search, power-up hold, edge compares |
+| `layout/network.py` | the network's layout, written to `build/gds/network.gds` |
+
+`signoff/ocore.toml` holds every row of the specification and simulates the network from its
+extraction. `signoff/network.toml` signs off the drawn network alone (DRC, LVS, extraction and its
+flat-field offset), and `make test` runs both.
+
+## Operation
+
+After reset release the controller waits 40 cycles, searches the trim code with the read-out
+inputs on vref (calibration ends 53 cycles after release), then raises cal_done. cal_done releases
+the receptors, whose outputs are parked on vsrc through the supply ramp, and the controller then
+holds valid and both edge flags low for 7000 cycles (7 ms at 1 MHz) while the row settles. From
+then on each pixel takes a pair of 10 cycles: six settling cycles after the address change, the
+compare at code + thr and the compare at code - thr, and a valid pulse. A scan of the row takes
+160 cycles. The address may change only in the cycle after valid. The default threshold is
+thr = 8 LSB.
 
 ## Results
 
