@@ -28,6 +28,7 @@ def write_deck(currents, folder):
         "[[bench]]\n"
         'name = "channel_run"\n'
         f'deck = "{deck.relative_to(ROOT)}"\n'
+        "minutes = 90\n"
     )
     return config
 

@@ -69,78 +69,103 @@ thr = 8 LSB.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and was printed by CI's
-`signoff run signoff/ocore.toml`, unless the table names another run. Corners are tt (1.8 V,
-27 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
+Every figure below was printed by the clean-clone CI run of `signoff run signoff/ocore.toml`
+(2825 s for the whole of `.ci/run`), unless the text names another run. The network is simulated
+from its drawn layout's extraction (capacitance only) and every other block from its schematic.
+Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 4.6 % | 4.3 % | 10.3 % |
-| edge_falloff | at most 10 % | 1.41 % | 1.51 % | 1.36 % |
-| trim_offset, 3 sigma of 30 samples | within 6 mV | -1.30 to 0.55 mV | -1.24 to 0.34 mV | -1.39 to 0.47 mV |
-| offset_before_trim, 3 sigma of 30 samples | reported | -9.8 to 12.4 mV | -9.5 to 11.9 mV | -11.1 to 13.1 mV |
+| edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 1.87 % | 1.93 % | 4.45 % |
+| edge_falloff | at most 10 % | 1.64 % | 1.74 % | 1.58 % |
+| trim_offset, 3 sigma of 30 samples | within 6 mV | -1.01 to 0.64 mV | -1.04 to 0.52 mV | -0.96 to 0.60 mV |
+| offset_before_trim, 3 sigma of 30 samples | reported | -10.0 to 12.6 mV | -10.2 to 12.6 mV | -10.1 to 13.3 mV |
 | cal_settle | at most 100 cycles | 53 | 53 | 53 |
 | edge_decisions (wrong pixels) | 0 | 0 | 0 | 0 |
-| placement, 30 samples | at least 28 of 30 | | 28 of 30 | |
-| supply_current | at most 18 uA | 12.3 uA | | |
-| receptor_stability, 10 pA / 10 nA | at least 45 deg | 101.3 / 57.9 | 100.2 / 58.7 | 102.7 / 56.7 |
-| level_stability, lower of 10 pA and 10 nA rows | at least 45 deg | 89.9 | 92.1 | 88.0 |
+| placement, 30 samples | at least 28 of 30 | | 29 of 30 | |
+| supply_current | at most 18 uA | 12.1 uA | | |
+| receptor_stability, 10 pA / 10 nA | at least 45 deg | 101.2 / 55.9 | 100.1 / 56.1 | 102.4 / 55.1 |
+| level_stability | at least 45 deg | 89.1 | 91.5 | 86.9 |
 | readout_gain (project row) | 3.7 to 4.9 | 4.26 | 4.46 | 3.95 |
-| gate_min (project row) | at least 0.15 V | 0.675 V | 0.701 V | 0.664 V |
-| flat_offset (project row) | at most 0.3 mV | 0.0024 mV | 0.0025 mV | 0.0027 mV |
-| vsrc_headroom (project row) | at least 0.1 V | 0.295 V | 0.180 V | 0.453 V |
+| gate_min (project row) | at least 0.15 V | 0.669 V | 0.696 V | 0.653 V |
+| flat_offset (project row) | at most 0.3 mV | 0.00003 mV | 0.00001 mV | 0.0003 mV |
+| vsrc_headroom (project row) | at least 0.1 V | 0.260 V | 0.146 V | 0.415 V |
 | cal_code_dim (project row) | 0 codes | 0 | 0 | 0 |
+| edge_decisions_dim, 10:1 on 10 pA after a power-up (project row) | 0 | 0 | 0 | 0 |
+| early_valids (project row) | 0 | 0 | 0 | 0 |
+| startup_settle at 10 pA (project row) | at most 7000 us | 3908 us | 5254 us | 2056 us |
+| placement_margin, each of 30 samples (project row) | at least 1 mV | | -0.05 mV, unmet | |
 
-The stretch row of the trim offset (2 mV at 3 sigma) is met at every corner as well. The residual
-is one-sided, between -1 LSB and 0, because the search keeps a bit only when the comparator says
-so.
+The trim offset's stretch row (2 mV at 3 sigma) is met at every corner. The search runs with half
+a DAC unit on outn, so the residual is centred on the trimmed zero.
 
-`make run` on the default pattern (10:1 step on 100 pA, tt, schematic, the whole channel with the
-logic co-simulated) decides pixel 7 negative and pixel 8 positive and nothing else, with responses
-of -11.46 and 13.53 mV. `doc/channel_step_tt.png` is that run's plot, written by
-`tools/run_channel.py`.
+The placement row holds, but its margin row does not. In the CI run four of the 30 samples have a
+compare closer than 1 mV to its threshold and one sample (sample 6) decides pixel 9 on the wrong
+side by 0.05 mV. The window over 30 samples at slow is about 3.4 mV (least lobe 8.75 mV, greatest
+other response 5.37 mV, from `signoff sim signoff/ocore.toml placement --corner slow --samples 30`
+before the start-up switch was added, which changes the mismatch draws). `make placement-yield`
+placed 99 of 100 samples right (doc/placement_yield.md). The four attempts are in doc/attempts/.
 
-![Edge response of the default pattern](doc/channel_step_tt.png)
+### Network layout
+
+The network is drawn by `layout/network.py` and is 1219.85 x 61.41 um (74917 um2). 
+`signoff run signoff/network.toml` ends SIGNOFF PASS with DRC and LVS clean, its flat-field offset
+on the extraction under 0.0002 mV at every corner, and the planted layout fault caught by LVS.
+doc/network_layout.md describes the floorplan.
+
+![Network layout](doc/network_layout.png)
 
 ### Datasheet figures without a limit
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| edge peak, 10:1 on 10 pA / 100 pA / 1 nA (mV) | 13.0 / 13.8 / 14.1 | 12.1 / 12.7 / 13.1 | 13.4 / 15.4 / 15.9 |
-| dark lobe, 10:1 on 100 pA (mV) | -11.4 | -10.7 | -12.7 |
-| edge peak, 3:1 / 10:1 / 100:1 on 100 pA (mV) | 6.6 / 13.8 / 24.6 | 6.1 / 12.7 / 23.1 | 7.3 / 15.4 / 27.1 |
-| receptor decade step at 10 pA / 10 nA (mV) | 67.7 / 72.2 | 62.3 / 66.2 | 69.5 / 81.8 |
-| photodiode node dark current, receptor_loop (pA) | 1.36 | 0.99 | 4.64 |
-| receptor loop step overshoot at 10 nA (%) | 13.7 | 13.2 | 14.3 |
+| edge peak, 10:1 on 10 pA / 100 pA / 1 nA (mV) | 14.3 / 14.5 / 14.8 | 13.2 / 13.4 / 13.7 | 15.4 / 16.3 / 16.7 |
+| dark lobe, 10:1 on 100 pA (mV) | -12.1 | -11.2 | -13.4 |
+| edge peak, 3:1 / 100:1 on 100 pA (mV) | 6.9 / 26.1 | 6.4 / 24.5 | 7.8 / 28.7 |
+| receptor decade step at 10 pA / 10 nA (mV) | 71.3 / 72.4 | 65.3 / 66.4 | 77.1 / 82.0 |
+| photodiode node dark current, receptor_loop (pA) | 0.009 | 0.001 | 1.33 |
+| receptor loop step overshoot at 10 nA (%) | 15.4 | 15.4 | 16.0 |
 | vref, the calibration level (V) | 1.251 | 1.349 | 1.135 |
-| read-out LSB, input-referred (mV) | 0.875 | 0.852 | 0.901 |
-| placement window over 30 samples (mV) | | 1.57 | |
+| read-out LSB, input-referred (mV) | 0.875 | 0.852 | 0.900 |
 
-The peak follows the step up to about one decade and grows more slowly past it (0.48, 1 and 1.8
-times the 10:1 peak for 3:1, 10:1 and 100:1 at tt), so the element's saturation acts from about
-one decade on. The placement window is the weakest lobe over the 30 samples (6.45 mV) less the
-largest response of any other pixel (4.88 mV). Two samples place the edge wrongly, which is
-exactly what the row allows, so placement has no margin yet.
+The dark current comes from the 1 x 1 um photodiode (0.70 pA at fast) and the feedback device's
+source junction. Benches run with gmin at 1e-15 S, so the simulator adds none.
 
-The row takes time to settle after power-up. The photodiode nodes are charged high during the
-supply ramp and can only be discharged by their photocurrents, so a 100 pA row settles in about
-0.4 ms at tt and needs more than 0.6 ms at slow, and a 10 pA row about ten times longer. The
-channel bench holds its clock low while the row settles and reads one scan afterwards.
+### Power-up and scan timing
+
+Each receptor's output is parked on vsrc until cal_done, and the controller then holds valid low
+for 7000 cycles. The startup bench releases the row as the logic does, with a 10:1 step on 10 pA,
+and the row settles within 0.5 mV in 2.1 to 5.3 ms, so the hold covers the slow corner with 30 %
+to spare. The aim of 1 ms is not met, because the level block's replica receptor still charges
+high during the supply ramp (doc/failures/power_up_replica.md). The channel bench runs a
+controller built with a 4-cycle hold and stops its clock for the other 6996 cycles, so the row
+sees the product's timing while the co-simulation skips the idle cycles. The startup bench shows
+the settling that this skips.
+
+After an address change the charge left on the buses and read-out gates pulls the new pixel's
+followers, and through their gate capacitance its receptor output, for up to 5.2 us at fast
+(doc/failures/mux_address_settling.md). The controller therefore waits six cycles before the
+first compare of a pair.
+
+`make run LIGHT=tests/cases/light_step_10p.txt` (a 10:1 step on 10 pA, tt, the network schematic
+with the followers at a quarter of today's area) decided pixel 7 negative at -11.35 mV and pixel 8
+positive at 13.58 mV and nothing else, within 0.04 mV of edge_light's operating points at the
+time. It has not been rerun on the extracted network. `make run` on the default pattern draws
+`doc/channel_step_tt.png`, which is from an earlier netlist.
 
 ### Run time
 
-`.ci/run` took 1044 s (17 minutes) on this 8-core machine, measured on a clean clone with an empty
-HOME, for a run that ended SIGNOFF OPEN. Most of it is cal_offset (90 co-simulated transients), the
-channel bench (three co-simulated transients of about 6 minutes each) and placement (30 samples at
-slow). `.ci/run` prints the time on its last line.
+`.ci/run` took 2825 s (47 minutes) on this 8-core machine, on a clean clone with an empty HOME,
+for a run that ended SIGNOFF OPEN. The channel bench dominates it, at about 45 minutes of one core
+for each corner, with cal_offset (90 co-simulated transients) and placement (30 samples at slow)
+running beside it. This is over the 30 minutes that the specification aims at.
 
 ## Open items
 
 `signoff/pending` lists what is not built or not met, each with its reason: the Verilog-A model,
-the logic bench and flow, the drawn network with its extraction (the edge rows are judged on the
-network schematic until then), the four planted faults, the photodiode node's dark current at fast
-(4.6 pA against an aim of 1 pA), the receptor light sweep, and the runs at the crossings of the
-corner ranges.
+the logic bench and flow, three planted faults, the placement margin row, the photodiode node's
+dark current at fast (1.33 pA against an aim of 1 pA), the power-up settling against its 1 ms aim,
+the receptor light sweep, and the runs at the crossings of the corner ranges.
 
 ## Documents
 
@@ -148,3 +173,6 @@ corner ranges.
 - `doc/network_sizing.md`: how the followers were sized for the placement window.
 - `doc/crossings.md`: the short benches at the supply crossings of the corner ranges.
 - `doc/failures/`: design failures met on the way, each with its cause and fix.
+- `doc/attempts/`: the recorded attempts at limits that are still missed.
+- `doc/network_layout.md`: the network's floorplan.
+- `doc/placement_yield.md`: placement over 100 samples at slow.

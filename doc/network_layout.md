@@ -42,7 +42,7 @@ the dummy's source track.
 
 | Figure | Value | Run |
 |---|---|---|
-| area | 56303 um2 (963.85 x 58.41 um) | `signoff run signoff/network.toml` (network.area_um2), and the script's own printout |
+| area | 74917 um2 (1219.85 x 61.41 um) | `signoff run signoff/network.toml` in the clean-clone CI run (network.area_um2), and the script's own printout |
 | DRC, KLayout deck and Magic | 0 errors | same run |
 | LVS | circuits match uniquely | same run |
 | planted layout fault | caught by LVS | same run (faults check) |
@@ -53,8 +53,7 @@ Its limit is 0.3 mV, as in the architecture's budget.
 
 | flat_offset (mV) | tt | slow | fast |
 |---|---|---|---|
-| extracted layout, `signoff run signoff/network.toml` | 2.4e-6 | 1.0e-6 | 1.2e-4 |
-| schematic, `signoff sim signoff/network.toml network_flat --corner tt --schematic` | 2.1e-5 | | |
+| extracted layout, `signoff run signoff/network.toml` in the clean-clone CI run | 2.7e-6 | 1.2e-6 | 1.3e-4 |
 
 The bench feeds the network's bias lines through the same kit diodes as the bias cell (a 12/8
 pfet_01v8 for vsfb and a 2/8 nfet_01v8 for vsatb), because the bias cell has no layout and would
@@ -70,9 +69,5 @@ must report the mismatch.
 
 - The elements and dummies share one VDD n-well strip rather than one well per element. Every
   one of them has its body on VDD in the schematic, so the circuit is the same.
-- Mismatch was not simulated on the extraction, and the edge rows of the channel still run on
-  the network schematic until the models configuration points at this extraction.
-- The alternative follower sizes (input 50/8, load 24/16, both two fingers) were drawn only in
-  a scratch copy, with the constants and the schematic changed together, to check that the slice
-  follows them. `signoff run signoff/network.toml --only drc,lvs` passed both there, at
-  1219.85 x 61.41 um (74917 um2). The row was not simulated at those sizes.
+- Mismatch is simulated on the extraction only through the channel's benches in
+  `signoff/ocore.toml` (placement and its margin row), not by the network's own row.
