@@ -155,8 +155,8 @@ time. It has not been rerun on the extracted network. `make run` on the default 
 
 ### Run time
 
-`.ci/run` took 2825 s (47 minutes) on this 8-core machine, on a clean clone with an empty HOME,
-for a run that ended SIGNOFF OPEN. The channel bench dominates it, at about 45 minutes of one core
+`.ci/run` took 2825 s and 3047 s (47 and 51 minutes) in two runs on this 8-core machine, each on a clean clone with an empty HOME,
+each ending SIGNOFF OPEN with the same figures. The channel bench dominates it, at about 45 minutes of one core
 for each corner, with cal_offset (90 co-simulated transients) and placement (30 samples at slow)
 running beside it. This is over the 30 minutes that the specification aims at.
 
