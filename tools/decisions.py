@@ -4,9 +4,8 @@ import argparse
 import re
 import sys
 
-from benchlog import read_log
+from benchlog import pixel_gaps, read_log
 
-PIXELS = 16
 FIRST = "decision"
 DIM = "decision_dim"
 
@@ -37,10 +36,9 @@ def read_decisions(text, label=FIRST):
         rows[pixel] = (int(positive), int(negative), response)
     if not rows:
         raise DecisionError(f"no '{label}' lines")
-    missing = sorted(set(range(PIXELS)) - set(rows))
+    missing, extra = pixel_gaps(rows)
     if missing:
         raise DecisionError(f"no {label} for pixels {missing}")
-    extra = sorted(set(rows) - set(range(PIXELS)))
     if extra:
         raise DecisionError(f"decisions for pixels outside the row: {extra}")
     return rows

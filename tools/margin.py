@@ -4,9 +4,8 @@ import argparse
 import re
 import sys
 
-from benchlog import read_log
+from benchlog import pixel_gaps, read_log
 
-PIXELS = 16
 NUMBER = r"(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
 LINE = re.compile(
     rf"^compare pixel (\d+) positive_out_mv {NUMBER} positive_in_mv {NUMBER}"
@@ -30,10 +29,9 @@ def read_compares(text):
         if pixel in rows:
             raise MarginError(f"pixel {pixel} is compared twice")
         rows[pixel] = tuple(float(match.group(i)) for i in (2, 3, 4, 5))
-    missing = sorted(set(range(PIXELS)) - set(rows))
+    missing, extra = pixel_gaps(rows)
     if missing:
         raise MarginError(f"no compares for pixels {missing}")
-    extra = sorted(set(rows) - set(range(PIXELS)))
     if extra:
         raise MarginError(f"compares for pixels outside the row: {extra}")
     return rows
