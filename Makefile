@@ -22,7 +22,7 @@ gmid:
 layout:
 	$(PYTHON) layout/network.py
 
-run: rtl
+run: rtl layout
 	$(PYTHON) tools/run_channel.py $(LIGHT)
 
 test: all

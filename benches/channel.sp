@@ -64,8 +64,12 @@ ipd14 pd14 0 pwl(0 {iph14} {down+6u} {iph14} {down+6.1u} 100p)
 ipd15 pd15 0 pwl(0 {iph15} {down+6u} {iph15} {down+6.1u} 100p)
 
 * clock and reset, 1 kOhm drivers with 2 ns edges
-vclk clkfree 0 pulse(0 {vdd} 12u 2n 2n {period/2-2n} {period})
-bclk clksrc 0 v = ((time > {stop1} && time < {stop1+gap}) || (time > {stop2} && time < {stop2+gap})) ? 0 : v(clkfree)
+* Three pulse trains in series, so the stopped clock sets no breakpoints in the gaps. A gated
+* free-running pulse cut every step there to its edges and took two thirds of the run time.
+.param start2={stop1+gap+period/4} start3={stop2+gap+period/4}
+vclk1 clksrc clk12 pulse(0 {vdd} 12u 2n 2n {period/2-2n} {period} {floor(0.5+(stop1-12u)/period)})
+vclk2 clk12 clk23 pulse(0 {vdd} {start2} 2n 2n {period/2-2n} {period} {floor(0.5+(stop2-start2)/period)})
+vclk3 clk23 0 pulse(0 {vdd} {start3} 2n 2n {period/2-2n} {period})
 rclk clksrc clk 1k
 vrst rstsrc 0 pwl(0 0 15u 0 15.002u {vdd} {down} {vdd} {down+2n} 0 {release2} 0 {release2+2n} {vdd})
 rrst rstsrc rst 1k
@@ -119,15 +123,15 @@ ra1 a1src a1 10k
 ra2 a2src a2 10k
 ra3 a3src a3 10k
 
-* KLU takes about a third off the run time here. The 250 ns step limit keeps the 10 ms run short,
-* since ngspice would otherwise cap every step at the 20 ns print step; the clock and logic edges
-* are breakpoints, so the compares are still resolved.
+* KLU takes about a third off the run time here. The 1 us step limit keeps the 14 ms run short,
+* since ngspice would otherwise cap every step at the 20 ns print step. The clock and logic edges
+* are breakpoints, so the compares are still resolved; 250 ns gave the same responses within 1 uV.
 .options klu
 
 .control
 save v(vdd) v(caldone) v(valid) v(edgepos) v(edgeneg) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd)
 + v(a0) v(a1) v(a2) v(a3) v(xch.rawbus) v(xch.smbus) v(xch.vsrc) v(xch.vref)
-tran 20n $&tstop 0 250n
+tran 20n $&tstop 0 1u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 foreach run 1 2

@@ -28,7 +28,7 @@ def write_deck(currents, folder):
         "[[bench]]\n"
         'name = "channel_run"\n'
         f'deck = "{deck.relative_to(ROOT)}"\n'
-        "minutes = 90\n"
+        "minutes = 40\n"
     )
     return config
 
@@ -49,7 +49,7 @@ def plot(currents, rows, path):
     bottom.set_ylabel("raw - smoothed (mV)")
     bottom.set_xlabel("pixel")
     bottom.set_xticks(list(pixels))
-    top.set_title("OCORE channel at tt, schematic (red: positive edge, blue: negative)", fontsize=9)
+    top.set_title("OCORE channel at tt, extracted network (red: positive edge, blue: negative)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
