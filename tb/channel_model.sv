@@ -1,0 +1,306 @@
+// Read-out, trim DAC and address side of one controller, with the checks on its ports.
+`timescale 1ns / 1ps
+
+module channel_model #(
+    parameter int HOLD_CYCLES = 7000,
+    parameter NAME = "channel",
+    parameter int SEED = 1
+) (
+    input  logic       clk,
+    output logic       rst_n,
+    output logic       cmp,
+    output logic [3:0] thr,
+    input  logic [5:0] dac,
+    input  logic       cal,
+    input  logic       cal_done,
+    input  logic       edge_pos,
+    input  logic       edge_neg,
+    input  logic       valid
+);
+
+  // product figures
+  localparam int SETTLE_CYCLES = 6;
+  localparam int PAIR_CYCLES = 4 + SETTLE_CYCLES;
+  localparam int CAL_LIMIT = 100;
+  localparam logic [5:0] MID_CODE = 6'b100000;
+  localparam real LSB_MV = 0.8;
+  localparam real LATCH_DELAY_NS = 20.0;
+
+  // The buses were measured within 0.1 mV of the new pixel 5.2 us after an address change
+  // (fast corner). Before that the model gives the opposite decision, the worst case, so that
+  // any compare taken on an unsettled bus shows in the flags.
+  localparam real BUS_SETTLE_NS = 5200.0;
+  localparam real ADDRESS_DELAY_NS = 10.0;
+
+  int failures = 0;
+  int calibrations = 0;
+  int pairs = 0;
+  int longest_calibration = 0;
+
+  real offset_mv = 0.0;
+  real response_mv[16];
+  logic [3:0] address = 4'd0;
+  real address_time = -1.0e9;
+  int seed = SEED;
+  int expected_code = 32;
+  logic [15:0] pixels_judged = '0;
+
+  int cycle = 0;
+  int release_cycle = 0;
+  int done_cycle = -1;
+  int last_valid = -1;
+  bit valid_before = 0;
+  bit search_seen = 0;
+  logic [5:0] search_start;
+  bit reported_reset = 0, reported_release = 0, reported_hold_flags = 0, reported_dac = 0;
+
+  initial begin
+    rst_n = 1'b0;
+    cmp = 1'b0;
+    thr = 4'd0;
+    for (int pixel = 0; pixel < 16; pixel++) response_mv[pixel] = 0.0;
+  end
+
+  // Each check prints its first ten failures, and the summary gives the count of the rest.
+  localparam int PRINTED = 10;
+  string check_names[32];
+  int check_failures[32];
+  int checks_failed = 0;
+
+  function automatic void fail(input string check, input string detail);
+    int index;
+    index = checks_failed;
+    for (int known = 0; known < checks_failed; known++) if (check_names[known] == check) index = known;
+    if (index == checks_failed) begin
+      check_names[index] = check;
+      check_failures[index] = 0;
+      checks_failed++;
+    end
+    check_failures[index]++;
+    failures++;
+    if (check_failures[index] <= PRINTED) $display("FAIL %s %s: %s", NAME, check, detail);
+  endfunction
+
+  function automatic void summary();
+    for (int index = 0; index < checks_failed; index++)
+      if (check_failures[index] > PRINTED)
+        $display("FAIL %s %s: %0d failures in all, the first %0d printed", NAME, check_names[index],
+                 check_failures[index], PRINTED);
+  endfunction
+
+  function automatic int saturate(input int code);
+    return code < 0 ? 0 : (code > 63 ? 63 : code);
+  endfunction
+
+  // uniform in [0, 1) from the bench's own seed
+  function automatic real uniform();
+    int draw;
+    draw = $random(seed);
+    return ((draw & 32'h7fffffff) % 1000000 + 0.37) / 1000000.0;
+  endfunction
+
+  // comparator and trim DAC
+  // While cal is high the read-out inputs are shorted and half a DAC unit is added, so the
+  // search ends on the code nearest the offset.
+  function automatic bit decide(input real response, input int code, input bit calibrating);
+    real level;
+    level = offset_mv - LSB_MV * (code - 32);
+    level += calibrating ? 0.5 * LSB_MV : response;
+    return level > 0.0;
+  endfunction
+
+  // the code within half an LSB of the offset, saturated at both ends
+  function automatic int nearest_code(input real offset);
+    return saturate(32 + int'($ceil(offset / LSB_MV - 0.5)));
+  endfunction
+
+  // StrongARM, fired on every rising edge
+  always @(posedge clk) begin
+    bit decision;
+    cycle++;
+    decision = decide(response_mv[address], dac, cal === 1'b1);
+    if (cal !== 1'b1 && $realtime - address_time < BUS_SETTLE_NS) decision = !decision;
+    cmp <= #(LATCH_DELAY_NS) decision;
+  end
+
+  // address side: the user's register steps the address in the cycle after valid
+  always @(posedge clk) begin
+    if (valid === 1'b1) begin
+      #(ADDRESS_DELAY_NS);
+      address = address + 1'b1;
+      address_time = $realtime;
+    end
+  end
+
+  always @(address) begin
+    if (last_valid < 0 || cycle != last_valid + 1)
+      fail("address_step", $sformatf("address moved to %0d in cycle %0d, last valid in cycle %0d",
+                                     address, cycle, last_valid));
+  end
+
+  // Responses straddle both compare levels, four pixels on each side of each level, each 0.05
+  // to 0.95 LSB away from it.
+  task automatic set_responses();
+    real high_level, low_level, level, distance;
+    high_level = LSB_MV * (saturate(expected_code + thr) - 32) - offset_mv;
+    low_level = LSB_MV * (saturate(expected_code - thr) - 32) - offset_mv;
+    for (int pixel = 0; pixel < 16; pixel++) begin
+      level = pixel % 2 == 0 ? high_level : low_level;
+      distance = LSB_MV * (0.05 + 0.9 * uniform());
+      response_mv[pixel] = (pixel / 2) % 2 == 0 ? level + distance : level - distance;
+    end
+  endtask
+
+  function automatic void check_reset_state(input string when);
+    if (dac !== MID_CODE || cal !== 1'b0 || cal_done !== 1'b0 || valid !== 1'b0) begin
+      fail("reset_state", $sformatf("%s: dac %b cal %b cal_done %b valid %b", when, dac, cal, cal_done, valid));
+      reported_reset = 1;
+    end
+  endfunction
+
+  // Asserts reset a given time after a rising edge, sets the new offset and threshold while it is
+  // low, and releases it three cycles later, between clock edges.
+  task automatic start(input real offset_lsb, input logic [3:0] threshold, input real assert_ns);
+    @(posedge clk);
+    #(assert_ns);
+    rst_n = 1'b0;
+    #1;
+    reported_reset = 0;
+    check_reset_state("at the assertion");
+
+    offset_mv = offset_lsb * LSB_MV;
+    thr = threshold;
+    expected_code = nearest_code(offset_mv);
+    set_responses();
+    repeat (3) @(posedge clk);
+
+    #300;
+    rst_n = 1'b1;
+    release_cycle = cycle;
+    done_cycle = -1;
+    last_valid = -1;
+    search_seen = 0;
+    reported_release = 0;
+    reported_hold_flags = 0;
+    reported_dac = 0;
+    calibrations++;
+  endtask
+
+  task automatic wait_calibrated();
+    bit done = 0;
+    for (int count = 0; count < CAL_LIMIT + 20 && !done; count++) begin
+      @(negedge clk);
+      done = cal_done === 1'b1;
+    end
+    if (!done) fail("cal_time", $sformatf("no cal_done within %0d cycles of the release", CAL_LIMIT + 20));
+  endtask
+
+  task automatic calibrate(input real offset_lsb, input logic [3:0] threshold);
+    start(offset_lsb, threshold, 100.0 + 800.0 * uniform());
+    wait_calibrated();
+  endtask
+
+  task automatic run_pairs(input int count);
+    int seen = 0;
+    int limit;
+    limit = HOLD_CYCLES + PAIR_CYCLES * (count + 2);
+    pixels_judged = '0;
+    for (int step = 0; step < limit && seen < count; step++) begin
+      @(negedge clk);
+      if (valid === 1'b1) seen++;
+    end
+    if (seen < count) fail("no_valid", $sformatf("%0d of %0d valid pulses within %0d cycles", seen, count, limit));
+    if (count >= 16 && pixels_judged !== '1)
+      fail("pixel_coverage", $sformatf("pixels judged %b in %0d pairs", pixels_judged, count));
+  endtask
+
+  // checks on every cycle
+  always @(negedge clk) begin
+    if (rst_n !== 1'b1) begin
+      if (!reported_reset) check_reset_state($sformatf("cycle %0d with rst_n low", cycle));
+      valid_before = 0;
+    end else begin
+      check_calibration();
+      check_pair();
+      check_scan_levels();
+      valid_before = valid === 1'b1;
+    end
+  end
+
+  function automatic void check_calibration();
+    if (cal === 1'b1 && !search_seen) begin
+      search_seen = 1;
+      search_start = dac;
+    end
+    if (cal_done === 1'b1 && cal === 1'b1 && !reported_release) begin
+      fail("cal_release", $sformatf("cal still high with cal_done in cycle %0d", cycle));
+      reported_release = 1;
+    end
+    if (cal_done !== 1'b1 && done_cycle >= 0) begin
+      fail("cal_done_held", $sformatf("cal_done fell in cycle %0d without a reset", cycle));
+      done_cycle = -1;
+    end
+    if (cal_done !== 1'b1 || done_cycle >= 0) return;
+
+    done_cycle = cycle;
+    if (cycle - release_cycle > longest_calibration) longest_calibration = cycle - release_cycle;
+    if (cycle - release_cycle > CAL_LIMIT)
+      fail("cal_time", $sformatf("cal_done %0d cycles after the release", cycle - release_cycle));
+    if (!search_seen || search_start !== MID_CODE)
+      fail("search_start", $sformatf("cal seen %0d, first search code %b", search_seen, search_start));
+    if (dac !== 6'(saturate(expected_code + thr)))
+      fail("search_code", $sformatf("offset %0.2f LSB, thr %0d: dac %0d at cal_done, %0d expected (code %0d)",
+                                    offset_mv / LSB_MV, thr, dac, saturate(expected_code + thr), expected_code));
+  endfunction
+
+  function automatic void check_pair();
+    bit high, low;
+    if (valid !== 1'b1) return;
+
+    if (valid_before) fail("valid_pulse", $sformatf("valid high for a second cycle in cycle %0d", cycle));
+    if (done_cycle < 0) begin
+      fail("valid_before_cal_done", $sformatf("valid in cycle %0d", cycle));
+    end else if (cycle - done_cycle <= HOLD_CYCLES) begin
+      fail("hold_valid", $sformatf("valid %0d cycles after cal_done, hold of %0d", cycle - done_cycle, HOLD_CYCLES));
+    end else if (last_valid < 0 && cycle - done_cycle != HOLD_CYCLES + PAIR_CYCLES) begin
+      fail("first_pair", $sformatf("first valid %0d cycles after cal_done, %0d expected",
+                                   cycle - done_cycle, HOLD_CYCLES + PAIR_CYCLES));
+    end else if (last_valid >= 0 && cycle - last_valid != PAIR_CYCLES) begin
+      fail("pair_period", $sformatf("valid %0d cycles after the last one", cycle - last_valid));
+    end
+    last_valid = cycle;
+
+    // the pixel addressed since the last step, at both compare levels
+    high = decide(response_mv[address], saturate(expected_code + thr), 0);
+    low = decide(response_mv[address], saturate(expected_code - thr), 0);
+    if (edge_pos !== high || edge_neg !== !low)
+      fail("edge_flags", $sformatf("thr %0d, code %0d, pixel %0d, response %0.2f LSB: pos %b neg %b, %b %b expected",
+                                   thr, expected_code, address, response_mv[address] / LSB_MV,
+                                   edge_pos, edge_neg, high, !low));
+    pixels_judged[address] = 1'b1;
+    pairs++;
+  endfunction
+
+  // DAC at code + thr from cal_done and from each valid, at code - thr for the last two cycles
+  // of each pair, and flags low through the hold
+  function automatic void check_scan_levels();
+    int since, expected;
+    if (done_cycle < 0) return;
+
+    if (cycle - done_cycle <= HOLD_CYCLES && (edge_pos !== 1'b0 || edge_neg !== 1'b0) && !reported_hold_flags) begin
+      fail("hold_flags", $sformatf("edge_pos %b edge_neg %b %0d cycles after cal_done", edge_pos, edge_neg,
+                                   cycle - done_cycle));
+      reported_hold_flags = 1;
+    end
+
+    since = cycle - (last_valid >= 0 ? last_valid : done_cycle + HOLD_CYCLES);
+    if (since >= PAIR_CYCLES || reported_dac) return;
+    expected = saturate(since <= SETTLE_CYCLES + 1 ? expected_code + thr : expected_code - thr);
+    if (dac !== 6'(expected)) begin
+      fail("scan_dac", $sformatf("dac %0d %0d cycles after cal_done, %0d expected (code %0d, thr %0d)",
+                                 dac, cycle - done_cycle, expected, expected_code, thr));
+      reported_dac = 1;
+    end
+  endfunction
+
+endmodule

@@ -1,0 +1,121 @@
+// Self-checking controller bench: trim search, edge flags, pair timing, power-up hold, resets.
+`timescale 1ns / 1ps
+
+module ocore_ctrl_tb;
+  // Most power-ups use a hold of 20 cycles instead of 7000 to keep the run short. The product
+  // controller below keeps the RTL's own hold and is checked against 7000.
+  localparam int SHORT_HOLD = 20;
+  localparam int PRODUCT_HOLD = 7000;
+
+  logic clk = 1'b0;
+  always #500 clk = ~clk;
+
+  // short hold
+  logic short_rst_n, short_cmp, short_cal, short_done, short_pos, short_neg, short_valid;
+  logic [3:0] short_thr;
+  logic [5:0] short_dac;
+
+  ocore_ctrl #(.HOLD_CYCLES(SHORT_HOLD)) short_ctrl (
+      .clk(clk), .rst_n(short_rst_n), .cmp(short_cmp), .thr(short_thr), .dac(short_dac), .cal(short_cal),
+      .cal_done(short_done), .edge_pos(short_pos), .edge_neg(short_neg), .valid(short_valid)
+  );
+
+  channel_model #(.HOLD_CYCLES(SHORT_HOLD), .NAME("short_hold"), .SEED(1)) short_hold (
+      .clk(clk), .rst_n(short_rst_n), .cmp(short_cmp), .thr(short_thr), .dac(short_dac), .cal(short_cal),
+      .cal_done(short_done), .edge_pos(short_pos), .edge_neg(short_neg), .valid(short_valid)
+  );
+
+  // product hold
+  logic product_rst_n, product_cmp, product_cal, product_done, product_pos, product_neg, product_valid;
+  logic [3:0] product_thr;
+  logic [5:0] product_dac;
+
+  ocore_ctrl product_ctrl (
+      .clk(clk), .rst_n(product_rst_n), .cmp(product_cmp), .thr(product_thr), .dac(product_dac),
+      .cal(product_cal), .cal_done(product_done), .edge_pos(product_pos), .edge_neg(product_neg),
+      .valid(product_valid)
+  );
+
+  channel_model #(.HOLD_CYCLES(PRODUCT_HOLD), .NAME("product"), .SEED(2)) product (
+      .clk(clk), .rst_n(product_rst_n), .cmp(product_cmp), .thr(product_thr), .dac(product_dac),
+      .cal(product_cal), .cal_done(product_done), .edge_pos(product_pos), .edge_neg(product_neg),
+      .valid(product_valid)
+  );
+
+  int seed = 3;
+
+  function automatic real uniform();
+    int draw;
+    draw = $random(seed);
+    return ((draw & 32'h7fffffff) % 1000000 + 0.37) / 1000000.0;
+  endfunction
+
+  // Offsets in LSB from mid code. The sweep steps by a quarter LSB from 0.1, so no offset falls
+  // on a decision level of the search.
+  task automatic search_sweep();
+    for (int step = 0; step < 288; step++) short_hold.calibrate(-36.0 + 0.1 + 0.25 * step, 4'd0);
+    for (int trial = 0; trial < 64; trial++) short_hold.calibrate(-36.0 + 72.0 * uniform(), 4'd0);
+  endtask
+
+  // mid range, then near each end so that code + thr and code - thr saturate
+  task automatic threshold_sweep();
+    for (int threshold = 0; threshold < 16; threshold++) begin
+      short_hold.calibrate(-24.0 + 48.0 * uniform(), threshold);
+      short_hold.run_pairs(16);
+      short_hold.calibrate(-31.4 + 2.0 * uniform(), threshold);
+      short_hold.run_pairs(16);
+      short_hold.calibrate(29.4 + 2.0 * uniform(), threshold);
+      short_hold.run_pairs(16);
+    end
+  endtask
+
+  // Each new offset lies at least 20 LSB from the old one, so a search that does not start afresh
+  // ends on the wrong code.
+  task automatic reset_trials();
+    real first, second, swap;
+    for (int trial = 0; trial < 8; trial++) begin
+      first = -25.0 + 10.0 * uniform();
+      second = 5.0 + 20.0 * uniform();
+      if (trial % 2 == 1) begin
+        swap = first;
+        first = second;
+        second = swap;
+      end
+      short_hold.calibrate(first, 4'(2 * trial + 1));
+      short_hold.run_pairs(1 + 2 * trial);
+      short_hold.calibrate(second, 4'(2 * trial + 1));
+      short_hold.run_pairs(16);
+    end
+
+    // in the middle of the search
+    short_hold.start(-12.3, 4'd5, 250.0);
+    repeat (48) @(posedge clk);
+    short_hold.calibrate(17.6, 4'd5);
+    short_hold.run_pairs(16);
+  endtask
+
+  task automatic product_power_up();
+    product.calibrate(4.3, 4'd7);
+    product.run_pairs(32);
+  endtask
+
+  initial begin
+    fork
+      begin
+        search_sweep();
+        threshold_sweep();
+        reset_trials();
+      end
+      product_power_up();
+    join
+
+    short_hold.summary();
+    product.summary();
+    $display("calibrations = %0d", short_hold.calibrations + product.calibrations);
+    $display("pairs = %0d", short_hold.pairs + product.pairs);
+    $display("cal_cycles = %0d", short_hold.longest_calibration > product.longest_calibration ?
+             short_hold.longest_calibration : product.longest_calibration);
+    $display("failures = %0d", short_hold.failures + product.failures);
+    $finish;
+  end
+endmodule

@@ -48,7 +48,7 @@ A pair takes 4 + SETTLE_CYCLES = 10 cycles. Counting from the rising edge E0 tha
 | E10 (the next E0) | edge_neg captured, valid |
 
 The flags are read on valid, and the address may change only in the cycle after it. A scan of
-the 16 pixels takes 160 cycles (160 us at 1 MHz), and the first valid comes 5010 cycles after
+the 16 pixels takes 160 cycles (160 us at 1 MHz), and the first valid comes 7010 cycles after
 cal_done. Codes saturate at 0 and 63.
 
 ## Co-simulation

@@ -1,0 +1,83 @@
+# Controller benches
+
+Two Icarus benches check the controller at its ports. `ocore_ctrl_tb` runs it against a model of
+the read-out and of the user's side, and `ocore_ctrl_reset_tb` checks that no output is unknown
+after reset. `tools/logic_bench.py` compiles and runs both in the run folder (`$SIGNOFF_DIR`, or
+`build/logic_bench` by hand) and prints the sum of their failures, which the row logic_bench holds
+at 0:
+
+```
+signoff sim signoff/ocore.toml logic_bench --corner tt --out build/sim-logicbench
+```
+
+The whole run takes under 2 s. A compile error, a crash or a missing or unreadable `failures`
+line stops the script with a non-zero exit.
+
+## Read-out model
+
+`channel_model.sv` drives rst_n, thr and cmp and reads every output. The comparator fires on each
+rising edge, with the DAC code of the cycle before, and its output settles 20 ns later. In LSBs of
+0.8 mV it sees
+
+    level = offset - (dac - 32) + response        with cal low
+    level = offset - (dac - 32) + 0.5             with cal high
+
+and cmp is 1 when level is above 0. The half unit is the trim DAC's own while cal is high, and it
+makes the search end on the code nearest the offset. Each of the 16 pixels has its own response,
+and the address register steps 10 ns after the rising edge that sees valid. For 5.2 us after a
+step the bus is taken as unsettled and the comparator gives the opposite decision, so a compare
+taken too early always shows in the flags.
+
+Responses are drawn for each power-up from a fixed seed: four pixels on each side of code + thr and
+of code - thr, each 0.05 to 0.95 LSB from its level.
+
+## Runs
+
+| Run | Hold | Cases |
+|---|---|---|
+| search sweep | 20 | offsets from -35.9 to +35.85 LSB in quarter steps and 64 drawn ones, thr 0 |
+| threshold sweep | 20 | thr 0 to 15, each at a drawn offset, one near code 0 and one near code 63, 16 pairs each |
+| resets in a scan | 20 | 8 resets after 1 to 15 pairs, asserted between clock edges, new offset at least 20 LSB away |
+| reset in the search | 20 | one reset 48 cycles into a power-up |
+| product | 7000 | the RTL's own hold, offset 4.3 LSB, thr 7, judged for the whole run |
+
+The 20-cycle hold is a parameter override that keeps the many power-ups short. The product
+instance is built without an override and is checked against 7000 cycles.
+
+## Checks
+
+| Check | Fails when |
+|---|---|
+| search_code | the DAC at cal_done is not the code within half an LSB of the offset (0 or 63 beyond the ends) plus thr, saturated |
+| search_start | cal does not rise after the release, or the first trial code is not 32 |
+| cal_time | cal_done comes more than 100 cycles after the release |
+| cal_release, cal_done_held | cal is high with cal_done, or cal_done falls without a reset |
+| edge_flags | edge_pos or edge_neg on valid differs from the model for the addressed pixel |
+| valid_pulse | valid is high for two cycles |
+| valid_before_cal_done, hold_valid | valid comes before cal_done or within the hold after it |
+| first_pair, pair_period | the first valid is not hold + 10 cycles after cal_done, or the next ones not 10 apart |
+| hold_flags | a flag is high during the hold |
+| scan_dac | the DAC is not at code + thr from cal_done and from each valid, and at code - thr in the last two cycles of each pair |
+| reset_state | with rst_n low, dac is not 32 or cal, cal_done or valid is high |
+| address_step, pixel_coverage | the bench's address moves outside the cycle after valid, or 16 pairs do not cover every pixel |
+| no_valid | fewer valid pulses come than the run waits for |
+
+Each check prints its first ten failures with a `FAIL` line that names it. The bench ends with
+
+```
+calibrations = 419
+pairs = 3800
+cal_cycles = 54
+failures = 0
+```
+
+where cal_cycles is the longest time from release to cal_done.
+
+## Reset test
+
+rst_n, thr, cmp and the clock are X at first. Reset is asserted, the clock starts, and thr and cmp
+stay X through the reset. Once it is released they are known, and every output is checked on each
+falling edge for 300 cycles (hold of 20). A reset in the middle of a scan then sets thr and cmp to X
+again, and the check carries on through it and 300 more cycles. Each output that is X or Z in any
+checked cycle counts one failure. The test prints `checked_cycles = 603` and its own `failures`
+line.
