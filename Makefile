@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIGHT ?= tests/cases/light_step_100p.txt
 
-.PHONY: all rtl gmid layout run test placement-yield clean
+.PHONY: all rtl gmid layout run test placement-yield flow clean
 
 all: rtl gmid layout
 
@@ -40,6 +40,15 @@ placement-yield:
 	-$(YIELD_RUN)
 	$(PYTHON) tools/placement_yield.py build/placement-yield/spec/placement --expect 100 \
 		--command "$(YIELD_RUN)" --out doc/placement_yield.md
+
+# logic on the stock flow, from a clean folder
+FLOW_CORES ?= 2
+FLOW_WORK ?= $(CURDIR)/build/flow
+
+flow:
+	rm -rf $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) \
+		NUM_CORES=$(FLOW_CORES)
 
 clean:
 	rm -rf build

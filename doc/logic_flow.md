@@ -1,0 +1,66 @@
+# Logic on the stock flow
+
+The controller (`rtl/ocore_ctrl.sv`, top `ocore_ctrl`) is placed and routed on sky130hd by the
+stock OpenROAD flow scripts in `$FLOW_HOME`. Our part is the design configuration
+`flow/config.mk`, the constraints `flow/constraint.sdc` and a short hook, `flow/corner_slack.tcl`,
+that adds each corner's worst slack to the flow's final metrics. Yosys reads the RTL as it
+stands through the slang front end.
+
+## Running it
+
+`make flow` runs the whole flow from a clean `build/flow` on two cores (`FLOW_CORES`, passed to
+the flow as `NUM_CORES`). The flow writes only into that folder, never into its own tree.
+
+The sign-off bench runs the same target in its own run folder and reads the flow's reports:
+
+    signoff sim signoff/ocore.toml logic_flow --corner tt --out build/sim-flow
+
+`tools/logic_flow.py --work DIR` reads a finished flow folder without running it. It takes the
+slacks and the cell area from the final metrics (`6_report.json`), the violation count from the
+detailed-route metrics (`5_2_route.json`) and the power from the `report_power` tables of the
+final report (`6_finish.rpt`). A missing file, key or table stops it with an error.
+
+## Timing
+
+The flow times two corners in one session, each with a 5% derate (0.95 early, 1.05 late) and a
+0.1 ns hold margin for repair:
+
+| Corner | Liberty | Channel corner it stands for |
+|---|---|---|
+| slow | ss, 1.60 V, 100 C | ss, 1.62 V, 0 C |
+| fast | ff, 1.95 V, -40 C | ff, 1.98 V, 70 C |
+
+The clock is 1 MHz (period 1000 ns) on `clk`. Port budgets are set against its rising edge:
+
+| Port | Direction | Budget | Reason |
+|---|---|---|---|
+| `cmp` | in | arrives 0 to 300 ns after the rising edge | the StrongARM fires on the rising edge and the logic samples its latch on the falling edge |
+| `thr[3:0]` | in | arrives 0 to 300 ns after the rising edge | a static threshold setting (8 LSB by default), given the same budget as `cmp` |
+| `rst_n` | in | not timed | the two-stage reset synchroniser takes its release |
+| `dac[5:0]`, `cal`, `cal_done`, `edge_pos`, `edge_neg`, `valid` | out | settled 500 ns before the next rising edge, 10 fF load | each drives small analog inverters |
+
+Inputs are driven by an `inv_1`. The reset synchroniser's output is timed as usual, so its
+recovery and removal checks are part of the slack.
+
+## Results
+
+From `signoff sim signoff/ocore.toml logic_flow --corner tt --out build/sim-flow`, which took
+1 min 59 s of wall time on two cores:
+
+| Figure | Value | Limit |
+|---|---|---|
+| Worst setup slack, both corners | 199.78 ns | at least 0 |
+| Worst hold slack, both corners | 0.138 ns | at least 0 |
+| Detailed-route violations | 0 | at most 0 |
+| Standard-cell area | 3108 um2 | |
+| Standard cells (80 of them tap cells) | 389 | |
+| Die | 92.4 um x 92.4 um, 46% of the core used | |
+| Power at slow | 4.67 uW | |
+| Power at fast | 4.26 uW | |
+
+The setup figure is the `cmp` budget: 300 ns before the falling edge leaves 200 ns, of which the
+path uses under 0.4 ns. The worst hold is the removal check of the synchronised reset on
+`phase[0]` at the fast corner. Power is the flow's own estimate with OpenSTA's default switching
+activity, since no activity file is given. The core sits 5 um inside the die, because with the
+flow's default margin of 1 um detailed routing kept four met3 spacing violations between VDD and
+two edge pins.
