@@ -50,5 +50,39 @@ flow:
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) \
 		NUM_CORES=$(FLOW_CORES)
 
+# Records outside CI, each written to doc/ with its commands and results, misses too
+RECORD = $(PYTHON) tools/record.py
+CROSSINGS = --config records/crossings.toml
+SWEEP = --at iph=1e-11,1e-10,1e-9,1e-8
+SAMPLES = --samples 30 -j 3
+
+records: receptor-sweep crossings power-up
+
+receptor-sweep:
+	$(RECORD) --title "Receptor loop over the light range" --out doc/receptor_light_sweep.md \
+		--intro "The receptor loop bench at each decade of light from 10 pA to 10 nA, at the three corners. \
+out_v is the receptor output and pd_v the photodiode node. The phase margin and crossover are the \
+loop's, by Tian's method, and the overshoot is that of a small light step in transient." \
+		--folder build/records/receptor_sweep \
+		--names out_v,pd_v,pd_dark_pa,phase_margin_deg,crossover_hz,step_overshoot_pct \
+		"receptor_loop:tt:$(SWEEP)" "receptor_loop:slow:$(SWEEP)" "receptor_loop:fast:$(SWEEP)"
+
+crossings: rtl layout
+	$(RECORD) $(CROSSINGS) --title "Runs at the crossings of the corner ranges" --out doc/crossing_runs.md \
+		--folder build/records/crossings --jobs 4 \
+		channel:fast_low channel:slow_high \
+		"cal_offset:fast_low:$(SAMPLES)" "cal_offset:slow_high:$(SAMPLES)" \
+		"placement:fast_low:$(SAMPLES)" "placement:slow_high:$(SAMPLES)" \
+		edge_light:fast_rc_high edge_light:slow_rc_low readout_dc:fast_rc_high readout_dc:slow_rc_low \
+		"receptor_loop:fast_rc_high:$(SWEEP)" "receptor_loop:slow_rc_low:$(SWEEP)" \
+		level_loop:fast_rc_high level_loop:slow_rc_low trimdac_settle:fast_rc_high trimdac_settle:slow_rc_low \
+		startup:fast_rc_high startup:slow_rc_low
+
+power-up: rtl layout
+	$(RECORD) --title "Time from the supply ramp to the first valid flag" --out doc/power_up.md \
+		--folder build/records/power_up \
+		--names cal_cycles,scan_start_us,scan_start_dim_us,early_valids,wrong_decisions,wrong_decisions_dim \
+		channel:tt channel:slow channel:fast
+
 clean:
 	rm -rf build

@@ -1,0 +1,46 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import record  # noqa: E402
+
+PRINTOUT = """\
+receptor_loop slow iph=1e-11: phase_margin_deg=98.5, crossover_hz=812
+receptor_loop slow iph=1e-08: phase_margin_deg=-12.25, crossover_hz=6.5e+05
+row receptor_stability, missed on the schematic: -12.25 deg (at least 45) at slow iph=1e-08
+Not a sign-off. Schematic of bias; runs in build/x/spec
+"""
+
+
+def test_figures_keep_value_sign_and_run():
+    runs = record.read_figures(PRINTOUT, "receptor_loop")
+    assert list(runs) == [("slow", "iph=1e-11"), ("slow", "iph=1e-08")]
+    assert runs[("slow", "iph=1e-11")]["phase_margin_deg"] == 98.5
+    assert runs[("slow", "iph=1e-08")]["phase_margin_deg"] == -12.25
+    assert runs[("slow", "iph=1e-08")]["crossover_hz"] == 6.5e5
+
+
+def test_sample_ranges_and_rows():
+    text = "cal_offset fast_low: offset_after_mv=-0.8..1.1, trim_code=31\nrow trim_offset, met: 1.2 mV\n"
+    runs = record.read_figures(text, "cal_offset")
+    assert runs[("fast_low", "")] == {"offset_after_mv": "-0.8..1.1", "trim_code": 31.0}
+    assert record.read_rows(text) == {"trim_offset": "met: 1.2 mV"}
+
+
+def test_other_benches_are_left_out():
+    assert record.read_figures(PRINTOUT, "level_loop") == {}
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(record.RecordError, match="unreadable figure"):
+        record.read_figures("readout_dc tt: gain 4.1, lsb_mv=0.8\n", "readout_dc")
+
+
+def test_run_without_figures_is_recorded_as_a_miss():
+    lines, good = record.section("x", ["signoff", "sim"], 1, "ngspice: ERROR: fatal\n", "channel", [])
+    assert not good
+    assert "exited with status 1" in "\n".join(lines)
+    assert "ngspice: ERROR: fatal" in "\n".join(lines)

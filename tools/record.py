@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""Run benches outside CI with signoff sim and write what they printed to a doc page."""
+import argparse
+import re
+import shlex
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE_LINE = re.compile(r"^(\w+) (\S+?)(?: (\S+=\S+))?: (.*)$")
+ROW_LINE = re.compile(r"^row (\w+), (.*)$")
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_figures(text, bench):
+    """Each 'bench corner [at]: name=value, ...' line of a signoff sim printout, as {(corner, at): {name: value}}."""
+    runs = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) != bench:
+            continue
+        corner, at, body = match.group(2), match.group(3) or "", match.group(4)
+        figures = {}
+        for item in body.split(", "):
+            name, equals, value = item.partition("=")
+            if not equals or not re.fullmatch(r"\w+", name):
+                raise RecordError(f"unreadable figure {item!r} in: {line}")
+            if ".." in value:
+                figures[name] = value
+                continue
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                figures[name] = value.strip()
+        runs[(corner, at)] = figures
+    return runs
+
+
+def read_rows(text):
+    """The 'row NAME, verdict' lines, as {name: verdict}."""
+    return {match.group(1): match.group(2) for match in map(ROW_LINE.match, text.splitlines()) if match}
+
+
+def run(job):
+    folder, command = job
+    folder.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (folder / "sim.txt").write_text(done.stdout + done.stderr)
+    return done.returncode, done.stdout + done.stderr
+
+
+def section(title, command, status, text, bench, names):
+    lines = [f"## {title}", "", f"`{shlex.join(command)}` exited with status {status}.", ""]
+    try:
+        runs = read_figures(text, bench)
+    except RecordError as error:
+        runs = {}
+        lines += [f"Its printout could not be read: {error}", ""]
+    if not runs:
+        tail = "\n".join(text.strip().splitlines()[-6:])
+        lines += ["It printed no figures. The end of its printout:", "", "```", tail, "```", ""]
+        return lines, False
+    chosen = names or sorted({name for figures in runs.values() for name in figures})
+    lines += ["| Run | " + " | ".join(chosen) + " |", "|---" * (len(chosen) + 1) + "|"]
+    for (corner, at), figures in runs.items():
+        cells = [f"{figures[name]:.4g}" if isinstance(figures.get(name), float) else str(figures.get(name, "-"))
+                 for name in chosen]
+        lines.append(f"| {corner} {at}".rstrip() + " | " + " | ".join(cells) + " |")
+    lines.append("")
+    rows = read_rows(text)
+    if rows:
+        lines += ["| Row | Verdict |", "|---|---|"]
+        lines += [f"| {name} | {verdict} |" for name, verdict in rows.items()]
+        lines.append("")
+    return lines, True
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="signoff/ocore.toml")
+    parser.add_argument("--title", required=True)
+    parser.add_argument("--intro", default="", help="a paragraph put under the title")
+    parser.add_argument("--out", required=True, help="the doc page to write")
+    parser.add_argument("--folder", required=True, help="where the runs go, under build/")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--names", default="", help="comma-separated figures to tabulate (default: all)")
+    parser.add_argument("run", nargs="+", help="BENCH:CORNER[:--extra signoff sim options]")
+    options = parser.parse_args(argv)
+
+    jobs, labels = [], []
+    for text in options.run:
+        bench, _, rest = text.partition(":")
+        corner, _, extra = rest.partition(":")
+        if not bench or not corner:
+            raise SystemExit(f"record: a run is BENCH:CORNER[:OPTIONS], not {text!r}")
+        folder = ROOT / options.folder / f"{bench}-{corner}"
+        extra = shlex.split(extra)
+        cores = [] if "-j" in extra else ["-j", "1"]
+        command = ["signoff", "sim", options.config, bench, "--corner", corner, *cores,
+                   "--out", str(folder.relative_to(ROOT)), *extra]
+        jobs.append((folder, command))
+        labels.append((bench, corner))
+
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        results = list(pool.map(run, jobs))
+
+    names = [name for name in options.names.split(",") if name]
+    page = [f"# {options.title}", ""]
+    if options.intro:
+        page += [options.intro, ""]
+    page += ["Written by `tools/record.py` from the runs below (schematic blocks, network from its extraction).", ""]
+    failed = 0
+    for (bench, corner), (folder, command), (status, text) in zip(labels, jobs, results):
+        lines, good = section(f"{bench} at {corner}", command, status, text, bench, names)
+        page += lines
+        failed += not good
+    Path(options.out).write_text("\n".join(page).rstrip() + "\n")
+    print(f"record: {len(jobs) - failed} of {len(jobs)} runs printed figures; {options.out}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
