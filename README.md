@@ -147,11 +147,11 @@ followers, and through their gate capacitance its receptor output, for up to 5.2
 (doc/failures/mux_address_settling.md). The controller therefore waits six cycles before the
 first compare of a pair.
 
-`make run LIGHT=tests/cases/light_step_10p.txt` (a 10:1 step on 10 pA, tt, the network schematic
-with the followers at a quarter of today's area) decided pixel 7 negative at -11.35 mV and pixel 8
-positive at 13.58 mV and nothing else, within 0.04 mV of edge_light's operating points at the
-time. It has not been rerun on the extracted network. `make run` on the default pattern draws
-`doc/channel_step_tt.png`, which is from an earlier netlist.
+On the extracted network at tt, `make run LIGHT=tests/cases/light_step_10p.txt` (a 10:1 step on
+10 pA) decided pixel 7 negative at -11.91 mV and pixel 8 positive at 14.26 mV and nothing else, and
+`make run` (a 10:1 step on 100 pA) decided pixel 7 negative at -12.06 mV and pixel 8 positive at
+14.48 mV. edge_light's operating points give -11.91 and 14.29 mV, and -12.05 and 14.50 mV, so the
+scan after the power-up hold agrees within 0.03 mV. The second run drew `doc/channel_step_tt.png`.
 
 ### Run time
 
