@@ -54,7 +54,7 @@ flow:
 RECORD = $(PYTHON) tools/record.py
 CROSSINGS = --config records/crossings.toml
 SWEEP = --at iph=1e-11,1e-10,1e-9,1e-8
-SAMPLES = --samples 30 -j 3
+SAMPLES = --samples 30 -j 2
 
 records: receptor-sweep crossings power-up
 
@@ -69,7 +69,12 @@ loop's, by Tian's method, and the overshoot is that of a small light step in tra
 
 crossings: rtl layout
 	$(RECORD) $(CROSSINGS) --title "Runs at the crossings of the corner ranges" --out doc/crossing_runs.md \
-		--folder build/records/crossings --jobs 4 \
+		--intro "The signoff corners pair the slow process with the low supply and cold, and the fast \
+process with the high supply and hot. These runs take the supply to the other end (fast_low: ff, \
+1.62 V, 70 C; slow_high: ss, 1.98 V, 0 C) and the resistors and capacitors to the other corner \
+from the transistors (fast_rc_high: ff, 1.98 V, 70 C, res and cap high; slow_rc_low: ss, 1.62 V, \
+0 C, res and cap low), with the corners of records/crossings.toml. Rows are judged as in CI." \
+		--folder build/records/crossings --jobs 3 \
 		channel:fast_low channel:slow_high \
 		"cal_offset:fast_low:$(SAMPLES)" "cal_offset:slow_high:$(SAMPLES)" \
 		"placement:fast_low:$(SAMPLES)" "placement:slow_high:$(SAMPLES)" \
@@ -79,10 +84,15 @@ crossings: rtl layout
 		startup:fast_rc_high startup:slow_rc_low
 
 power-up: rtl layout
-	$(RECORD) --title "Time from the supply ramp to the first valid flag" --out doc/power_up.md \
+	$(RECORD) --title "Power-up: row settling and the first valid flag" --out doc/power_up.md \
 		--folder build/records/power_up \
-		--names cal_cycles,scan_start_us,scan_start_dim_us,early_valids,wrong_decisions,wrong_decisions_dim \
-		channel:tt channel:slow channel:fast
+		--intro "startup releases the parked row on a 10:1 step on 10 pA and on 100 pA and gives the \
+time after cal_done until every pixel stays within 0.5 mV of its final response. channel powers up \
+on a 10:1 step on 100 pA and then, after a power cycle, on a 10:1 step on 10 pA. scan_start_us and \
+scan_start_dim_us are the first valid flag of each, from the start of its supply ramp." \
+		--names settle_us,cal_cycles,scan_start_us,scan_start_dim_us,early_valids,wrong_decisions,wrong_decisions_dim \
+		"startup:tt:--at background=1e-11,1e-10" "startup:slow:--at background=1e-11,1e-10" \
+		"startup:fast:--at background=1e-11,1e-10" channel:tt channel:slow channel:fast
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
-OCORE power-up: the row parked by the start-up, released, and settling on a 10:1 step on 10 pA
+OCORE power-up: the row parked by the start-up, released, and settling on a 10:1 step
 .include spice/channel.spice
 
-.param release=70u window=8m
+.param release=70u window=8m background=10p
 .csparam release={release}
 .csparam window={window}
 
@@ -14,23 +14,23 @@ iird vdd ird pwl(0 0 10u 1u)
 iidac vdd idac pwl(0 0 10u 60n)
 iilvl ilvl 0 pwl(0 0 10u 300p)
 
-* light, dark half at 10 pA
-ipd0 pd0 0 10p
-ipd1 pd1 0 10p
-ipd2 pd2 0 10p
-ipd3 pd3 0 10p
-ipd4 pd4 0 10p
-ipd5 pd5 0 10p
-ipd6 pd6 0 10p
-ipd7 pd7 0 10p
-ipd8 pd8 0 100p
-ipd9 pd9 0 100p
-ipd10 pd10 0 100p
-ipd11 pd11 0 100p
-ipd12 pd12 0 100p
-ipd13 pd13 0 100p
-ipd14 pd14 0 100p
-ipd15 pd15 0 100p
+* light, dark half at the background
+ipd0 pd0 0 {background}
+ipd1 pd1 0 {background}
+ipd2 pd2 0 {background}
+ipd3 pd3 0 {background}
+ipd4 pd4 0 {background}
+ipd5 pd5 0 {background}
+ipd6 pd6 0 {background}
+ipd7 pd7 0 {background}
+ipd8 pd8 0 {10*background}
+ipd9 pd9 0 {10*background}
+ipd10 pd10 0 {10*background}
+ipd11 pd11 0 {10*background}
+ipd12 pd12 0 {10*background}
+ipd13 pd13 0 {10*background}
+ipd14 pd14 0 {10*background}
+ipd15 pd15 0 {10*background}
 
 * start line, released where the logic raises cal_done, 1 kOhm and 20 fF like a logic line
 vdone donesrc 0 pwl(0 0 {release} 0 {release+2n} {vdd})
