@@ -198,6 +198,7 @@ foreach run 1 2
   else
     let code2 = (high + low) / 2
     let early2 = early
+    let tscan2 = tfirst
   end
 end
 
@@ -214,6 +215,10 @@ let earlyvalids = early1 + early2
 echo "early_valids = $&earlyvalids"
 let scanus = tscan * 1e6
 echo "scan_start_us = $&scanus"
+
+* first valid of the second power-up, counted from the start of its supply ramp
+let scandimus = (tscan2 - down - 11u) * 1e6
+echo "scan_start_dim_us = $&scandimus"
 
 * supply current over ten cycles of the first scan
 let tfrom = tscan
