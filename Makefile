@@ -1,9 +1,9 @@
 PYTHON ?= python3
 LIGHT ?= tests/cases/light_step_100p.txt
 
-.PHONY: all rtl gmid layout run test placement-yield clean
+.PHONY: all rtl model gmid layout run test placement-yield clean
 
-all: rtl gmid layout
+all: rtl model gmid layout
 
 rtl: build/rtl/ocore_ctrl.vvp build/rtl/ocore_ctrl_bench.vvp
 
@@ -15,6 +15,14 @@ build/rtl/ocore_ctrl.vvp: rtl/ocore_ctrl.sv rtl/ocore_cosim.sv
 build/rtl/ocore_ctrl_bench.vvp: rtl/ocore_ctrl.sv rtl/ocore_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s ocore_cosim -P ocore_cosim.HOLD_CYCLES=4 -o $@ $^
+
+MODEL = $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODEL)
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
