@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIGHT ?= tests/cases/light_step_100p.txt
 
-.PHONY: all rtl model gmid layout run test placement-yield flow records receptor-sweep crossings power-up clean
+.PHONY: all rtl model gmid layout run test placement-yield flow records receptor-sweep crossings power-up model-contrast clean
 
 all: rtl model gmid layout
 
@@ -64,7 +64,7 @@ CROSSINGS = --config records/crossings.toml
 SWEEP = --at iph=1e-11,1e-10,1e-9,1e-8
 SAMPLES = --samples 30 -j 2
 
-records: receptor-sweep crossings power-up
+records: receptor-sweep crossings power-up model-contrast
 
 receptor-sweep:
 	$(RECORD) --title "Receptor loop over the light range" --out doc/receptor_light_sweep.md \
@@ -101,6 +101,17 @@ scan_start_dim_us are the first valid flag of each, from the start of its supply
 		--names settle_us,cal_cycles,scan_start_us,scan_start_dim_us,early_valids,wrong_decisions,wrong_decisions_dim \
 		"startup:tt:--at background=1e-11,1e-10" "startup:slow:--at background=1e-11,1e-10" \
 		"startup:fast:--at background=1e-11,1e-10" channel:tt channel:slow channel:fast
+
+model-contrast: model layout
+	$(RECORD) --config records/model.toml --title "Edge peak against contrast, model and transistors" \
+		--out doc/model_contrast.md --folder build/records/model_contrast \
+		--names peak_error_pct,element_k,element_ibias_na,element_n,receptor_slope_mv,peak_c1p2_mv,model_peak_c1p2_mv,peak_c1p5_mv,model_peak_c1p5_mv,peak_c2_mv,model_peak_c2_mv,peak_c3_mv,model_peak_c3_mv,peak_c5_mv,model_peak_c5_mv,peak_c10_mv,model_peak_c10_mv,peak_c30_mv,model_peak_c30_mv,peak_c100_mv,model_peak_c100_mv,peak_c300_mv,model_peak_c300_mv,peak_c1000_mv,model_peak_c1000_mv \
+		--intro "The model bench fits the Verilog-A blocks at each corner, then runs the Verilog-A row \
+and the transistor row (extracted network) on steps of 1.2:1 to 1000:1 on 10 pA between pixels 7 and \
+8. peak_cR_mv is the transistors' edge peak at contrast R (p for the decimal point) and \
+model_peak_cR_mv the model's." \
+		model_contrast:tt model_contrast:slow model_contrast:fast
+	$(PYTHON) tools/datasheet_plots.py build/records/model_contrast --contrast --run "make model-contrast"
 
 clean:
 	rm -rf build

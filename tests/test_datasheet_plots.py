@@ -50,3 +50,19 @@ def test_edge_rows_in_millivolts(tmp_path):
 def test_edge_log_missing_fails(tmp_path):
     with pytest.raises(datasheet_plots.PlotError, match="missing"):
         datasheet_plots.edge_rows(tmp_path)
+
+
+def test_contrast_points_from_the_record(tmp_path):
+    for corner in datasheet_plots.CORNERS:
+        folder = tmp_path / f"model_contrast-{corner}"
+        folder.mkdir()
+        (folder / "sim.txt").write_text(
+            f"model_contrast {corner}: peak_error_pct=3.1, peak_c1p2_mv=1.1, model_peak_c1p2_mv=1.09, "
+            "peak_c1000_mv=40.5, model_peak_c1000_mv=38.25\n")
+    points = datasheet_plots.contrast(tmp_path)
+    assert points["fast"] == [(1.2, 1.09, 1.1), (1000.0, 38.25, 40.5)]
+
+
+def test_contrast_record_missing_fails(tmp_path):
+    with pytest.raises(datasheet_plots.PlotError, match="missing"):
+        datasheet_plots.contrast(tmp_path)

@@ -159,3 +159,32 @@ def test_bench_outside_signoff_exits_non_zero():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "runs under signoff" in result.stderr
+
+
+def contrast_text(ratios, scale=1.0):
+    lines = []
+    for ratio in ratios:
+        for pixel in range(16):
+            value = scale * ratio * (1e-3 if pixel == 8 else -0.5e-3 if pixel == 7 else 0)
+            lines.append(f"contrast {ratio:g} {pixel} {value:g}")
+    return "\n".join(lines) + "\n"
+
+
+def test_contrast_peaks_keep_each_ratio():
+    peaks = modelfit.read_contrast(contrast_text([1.2, 1000]))
+    assert peaks[1.2] == pytest.approx(1.2e-3)
+    assert peaks[1000] == pytest.approx(1.0)
+
+
+def test_contrast_peak_is_the_larger_lobe_either_sign():
+    peaks = modelfit.read_contrast(contrast_text([3], scale=-1.0))
+    assert peaks[3] == pytest.approx(3e-3)
+
+
+def test_contrast_garbled_or_short_fails():
+    with pytest.raises(modelfit.ModelError, match="unreadable"):
+        modelfit.read_contrast("contrast 30 12 7.864Note: Starting dynamic gmin stepping\n")
+    with pytest.raises(modelfit.ModelError, match="pixels"):
+        modelfit.read_contrast("\n".join(contrast_text([2]).splitlines()[:15]))
+    with pytest.raises(modelfit.ModelError, match="no contrast"):
+        modelfit.read_contrast("edge 1e-11 10 0 0.1\n")

@@ -44,3 +44,19 @@ def test_run_without_figures_is_recorded_as_a_miss():
     assert not good
     assert "exited with status 1" in "\n".join(lines)
     assert "ngspice: ERROR: fatal" in "\n".join(lines)
+
+
+def test_cut_short_printout_reads_the_command_log(tmp_path):
+    log = tmp_path / "spec" / "model_contrast" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("peak_c5_mv = 10.04\nmodel_peak_c5_mv = 10.024\npeak_c1000_mv = -40.5\n")
+    text = "model_contrast tt: peak_c5_mv=10.04, model_peak_c5_mv=10.024 and 1 more\n"
+    lines, good = record.section("x", ["signoff"], 0, text, "model_contrast", [], tmp_path)
+    table = "\n".join(lines)
+    assert good and "-40.5" in table and "and 1 more" not in table
+
+
+def test_cut_short_printout_without_its_log_fails(tmp_path):
+    runs = {("tt", ""): {"a": "1 and 2 more"}}
+    with pytest.raises(record.RecordError, match="cut short"):
+        record.full_figures(tmp_path, "model_contrast", runs)

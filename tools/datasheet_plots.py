@@ -8,6 +8,7 @@ from pathlib import Path
 
 import edge
 import loopgain
+import record
 
 CORNERS = ("tt", "slow", "fast")
 BACKGROUNDS = (1e-11, 1e-10, 1e-9)
@@ -134,15 +135,64 @@ def plot(spec, out, run):
     plt.close(figure)
 
 
+def contrast(folder):
+    """{corner: [(ratio, model mV, transistor mV)]} from the model_contrast record's printouts."""
+    found = {}
+    for corner in CORNERS:
+        printout = folder / f"model_contrast-{corner}" / "sim.txt"
+        if not printout.exists():
+            raise PlotError(f"{printout}: missing")
+        runs = record.read_figures(printout.read_text(errors="replace"), "model_contrast")
+        if any(isinstance(value, str) for figures in runs.values() for value in figures.values()):
+            runs = record.full_figures(printout.parent, "model_contrast", runs)
+        if len(runs) != 1:
+            raise PlotError(f"{printout}: {len(runs)} runs printed, one expected")
+        (figures,) = runs.values()
+        points = []
+        for name, value in figures.items():
+            match = re.fullmatch(r"peak_c(\w+)_mv", name)
+            if match and f"model_{name}" in figures:
+                points.append((float(match.group(1).replace("p", ".")), figures[f"model_{name}"], value))
+        if not points:
+            raise PlotError(f"{printout}: no contrast figures")
+        found[corner] = sorted(points)
+    return found
+
+
+def plot_contrast(folder, out, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    styles = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for corner, points in contrast(folder).items():
+        ratios = [p[0] for p in points]
+        axis.semilogx(ratios, [p[1] for p in points], "-", color=styles[corner], label=f"model, {corner}")
+        axis.semilogx(ratios, [p[2] for p in points], "o", color=styles[corner], markersize=4,
+                      label=f"transistors, {corner}")
+    axis.set_xlabel("step contrast on 10 pA")
+    axis.set_ylabel("edge peak (mV)")
+    axis.legend(fontsize=7)
+    axis.set_title(f"Edge peak, Verilog-A model and extracted network ({run})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "model_contrast.png", dpi=90)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("spec", help="the spec folder of a signoff run, e.g. build/signoff/ocore/spec")
+    parser.add_argument("spec", help="the spec folder of a signoff run, or with --contrast the record's folder")
     parser.add_argument("--run", required=True, help="the run's name, printed on each plot")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--contrast", action="store_true", help="plot the model_contrast record instead")
     options = parser.parse_args(argv)
     try:
-        plot(Path(options.spec), Path(options.out), options.run)
-    except (PlotError, edge.EdgeError, loopgain.LoopError) as error:
+        if options.contrast:
+            plot_contrast(Path(options.spec), Path(options.out), options.run)
+        else:
+            plot(Path(options.spec), Path(options.out), options.run)
+    except (PlotError, edge.EdgeError, loopgain.LoopError, record.RecordError) as error:
         raise SystemExit(f"datasheet_plots: {error}")
     return 0
 

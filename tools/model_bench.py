@@ -49,6 +49,36 @@ end
 """
 
 
+# steps of growing contrast on one background, for the record outside CI
+CONTRAST = """\
+set ratios = ( {ratios} )
+foreach ratio $ratios
+  let bright = {background} * $ratio
+  set brightness = $&bright
+  foreach p 0 1 2 3 4 5 6 7
+    alter ipd$p dc = {background}
+  end
+  foreach p 8 9 10 11 12 13 14 15
+    alter ipd$p dc = $brightness
+  end
+  op
+  foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let d = v({prefix}raw$p) - v({prefix}sm$p)
+    echo "contrast $ratio $p $&d"
+  end
+end
+"""
+CONTRAST_BACKGROUND = 1e-11
+
+
+def contrast_control(prefix, ratios):
+    return CONTRAST.format(ratios=" ".join(f"{r:g}" for r in ratios), background=f"{CONTRAST_BACKGROUND:g}", prefix=prefix)
+
+
+def ratio_label(ratio):
+    return f"{ratio:g}".replace(".", "p")
+
+
 def pixel_list(name):
     return " ".join(f"{name}{pixel}" for pixel in range(PIXELS))
 
@@ -62,8 +92,9 @@ def steps_control(prefix, extra=""):
 
 
 # decks
-def transistor_row_deck(header, netlist, vdd):
+def transistor_row_deck(header, netlist, vdd, control=None):
     outputs = '    let o = v(xch.out$p)\n    echo "out $background $p $&o"\n'
+    control = control or steps_control('xch.', outputs)
     return f"""OCORE model bench, transistor row on edge_light's steps
 .include {header}
 .include {netlist}
@@ -91,7 +122,7 @@ xch {pixel_list('pd')}
 
 .control
 set num_threads=1
-{steps_control('xch.', outputs)}
+{control}
 let vref = v(xch.vref)
 echo "level $&vref"
 .endc
@@ -192,7 +223,8 @@ xread rawr smr lvl calr outp outn ird vdd 0 readout
 wrdata readout.txt v(outp) v(outn)""")
 
 
-def model_row_deck(cards, temp):
+def model_row_deck(cards, temp, control=None):
+    control = control or steps_control('')
     loads = "".join(f"pre_osdi {ROOT / 'build/model' / (name + '.osdi')}\n" for name in MODULES)
     return f"""OCORE model bench, Verilog-A row on edge_light's steps
 .option reltol=1e-4 gmin=1e-15
@@ -206,7 +238,7 @@ xrow {pixel_list('pd')}
 
 .control
 set num_threads=1
-{loads}{steps_control('')}
+{loads}{control}
 .endc
 .end
 """
@@ -216,11 +248,13 @@ set num_threads=1
 def run_ngspice(deck, name, folder):
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT).returncode
+    log, messages = folder / f"{name}.log", folder / f"{name}.err"
+    # ngspice's notes go to stderr and would break echoed lines if they shared one file
+    with open(log, "w") as output, open(messages, "w") as notes:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=notes).returncode
     text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    lines = text.splitlines() + messages.read_text(errors="replace").splitlines()
+    errors = [line for line in lines if re.match(r"\s*error", line, re.IGNORECASE)]
     if status != 0 or errors:
         detail = errors[0] if errors else f"exit status {status}"
         raise modelfit.ModelError(f"ngspice run {name} failed ({detail}), see {log}")
@@ -291,7 +325,12 @@ def fit_blocks(text, folder, thermal):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--contrast", help="comma-separated step ratios on 10 pA, run on both rows after the fit")
+    options = parser.parse_args(argv)
+    try:
+        ratios = [float(word) for word in options.contrast.split(",")] if options.contrast else []
+    except ValueError:
+        raise SystemExit(f"model: unreadable ratios {options.contrast!r}")
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -322,6 +361,17 @@ def main(argv=None):
         text = run_ngspice(model_row_deck(model_cards(fit), temp), "model_row", folder)
         model_steps = read_steps(text, "model row")
         peaks, error = modelfit.peak_errors(model_steps, transistor_steps, BACKGROUNDS, RATIO)
+
+        contrast = {}
+        if ratios:
+            deck = transistor_row_deck(header, netlist, vdd, contrast_control("xch.", ratios))
+            transistor = modelfit.read_contrast(run_ngspice(deck, "transistor_contrast", folder))
+            deck = model_row_deck(model_cards(fit), temp, contrast_control("", ratios))
+            model = modelfit.read_contrast(run_ngspice(deck, "model_contrast", folder))
+            for ratio in ratios:
+                if ratio not in transistor or ratio not in model:
+                    raise modelfit.ModelError(f"no {ratio:g}:1 step in the contrast runs")
+                contrast[ratio] = (model[ratio], transistor[ratio])
     except modelfit.ModelError as error:
         raise SystemExit(f"model: {error}")
 
@@ -345,6 +395,9 @@ def main(argv=None):
         label = f"{background * 1e12:.0f}p" if background < 1e-9 else f"{background * 1e9:.0f}n"
         figures[f"peak_{label}_mv"] = 1000 * transistor
         figures[f"model_peak_{label}_mv"] = 1000 * model
+    for ratio, (model, transistor) in contrast.items():
+        figures[f"peak_c{ratio_label(ratio)}_mv"] = 1000 * transistor
+        figures[f"model_peak_c{ratio_label(ratio)}_mv"] = 1000 * model
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -136,3 +136,25 @@ def peak_errors(model_steps, transistor_steps, backgrounds, ratio=10):
         peaks[background] = (model, transistor)
     error = max(100 * abs(model - transistor) / abs(transistor) for model, transistor in peaks.values())
     return peaks, error
+
+
+def read_contrast(text, pixels=16):
+    """Lines 'contrast RATIO PIXEL VOLTS' of a log, as {ratio: peak in volts}."""
+    rows = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "contrast":
+            continue
+        try:
+            ratio, pixel, value = float(words[1]), int(words[2]), float(words[3])
+        except (IndexError, ValueError):
+            raise ModelError(f"unreadable contrast line {line!r}") from None
+        if len(words) != 4 or not 0 <= pixel < pixels or pixel in rows.setdefault(ratio, {}):
+            raise ModelError(f"contrast line out of the row or repeated: {line!r}")
+        rows[ratio][pixel] = value
+    if not rows:
+        raise ModelError("no contrast lines")
+    short = [ratio for ratio, row in rows.items() if len(row) != pixels]
+    if short:
+        raise ModelError(f"contrast {short[0]:g}: {len(rows[short[0]])} pixels, the row has {pixels}")
+    return {ratio: peak(row) for ratio, row in rows.items()}

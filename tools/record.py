@@ -41,6 +41,24 @@ def read_figures(text, bench):
     return runs
 
 
+def full_figures(folder, bench, runs):
+    """Figures of a command bench from its own log, where signoff's one-line summary was cut short."""
+    logs = sorted((folder / "spec" / bench).glob("*/command.log"))
+    if len(runs) != 1 or len(logs) != 1:
+        raise RecordError(f"{bench}: the printout is cut short and {len(logs)} command logs stand in for {len(runs)} runs")
+    figures = {}
+    for line in logs[0].read_text(errors="replace").splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and re.fullmatch(r"\w+", name):
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise RecordError(f"{logs[0]}: unreadable figure line {line!r}") from None
+    if not figures:
+        raise RecordError(f"{logs[0]}: no figures")
+    return {key: figures for key in runs}
+
+
 def read_rows(text):
     """The 'row NAME, verdict' lines, as {name: verdict}."""
     return {match.group(1): match.group(2) for match in map(ROW_LINE.match, text.splitlines()) if match}
@@ -54,10 +72,12 @@ def run(job):
     return done.returncode, done.stdout + done.stderr
 
 
-def section(title, command, status, text, bench, names):
+def section(title, command, status, text, bench, names, folder=None):
     lines = [f"## {title}", "", f"`{shlex.join(command)}` exited with status {status}.", ""]
     try:
         runs = read_figures(text, bench)
+        if any(" and " in str(value) for figures in runs.values() for value in figures.values()):
+            runs = full_figures(folder, bench, runs)
     except RecordError as error:
         runs = {}
         lines += [f"Its printout could not be read: {error}", ""]
@@ -66,11 +86,19 @@ def section(title, command, status, text, bench, names):
         lines += ["It printed no figures. The end of its printout:", "", "```", tail, "```", ""]
         return lines, False
     chosen = names or sorted({name for figures in runs.values() for name in figures})
-    lines += ["| Run | " + " | ".join(chosen) + " |", "|---" * (len(chosen) + 1) + "|"]
-    for (corner, at), figures in runs.items():
-        cells = [f"{figures[name]:.4g}" if isinstance(figures.get(name), float) else str(figures.get(name, "-"))
-                 for name in chosen]
-        lines.append(f"| {corner} {at}".rstrip() + " | " + " | ".join(cells) + " |")
+
+    def cell(figures, name):
+        value = figures.get(name, "-")
+        return f"{value:.4g}" if isinstance(value, float) else str(value)
+
+    if len(runs) == 1:
+        ((corner, at), figures), = runs.items()
+        lines += [f"| Figure | {corner} {at}".rstrip() + " |", "|---|---|"]
+        lines += [f"| {name} | {cell(figures, name)} |" for name in chosen]
+    else:
+        lines += ["| Run | " + " | ".join(chosen) + " |", "|---" * (len(chosen) + 1) + "|"]
+        for (corner, at), figures in runs.items():
+            lines.append(f"| {corner} {at}".rstrip() + " | " + " | ".join(cell(figures, name) for name in chosen) + " |")
     lines.append("")
     rows = read_rows(text)
     if rows:
@@ -116,7 +144,7 @@ def main(argv=None):
     page += ["Written by `tools/record.py` from the runs below (schematic blocks, network from its extraction).", ""]
     failed = 0
     for (bench, corner), (folder, command), (status, text) in zip(labels, jobs, results):
-        lines, good = section(f"{bench} at {corner}", command, status, text, bench, names)
+        lines, good = section(f"{bench} at {corner}", command, status, text, bench, names, folder)
         page += lines
         failed += not good
     Path(options.out).write_text("\n".join(page).rstrip() + "\n")
