@@ -91,7 +91,8 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - serious
      - The controller pulses valid after each pair of compares. Flags are read on valid and the
        address moves only in the cycle after it.
-     - tests/test_ctrl.py, and the channel bench, whose address counter steps on valid
+     - tests/test_ctrl.py, logic_bench, and the channel bench, whose address counter steps on
+       valid
    * - R13
      - The receptors' load on vsrc changes about fivefold with light, so a margin taken at one
        light can hide ringing at the other.
@@ -154,10 +155,12 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - After power-up the row needs milliseconds at 10 pA, and the first scans decide wrongly.
      - moderate
      - A start-up switch parks each receptor's output on vsrc until cal_done, and the controller
-       holds valid and both flags low for 7000 cycles after cal_done. The 1 ms aim is missed
-       because the level block's replica charges high during the ramp.
+       holds valid and both flags low for 7000 cycles after cal_done. The row settles within
+       5.3 ms at 10 pA at every corner, inside the hold. A start-up that settles it within 1 ms
+       was not reached, because the level block's replica charges high during the ramp
+       (doc/failures/power_up_replica.md).
      - startup bench with project row startup_settle, early_valids in the channel bench,
-       the power_up_settling row of ``signoff/pending``
+       doc/power_up.md (10 pA and 100 pA at each corner)
    * - R23
      - The level block carries a hand copy of the network follower.
      - moderate
@@ -167,7 +170,8 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - make run on a 10:1 step on 10 pA reported an unsettled row and a false edge at pixel 9.
      - serious
      - The channel flags nothing before the hold ends, and make run reads the scan after it.
-     - make run on tests/cases/light_step_10p.txt (within 0.04 mV of edge_light at tt), the
+     - make run on tests/cases/light_step_10p.txt (within 0.03 mV of edge_light at tt, extracted
+       network), the
        channel bench's second power-up (wrong_decisions_dim, early_valids)
    * - R25
      - The deciding compare came 0.9 us after the address change, while the charge left on the
@@ -176,11 +180,21 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - serious
      - Six settling cycles after each address change, so the compare comes 7 us after it against
        5.2 us of measured settling at fast. A pair takes 10 cycles and a scan 160.
-     - tests/ctrl_tb.sv, the channel bench's decisions, placement at the controller's instants
+     - tests/ctrl_tb.sv, logic_bench, the channel bench's decisions, placement at the
+       controller's instants
    * - P1
      - On a new machine CI would fail late, or pass wrongly, when iverilog, the d_cosim code model
        or signoff is missing.
      - moderate
      - ``.ci/run`` installs iverilog and the Python packages, and stops with the tool's name when
-       ngspice cannot load d_cosim or signoff is missing.
+       ngspice cannot load d_cosim, or signoff, OpenROAD, Yosys or the stock flow is missing.
      - ``.ci/run`` on a clean clone with an empty HOME
+   * - P2
+     - CI took 47 to 51 minutes, against the 30 that the specification aims at. The channel bench
+       stopped its clock by gating a free-running pulse, whose edges still cut every time step
+       in the 14 ms of held clock, so it took about 40 minutes a corner.
+     - moderate
+     - The clock is three pulse trains in series, each with its count of pulses, so the stopped
+       clock sets no breakpoints, and the step limit is 1 us. The responses agree with the old
+       bench within 1 uV at every corner, in about 12 minutes a corner.
+     - the run time of ``.ci/run`` in the README

@@ -1,0 +1,98 @@
+# Power-up: row settling and the first valid flag
+
+startup releases the parked row on a 10:1 step on 10 pA and on 100 pA and gives the time after cal_done until every pixel stays within 0.5 mV of its final response. channel powers up on a 10:1 step on 100 pA and then, after a power cycle, on a 10:1 step on 10 pA. scan_start_us and scan_start_dim_us are the first valid flag of each, from the start of its supply ramp.
+
+Written by `tools/record.py` from the runs below (schematic blocks, network from its extraction).
+
+## startup at tt
+
+`signoff sim signoff/ocore.toml startup --corner tt -j 1 --out build/records/power_up/startup-tt --at background=1e-11,1e-10` exited with status 0.
+
+| Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
+|---|---|---|---|---|---|---|---|
+| tt background=1e-11 | 3908 | - | - | - | - | - | - |
+| tt background=1e-10 | 545.4 | - | - | - | - | - | - |
+
+| Row | Verdict |
+|---|---|
+| startup_settle | met on the schematic: 3908.23 us (at most 7000) at tt background=1e-11; 2 values from 545.4 to 3908.2 |
+
+## startup at slow
+
+`signoff sim signoff/ocore.toml startup --corner slow -j 1 --out build/records/power_up/startup-slow --at background=1e-11,1e-10` exited with status 0.
+
+| Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
+|---|---|---|---|---|---|---|---|
+| slow background=1e-11 | 5254 | - | - | - | - | - | - |
+| slow background=1e-10 | 694 | - | - | - | - | - | - |
+
+| Row | Verdict |
+|---|---|
+| startup_settle | met on the schematic: 5254.46 us (at most 7000) at slow background=1e-11; 2 values from 694.04 to 5254.5 |
+
+## startup at fast
+
+`signoff sim signoff/ocore.toml startup --corner fast -j 1 --out build/records/power_up/startup-fast --at background=1e-11,1e-10` exited with status 0.
+
+| Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
+|---|---|---|---|---|---|---|---|
+| fast background=1e-11 | 2056 | - | - | - | - | - | - |
+| fast background=1e-10 | 370.4 | - | - | - | - | - | - |
+
+| Row | Verdict |
+|---|---|
+| startup_settle | met on the schematic: 2055.83 us (at most 7000) at fast background=1e-11; 2 values from 370.36 to 2055.8 |
+
+## channel at tt
+
+`signoff sim signoff/ocore.toml channel --corner tt -j 1 --out build/records/power_up/channel-tt` exited with status 0.
+
+| Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
+|---|---|---|---|---|---|---|---|
+| tt | - | 53 | 7078 | 7078 | 0 | 0 | 0 |
+
+| Row | Verdict |
+|---|---|
+| cal_settle | met on the schematic: 53.0041 cycles (at most 100) at tt |
+| edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at tt |
+| edge_decisions | met on the schematic: 0 pixels (at most 0) at tt |
+| supply_current | met on the schematic: 12.118 uA (at most 18) at tt |
+| cal_code_dim | met on the schematic: 0 codes (at most 0) at tt |
+| edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at tt |
+| early_valids | met on the schematic: 0 pulses (at most 0) at tt |
+
+## channel at slow
+
+`signoff sim signoff/ocore.toml channel --corner slow -j 1 --out build/records/power_up/channel-slow` exited with status 0.
+
+| Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
+|---|---|---|---|---|---|---|---|
+| slow | - | 53 | 7078 | 7078 | 0 | 0 | 0 |
+
+| Row | Verdict |
+|---|---|
+| cal_settle | met on the schematic: 53.0041 cycles (at most 100) at slow |
+| edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at slow |
+| edge_decisions | met on the schematic: 0 pixels (at most 0) at slow |
+| supply_current | met on the schematic: 11.9559 uA (at most 18) at slow |
+| cal_code_dim | met on the schematic: 0 codes (at most 0) at slow |
+| edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at slow |
+| early_valids | met on the schematic: 0 pulses (at most 0) at slow |
+
+## channel at fast
+
+`signoff sim signoff/ocore.toml channel --corner fast -j 1 --out build/records/power_up/channel-fast` exited with status 0.
+
+| Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
+|---|---|---|---|---|---|---|---|
+| fast | - | 53 | 7078 | 7078 | 0 | 0 | 0 |
+
+| Row | Verdict |
+|---|---|
+| cal_settle | met on the schematic: 53.004 cycles (at most 100) at fast |
+| edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast |
+| edge_decisions | met on the schematic: 0 pixels (at most 0) at fast |
+| supply_current | met on the schematic: 12.8094 uA (at most 18) at fast |
+| cal_code_dim | met on the schematic: 0 codes (at most 0) at fast |
+| edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast |
+| early_valids | met on the schematic: 0 pulses (at most 0) at fast |
