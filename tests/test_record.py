@@ -60,3 +60,16 @@ def test_cut_short_printout_without_its_log_fails(tmp_path):
     runs = {("tt", ""): {"a": "1 and 2 more"}}
     with pytest.raises(record.RecordError, match="cut short"):
         record.full_figures(tmp_path, "model_contrast", runs)
+
+
+def test_mismatch_summary_keeps_ranges_and_sigma():
+    text = ("placement fast_low mismatch: trim_code=25..38(sigma 3.33), right=0..1(sigma 0.379), "
+            "margin_mv=-0.42309..4.5027(sigma 1.24)\n")
+    runs = record.read_figures(text, "placement")
+    assert runs[("fast_low", "mismatch")]["margin_mv"] == "-0.42309..4.5027(sigma 1.24)"
+    assert runs[("fast_low", "mismatch")]["right"] == "0..1(sigma 0.379)"
+
+
+def test_reread_without_a_finished_run_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no finished run"):
+        record.reread((tmp_path, ["signoff"]))

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE_LINE = re.compile(r"^(\w+) (\S+?)(?: (\S+=\S+))?: (.*)$")
+FIGURE_LINE = re.compile(r"^(\w+) (\S+?)(?: ([^:]+))?: (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (.*)$")
 
 
@@ -26,7 +26,7 @@ def read_figures(text, bench):
             continue
         corner, at, body = match.group(2), match.group(3) or "", match.group(4)
         figures = {}
-        for item in body.split(", "):
+        for item in re.split(r", (?=\w+=)", body):
             name, equals, value = item.partition("=")
             if not equals or not re.fullmatch(r"\w+", name):
                 raise RecordError(f"unreadable figure {item!r} in: {line}")
@@ -69,7 +69,18 @@ def run(job):
     folder.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / "sim.txt").write_text(done.stdout + done.stderr)
+    (folder / "status").write_text(f"{done.returncode}\n")
     return done.returncode, done.stdout + done.stderr
+
+
+def reread(job):
+    """A finished run's status and printout, for rewriting the page without simulating again."""
+    folder, _ = job
+    try:
+        status = int((folder / "status").read_text())
+        return status, (folder / "sim.txt").read_text()
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"record: no finished run in {folder} ({error})")
 
 
 def section(title, command, status, text, bench, names, folder=None):
@@ -117,6 +128,7 @@ def main(argv=None):
     parser.add_argument("--folder", required=True, help="where the runs go, under build/")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--names", default="", help="comma-separated figures to tabulate (default: all)")
+    parser.add_argument("--reread", action="store_true", help="write the page from the runs already in --folder")
     parser.add_argument("run", nargs="+", help="BENCH:CORNER[:--extra signoff sim options]")
     options = parser.parse_args(argv)
 
@@ -135,7 +147,7 @@ def main(argv=None):
         labels.append((bench, corner))
 
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-        results = list(pool.map(run, jobs))
+        results = list(pool.map(reread if options.reread else run, jobs))
 
     names = [name for name in options.names.split(",") if name]
     page = [f"# {options.title}", ""]
