@@ -198,3 +198,16 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
        clock sets no breakpoints, and the step limit is 1 us. The responses agree with the old
        bench within 1 uV at every corner, in about 12 minutes a corner.
      - the run time of ``.ci/run`` in the README
+   * - P3
+     - At ss, 1.62 V and 0 C with the resistors and capacitors at their low corner, vref (800 nA
+       into res_high_po) is too low for the slow follower. The level loop drives vsrc to 0.3 mV,
+       below the 0.1 V of vsrc_headroom, and level_loop finds no crossover.
+     - serious
+     - None yet. vref needs to track the follower's source-gate voltage rather than the resistor.
+     - make crossings (slow_rc_low), listed in ``signoff/pending``
+   * - P4
+     - At ff, 1.62 V and 70 C, 25 of 30 mismatch samples place the edge right, against the 28
+       that the placement row asks at slow, and the least margin is -0.42 mV.
+     - serious
+     - None yet. The placement window is the one that placement_margin lacks at slow.
+     - make crossings (fast_low), listed in ``signoff/pending``

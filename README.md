@@ -69,8 +69,8 @@ thr = 8 LSB.
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of `signoff run signoff/ocore.toml`
-(2825 s for the whole of `.ci/run`), unless the text names another run. The network is simulated
+Every figure below was printed by the clean-clone CI run of `signoff run signoff/ocore.toml` at
+commit e8c9ee4 (1573 s for the whole of `.ci/run`), unless the text names another run. The network is simulated
 from its drawn layout's extraction (capacitance only) and every other block from its schematic.
 Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
 
@@ -185,16 +185,20 @@ scan after the power-up hold agrees within 0.03 mV. The second run drew `doc/cha
 
 ### Run time
 
-`.ci/run` took 2825 s and 3047 s (47 and 51 minutes) in two runs on this 8-core machine, each on a clean clone with an empty HOME,
-each ending SIGNOFF OPEN with the same figures. The channel bench dominates it, at about 45 minutes of one core
-for each corner, with cal_offset (90 co-simulated transients) and placement (30 samples at slow)
-running beside it. This is over the 30 minutes that the specification aims at.
+`.ci/run` took 1573 s (26 minutes) on a clean clone of commit e8c9ee4 with an empty HOME, on this
+8-core machine, and ended SIGNOFF OPEN. Its figures equal those of the two earlier clean-clone runs
+(2825 s and 3047 s) within the last printed digit. The time fell because the channel bench's
+stopped clock no longer sets breakpoints (design review P2): the bench now takes about 12 minutes
+of one core a corner, against about 40 before. cal_offset (90 co-simulated transients) and
+placement (30 samples at slow) run first, and the whole spec check took 1430 s.
 
 ## Open items
 
 `signoff/pending` lists what is not met, each with its reason: the placement margin row (four
-recorded attempts) and the photodiode node's dark current at fast (1.33 pA against an aim of 1 pA,
-three recorded attempts).
+recorded attempts), the photodiode node's dark current at fast (1.33 pA against an aim of 1 pA,
+three recorded attempts), and two cases found by `make crossings` that are not mended yet: the
+level reference at slow with low resistors, where vsrc falls to ground, and placement at fast and
+1.62 V, 25 of 30 (design review P3 and P4).
 
 ## Documents
 

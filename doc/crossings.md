@@ -14,6 +14,5 @@ the other end of its range, as `signoff sim signoff/ocore.toml BENCH --corner C 
 | level_loop: phase margin, vref | 88.6 deg, 1.130 V | 91.3 deg, 1.360 V |
 | readout_dc: gain | 3.93 | 4.49 |
 
-Not run yet: passives at the opposite corner of the transistors (res and cap high with fast
-devices, low with slow ones), which needs corners of its own in a configuration, and the channel,
-cal_offset and placement benches at these crossings.
+The passives at the other corner from the transistors, and the channel, cal_offset and placement
+benches at these crossings, are recorded by `make crossings` in the runs at the crossings note.

@@ -1,0 +1,199 @@
+# OCORE edge-extraction channel, datasheet
+
+OCORE is one 16-pixel row of an edge-extraction channel for a retinal-prosthesis chip in SKY130
+(sky130A). Each pixel's photocurrent is compressed by an adaptive logarithmic photoreceptor and
+smoothed by a network of saturating resistive elements. The channel reports, pixel by pixel, whether
+the pixel's own value lies above or below its smoothed value by more than a threshold. Because the
+smoothing current saturates, the edge peak is set by the element's bias and not by the size of the
+step, so an edge on a dim background is about as large as one on a bright background. The read-out
+trims its own offset at every power-up.
+
+## Block diagram
+
+```
+ pd0..pd15 (photocurrents)                            ilvl
+     |                                                  |
+ receptor x16, sources on vsrc  <--- vsrc ---  level: replica receptor and follower,
+     | out0..15  (parked on vsrc until caldone)        reference vref, amplifier, line driver
+ network (drawn): raw and network followers, 15 saturating elements
+     | raw0..15               | sm0..15
+ mux16 (raw)  <-- a[3:0] -->  mux16 (smooth)
+     |                        |
+ read-out: degenerated nMOS pair, res_high_po loads  <--  trim DAC (6 bit)
+     | outp, outn
+ StrongARM + SR latch  <-- clk
+     | q
+ ocore_ctrl (logic) --> d[5:0], cal, caldone, edge_pos, edge_neg, valid
+```
+
+## Pins
+
+The analog channel is the subcircuit `channel` (spice/channel.spice) and the logic is the module
+`ocore_ctrl` (rtl/ocore_ctrl.sv). In the product they are joined as in the channel bench: the
+logic's dac, cal and cal_done drive the channel's d0..d5, cal and caldone, and the channel's q
+drives the logic's cmp.
+
+| Pin | Block | Dir | Range | Meaning |
+|---|---|---|---|---|
+| pd0..pd15 | channel | in | 10 pA to 10 nA | photodiode nodes; the bench's photocurrent is drawn out of each |
+| a0..a3 | channel | in | logic | pixel address, a0 the LSB; may change only in the cycle after valid |
+| cal | channel | in | logic | read-out inputs on vref while high (from the logic) |
+| caldone | channel | in | logic | releases the receptors' start-up switches (from the logic) |
+| d0..d5 | channel | in | logic | trim DAC code (from the logic) |
+| clk | channel, logic | in | 1 MHz | clock of the StrongARM and the logic |
+| q | channel | out | logic | comparator decision, 1 when the read-out's outp is above outn |
+| ipr | channel | bias | 200 nA out of the pin | receptor load reference |
+| isf | channel | bias | 125 nA out of the pin | follower load reference |
+| isat | channel | bias | 25 nA into the pin | element saturation current and level amplifier reference |
+| ird | channel | bias | 1 uA into the pin | read-out tail reference |
+| idac | channel | bias | 60 nA into the pin | trim DAC unit reference (6 nA a unit) |
+| ilvl | channel | bias | 300 pA out of the pin | level block's replica photocurrent |
+| VDD, VSS | channel | supply | 1.62 to 1.98 V | analog supply and ground |
+| rst_n | logic | in | logic | power-up reset, active low |
+| cmp | logic | in | logic | the channel's q |
+| thr[3:0] | logic | in | 0 to 15 | edge threshold in trim LSBs (default 8) |
+| dac[5:0] | logic | out | 0 to 63 | trim code |
+| cal, cal_done | logic | out | logic | calibration in progress, trim code settled |
+| edge_pos, edge_neg | logic | out | logic | decision for the addressed pixel, read on valid |
+| valid | logic | out | logic | one-cycle pulse once both flags of a pair are fresh |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Note |
+|---|---|---|---|---|
+| Supply VDD | 1.62 V | 1.8 V | 1.98 V | |
+| Temperature | 0 C | 27 C | 70 C | |
+| Photocurrent | 10 pA | | 10 nA | per pixel |
+| Clock | | 1 MHz | | every wait is counted in cycles |
+| ipr, isf, isat, ird, idac, ilvl | | as in the pin table | | every bench ran at these values; no tolerance was characterised |
+
+Note that the edge peak scales with isat, since isat sets the element's saturation current, and
+the threshold scales with idac, since idac sets the trim LSB.
+
+## Operation
+
+After rst_n is released the logic waits 40 cycles for the bias lines, then shorts the read-out
+inputs to vref and searches the trim code MSB first. cal_done rises 53 cycles after reset release.
+It releases the receptors, whose outputs were parked on vsrc through the supply ramp, and the logic
+then holds valid and both edge flags low for 7000 cycles (7 ms at 1 MHz) while the row settles.
+From then on each pixel takes a pair of 10 cycles (six settling cycles after the address change,
+one compare at code + thr and one at code - thr, and valid), so a scan of the row takes 160 cycles.
+edge_pos is set when the pixel lies above code + thr and edge_neg when it lies below code - thr.
+
+## Characteristics
+
+Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C,
+res and cap low). Min, typ and max are the least, the tt and the greatest figure over the three
+corners unless a row says otherwise. Runs:
+
+- CI: the clean-clone `.ci/run` at commit e8c9ee4, `signoff run signoff/ocore.toml`, whose figures
+  the README's results table gives. The network is simulated from its drawn layout's extraction (capacitance
+  only) and every other block from its schematic.
+- Records: `make receptor-sweep` (doc/receptor_light_sweep.md), `make crossings`
+  (doc/crossing_runs.md), `make power-up` (doc/power_up.md) and `make model-contrast`
+  (doc/model_contrast.md), schematic and extracted network as in CI.
+- Flow: `make flow`, the logic routed by the stock OpenROAD flow (doc/logic_flow.md).
+- Model: the `model` bench in CI fits the Verilog-A blocks (model/) at each corner and compares
+  the model's edge peak with the extracted transistors; `make model-contrast` extends it to contrasts
+  from 1.2:1 to 1000:1.
+
+| Characteristic | Min | Typ | Max | Unit | Run, netlist |
+|---|---|---|---|---|---|
+| Edge peak, 10:1 step on 10 pA | 13.22 | 14.29 | 15.42 | mV | CI edge_light, extracted |
+| Edge peak, 10:1 step on 100 pA | 13.42 | 14.50 | 16.30 | mV | CI edge_light, extracted |
+| Edge peak, 10:1 step on 1 nA | 13.71 | 14.80 | 16.69 | mV | CI edge_light, extracted |
+| Edge peak spread over the three backgrounds | 1.87 | 1.87 | 4.45 | % of mean | CI edge_light, extracted |
+| Edge response 3 pixels from the step | 1.58 | 1.64 | 1.74 | % of peak | CI edge_light, extracted |
+| Edge peak on 100 pA, 3:1 step | 6.39 | 6.91 | 7.75 | mV | CI edge_light, extracted |
+| Edge peak on 100 pA, 100:1 step | 24.52 | 26.07 | 28.72 | mV | CI edge_light, extracted |
+| Receptor slope at 10 pA | 65.6 | 71.3 | 76.7 | mV/decade | CI receptor_loop, schematic |
+| Receptor slope at 10 nA | 66.7 | 72.4 | 81.6 | mV/decade | CI receptor_loop, schematic |
+| Photodiode node dark current | 0.001 | 0.009 | 1.33 | pA | CI receptor_loop, schematic |
+| Read-out gain | 3.95 | 4.26 | 4.46 | | CI readout_dc, schematic |
+| Trim LSB, input-referred | 0.852 | 0.875 | 0.900 | mV | CI readout_dc, schematic |
+| Offset before trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -10.2 | | 13.3 | mV | CI cal_offset, schematic |
+| Offset after trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -1.04 | | 0.64 | mV | CI cal_offset, schematic |
+| Threshold at thr = N, input-referred | 0.852 N | 0.875 N | 0.900 N | mV | from the trim LSB |
+| Calibration, reset release to cal_done | 53 | 53 | 53 | cycles | CI channel, extracted |
+| Pair, address change to valid | 10 | 10 | 10 | cycles | logic |
+| Scan of the row | 160 | 160 | 160 | cycles | logic |
+| Row settling after cal_done, 10:1 step on 10 pA | 2056 | 3908 | 5254 | us | CI startup, extracted |
+| Row settling after cal_done, 10:1 step on 100 pA | 370 | 545 | 694 | us | make power-up, extracted |
+| Supply ramp to first valid | 7078 | 7078 | 7078 | us | CI channel, extracted |
+| Early valid pulses after power-up | 0 | 0 | 0 | | CI channel, extracted |
+| Receptor loop phase margin at 10 pA | 100.1 | 101.2 | 102.4 | deg | CI receptor_loop, schematic |
+| Receptor loop phase margin at 10 nA | 55.1 | 55.9 | 56.1 | deg | CI receptor_loop, schematic |
+| Level loop phase margin | 86.9 | 89.1 | 91.5 | deg | CI level_loop, schematic |
+| Supply current of the analog channel | 11.96 | 12.12 | 12.81 | uA | CI channel, extracted |
+| Placement, seeds right at slow | | 29 of 30 | | | CI placement, extracted |
+| Logic power, flow default activity | 4.26 (fast) | | 4.67 (slow) | uW | Flow |
+| Logic area, standard cells | | 3108 | | um2 | Flow |
+| Network area, 1219.85 x 61.41 um | | 74917 | | um2 | layout/network.py |
+| Model edge peak error against the transistors, 10:1 on three backgrounds | 3.08 | 3.08 | 3.99 | % | CI model, model and extracted |
+| Element K, fitted | 1.87 | 1.91 | 1.97 | | CI model, extracted |
+| Element Ibias, fitted | 26.4 | 26.6 | 26.8 | nA | CI model, extracted |
+| Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | CI model, extracted |
+
+The supply ramp to the first valid is set by the logic: reset is released 15 us into the ramp in
+the channel bench, calibration takes 53 cycles and the power-up hold 7000, so the first valid comes
+7078 us after the ramp starts at every corner and light. The hold is sized from the row's settling
+at 10 pA and slow, 5254 us after cal_done, the slowest case.
+
+## At the crossings of the ranges
+
+The signoff corners pair the slow process with the low supply and cold and the fast process with
+the high supply and hot. `make crossings` (doc/crossing_runs.md) also ran fast_low (ff, 1.62 V,
+70 C), slow_high (ss, 1.98 V, 0 C), and the resistors and capacitors at the other corner from the
+transistors: fast_rc_high (ff, 1.98 V, 70 C, high) and slow_rc_low (ss, 1.62 V, 0 C, low). Two
+cases fail and are open.
+
+| Figure | fast_low | slow_high | fast_rc_high | slow_rc_low |
+|---|---|---|---|---|
+| Wrong decisions, both power-ups | 0 | 0 | | |
+| Calibration, cycles | 53 | 53 | | |
+| Supply current, uA | 12.36 | 12.15 | | |
+| Offset after trim, 3 sigma of 30 samples, mV | -1.00 to 0.51 | -1.07 to 0.62 | | |
+| Placement, seeds right of 30 | 25, below 28 | 29 | | |
+| Least placement margin of 30 samples, mV | -0.42 | -0.20 | | |
+| Edge peak spread, % | | | 4.53 | 2.00 |
+| Edge response 3 pixels out, % of peak | | | 1.89 | 1.55 |
+| Read-out gain | | | 4.43 | 3.99 |
+| Receptor phase margin at 10 nA, deg | | | 62.0 | 49.5 |
+| Level loop phase margin, deg | | | 94.0 | no crossover |
+| vsrc, V | | | 0.697 | 0.0003, below 0.1 |
+| Row settling at 10 pA, us | | | 820 | 5660 |
+
+At slow_rc_low the level reference (800 nA into res_high_po) falls too low for the slow follower,
+so the level loop drives vsrc to ground and loses its gain. The edge figures still hold there
+because every receptor keeps regulating its photodiode node, but the row is out of its intended
+operating point. At fast_low three of the 30 samples place the edge wrongly. Both are listed in
+`signoff/pending`.
+
+## Plots
+
+The edge response across the row for a 10:1 step on the three backgrounds at every corner (CI
+edge_light, extracted network):
+
+![edge response](datasheet_edge.png)
+
+The read-out's input-referred offset before and after trim over the 30 mismatch samples at each
+corner (CI cal_offset, schematic):
+
+![offset](datasheet_offset.png)
+
+The gain and phase of the receptor loop at 10 pA and 10 nA and of the level loop with the row at
+10 pA and 10 nA (CI receptor_loop and level_loop, schematic, Tian's method):
+
+![loops](datasheet_loops.png)
+
+The edge peak against the step's contrast on 10 pA, the Verilog-A model fitted at each corner
+beside the transistors with the extracted network (`make model-contrast`, doc/model_contrast.md):
+
+![edge peak against contrast](model_contrast.png)
+
+The drawn network (layout/network.py):
+
+![network layout](network_layout.png)
+
+The plots are written by `python3 tools/datasheet_plots.py build/signoff/ocore/spec --run NAME`
+from the folders of a `signoff run signoff/ocore.toml`.
