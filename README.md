@@ -198,7 +198,7 @@ placement (30 samples at slow) run first, and the whole spec check took 1430 s.
 recorded attempts), the photodiode node's dark current at fast (1.33 pA against an aim of 1 pA,
 three recorded attempts), and two cases found by `make crossings` that are not mended yet: the
 level reference at slow with low resistors, where vsrc falls to ground, and placement at fast and
-1.62 V, 25 of 30 (design review P3 and P4).
+1.62 V, 25 of 30 (design review P3 and P4, doc/failures/level_reference_low_resistors.md).
 
 ## Documents
 
