@@ -125,7 +125,8 @@ ra3 a3src a3 10k
 
 * KLU takes about a third off the run time here. The 1 us step limit keeps the 14 ms run short,
 * since ngspice would otherwise cap every step at the 20 ns print step. The clock and logic edges
-* are breakpoints, so the compares are still resolved; 250 ns gave the same responses within 1 uV.
+* are breakpoints, so the compares are still resolved. The earlier bench, with a gated clock and a
+* 250 ns limit, gave the same responses within 1 uV at every corner.
 .options klu
 
 .control

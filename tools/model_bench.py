@@ -28,51 +28,37 @@ iird vdd ird 1u
 iidac vdd idac 60n
 """
 
-# edge_light's three 10:1 steps between pixels 7 and 8
-STEPS = """\
-set backgrounds = ( {backgrounds} )
-foreach background $backgrounds
-  let bright = $background * {ratio}
-  set brightness = $&bright
-  foreach p 0 1 2 3 4 5 6 7
-    alter ipd$p dc = $background
-  end
-  foreach p 8 9 10 11 12 13 14 15
-    alter ipd$p dc = $brightness
-  end
-  op
-  foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let d = v({prefix}raw$p) - v({prefix}sm$p)
-    echo "edge $background {ratio} $p $&d"
-{extra}  end
+# one step between pixels 7 and 8, each pixel's raw minus smoothed echoed under tag
+STEP = """\
+foreach p 0 1 2 3 4 5 6 7
+  alter ipd$p dc = {background:g}
 end
-"""
-
-
-# steps of growing contrast on one background, for the record outside CI
-CONTRAST = """\
-set ratios = ( {ratios} )
-foreach ratio $ratios
-  let bright = {background} * $ratio
-  set brightness = $&bright
-  foreach p 0 1 2 3 4 5 6 7
-    alter ipd$p dc = {background}
-  end
-  foreach p 8 9 10 11 12 13 14 15
-    alter ipd$p dc = $brightness
-  end
-  op
-  foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let d = v({prefix}raw$p) - v({prefix}sm$p)
-    echo "contrast $ratio $p $&d"
-  end
+foreach p 8 9 10 11 12 13 14 15
+  alter ipd$p dc = {bright:g}
 end
+op
+foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let d = v({prefix}raw$p) - v({prefix}sm$p)
+  echo "{tag} $p $&d"
+{extra}end
 """
 CONTRAST_BACKGROUND = 1e-11
 
 
+def step_control(prefix, background, ratio, tag, extra=""):
+    return STEP.format(background=background, bright=background * ratio, prefix=prefix, tag=tag,
+                       extra=extra.format(background=f"{background:g}"))
+
+
+def steps_control(prefix, extra=""):
+    """edge_light's three 10:1 steps, as 'edge BACKGROUND RATIO PIXEL VOLTS' lines."""
+    return "".join(step_control(prefix, background, RATIO, f"edge {background:g} {RATIO}", extra)
+                   for background in BACKGROUNDS)
+
+
 def contrast_control(prefix, ratios):
-    return CONTRAST.format(ratios=" ".join(f"{r:g}" for r in ratios), background=f"{CONTRAST_BACKGROUND:g}", prefix=prefix)
+    """Steps of growing contrast on one background, for the record outside CI."""
+    return "".join(step_control(prefix, CONTRAST_BACKGROUND, ratio, f"contrast {ratio:g}") for ratio in ratios)
 
 
 def ratio_label(ratio):
@@ -87,13 +73,9 @@ def light_sources(background):
     return "".join(f"ipd{pixel} pd{pixel} 0 {background}\n" for pixel in range(PIXELS))
 
 
-def steps_control(prefix, extra=""):
-    return STEPS.format(backgrounds=" ".join(f"{b:g}" for b in BACKGROUNDS), ratio=RATIO, prefix=prefix, extra=extra)
-
-
 # decks
 def transistor_row_deck(header, netlist, vdd, control=None):
-    outputs = '    let o = v(xch.out$p)\n    echo "out $background $p $&o"\n'
+    outputs = '  let o = v(xch.out$p)\n  echo "out {background} $p $&o"\n'
     control = control or steps_control('xch.', outputs)
     return f"""OCORE model bench, transistor row on edge_light's steps
 .include {header}
