@@ -150,7 +150,9 @@ about 25 s a corner. The model's peak is the same on every background, since a p
 
 ### Planted faults
 
-Each is a patch that signoff applies to a copy of the project, and each must fail its row:
+Each is a patch that signoff applies to a copy of the project, and each must fail its row. The CI
+run caught all three of signoff/ocore.toml. The figures in brackets come from `signoff sim` at tt
+on a patched copy, with the receptor's schematic and the network's extraction:
 
 | Fault | Patch | Caught by |
 |---|---|---|
