@@ -188,7 +188,8 @@ scan after the power-up hold agrees within 0.03 mV. The second run drew `doc/cha
 ### Run time
 
 `.ci/run` took 1573 s (26 minutes) on a clean clone of commit e8c9ee4 with an empty HOME, on this
-8-core machine, and ended SIGNOFF OPEN. Its figures equal those of the two earlier clean-clone runs
+8-core machine, and ended SIGNOFF OPEN. A second clean-clone run, of commit 890645b, took 1419 s and
+printed the same figures. Its figures equal those of the two earlier clean-clone runs
 (2825 s and 3047 s) within the last printed digit. The time fell because the channel bench's
 stopped clock no longer sets breakpoints (design review P2): the bench now takes about 12 minutes
 of one core a corner, against about 40 before. cal_offset (90 co-simulated transients) and
