@@ -86,7 +86,8 @@ from the transistors (fast_rc_high: ff, 1.98 V, 70 C, res and cap high; slow_rc_
 		channel:fast_low channel:slow_high \
 		"cal_offset:fast_low:$(SAMPLES)" "cal_offset:slow_high:$(SAMPLES)" \
 		"placement:fast_low:$(SAMPLES)" "placement:slow_high:$(SAMPLES)" \
-		edge_light:fast_rc_high edge_light:slow_rc_low readout_dc:fast_rc_high readout_dc:slow_rc_low \
+		edge_light:fast_rc_high edge_light:slow_rc_low edge_light:fast_low edge_light:slow_high \
+		readout_dc:fast_rc_high readout_dc:slow_rc_low readout_dc:fast_low \
 		"receptor_loop:fast_rc_high:$(SWEEP)" "receptor_loop:slow_rc_low:$(SWEEP)" \
 		level_loop:fast_rc_high level_loop:slow_rc_low trimdac_settle:fast_rc_high trimdac_settle:slow_rc_low \
 		startup:fast_rc_high startup:slow_rc_low

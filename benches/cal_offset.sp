@@ -13,9 +13,10 @@ iilvl ilvl 0 300p
 xbias ipr isf isat ird idac vdd 0 bias
 
 * level block, which sets vref at the corner
-* Only the replica receptor hangs on vsrc here. vref comes from its own mirror and resistor, so it
-* does not depend on the row's load on the line.
-xlevel vsrc vref ilvl ipr isf isat vdd 0 level
+* Only the replica receptor hangs on vsrc here. The level's loop holds vsrc at its own target
+* whatever the line's load, and vref is the replica follower's output, as in the channel. park is
+* low, the replica released, since the bench starts from its operating point.
+xlevel vsrc vref ilvl ipr 0 vdd 0 level
 cvsrc vsrc 0 64f
 cvref vref 0 64f
 

@@ -6,7 +6,7 @@ OCORE channel from a supply ramp: calibration, the power-up hold, then one scan 
 .param iph8=1n iph9=1n iph10=1n iph11=1n iph12=1n iph13=1n iph14=1n iph15=1n
 * end of light pattern
 
-.param period=1u thr=8
+.param period=1u thr=9
 
 * controller timing
 * hold is the product's HOLD_CYCLES. The bench runs a controller built with HOLD_CYCLES = 4
@@ -75,7 +75,7 @@ vrst rstsrc 0 pwl(0 0 15u 0 15.002u {vdd} {down} {vdd} {down+2n} 0 {release2} 0 
 rrst rstsrc rst 1k
 
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal caldone d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal caldone run d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
 
 * controller, co-simulated
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2}
@@ -86,11 +86,12 @@ vthr2 thr2 0 {vdd*(floor(thr/4)-2*floor(thr/8))}
 vthr1 thr1 0 {vdd*(floor(thr/2)-2*floor(thr/4))}
 vthr0 thr0 0 {vdd*(thr-2*floor(thr/2))}
 ain [thr3 thr2 thr1 thr0 q rst clk] [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk] tologic
-actrl [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk] [dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
-aout [ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] [donesrc calsrc d5src d4src d3src d2src d1src d0src] toanalog
+actrl [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk] [drun dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
+aout [drun ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] [runsrc donesrc calsrc d5src d4src d3src d2src d1src d0src] toanalog
 aflags [dvalid dneg dpos] [valid edgeneg edgepos] toanalog
 
 * logic lines into the channel, 1 kOhm and 20 fF of wiring each
+rrun runsrc run 1k
 rdone donesrc caldone 1k
 rcal calsrc cal 1k
 rd0 d0src d0 1k
@@ -99,6 +100,7 @@ rd2 d2src d2 1k
 rd3 d3src d3 1k
 rd4 d4src d4 1k
 rd5 d5src d5 1k
+crun run 0 20f
 cdone caldone 0 20f
 ccal cal 0 20f
 cd0 d0 0 20f
@@ -130,7 +132,7 @@ ra3 a3src a3 10k
 .options klu
 
 .control
-save v(vdd) v(caldone) v(valid) v(edgepos) v(edgeneg) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd)
+save v(vdd) v(cal) v(run) v(caldone) v(valid) v(edgepos) v(edgeneg) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd)
 + v(a0) v(a1) v(a2) v(a3) v(xch.rawbus) v(xch.smbus) v(xch.vsrc) v(xch.vref)
 tran 20n $&tstop 0 1u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
@@ -138,9 +140,11 @@ let half = v(vdd)[length(v(vdd)) - 1] / 2
 foreach run 1 2
   if $run = 1
     let from = done1 - 5u
+    let calfrom = 0
     set label = decision
   else
     let from = done2 - 5u
+    let calfrom = down
     set label = decision_dim
   end
 
@@ -161,6 +165,14 @@ foreach run 1 2
       let low = low + 2^$bit
     end
   end
+
+  * vref at the search's first compare, the rising clock edge one period after cal rises, and
+  * vref settled at the end of the hold
+  meas tran tcal when v(cal)=$&half rise=1 td=$&calfrom
+  let tcompare = tcal + 1u - 10n
+  meas tran vreffirst find v(xch.vref) at=$&tcompare
+  meas tran vrefsettled find v(xch.vref) at=$&tlow
+  echo "vref_settling power_up $run first_v $&vreffirst settled_v $&vrefsettled"
 
   * valid pulses inside the hold, each one clock period wide
   let tholdend = tdone + hold * 1u

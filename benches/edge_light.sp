@@ -41,11 +41,12 @@ va2 a2 0 0
 va3 a3 0 0
 
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal vdd d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal vdd vdd d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
 
 .control
 set gatemin = 10
 set vsrcmin = 10
+set headroom = 10
 
 * flat fields
 set level = 0
@@ -70,6 +71,16 @@ foreach background 1e-11 1e-10 1e-9 1e-8
     let g = v(xch.xnet.xe{$e}_g)
     if g lt $gatemin
       set gatemin = $&g
+    end
+  end
+  foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let room = v(vdd) - v(xch.raw$p)
+    if room lt $headroom
+      set headroom = $&room
+    end
+    let room = v(vdd) - v(xch.sm$p)
+    if room lt $headroom
+      set headroom = $&room
     end
   end
 end
@@ -110,10 +121,21 @@ foreach index 1 2 3 4 5
       set gatemin = $&g
     end
   end
+  foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let room = v(vdd) - v(xch.raw$p)
+    if room lt $headroom
+      set headroom = $&room
+    end
+    let room = v(vdd) - v(xch.sm$p)
+    if room lt $headroom
+      set headroom = $&room
+    end
+  end
 end
 
 echo "gate_min_v = $gatemin"
 echo "vsrc_v = $vsrcmin"
+echo "follower_headroom_v = $headroom"
 let vref = v(xch.vref)
 echo "vref_v = $&vref"
 .endc

@@ -18,7 +18,7 @@ xbias ipr isf isat ird idac vdd 0 bias
 iilvl ilvl 0 300p
 
 * level block, loop broken at the line driver gate
-xlevel vsrc vref ilvl ipr isf isat amp drvg vdd 0 level_open
+xlevel vsrc vref ilvl ipr 0 amp drvg vdd 0 level_open
 vinj drvg amp dc 0 ac 0
 iinj 0 drvg dc 0 ac 0
 
@@ -90,11 +90,11 @@ foreach light 1e-11 1e-8
   end
   if $light < 1e-10
     echo "vsrc_10p_v = $&v(vsrc)"
-    echo "level_10p_v = $&v(xlevel.node)"
+    echo "level_10p_v = $&v(vref)"
     echo "sm8_10p_v = $&v(sm8)"
   else
     echo "vsrc_10n_v = $&v(vsrc)"
-    echo "level_10n_v = $&v(xlevel.node)"
+    echo "level_10n_v = $&v(vref)"
     echo "sm8_10n_v = $&v(sm8)"
   end
 

@@ -20,7 +20,9 @@ iload out 0 0
 .control
 set num_threads=1
 set worst = 0
-foreach level 1.1 1.2 1.3 1.45
+* The level runs from about 0.8 V at fast to 1.35 V at slow (edge_light's vref), with the
+* 10 nA pixels up to about 0.1 V above it.
+foreach level 0.75 0.9 1.05 1.2 1.35 1.5
   alter vin dc = $level
   alter vflat dc = $level
   alter iload dc = 0

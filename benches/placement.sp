@@ -31,7 +31,7 @@ ipd15 pd15 0 1n
 * Each pixel takes 4 + settle clock periods of 1 us, counted from the rising edge E0 after which
 * the address changes. The DAC sits at code + thr from E0 and at code - thr from E(2 + settle).
 * Lines switch 5 ns after their edge with 2 ns ramps, as the controller's registers would.
-.param code=32 thr=8 search=1 settle=6
+.param code=32 thr=9 search=1 settle=6
 .param period=1u skew=5n edge=2n
 .param slot={(4 + settle) * period}
 .param high={search > 0.5 ? code : min(code + thr, 63)}
@@ -52,7 +52,7 @@ va3 a3 0 pulse(0 {vdd} {8 * slot + skew} {edge} {edge} {8 * slot - edge} {16 * s
 vclk clk 0 0
 
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal vdd d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal vdd vdd d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
 
 * The controller's search and compares are repeated on the analog channel alone, with the sign
 * of outp - outn standing in for the StrongARM. Its own offset is trimmed out by the same search

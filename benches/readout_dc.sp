@@ -11,7 +11,11 @@ iird vdd ird 1u
 iidac vdd idac 60n
 xbias ipr isf isat ird idac vdd 0 bias
 
-* inputs through the multiplexer's on resistance
+* level block, whose vref sets the common mode at the corner; park low, the replica released
+iilvl ilvl 0 300p
+xlevel vsrc level ilvl ipr 0 vdd 0 level
+
+* inputs through the multiplexer's on resistance, moved to the level below
 vraw rawsrc 0 1.25
 rraw rawsrc rawin 15k
 vsm smsrc 0 1.25
@@ -45,7 +49,10 @@ xcmp outp outn clkin q vdd 0 strongarm
 
 .control
 set num_threads=1
-set cm = 1.25
+op
+set cm = $&v(level)
+echo "cm_v = $cm"
+alter vref dc = $cm
 
 * gain, +/-4 mV about the common mode
 let vhi = $cm + 0.002

@@ -2,6 +2,7 @@ OCORE receptor loop gain at the feedback gate, decade steps, dark current and st
 .include ../spice/bias.spice
 .include ../spice/network.spice
 .include ../spice/receptor.spice
+.include ../spice/level.spice
 
 .param iph = 1e-10
 * time scale of the step, about UT Cpd/Iph with the amplifier gate on pd
@@ -18,7 +19,10 @@ iidac vdd idac 60n
 xbias ipr isf isat ird idac vdd 0 bias
 
 * vsrc line, the level driver stood in by a source behind 10 kOhm and the row's wire
-vline line 0 0.3
+* The source is set to the level's own target at the corner, from a copy of the target generator
+* that hangs on nothing else.
+xtgt vtgt ipr vdd 0 level_target
+vline line 0 0.15
 rline line vsrc 10k
 cline vsrc 0 64f
 
@@ -49,15 +53,11 @@ set wr_singlescale
 set wr_vecnames
 let light = @ilight[dc]
 
-* level search
-* vline is trimmed until the network follower sits at 1.25 V with 300 pA, as the level loop does.
+* the line at the level's target, with the replica light
 alter ilight dc = 3e-10
-let line = 0.3
-repeat 6
-  alter vline dc = $&line
-  op
-  let line = line + 1.25 - v(sm)
-end
+op
+alter vline dc = $&v(vtgt)
+op
 echo "vsrc_v = $&v(vsrc)"
 
 * decade steps

@@ -37,6 +37,12 @@ vdone donesrc 0 pwl(0 0 {release} 0 {release+2n} {vdd})
 rdone donesrc caldone 1k
 cdone caldone 0 20f
 
+* run line, raised 2 us after the ramp as the logic does two cycles after a reset release at
+* 15 us, 1 kOhm and 20 fF like a logic line
+vrun runsrc 0 pwl(0 0 17u 0 17.002u {vdd})
+rrun runsrc run 1k
+crun run 0 20f
+
 * other logic lines held: mid code, read-out in use, clock low, pixel 8 addressed
 vcal cal 0 0
 vd0 d0 0 0
@@ -52,7 +58,7 @@ va2 a2 0 0
 va3 a3 0 pwl(0 0 10u {vdd})
 
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal caldone d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal caldone run d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
 
 .options klu
 

@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel was read against its specification before design work, a second time
 after that, and once more with the first cuts of the bias, network, read-out and controller in
-hand, and a fourth time on the whole channel on schematics (R19 to R25). Each finding below is a failing case that was worked through by hand or shown in a short
+hand, a fourth time on the whole channel on schematics (R19 to R25), and a fifth time on the steps beyond the specification, of which R26 and R32 (the level reference) are built here. Each finding below is a failing case that was worked through by hand or shown in a short
 run, with the fix that the plan now carries and the bench or row that keeps it covered. Rows named
 here are rows of ``signoff/ocore.toml`` and its locked limits. Where the covering bench is not
 built yet, the case stands in ``signoff/pending``. Rows marked P are the project's own findings.
@@ -203,8 +203,31 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
        into res_high_po) is too low for the slow follower. The level loop drives vsrc to 0.3 mV,
        below the 0.1 V of vsrc_headroom, and level_loop finds no crossover.
      - serious
-     - None yet. vref needs to track the follower's source-gate voltage rather than the resistor.
-     - make crossings (slow_rc_low), listed in ``signoff/pending``
+     - The level loop holds vsrc at its own target, UT ln 320 from two weak-inversion devices on
+       one gate (about 0.15 to 0.18 V over the corners), and vref is the replica follower's
+       output, so the level follows the receptor and follower stack (0.81 V at fast, 1.35 V at
+       slow) and no resistor sets it.
+     - edge_light, level_loop and startup at slow_rc_low in make crossings; vsrc_headroom and
+       follower_headroom at every corner
+   * - R26
+     - Once vref comes from the replica follower, the replica must be settled at the search's
+       first compare. The supply ramp charges the replica's photodiode node high and only its
+       300 pA brings it down, in about 0.5 ms.
+     - serious
+     - The replica's output is parked on vsrc from the ramp until reset release, through a new
+       logic output run (high from reset release) and the channel's own buffer and inverter, so
+       it comes up from below inside the 40-cycle wait.
+     - vref_first_compare (channel, every corner); run_release and run_wait in logic_bench; the
+       reset test on run
+   * - R32
+     - A vsrc target of about 0.25 V made as a current into res_high_po puts the slow level near
+       1.45 to 1.50 V, which leaves the 10 nA pixels' follower loads 0.07 V or less to VDD at
+       1.62 V, against the 0.15 V of the level budget.
+     - serious
+     - The target is about 0.15 V (0.150 V at slow, 0.160 V at tt, 0.179 V at fast in
+       level_loop) and follows the line driver's weak-inversion saturation over temperature.
+     - vsrc_headroom and follower_headroom (edge_light) at every corner, and at slow_rc_low and
+       fast_low in make crossings
    * - P4
      - At ff, 1.62 V and 70 C, 25 of 30 mismatch samples place the edge right, against the 28
        that the placement row asks at slow, and the least margin is -0.42 mV.

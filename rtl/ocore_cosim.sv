@@ -6,7 +6,7 @@ module ocore_cosim #(
     parameter int HOLD_CYCLES = 7000
 ) (
     input  wire [6:0]  inputs,
-    output wire [10:0] outputs
+    output wire [11:0] outputs
 );
 
   ocore_ctrl #(
@@ -22,7 +22,8 @@ module ocore_cosim #(
       .cal_done(outputs[7]),
       .edge_pos(outputs[8]),
       .edge_neg(outputs[9]),
-      .valid(outputs[10])
+      .valid(outputs[10]),
+      .run(outputs[11])
   );
 
 endmodule

@@ -1,5 +1,5 @@
 // Trim search and edge decisions of the OCORE read-out.
-// After reset release the controller waits for the bias lines to settle, then shorts the read-out
+// After reset release the controller raises run, waits for the bias lines to settle, then shorts the read-out
 // inputs and finds the 6-bit trim code MSB first. After cal_done it holds valid low while the row
 // settles from power-up, then compares the addressed pixel at code + thr and at code - thr, pair
 // after pair, with a valid pulse once both flags of a pair are fresh.
@@ -15,6 +15,7 @@ module ocore_ctrl #(
     input  logic       cmp,
     input  logic [3:0] thr,
     output logic [5:0] dac,
+    output logic       run,
     output logic       cal,
     output logic       cal_done,
     output logic       edge_pos,
@@ -49,6 +50,10 @@ module ocore_ctrl #(
     else reset_sync <= {reset_sync[0], 1'b1};
   end
   assign reset_n = reset_sync[1];
+
+  // run is high from reset release until the next reset. The channel keeps its level replica
+  // parked on vsrc while run is low, so the replica settles in the wait before the search.
+  assign run = reset_n;
 
   // The StrongARM fires on the rising edge and its SR latch holds through the low phase,
   // so the decision is taken on the falling edge, well clear of the latch delay.

@@ -12,7 +12,7 @@ xp2 out mid VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.48
 .ends
 
 .subckt channel pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal caldone d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl VDD VSS
++ a0 a1 a2 a3 cal caldone run d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl VDD VSS
 
 * bias reference
 xbias ipr isf isat ird idac VDD VSS bias
@@ -36,7 +36,7 @@ xrec14 pd14 out14 vsrc ipr start VDD VSS receptor
 xrec15 pd15 out15 vsrc ipr start VDD VSS receptor
 
 * level loop
-xlevel vsrc vref ilvl ipr isf isat VDD VSS level
+xlevel vsrc vref ilvl ipr park VDD VSS level
 
 * network
 xnet out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
@@ -60,11 +60,17 @@ xbufd4 d4 din4 VDD VSS channel_buffer
 xbufd5 d5 din5 VDD VSS channel_buffer
 xbufclk clk clkin VDD VSS channel_buffer
 xbufdone caldone donein VDD VSS channel_buffer
+xbufrun run runin VDD VSS channel_buffer
 
 * receptor start-up, parked until cal_done
 * one inverter of minimum size, since start only moves twice a power-up
 xstartn start donein VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstartp start donein VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* replica start-up, parked from the supply ramp until reset release
+* one inverter of minimum size, since park only moves twice a power-up
+xparkn park runin VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xparkp park runin VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * read-out, trim and comparator
 xread rawbus smbus vref calin outp outn ird VDD VSS readout
@@ -76,6 +82,8 @@ xcmp outp outn clkin q VDD VSS strongarm
 cvsrc vsrc VSS 64f
 cvref vref VSS 64f
 cstart start VSS 64f
+* park runs about 100 um to the level block
+cpark park VSS 10f
 crawbus rawbus VSS 10f
 csmbus smbus VSS 10f
 .ends

@@ -11,6 +11,7 @@ module channel_model #(
     output logic       cmp,
     output logic [3:0] thr,
     input  logic [5:0] dac,
+    input  logic       run,
     input  logic       cal,
     input  logic       cal_done,
     input  logic       edge_pos,
@@ -22,6 +23,7 @@ module channel_model #(
   localparam int SETTLE_CYCLES = 6;
   localparam int PAIR_CYCLES = 4 + SETTLE_CYCLES;
   localparam int CAL_LIMIT = 100;
+  localparam int WAIT_CYCLES = 40;
   localparam logic [5:0] MID_CODE = 6'b100000;
   localparam real LSB_MV = 0.8;
   localparam real LATCH_DELAY_NS = 20.0;
@@ -53,6 +55,8 @@ module channel_model #(
   bit search_seen = 0;
   logic [5:0] search_start;
   bit reported_reset = 0, reported_release = 0, reported_hold_flags = 0, reported_dac = 0;
+  bit reported_run = 0;
+  int run_cycle = -1;
 
   initial begin
     rst_n = 1'b0;
@@ -152,8 +156,9 @@ module channel_model #(
   endtask
 
   function automatic void check_reset_state(input string when);
-    if (dac !== MID_CODE || cal !== 1'b0 || cal_done !== 1'b0 || valid !== 1'b0) begin
-      fail("reset_state", $sformatf("%s: dac %b cal %b cal_done %b valid %b", when, dac, cal, cal_done, valid));
+    if (dac !== MID_CODE || run !== 1'b0 || cal !== 1'b0 || cal_done !== 1'b0 || valid !== 1'b0) begin
+      fail("reset_state", $sformatf("%s: dac %b run %b cal %b cal_done %b valid %b", when, dac, run, cal, cal_done,
+                                    valid));
       reported_reset = 1;
     end
   endfunction
@@ -183,6 +188,8 @@ module channel_model #(
     reported_release = 0;
     reported_hold_flags = 0;
     reported_dac = 0;
+    reported_run = 0;
+    run_cycle = -1;
     calibrations++;
   endtask
 
@@ -220,12 +227,27 @@ module channel_model #(
       if (!reported_reset) check_reset_state($sformatf("cycle %0d with rst_n low", cycle));
       valid_before = 0;
     end else begin
+      check_run();
       check_calibration();
       check_pair();
       check_scan_levels();
       valid_before = valid === 1'b1;
     end
   end
+
+  // run rises within two cycles of the release, stays high, and leads the search by the wait
+  function automatic void check_run();
+    if (run === 1'b1 && run_cycle < 0) run_cycle = cycle;
+    if (reported_run) return;
+    if (run !== 1'b1 && (run_cycle >= 0 || cycle - release_cycle > 2)) begin
+      fail("run_release", $sformatf("run %b %0d cycles after the release", run, cycle - release_cycle));
+      reported_run = 1;
+    end
+    if (cal === 1'b1 && !search_seen && (run_cycle < 0 || cycle - run_cycle < WAIT_CYCLES - 2)) begin
+      fail("run_wait", $sformatf("search in cycle %0d, run high since cycle %0d", cycle, run_cycle));
+      reported_run = 1;
+    end
+  endfunction
 
   function automatic void check_calibration();
     if (cal === 1'b1 && !search_seen) begin

@@ -10,27 +10,27 @@ module ocore_ctrl_reset_tb;
   logic clk = 1'bx, rst_n = 1'bx, cmp = 1'bx;
   logic [3:0] thr = 4'bxxxx;
   logic [5:0] dac;
-  logic cal, cal_done, edge_pos, edge_neg, valid;
+  logic run, cal, cal_done, edge_pos, edge_neg, valid;
 
   ocore_ctrl #(.HOLD_CYCLES(HOLD)) dut (.*);
 
   int failures = 0;
   bit inputs_known = 0;
   bit checking = 0;
-  int unknown_cycles[6];
-  int first_unknown[6];
+  int unknown_cycles[7];
+  int first_unknown[7];
   int checked_cycles = 0, done_seen = 0, valids_seen = 0;
-  string names[6] = '{"dac", "cal", "cal_done", "edge_pos", "edge_neg", "valid"};
+  string names[7] = '{"dac", "cal", "cal_done", "edge_pos", "edge_neg", "valid", "run"};
 
   // comparator: outp above outn below the trip code
   always @(posedge clk) if (inputs_known) cmp <= #20 dac < TRIP_CODE;
 
   always @(negedge clk) begin
-    logic unknown[6];
+    logic unknown[7];
     if (checking) begin
       unknown = '{$isunknown(dac), $isunknown(cal), $isunknown(cal_done), $isunknown(edge_pos),
-                  $isunknown(edge_neg), $isunknown(valid)};
-      for (int output_index = 0; output_index < 6; output_index++) begin
+                  $isunknown(edge_neg), $isunknown(valid), $isunknown(run)};
+      for (int output_index = 0; output_index < 7; output_index++) begin
         if (unknown[output_index]) begin
           if (unknown_cycles[output_index] == 0) first_unknown[output_index] = checked_cycles;
           unknown_cycles[output_index]++;
@@ -62,7 +62,7 @@ module ocore_ctrl_reset_tb;
   endtask
 
   initial begin
-    for (int output_index = 0; output_index < 6; output_index++) unknown_cycles[output_index] = 0;
+    for (int output_index = 0; output_index < 7; output_index++) unknown_cycles[output_index] = 0;
 
     // power-up: reset asserted while clock and inputs are unknown
     #2000 rst_n = 1'b0;
@@ -84,7 +84,7 @@ module ocore_ctrl_reset_tb;
     repeat (3) @(posedge clk);
     run_released(4'd3);
 
-    for (int output_index = 0; output_index < 6; output_index++) begin
+    for (int output_index = 0; output_index < 7; output_index++) begin
       if (unknown_cycles[output_index] > 0) begin
         $display("FAIL unknown_output %s: X or Z on %0d checked cycles, first at cycle %0d", names[output_index],
                  unknown_cycles[output_index], first_unknown[output_index]);

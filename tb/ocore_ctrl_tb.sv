@@ -11,33 +11,33 @@ module ocore_ctrl_tb;
   always #500 clk = ~clk;
 
   // short hold
-  logic short_rst_n, short_cmp, short_cal, short_done, short_pos, short_neg, short_valid;
+  logic short_rst_n, short_cmp, short_run, short_cal, short_done, short_pos, short_neg, short_valid;
   logic [3:0] short_thr;
   logic [5:0] short_dac;
 
   ocore_ctrl #(.HOLD_CYCLES(SHORT_HOLD)) short_ctrl (
-      .clk(clk), .rst_n(short_rst_n), .cmp(short_cmp), .thr(short_thr), .dac(short_dac), .cal(short_cal),
+      .clk(clk), .rst_n(short_rst_n), .cmp(short_cmp), .thr(short_thr), .dac(short_dac), .run(short_run), .cal(short_cal),
       .cal_done(short_done), .edge_pos(short_pos), .edge_neg(short_neg), .valid(short_valid)
   );
 
   channel_model #(.HOLD_CYCLES(SHORT_HOLD), .NAME("short_hold"), .SEED(1)) short_hold (
-      .clk(clk), .rst_n(short_rst_n), .cmp(short_cmp), .thr(short_thr), .dac(short_dac), .cal(short_cal),
+      .clk(clk), .rst_n(short_rst_n), .cmp(short_cmp), .thr(short_thr), .dac(short_dac), .run(short_run), .cal(short_cal),
       .cal_done(short_done), .edge_pos(short_pos), .edge_neg(short_neg), .valid(short_valid)
   );
 
   // product hold
-  logic product_rst_n, product_cmp, product_cal, product_done, product_pos, product_neg, product_valid;
+  logic product_rst_n, product_cmp, product_run, product_cal, product_done, product_pos, product_neg, product_valid;
   logic [3:0] product_thr;
   logic [5:0] product_dac;
 
   ocore_ctrl product_ctrl (
-      .clk(clk), .rst_n(product_rst_n), .cmp(product_cmp), .thr(product_thr), .dac(product_dac),
+      .clk(clk), .rst_n(product_rst_n), .cmp(product_cmp), .thr(product_thr), .dac(product_dac), .run(product_run),
       .cal(product_cal), .cal_done(product_done), .edge_pos(product_pos), .edge_neg(product_neg),
       .valid(product_valid)
   );
 
   channel_model #(.HOLD_CYCLES(PRODUCT_HOLD), .NAME("product"), .SEED(2)) product (
-      .clk(clk), .rst_n(product_rst_n), .cmp(product_cmp), .thr(product_thr), .dac(product_dac),
+      .clk(clk), .rst_n(product_rst_n), .cmp(product_cmp), .thr(product_thr), .dac(product_dac), .run(product_run),
       .cal(product_cal), .cal_done(product_done), .edge_pos(product_pos), .edge_neg(product_neg),
       .valid(product_valid)
   );

@@ -9,7 +9,7 @@ module ctrl_tb;
   logic clk = 0, rst_n = 0, cmp = 0;
   logic [3:0] thr = 4'd7;
   logic [5:0] dac;
-  logic cal, cal_done, edge_pos, edge_neg, valid;
+  logic run, cal, cal_done, edge_pos, edge_neg, valid;
   real response = 0.0;
   real glitch = 0.0;
   int cycles = 0, released = 0, failures = 0;

@@ -154,3 +154,36 @@ def test_a_missing_dim_set_fails_when_asked_for(tmp_path):
     log.write_text(log_text(step_flags()))
     with pytest.raises(SystemExit, match="no 'decision_dim' lines"):
         decisions.main(["--log", str(log), "--positive", "8", "--negative", "7", "--dim"])
+
+
+def vref_lines(first_1, settled_1, first_2, settled_2):
+    return (f"vref_settling power_up 1 first_v {first_1} settled_v {settled_1}\n"
+            f"vref_settling power_up 2 first_v {first_2} settled_v {settled_2}\n")
+
+
+def test_vref_error_is_the_larger_distance_in_either_order():
+    rows = decisions.read_vref_settling(vref_lines(1.1030, 1.1000, 1.1000, 1.1005))
+    assert decisions.vref_first_error_mv(rows) == pytest.approx(3.0)
+    rows = decisions.read_vref_settling(vref_lines(1.1000, 1.1005, 1.1030, 1.1000))
+    assert decisions.vref_first_error_mv(rows) == pytest.approx(3.0)
+
+
+def test_vref_below_its_settled_value_counts_as_much_as_above():
+    rows = decisions.read_vref_settling(vref_lines(1.0960, 1.1000, 1.1, 1.1))
+    assert decisions.vref_first_error_mv(rows) == pytest.approx(4.0)
+
+
+def test_missing_or_garbled_vref_lines_fail():
+    with pytest.raises(decisions.DecisionError, match="no 'vref_settling'"):
+        decisions.read_vref_settling(log_text(step_flags()))
+    with pytest.raises(decisions.DecisionError, match="unreadable"):
+        decisions.read_vref_settling("vref_settling power_up 1 first_v nan? settled_v 1.1\n")
+    with pytest.raises(decisions.DecisionError, match="two vref"):
+        decisions.read_vref_settling(vref_lines(1.1, 1.1, 1.1, 1.1).replace("power_up 2", "power_up 1"))
+
+
+def test_main_prints_vref_first(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(log_text(step_flags()) + vref_lines(1.1002, 1.1, 1.1, 1.1))
+    decisions.main(["--log", str(log), "--positive", "8", "--negative", "7", "--vref"])
+    assert "vref_first_mv = 0.2" in capsys.readouterr().out

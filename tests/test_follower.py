@@ -51,11 +51,19 @@ def differences(first, second):
     return found
 
 
-def test_replica_follower_is_the_network_follower():
+def follower_device(body):
+    found = [entry for entry in body["devices"] if entry["name"] == "xin"]
+    assert len(found) == 1, f"{len(found)} follower devices named xin"
+    return found[0]
+
+
+def test_replica_follower_device_is_the_network_followers():
+    # The replica's load hangs on the receptor load reference rather than the slow isf line, so
+    # only the follower device itself must match.
     network = subcircuit((SPICE / "network.spice").read_text(), "network_follower")
     level = subcircuit((SPICE / "level.spice").read_text(), "level_follower")
-    assert network["devices"], "network_follower has no devices"
-    assert differences(network, level) == []
+    assert follower_device(network) == follower_device(level)
+    assert level["ports"][:2] == network["ports"][:2] == ["in", "out"]
 
 
 def test_a_changed_length_is_found():

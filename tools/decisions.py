@@ -44,6 +44,34 @@ def read_decisions(text, label=FIRST):
     return rows
 
 
+def read_vref_settling(text):
+    """Each power-up's (vref at the first compare, settled vref) in volts, from its vref_settling line."""
+    line_format = re.compile(r"^vref_settling power_up (\d+) first_v (\S+) settled_v (\S+)\s*$")
+    rows = {}
+    for line in text.splitlines():
+        if not line.startswith("vref_settling"):
+            continue
+        match = line_format.match(line.strip())
+        if not match:
+            raise DecisionError(f"unreadable vref line: {line!r}")
+        try:
+            first, settled = float(match.group(2)), float(match.group(3))
+        except ValueError:
+            raise DecisionError(f"unreadable vref line: {line!r}") from None
+        power_up = int(match.group(1))
+        if power_up in rows:
+            raise DecisionError(f"power-up {power_up} has two vref lines")
+        rows[power_up] = (first, settled)
+    if not rows:
+        raise DecisionError("no 'vref_settling' lines")
+    return rows
+
+
+def vref_first_error_mv(rows):
+    """Largest distance of vref at a search's first compare from its settled value, in mV."""
+    return max(abs(first - settled) for first, settled in rows.values()) * 1000
+
+
 def wrong_decisions(rows, positive, negative):
     wrong = 0
     for pixel, (pos, neg, _) in rows.items():
@@ -64,12 +92,14 @@ def main(argv=None):
     parser.add_argument("--positive", type=int, nargs="*", default=[], help="pixels that must be positive edges")
     parser.add_argument("--negative", type=int, nargs="*", default=[], help="pixels that must be negative edges")
     parser.add_argument("--dim", action="store_true", help="also judge the second power-up's set (decision_dim lines)")
+    parser.add_argument("--vref", action="store_true", help="also print vref_first_mv from the vref_settling lines")
     parser.add_argument("--log", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
     options = parser.parse_args(argv)
     log, text = read_log(options.log, "decisions")
     try:
         rows = read_decisions(text)
         dim_rows = read_decisions(text, DIM) if options.dim else None
+        vref_rows = read_vref_settling(text) if options.vref else None
     except DecisionError as error:
         raise SystemExit(f"decisions: {log}: {error}")
     positive, negative = set(options.positive), set(options.negative)
@@ -78,6 +108,8 @@ def main(argv=None):
     print(f"right = {int(wrong == 0)}")
     if dim_rows is not None:
         print(f"wrong_decisions_dim = {wrong_decisions(dim_rows, positive, negative)}")
+    if vref_rows is not None:
+        print(f"vref_first_mv = {vref_first_error_mv(vref_rows):.6g}")
     lobe, other = margins(rows, positive, negative)
     if lobe is not None and other is not None:
         print(f"lobe_min_mv = {lobe:.6g}")

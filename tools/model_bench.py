@@ -100,7 +100,7 @@ va2 a2 0 0
 va3 a3 0 0
 
 xch {pixel_list('pd')}
-+ a0 a1 a2 a3 cal vdd d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal vdd vdd d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
 
 .control
 set num_threads=1
@@ -136,7 +136,7 @@ set wr_vecnames
 def receptor_deck(header, netlist, vdd):
     light = " ".join(f"{current:g}" for current in LIGHT)
     return deck_head("transistor receptor on the level block's vsrc", header, netlist, vdd) + f"""iilvl ilvl 0 300p
-xlevel vsrc vref ilvl ipr isf isat vdd 0 level
+xlevel vsrc vref ilvl ipr 0 vdd 0 level
 ipd pd 0 100p
 vstart start 0 0
 xrec pd out vsrc ipr start vdd 0 receptor

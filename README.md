@@ -25,8 +25,9 @@ PASS is signed off. Today the project ends SIGNOFF OPEN, because the rows and pa
 ```
  pd0..pd15 (bench photocurrents)                    ilvl
      |                                                |
- receptor x16, sources on vsrc  <--- vsrc ---  level: replica receptor and follower, reference vref,
-     | out0..15   (parked on vsrc until caldone)       amplifier, line driver
+ receptor x16, sources on vsrc  <--- vsrc ---  level: vsrc target, amplifier, line driver; replica
+     | out0..15   (parked on vsrc until caldone)       receptor and follower, whose output is vref
+                                                       (replica parked on vsrc until run)
  network (drawn): raw and network followers, 15 saturating elements
      | raw0..15               | sm0..15
  mux16 (raw)  <-- a[3:0] -->  mux16 (smooth)
@@ -35,13 +36,13 @@ PASS is signed off. Today the project ends SIGNOFF OPEN, because the rows and pa
      | outp, outn                                          (inputs on vref in cal)
  strongarm + SR latch  <-- clk
      | q
- ocore_ctrl (SystemVerilog, co-simulated) --> dac[5:0], cal, cal_done, edge_pos, edge_neg, valid
+ ocore_ctrl (SystemVerilog, co-simulated) --> dac[5:0], run, cal, cal_done, edge_pos, edge_neg, valid
 ```
 
 | File | Block |
 |---|---|
 | `spice/receptor.spice` | source-follower feedback photoreceptor with its photodiode junction and start-up switch |
-| `spice/level.spice` | replica level loop on vsrc, and the reference vref |
+| `spice/level.spice` | vsrc held at a weak-inversion target; replica pixel whose follower output is vref |
 | `spice/network.spice` | followers, saturating elements, dummies (drawn by `layout/network.py`) |
 | `spice/mux16.spice` | 16:1 transmission-gate tree |
 | `spice/readout.spice` | degenerated pair, calibration switches |
@@ -58,14 +59,15 @@ flat-field offset), and `make test` runs both.
 
 ## Operation
 
-After reset release the controller waits 40 cycles, searches the trim code with the read-out
+After reset release the controller raises run, which releases the level block's replica receptor
+from its park on vsrc, waits 40 cycles, searches the trim code with the read-out
 inputs on vref (calibration ends 53 cycles after release), then raises cal_done. cal_done releases
 the receptors, whose outputs are parked on vsrc through the supply ramp, and the controller then
 holds valid and both edge flags low for 7000 cycles (7 ms at 1 MHz) while the row settles. From
 then on each pixel takes a pair of 10 cycles: six settling cycles after the address change, the
 compare at code + thr and the compare at code - thr, and a valid pulse. A scan of the row takes
 160 cycles. The address may change only in the cycle after valid. The default threshold is
-thr = 8 LSB.
+thr = 9 LSB (placement and the channel bench run at it; doc/attempts/placement_margin_6.md).
 
 ## Results
 
@@ -163,13 +165,14 @@ on a patched copy, with the receptor's schematic and the network's extraction:
 
 ### Power-up and scan timing
 
-Each receptor's output is parked on vsrc until cal_done, and the controller then holds valid low
-for 7000 cycles. The startup bench releases the row as the logic does, with a 10:1 step on 10 pA,
-and the row settles within 0.5 mV in 2.1 to 5.3 ms, so the hold covers the slow corner with 30 %
-to spare. A start-up that settles the row within 1 ms was tried, but the level block's replica
-receptor still charges high during the supply ramp (doc/failures/power_up_replica.md), so the
-logic holds valid instead. doc/power_up.md records the settling at 10 pA and 100 pA and the first
-valid flag at each corner. The channel bench runs a
+Each receptor's output is parked on vsrc until cal_done, and the level block's replica receptor
+until run rises at reset release, so the replica and vref are settled before the search and the
+row comes up from below once released. The controller then holds valid low for 7000 cycles. The
+startup bench releases the row as the logic does, with a 10:1 step on 10 pA, and the row settles
+within 0.5 mV in 245 us at tt, 253 us at slow and 345 us at fast (`signoff sim signoff/ocore.toml
+startup --corner C`, before the clean-clone CI run), so the hold now covers the settling many times
+over (doc/failures/power_up_replica.md). doc/power_up.md records the settling at 10 pA and 100 pA
+and the first valid flag at each corner from the earlier level block. The channel bench runs a
 controller built with a 4-cycle hold and stops its clock for the other 6996 cycles, so the row
 sees the product's timing while the co-simulation skips the idle cycles. The startup bench shows
 the settling that this skips.

@@ -13,8 +13,9 @@ trims its own offset at every power-up.
 ```
  pd0..pd15 (photocurrents)                            ilvl
      |                                                  |
- receptor x16, sources on vsrc  <--- vsrc ---  level: replica receptor and follower,
-     | out0..15  (parked on vsrc until caldone)        reference vref, amplifier, line driver
+ receptor x16, sources on vsrc  <--- vsrc ---  level: vsrc target, amplifier, line driver;
+     | out0..15  (parked on vsrc until caldone)        replica receptor and follower, output vref
+                                                       (replica parked on vsrc until run)
  network (drawn): raw and network followers, 15 saturating elements
      | raw0..15               | sm0..15
  mux16 (raw)  <-- a[3:0] -->  mux16 (smooth)
@@ -23,14 +24,14 @@ trims its own offset at every power-up.
      | outp, outn
  StrongARM + SR latch  <-- clk
      | q
- ocore_ctrl (logic) --> d[5:0], cal, caldone, edge_pos, edge_neg, valid
+ ocore_ctrl (logic) --> d[5:0], run, cal, caldone, edge_pos, edge_neg, valid
 ```
 
 ## Pins
 
 The analog channel is the subcircuit `channel` (spice/channel.spice) and the logic is the module
 `ocore_ctrl` (rtl/ocore_ctrl.sv). In the product they are joined as in the channel bench: the
-logic's dac, cal and cal_done drive the channel's d0..d5, cal and caldone, and the channel's q
+logic's dac, run, cal and cal_done drive the channel's d0..d5, run, cal and caldone, and the channel's q
 drives the logic's cmp.
 
 | Pin | Block | Dir | Range | Meaning |
@@ -39,20 +40,22 @@ drives the logic's cmp.
 | a0..a3 | channel | in | logic | pixel address, a0 the LSB; may change only in the cycle after valid |
 | cal | channel | in | logic | read-out inputs on vref while high (from the logic) |
 | caldone | channel | in | logic | releases the receptors' start-up switches (from the logic) |
+| run | channel | in | logic | releases the level block's replica receptor, parked on vsrc while low (from the logic) |
 | d0..d5 | channel | in | logic | trim DAC code (from the logic) |
 | clk | channel, logic | in | 1 MHz | clock of the StrongARM and the logic |
 | q | channel | out | logic | comparator decision, 1 when the read-out's outp is above outn |
 | ipr | channel | bias | 200 nA out of the pin | receptor load reference |
 | isf | channel | bias | 125 nA out of the pin | follower load reference |
-| isat | channel | bias | 25 nA into the pin | element saturation current and level amplifier reference |
+| isat | channel | bias | 25 nA into the pin | element saturation current |
 | ird | channel | bias | 1 uA into the pin | read-out tail reference |
 | idac | channel | bias | 60 nA into the pin | trim DAC unit reference (6 nA a unit) |
 | ilvl | channel | bias | 300 pA out of the pin | level block's replica photocurrent |
 | VDD, VSS | channel | supply | 1.62 to 1.98 V | analog supply and ground |
 | rst_n | logic | in | logic | power-up reset, active low |
 | cmp | logic | in | logic | the channel's q |
-| thr[3:0] | logic | in | 0 to 15 | edge threshold in trim LSBs (default 8) |
+| thr[3:0] | logic | in | 0 to 15 | edge threshold in trim LSBs (default 9) |
 | dac[5:0] | logic | out | 0 to 63 | trim code |
+| run | logic | out | logic | high from reset release until the next reset |
 | cal, cal_done | logic | out | logic | calibration in progress, trim code settled |
 | edge_pos, edge_neg | logic | out | logic | decision for the addressed pixel, read on valid |
 | valid | logic | out | logic | one-cycle pulse once both flags of a pair are fresh |
@@ -72,7 +75,8 @@ the threshold scales with idac, since idac sets the trim LSB.
 
 ## Operation
 
-After rst_n is released the logic waits 40 cycles for the bias lines, then shorts the read-out
+After rst_n is released the logic raises run, which releases the level block's replica receptor
+from its park on vsrc, waits 40 cycles for the bias lines and the replica, then shorts the read-out
 inputs to vref and searches the trim code MSB first. cal_done rises 53 cycles after reset release.
 It releases the receptors, whose outputs were parked on vsrc through the supply ramp, and the logic
 then holds valid and both edge flags low for 7000 cycles (7 ms at 1 MHz) while the row settles.

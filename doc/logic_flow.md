@@ -35,32 +35,31 @@ The clock is 1 MHz (period 1000 ns) on `clk`. Port budgets are set against its r
 | Port | Direction | Budget | Reason |
 |---|---|---|---|
 | `cmp` | in | arrives 0 to 300 ns after the rising edge | the StrongARM fires on the rising edge and the logic samples its latch on the falling edge |
-| `thr[3:0]` | in | arrives 0 to 300 ns after the rising edge | a static threshold setting (8 LSB by default), given the same budget as `cmp` |
+| `thr[3:0]` | in | arrives 0 to 300 ns after the rising edge | a static threshold setting (9 LSB by default), given the same budget as `cmp` |
 | `rst_n` | in | not timed | the two-stage reset synchroniser takes its release |
-| `dac[5:0]`, `cal`, `cal_done`, `edge_pos`, `edge_neg`, `valid` | out | settled 500 ns before the next rising edge, 10 fF load | each drives small analog inverters |
+| `dac[5:0]`, `run`, `cal`, `cal_done`, `edge_pos`, `edge_neg`, `valid` | out | settled 500 ns before the next rising edge, 10 fF load | each drives small analog inverters |
 
 Inputs are driven by an `inv_1`. The reset synchroniser's output is timed as usual, so its
 recovery and removal checks are part of the slack.
 
 ## Results
 
-From `signoff sim signoff/ocore.toml logic_flow --corner tt --out build/sim-flow`, which took
-1 min 59 s of wall time on two cores:
+From `signoff sim signoff/ocore.toml logic_flow -j 1 --out /tmp/b/lf2`, on the logic with its run
+output constrained like the others, beside three channel runs on the same machine:
 
 | Figure | Value | Limit |
 |---|---|---|
 | Worst setup slack, both corners | 199.78 ns | at least 0 |
-| Worst hold slack, both corners | 0.138 ns | at least 0 |
+| Worst hold slack, both corners | 0.208 ns | at least 0 |
 | Detailed-route violations | 0 | at most 0 |
-| Standard-cell area | 3108 um2 | |
-| Standard cells (80 of them tap cells) | 389 | |
+| Standard-cell area | 3139 um2 | |
+| Standard cells (80 of them tap cells) | 390 | |
 | Die | 92.4 um x 92.4 um, 46% of the core used | |
-| Power at slow | 4.67 uW | |
-| Power at fast | 4.26 uW | |
+| Power at slow | 4.89 uW | |
+| Power at fast | 4.52 uW | |
 
 The setup figure is the `cmp` budget: 300 ns before the falling edge leaves 200 ns, of which the
-path uses under 0.4 ns. The worst hold is the removal check of the synchronised reset on
-`phase[0]` at the fast corner. Power is the flow's own estimate with OpenSTA's default switching
+path uses under 0.4 ns. In the run before run was added (0.138 ns) the worst hold was the removal check of the synchronised reset on `phase[0]` at the fast corner; the worst hold path of this run was not read. Power is the flow's own estimate with OpenSTA's default switching
 activity, since no activity file is given. The core sits 5 um inside the die, because with the
 flow's default margin of 1 um detailed routing kept four met3 spacing violations between VDD and
 two edge pins.

@@ -58,7 +58,8 @@ instance is built without an override and is checked against 7000 cycles.
 | first_pair, pair_period | the first valid is not hold + 10 cycles after cal_done, or the next ones not 10 apart |
 | hold_flags | a flag is high during the hold |
 | scan_dac | the DAC is not at code + thr from cal_done and from each valid, and at code - thr in the last two cycles of each pair |
-| reset_state | with rst_n low, dac is not 32 or cal, cal_done or valid is high |
+| reset_state | with rst_n low, dac is not 32 or run, cal, cal_done or valid is high |
+| run_release, run_wait | run is not high from two cycles after the release until the next reset, or the search starts less than 38 cycles after run rose |
 | address_step, pixel_coverage | the bench's address moves outside the cycle after valid, or 16 pairs do not cover every pixel |
 | no_valid | fewer valid pulses come than the run waits for |
 

@@ -40,9 +40,11 @@ not kept), the row at tt settled 372 us after the release, with edge responses o
 
 ## Fix
 
-Not done yet. The replica must come up from below as well, or the row must stay parked until
-vsrc has settled. Both need a change in the level block or a separate start line from the
-logic. Until then the controller holds valid low for HOLD_CYCLES = 7000 cycles (7 ms at 1 MHz)
-after cal_done. With the network at four times the follower area and simulated from its
-extraction, the same bench gave 5254 us at slow (2056 us at tt), and the hold covers that with
-30 % to spare. The startup_settle row holds settle_us under the hold.
+The replica's output is now parked on vsrc as the pixels' are, from the supply ramp until reset
+release, through the logic's run output (design review R26), and the level loop holds vsrc at its
+own target instead of following the replica (design review P3). The replica and vsrc are settled
+about 20 us after the ramp, and the row released at 70 us comes up from below. The startup bench
+(`signoff sim signoff/ocore.toml startup --corner C`, schematic, extracted network) then gave
+245 us at tt, 253 us at slow and 345 us at fast, against 3908, 5254 and 2056 us in CI before. The
+controller still holds valid low for HOLD_CYCLES = 7000 cycles after cal_done; the startup_settle
+row holds settle_us under that hold, and a shorter hold is now within reach.
