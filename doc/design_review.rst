@@ -217,8 +217,8 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - The replica's output is parked on vsrc from the ramp until reset release, through a new
        logic output run (high from reset release) and the channel's own buffer and inverter, so
        it comes up from below inside the 40-cycle wait.
-     - vref_first_compare (channel, every corner); run_release and run_wait in logic_bench; the
-       reset test on run
+     - vref_first_compare (channel, every corner), still missed at 7.7 to 12.0 mV and listed in
+       ``signoff/pending``; run_release and run_wait in logic_bench; the reset test on run
    * - R32
      - A vsrc target of about 0.25 V made as a current into res_high_po puts the slow level near
        1.45 to 1.50 V, which leaves the 10 nA pixels' follower loads 0.07 V or less to VDD at
@@ -232,5 +232,8 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - At ff, 1.62 V and 70 C, 25 of 30 mismatch samples place the edge right, against the 28
        that the placement row asks at slow, and the least margin is -0.42 mV.
      - serious
-     - None yet. The placement window is the one that placement_margin lacks at slow.
-     - make crossings (fast_low), listed in ``signoff/pending``
+     - The level now sits at 0.80 V at fast_low, the trim chain is sized for the threshold's
+       spread (0.33 mV sigma of the half-width at slow, from 0.67) and the default threshold is
+       thr 9. A stopped crossing run on the new level alone gave 24 of 24 right at fast_low.
+     - make crossings (fast_low, slow_high), not yet rerun on the final netlist; listed in
+       ``signoff/pending`` with doc/attempts/crossing_placement_1.md

@@ -200,11 +200,14 @@ placement (30 samples at slow) run first, and the whole spec check took 1430 s.
 
 ## Open items
 
-`signoff/pending` lists what is not met, each with its reason: the placement margin row (four
-recorded attempts), the photodiode node's dark current at fast (1.33 pA against an aim of 1 pA,
-three recorded attempts), and two cases found by `make crossings` that are not mended yet: the
-level reference at slow with low resistors, where vsrc falls to ground, and placement at fast and
-1.62 V, 25 of 30 (design review P3 and P4, doc/failures/level_reference_low_resistors.md).
+`signoff/pending` lists what is not met, each with its reason: the placement margin row (0.78 mV
+against 1 mV at slow, seven recorded attempts), vref at the search's first compare (7.7 to 12.0 mV
+from its settled value against 1 mV, cause not found yet), the photodiode node's dark current at
+fast (1.33 pA against an aim of 1 pA, three recorded attempts), and placement at the supply
+crossings, which has not been rerun on the sized trim chain and thr 9 (one recorded attempt). The
+level reference case at slow with low resistors is mended (design review P3,
+doc/attempts/crossing_level_reference_1.md). doc/crossing_runs.md and doc/power_up.md still
+record the earlier level block; `make crossings` and `make power-up` are to be rerun.
 
 ## Documents
 
