@@ -76,6 +76,11 @@ commit e8c9ee4 (1573 s for the whole of `.ci/run`), unless the text names anothe
 from its drawn layout's extraction (capacitance only) and every other block from its schematic.
 Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
 
+The level block, the trim chain and the default threshold changed after that run (commit 287b6e4,
+doc/attempts/crossing_level_reference_1.md and placement_margin_5 to 7). This table has not yet
+been refreshed from a clean-clone run of that commit, so its level, placement, trim and channel
+figures describe the earlier netlist.
+
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 1.87 % | 1.93 % | 4.45 % |
