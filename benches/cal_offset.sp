@@ -73,7 +73,8 @@ vthr thr 0 0
 * The adc bridge switches at half the supply with 100 ps delays. The dac bridge gives 1 ns edges
 * into the channel's buffers, which then drive the kit gates.
 aadc [clk rst q thr] [dclk drst dcmp dthr] tologic
-actrl [dthr dthr dthr dthr dcmp drst dclk] [dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
+* run stays digital: the level's park is tied low, since the bench starts from its operating point.
+actrl [dthr dthr dthr dthr dcmp drst dclk] [drun dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
 adac [dd0 dd1 dd2 dd3 dd4 dd5 dcal ddone] [d0 d1 d2 d3 d4 d5 cal done] toanalog
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
