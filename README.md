@@ -195,6 +195,11 @@ scan after the power-up hold agrees within 0.03 mV. The second run drew `doc/cha
 
 ### Run time
 
+A clean-clone `.ci/run` of commit 287b6e4, after the level change, took 4742 s (79 minutes): the
+channel bench now takes about 40 minutes a corner, and the cal_offset deck's co-simulation vector
+still lacked the logic's run output, fixed in the next commit and not yet run through CI. The
+figures below are from the earlier runs.
+
 `.ci/run` took 1573 s (26 minutes) on a clean clone of commit e8c9ee4 with an empty HOME, on this
 8-core machine, and ended SIGNOFF OPEN. A second clean-clone run, of commit 890645b, took 1419 s and
 printed the same figures. Its figures equal those of the two earlier clean-clone runs
