@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel was read against its specification before design work, a second time
 after that, and once more with the first cuts of the bias, network, read-out and controller in
-hand, a fourth time on the whole channel on schematics (R19 to R25), and a fifth time on the steps beyond the specification, of which R26 and R32 (the level reference) are built here. Each finding below is a failing case that was worked through by hand or shown in a short
+hand, a fourth time on the whole channel on schematics (R19 to R25), and a fifth time on the steps beyond the specification (R26 to R32), of which R26, R29 and R32 are built and R27, R28, R30 and R31 are not yet. Each finding below is a failing case that was worked through by hand or shown in a short
 run, with the fix that the plan now carries and the bench or row that keeps it covered. Rows named
 here are rows of ``signoff/ocore.toml`` and its locked limits. Where the covering bench is not
 built yet, the case stands in ``signoff/pending``. Rows marked P are the project's own findings.
@@ -219,6 +219,38 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
        it comes up from below inside the 40-cycle wait.
      - vref_first_compare (channel, every corner), still missed at 7.7 to 12.0 mV and listed in
        ``signoff/pending``; run_release and run_wait in logic_bench; the reset test on run
+   * - R27
+     - Parking the receptor outputs at the operating level opens each receptor loop, so a dim and
+       a bright pixel differ by about 15 mV through their park switches and a per-pixel search
+       would store the scene.
+     - serious
+     - Not built yet: the per-pixel trim mode, with the follower gates switched to a common node.
+     - nothing yet; the per-pixel mode's channel run is still to be built
+   * - R28
+     - The DAC's half unit is switched by cal, so a per-pixel search with cal low would lose it.
+     - serious
+     - Not built yet: a search line of its own for the half unit.
+     - nothing yet
+   * - R29
+     - The threshold's half-width spread comes from the whole ratio chain, not the pMOS mirror
+       alone.
+     - moderate
+     - The chain is sized as a whole: eight xdacb copies, 16 um2 pMOS devices, a 96-unit local
+       diode; 0.33 mV sigma of the half-width at slow (from 0.67), trimdac_settle 26 us at slow.
+     - placement at slow (doc/attempts/placement_margin_5 to 7); the half-widths are not yet
+       printed by the placement bench itself
+   * - R30
+     - With the logic driving the address, a0..a3 would meet the pass gates straight from a
+       bridge.
+     - moderate
+     - Not built yet: the logic does not drive the address yet.
+     - nothing yet
+   * - R31
+     - The receptors put about 0.85 mV sigma into raw minus smoothed at slow, shared by the
+       receptor's load and feedback device.
+     - serious
+     - Not built yet: the receptor's load and feedback device sized for matching.
+     - nothing yet; placement_margin (doc/attempts/placement_margin_7) shows it as the limit
    * - R32
      - A vsrc target of about 0.25 V made as a current into res_high_po puts the slow level near
        1.45 to 1.50 V, which leaves the 10 nA pixels' follower loads 0.07 V or less to VDD at
