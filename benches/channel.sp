@@ -28,6 +28,7 @@ OCORE channel from a supply ramp: calibration, the power-up hold, then one scan 
 .param stop2={done2+1.75u}
 .param tstop={done2+hold*period+(16*pair+5)*period}
 .csparam hold={hold}
+.csparam period={period}
 .csparam pair={pair}
 .csparam done1={done1}
 .csparam down={down}
@@ -166,10 +167,12 @@ foreach run 1 2
     end
   end
 
-  * vref at the search's first compare, the rising clock edge one period after cal rises, and
-  * vref settled at the end of the hold
+  * vref at the search's first compare, and vref settled at the end of the hold
+  * cal rises with run, 40 cycles before the search. The search's first decision moves the code
+  * off the mid code and always raises d4, one period after that compare's clock edge.
   meas tran tcal when v(cal)=$&half rise=1 td=$&calfrom
-  let tcompare = tcal + 1u - 10n
+  meas tran tmove when v(d4)=$&half rise=1 td=$&tcal
+  let tcompare = tmove - period - 20n
   meas tran vreffirst find v(xch.vref) at=$&tcompare
   meas tran vrefsettled find v(xch.vref) at=$&tlow
   echo "vref_settling power_up $run first_v $&vreffirst settled_v $&vrefsettled"

@@ -216,9 +216,11 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - serious
      - The replica's output is parked on vsrc from the ramp until reset release, through a new
        logic output run (high from reset release) and the channel's own buffer and inverter, so
-       it comes up from below inside the 40-cycle wait.
-     - vref_first_compare (channel, every corner), still missed at 7.7 to 12.0 mV and listed in
-       ``signoff/pending``; run_release and run_wait in logic_bench; the reset test on run
+       it comes up from below inside the 40-cycle wait. cal rises in the first cycle of the
+       wait, so the charge that the read-out's gates take from vref is made up by the search.
+     - vref_first_compare (channel, every corner): 0.78 mV at slow in ``signoff sim`` after cal
+       was moved to the start of the wait (doc/failures/cal_gate_charge_on_vref.md);
+       run_release, cal_lead and run_wait in logic_bench; the reset test on run
    * - R27
      - Parking the receptor outputs at the operating level opens each receptor loop, so a dim and
        a bright pixel differ by about 15 mV through their park switches and a per-pixel search

@@ -1,6 +1,6 @@
 // Trim search and edge decisions of the OCORE read-out.
-// After reset release the controller raises run, waits for the bias lines to settle, then shorts the read-out
-// inputs and finds the 6-bit trim code MSB first. After cal_done it holds valid low while the row
+// After reset release the controller raises run, then cal, which ties the read-out inputs to vref. It
+// waits for the bias lines and the level replica to settle, then finds the 6-bit trim code MSB first. After cal_done it holds valid low while the row
 // settles from power-up, then compares the addressed pixel at code + thr and at code - thr, pair
 // after pair, with a valid pulse once both flags of a pair are fresh.
 `timescale 1ns / 1ps
@@ -88,12 +88,15 @@ module ocore_ctrl #(
       valid <= 1'b0;
       case (state)
 
-        // bias settling
+        // bias settling, with the read-out inputs already on vref
+        // The pair's gates come from the parked row's level, about 0.9 V below vref, and the
+        // charge that they take from vref upsets the replica for about 10 us. cal rises at the
+        // start of the wait, so the replica has made it up by the first compare.
         WAIT: begin
           count <= count + 1'b1;
+          cal   <= 1'b1;
           if (count == COUNT_BITS'(WAIT_CYCLES - 1)) begin
             state     <= SEARCH;
-            cal       <= 1'b1;
             code      <= '0;
             bit_index <= 3'd5;
             phase     <= '0;

@@ -54,6 +54,7 @@ module channel_model #(
   bit valid_before = 0;
   bit search_seen = 0;
   logic [5:0] search_start;
+  bit search_moved = 0;
   bit reported_reset = 0, reported_release = 0, reported_hold_flags = 0, reported_dac = 0;
   bit reported_run = 0;
   int run_cycle = -1;
@@ -185,6 +186,7 @@ module channel_model #(
     done_cycle = -1;
     last_valid = -1;
     search_seen = 0;
+    search_moved = 0;
     reported_release = 0;
     reported_hold_flags = 0;
     reported_dac = 0;
@@ -235,7 +237,9 @@ module channel_model #(
     end
   end
 
-  // run rises within two cycles of the release, stays high, and leads the search by the wait
+  // run rises within two cycles of the release and stays high. cal follows run within a cycle,
+  // so the read-out's gates are on vref through the wait, and the search's first compare (the
+  // cycle before the code first moves) comes at least the wait after run.
   function automatic void check_run();
     if (run === 1'b1 && run_cycle < 0) run_cycle = cycle;
     if (reported_run) return;
@@ -243,8 +247,13 @@ module channel_model #(
       fail("run_release", $sformatf("run %b %0d cycles after the release", run, cycle - release_cycle));
       reported_run = 1;
     end
-    if (cal === 1'b1 && !search_seen && (run_cycle < 0 || cycle - run_cycle < WAIT_CYCLES - 2)) begin
-      fail("run_wait", $sformatf("search in cycle %0d, run high since cycle %0d", cycle, run_cycle));
+    if (run_cycle >= 0 && cal_done !== 1'b1 && cal !== 1'b1 && cycle - run_cycle > 1) begin
+      fail("cal_lead", $sformatf("cal %b in cycle %0d, run high since cycle %0d", cal, cycle, run_cycle));
+      reported_run = 1;
+    end
+    if (cal === 1'b1 && !search_moved && dac !== MID_CODE &&
+        (run_cycle < 0 || cycle - 1 - run_cycle < WAIT_CYCLES)) begin
+      fail("run_wait", $sformatf("first compare in cycle %0d, run high since cycle %0d", cycle - 1, run_cycle));
       reported_run = 1;
     end
   endfunction
@@ -254,6 +263,7 @@ module channel_model #(
       search_seen = 1;
       search_start = dac;
     end
+    if (cal === 1'b1 && dac !== MID_CODE) search_moved = 1;
     if (cal_done === 1'b1 && cal === 1'b1 && !reported_release) begin
       fail("cal_release", $sformatf("cal still high with cal_done in cycle %0d", cycle));
       reported_release = 1;

@@ -60,8 +60,9 @@ flat-field offset), and `make test` runs both.
 ## Operation
 
 After reset release the controller raises run, which releases the level block's replica receptor
-from its park on vsrc, waits 40 cycles, searches the trim code with the read-out
-inputs on vref (calibration ends 53 cycles after release), then raises cal_done. cal_done releases
+from its park on vsrc, and in the next cycle cal, which ties the read-out inputs to vref. It waits
+40 cycles, so that the replica settles and makes up the charge that the read-out's gates take from
+vref, then searches the trim code (calibration ends 53 cycles after release) and raises cal_done. cal_done releases
 the receptors, whose outputs are parked on vsrc through the supply ramp, and the controller then
 holds valid and both edge flags low for 7000 cycles (7 ms at 1 MHz) while the row settles. From
 then on each pixel takes a pair of 10 cycles: six settling cycles after the address change, the
@@ -138,10 +139,11 @@ max over the corners, and the main curves, each figure with the run that made it
 `logic_bench` (`python3 tools/logic_bench.py`, about 1 s) runs the self-checking bench in `tb/`
 around a behavioural read-out, over 419 calibrations and 3800 pairs, and the Icarus reset test
 that drives X on every input. Both report no failure. The controller is routed on sky130hd by the
-stock OpenROAD flow (`make flow`, about 2 minutes on 2 cores, doc/logic_flow.md). It has 3108 um2 of
-standard cells in 389 cells on a 92 x 92 um die, and draws 4.7 uW at slow and 4.3 uW at fast with
-the flow's default activity. The worst slack over slow and fast with a 5% derate is 199.78 ns for
-setup and 0.138 ns for hold, with no detailed-route violation.
+stock OpenROAD flow (`make flow`, about 2 minutes on 2 cores, doc/logic_flow.md). It has 3254 um2 of
+standard cells in 381 cells on a 93 x 93 um die, and draws 5.45 uW at slow and 5.19 uW at fast with
+the flow's default activity. The worst slack over slow and fast with a 5% derate is 199.80 ns for
+setup and 0.207 ns for hold, with no detailed-route violation (`signoff sim signoff/ocore.toml
+logic_flow` on the logic that raises cal at the start of the wait).
 
 ### Model
 
@@ -211,8 +213,7 @@ placement (30 samples at slow) run first, and the whole spec check took 1430 s.
 ## Open items
 
 `signoff/pending` lists what is not met, each with its reason: the placement margin row (0.78 mV
-against 1 mV at slow, seven recorded attempts), vref at the search's first compare (7.7 to 12.0 mV
-from its settled value against 1 mV, cause not found yet), the photodiode node's dark current at
+against 1 mV at slow, seven recorded attempts), the photodiode node's dark current at
 fast (1.33 pA against an aim of 1 pA, three recorded attempts), and placement at the supply
 crossings, which has not been rerun on the sized trim chain and thr 9 (one recorded attempt). The
 level reference case at slow with low resistors is mended (design review P3,
