@@ -219,7 +219,8 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
        it comes up from below inside the 40-cycle wait. cal rises in the first cycle of the
        wait, so the charge that the read-out's gates take from vref is made up by the search.
      - vref_first_compare (channel, every corner): 0.78 mV at slow in ``signoff sim`` after cal
-       was moved to the start of the wait (doc/failures/cal_gate_charge_on_vref.md);
+       was moved to the start of the wait (doc/failures/cal_gate_charge_on_vref.md); 2.61 mV at
+       slow_high in make crossings, listed in ``signoff/pending``;
        run_release, cal_lead and run_wait in logic_bench; the reset test on run
    * - R27
      - Parking the receptor outputs at the operating level opens each receptor loop, so a dim and
@@ -268,6 +269,6 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - serious
      - The level now sits at 0.80 V at fast_low, the trim chain is sized for the threshold's
        spread (0.33 mV sigma of the half-width at slow, from 0.67) and the default threshold is
-       thr 9. A stopped crossing run on the new level alone gave 24 of 24 right at fast_low.
-     - make crossings (fast_low, slow_high), not yet rerun on the final netlist; listed in
-       ``signoff/pending`` with doc/attempts/crossing_placement_1.md
+       thr 9. make crossings then placed 30 of 30 right at fast_low and at slow_high.
+     - make crossings (fast_low, slow_high); the margin row is still missed there (0.61 and
+       0.28 mV) and listed in ``signoff/pending`` with doc/attempts/crossing_placement_1 and 2

@@ -214,11 +214,12 @@ placement (30 samples at slow) run first, and the whole spec check took 1430 s.
 
 `signoff/pending` lists what is not met, each with its reason: the placement margin row (0.78 mV
 against 1 mV at slow, seven recorded attempts), the photodiode node's dark current at
-fast (1.33 pA against an aim of 1 pA, three recorded attempts), and placement at the supply
-crossings, which has not been rerun on the sized trim chain and thr 9 (one recorded attempt). The
-level reference case at slow with low resistors is mended (design review P3,
-doc/attempts/crossing_level_reference_1.md). doc/crossing_runs.md and doc/power_up.md still
-record the earlier level block; `make crossings` and `make power-up` are to be rerun.
+fast (1.33 pA against an aim of 1 pA, three recorded attempts), the placement margin at the supply
+crossings (30 of 30 right at fast_low and slow_high, least margin 0.61 and 0.28 mV, two recorded
+attempts), and vref at the first compare at slow_high (2.61 mV, no attempt yet), both from
+`make crossings` (doc/crossing_runs.md). The level reference case at slow with low resistors is
+mended (design review P3, doc/attempts/crossing_level_reference_1.md). doc/power_up.md still
+records the earlier level block; `make power-up` is to be rerun.
 
 ## Documents
 

@@ -8,93 +8,35 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 `signoff sim records/crossings.toml channel --corner fast_low -j 1 --out build/records/crossings/channel-fast_low` exited with status 0.
 
-| Figure | fast_low |
-|---|---|
-| abit | 7.6076e-09..1.62 |
-| base | 1.0008..1.1575 |
-| cal_cycles | 53 |
-| code_shift | 0 |
-| dbit | 3.5716e-15..1.62 |
-| early_valids | 0 |
-| idd | -1.236e-05 |
-| idd_ua | 12.36 |
-| lobe_min_mv | 13.81 |
-| neg | 0..1.62 |
-| nonedge_max_mv | 4.346 |
-| pos | 0..1.62 |
-| resp | 1.0008..1.1575 |
-| right | 1 |
-| scan_start_dim_us | 7078 |
-| scan_start_us | 7078 |
-| tdone | 6.8004e-05..0.007322 |
-| tfirst | 0.007078..0.014332 |
-| trim_code | 31 |
-| trim_code_dim | 31 |
-| tvalid | 0.007078..0.014482 |
-| validarea | 0 |
-| vref_v | 1.13 |
-| vrefv | 1.13 |
-| vsrc_v | 0.4096 |
-| vsrcv | 0.4096 |
-| window_mv | 9.468 |
-| wrong_decisions | 0 |
-| wrong_decisions_dim | 0 |
+Its printout could not be read: channel: the printout is cut short and 0 command logs stand in for 1 runs
 
-| Row | Verdict |
-|---|---|
-| cal_settle | met on the schematic: 53.004 cycles (at most 100) at fast_low |
-| edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast_low |
-| edge_decisions | met on the schematic: 0 pixels (at most 0) at fast_low |
-| supply_current | met on the schematic: 12.3583 uA (at most 18) at fast_low |
-| cal_code_dim | met on the schematic: 0 codes (at most 0) at fast_low |
-| edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast_low |
-| early_valids | met on the schematic: 0 pulses (at most 0) at fast_low |
+It printed no figures. The end of its printout:
+
+```
+row supply_current, met on the schematic: 12.579 uA (at most 18) at fast_low
+row vref_first_compare, met on the schematic: 0.149 mV (at most 1) at fast_low
+row cal_code_dim, met on the schematic: 0 codes (at most 0) at fast_low
+row edge_decisions_dim, met on the schematic: 0 pixels (at most 0) at fast_low
+row early_valids, met on the schematic: 0 pulses (at most 0) at fast_low
+Not a sign-off. Schematic of bias, receptor, level, mux16, readout and 2 more; runs in build/records/crossings/channel-fast_low/spec
+```
 
 ## channel at slow_high
 
-`signoff sim records/crossings.toml channel --corner slow_high -j 1 --out build/records/crossings/channel-slow_high` exited with status 0.
+`signoff sim records/crossings.toml channel --corner slow_high -j 1 --out build/records/crossings/channel-slow_high` exited with status 1.
 
-| Figure | slow_high |
-|---|---|
-| abit | 7.8884e-09..1.98 |
-| base | 1.252..1.3815 |
-| cal_cycles | 53 |
-| code_shift | 0 |
-| dbit | -1.075e-07..1.98 |
-| early_valids | 0 |
-| idd | -1.215e-05 |
-| idd_ua | 12.15 |
-| lobe_min_mv | 10.86 |
-| neg | 0..1.98 |
-| nonedge_max_mv | 3.181 |
-| pos | 0..1.98 |
-| resp | 1.252..1.3815 |
-| right | 1 |
-| scan_start_dim_us | 7078 |
-| scan_start_us | 7078 |
-| tdone | 6.8004e-05..0.007322 |
-| tfirst | 0.007078..0.014332 |
-| trim_code | 31 |
-| trim_code_dim | 31 |
-| tvalid | 0.007078..0.014482 |
-| validarea | 0 |
-| vref_v | 1.36 |
-| vrefv | 1.36 |
-| vsrc_v | 0.1553 |
-| vsrcv | 0.1553 |
-| window_mv | 7.681 |
-| wrong_decisions | 0 |
-| wrong_decisions_dim | 0 |
+Its printout could not be read: channel: the printout is cut short and 0 command logs stand in for 1 runs
 
-| Row | Verdict |
-|---|---|
-| cal_settle | met on the schematic: 53.004 cycles (at most 100) at slow_high |
-| edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at slow_high |
-| edge_decisions | met on the schematic: 0 pixels (at most 0) at slow_high |
-| supply_current | met on the schematic: 12.1469 uA (at most 18) at slow_high |
-| cal_code_dim | met on the schematic: 0 codes (at most 0) at slow_high |
-| edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at slow_high |
-| early_valids | met on the schematic: 0 pulses (at most 0) at slow_high |
+It printed no figures. The end of its printout:
+
+```
+row supply_current, met on the schematic: 12.2937 uA (at most 18) at slow_high
+row vref_first_compare, missed on the schematic: 2.61 mV (at most 1) at slow_high
+row cal_code_dim, met on the schematic: 0 codes (at most 0) at slow_high
+row edge_decisions_dim, met on the schematic: 0 pixels (at most 0) at slow_high
+row early_valids, met on the schematic: 0 pulses (at most 0) at slow_high
+Not a sign-off. Schematic of bias, receptor, level, mux16, readout and 2 more; runs in build/records/crossings/channel-slow_high/spec
+```
 
 ## cal_offset at fast_low
 
@@ -102,31 +44,31 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low mismatch |
 |---|---|
-| above_after_v | -0.0005..0.00025(sigma 0.000252) |
-| above_before_v | -0.003..0.009(sigma 0.00364) |
-| below_after_v | -0.00075..6.7763e-18(sigma 0.000252) |
-| below_before_v | -0.006..0.006(sigma 0.00364) |
-| bit0_v | 1.766e-05..1.62(sigma 0.824) |
-| bit1_v | 1.946e-05..1.62(sigma 0.807) |
-| bit2_v | 2.1138e-05..1.62(sigma 0.777) |
-| bit3_v | 1.8907e-05..1.62(sigma 0.794) |
-| bit4_v | 1.7571e-05..1.62(sigma 0.777) |
-| bit5_v | 1.6761e-05..1.62(sigma 0.777) |
+| above_after_v | -0.0005..0.00025(sigma 0.000282) |
+| above_before_v | -0.003..0.009(sigma 0.00291) |
+| below_after_v | -0.00075..6.7763e-18(sigma 0.000282) |
+| below_before_v | -0.006..0.006(sigma 0.00291) |
+| bit0_v | 1.9378e-05..1.62(sigma 0.822) |
+| bit1_v | 1.8831e-05..1.62(sigma 0.822) |
+| bit2_v | 1.7774e-05..1.62(sigma 0.822) |
+| bit3_v | 2.027e-05..1.62(sigma 0.816) |
+| bit4_v | 2.0596e-05..1.62(sigma 0.816) |
+| bit5_v | 1.7364e-05..1.62(sigma 0.816) |
 | cal_cycles | 54 |
-| code | 23..37(sigma 4.06) |
-| done_s | 7.3003e-05..7.3003e-05(sigma 1.35e-11) |
-| offset_after_mv | -0.625..0.125(sigma 0.252) |
-| offset_before_mv | -4.5..7.5(sigma 3.64) |
+| code | 24..38(sigma 3.43) |
+| done_s | 7.3003e-05..7.3003e-05(sigma 1.47e-11) |
+| offset_after_mv | -0.625..0.125(sigma 0.282) |
+| offset_before_mv | -4.5..7.5(sigma 2.91) |
 | release_s | 1.92e-05 |
-| trip_after_s | 8.6072e-05..8.9072e-05(sigma 1.01e-06) |
-| trip_before_s | 9.0713e-06..1.3071e-05(sigma 1.21e-06) |
-| vref_v | 1.0395..1.2182(sigma 0.0381) |
+| trip_after_s | 8.6071e-05..8.9072e-05(sigma 1.13e-06) |
+| trip_before_s | 9.0715e-06..1.3071e-05(sigma 9.71e-07) |
+| vref_v | 0.783..0.81229(sigma 0.00792) |
 
 | Row | Verdict |
 |---|---|
-| trim_offset | met on the schematic: -0.9976771 mV (at least -6, at most 6) at fast_low, 3sigma of 30 samples; 2 values from -0.99768 to 0.51434 |
-| trim_offset_stretch | met on the schematic: -0.9976771 mV (at least -2, at most 2) at fast_low, 3sigma of 30 samples; 2 values from -0.99768 to 0.51434 |
-| offset_before_trim | measured on the schematic: -9.720875 mV (no limit) at fast_low, 3sigma of 30 samples; 2 values from -9.7209 to 12.121 |
+| trim_offset | met on the schematic: -1.019863 mV (at least -6, at most 6) at fast_low, 3sigma of 30 samples; 2 values from -1.0199 to 0.66986 |
+| trim_offset_stretch | met on the schematic: -1.019863 mV (at least -2, at most 2) at fast_low, 3sigma of 30 samples; 2 values from -1.0199 to 0.66986 |
+| offset_before_trim | measured on the schematic: -7.942879 mV (no limit) at fast_low, 3sigma of 30 samples; 2 values from -7.9429 to 9.5429 |
 
 ## cal_offset at slow_high
 
@@ -134,31 +76,31 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high mismatch |
 |---|---|
-| above_after_v | -0.0005..0.00025(sigma 0.000283) |
-| above_before_v | -0.003..0.009(sigma 0.0039) |
-| below_after_v | -0.00075..6.7763e-18(sigma 0.000283) |
-| below_before_v | -0.006..0.006(sigma 0.0039) |
-| bit0_v | -5.8815e-07..1.98(sigma 1) |
-| bit1_v | -5.5072e-07..1.98(sigma 0.998) |
-| bit2_v | -5.1434e-07..1.98(sigma 0.949) |
-| bit3_v | -5.0947e-07..1.98(sigma 0.97) |
-| bit4_v | -6.4102e-07..1.98(sigma 0.949) |
-| bit5_v | -2.0666e-06..1.98(sigma 0.949) |
+| above_after_v | -0.0005..0.00025(sigma 0.000284) |
+| above_before_v | -0.003..0.009(sigma 0.00322) |
+| below_after_v | -0.00075..6.7763e-18(sigma 0.000284) |
+| below_before_v | -0.006..0.006(sigma 0.00322) |
+| bit0_v | -5.0489e-07..1.98(sigma 0.998) |
+| bit1_v | -6.6806e-07..1.98(sigma 0.97) |
+| bit2_v | -9.9035e-07..1.98(sigma 1.01) |
+| bit3_v | -3.3153e-07..1.98(sigma 1) |
+| bit4_v | -8.7445e-07..1.98(sigma 1.01) |
+| bit5_v | -1.9482e-06..1.98(sigma 1.01) |
 | cal_cycles | 54 |
-| code | 23..37(sigma 3.88) |
-| done_s | 7.3003e-05..7.3003e-05(sigma 1.59e-11) |
-| offset_after_mv | -0.625..0.125(sigma 0.283) |
-| offset_before_mv | -4.5..7.5(sigma 3.9) |
+| code | 23..38(sigma 3.55) |
+| done_s | 7.3003e-05..7.3003e-05(sigma 1.81e-11) |
+| offset_after_mv | -0.625..0.125(sigma 0.284) |
+| offset_before_mv | -4.5..7.5(sigma 3.22) |
 | release_s | 1.92e-05 |
-| trip_after_s | 8.6071e-05..8.9072e-05(sigma 1.13e-06) |
-| trip_before_s | 9.0712e-06..1.3071e-05(sigma 1.3e-06) |
-| vref_v | 1.2352..1.484(sigma 0.053) |
+| trip_after_s | 8.6071e-05..8.9072e-05(sigma 1.14e-06) |
+| trip_before_s | 9.0712e-06..1.3071e-05(sigma 1.07e-06) |
+| vref_v | 1.3214..1.3515(sigma 0.0081) |
 
 | Row | Verdict |
 |---|---|
-| trim_offset | met on the schematic: -1.074442 mV (at least -6, at most 6) at slow_high, 3sigma of 30 samples; 2 values from -1.0744 to 0.62444 |
-| trim_offset_stretch | met on the schematic: -1.074442 mV (at least -2, at most 2) at slow_high, 3sigma of 30 samples; 2 values from -1.0744 to 0.62444 |
-| offset_before_trim | measured on the schematic: -10.29483 mV (no limit) at slow_high, 3sigma of 30 samples; 2 values from -10.295 to 13.095 |
+| trim_offset | met on the schematic: -1.010814 mV (at least -6, at most 6) at slow_high, 3sigma of 30 samples; 2 values from -1.0108 to 0.69415 |
+| trim_offset_stretch | met on the schematic: -1.010814 mV (at least -2, at most 2) at slow_high, 3sigma of 30 samples; 2 values from -1.0108 to 0.69415 |
+| offset_before_trim | measured on the schematic: -8.853836 mV (no limit) at slow_high, 3sigma of 30 samples; 2 values from -8.8538 to 10.454 |
 
 ## placement at fast_low
 
@@ -166,29 +108,29 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low mismatch |
 |---|---|
-| compare_gain | 3.8446..3.9568(sigma 0.0285) |
-| lobe_min_mv | 10.01..15.58(sigma 1.24) |
-| margin_mv | -0.42309..4.5027(sigma 1.24) |
-| margin_negative_compare | 0..1(sigma 0.43) |
-| margin_pixel | 6..9(sigma 1.29) |
-| minushigh | 1.129..1.2217(sigma 0.0133) |
-| minuslow | 1.1026..1.1971(sigma 0.0136) |
-| nonedge_max_mv | 2.884..6.808(sigma 1.06) |
-| plushigh | 1.1105..1.2031(sigma 0.0132) |
-| pluslow | 1.135..1.2282(sigma 0.013) |
-| rawhigh | 1.004..1.2427(sigma 0.0553) |
-| rawlow | 1.004..1.2428(sigma 0.0554) |
-| right | 0..1(sigma 0.379) |
-| smoothhigh | 1.0048..1.2425(sigma 0.0537) |
-| smoothlow | 1.0048..1.2426(sigma 0.0537) |
-| trim_code | 25..38(sigma 3.33) |
-| window_mv | 5.58..10.8(sigma 1.32) |
-| wrong_decisions | 0..1(sigma 0.379) |
+| compare_gain | 3.7532..3.8902(sigma 0.0281) |
+| lobe_min_mv | 11.723..15.565(sigma 1.04) |
+| margin_mv | 0.61187..5.3227(sigma 1.16) |
+| margin_negative_compare | 0..1(sigma 0.407) |
+| margin_pixel | 6..9(sigma 1.11) |
+| minushigh | 1.146..1.2336(sigma 0.0129) |
+| minuslow | 1.1159..1.2035(sigma 0.0129) |
+| nonedge_max_mv | 2.575..7.0465(sigma 1.24) |
+| plushigh | 1.1247..1.2092(sigma 0.0123) |
+| pluslow | 1.1546..1.2384(sigma 0.0122) |
+| rawhigh | 0.75026..0.85992(sigma 0.0412) |
+| rawlow | 0.75023..0.85991(sigma 0.0412) |
+| right | 1 |
+| smoothhigh | 0.75217..0.85837(sigma 0.039) |
+| smoothlow | 0.75218..0.85838(sigma 0.039) |
+| trim_code | 27..38(sigma 2.76) |
+| window_mv | 5.4994..11.83(sigma 1.61) |
+| wrong_decisions | 0 |
 
 | Row | Verdict |
 |---|---|
-| placement | missed on the schematic: 0.8333333 (at least 0.9333) at fast_low, mean of 30 samples |
-| placement_margin | missed on the schematic: -0.423089 mV (at least 1) at fast_low sample 16; 30 values from -0.42309 to 4.5027, 7 outside |
+| placement | met on the schematic: 1 (at least 0.9333) at fast_low, mean of 30 samples |
+| placement_margin | missed on the schematic: 0.611866 mV (at least 1) at fast_low sample 26; 30 values from 0.61187 to 5.3227, 2 outside |
 
 ## placement at slow_high
 
@@ -196,29 +138,29 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high mismatch |
 |---|---|
-| compare_gain | 4.4444..4.5578(sigma 0.0308) |
-| lobe_min_mv | 7.019..12.676(sigma 1.17) |
-| margin_mv | -0.202..3.8711(sigma 1.11) |
-| margin_negative_compare | 0..1(sigma 0.498) |
-| margin_pixel | 0..9(sigma 1.76) |
-| minushigh | 1.3908..1.4916(sigma 0.0141) |
-| minuslow | 1.3604..1.4615(sigma 0.0148) |
-| nonedge_max_mv | 1.957..5.565(sigma 0.963) |
-| plushigh | 1.368..1.4672(sigma 0.0143) |
-| pluslow | 1.398..1.4978(sigma 0.0139) |
-| rawhigh | 1.2139..1.5021(sigma 0.0621) |
-| rawlow | 1.2139..1.5021(sigma 0.0622) |
-| right | 0..1(sigma 0.183) |
-| smoothhigh | 1.2147..1.5019(sigma 0.0612) |
-| smoothlow | 1.2147..1.5019(sigma 0.0612) |
-| trim_code | 25..37(sigma 3.07) |
-| window_mv | 3.449..8.655(sigma 1.26) |
-| wrong_decisions | 0..1(sigma 0.183) |
+| compare_gain | 4.4123..4.5626(sigma 0.0298) |
+| lobe_min_mv | 9.222..12.736(sigma 1.01) |
+| margin_mv | 0.2776..4.3336(sigma 1.04) |
+| margin_negative_compare | 0..1(sigma 0.43) |
+| margin_pixel | 7..9(sigma 0.817) |
+| minushigh | 1.4072..1.5006(sigma 0.014) |
+| minuslow | 1.3701..1.4633(sigma 0.0141) |
+| nonedge_max_mv | 2.151..6.169(sigma 1.14) |
+| plushigh | 1.3747..1.4685(sigma 0.0136) |
+| pluslow | 1.4132..1.5042(sigma 0.0136) |
+| rawhigh | 1.2953..1.3885(sigma 0.033) |
+| rawlow | 1.2953..1.3885(sigma 0.033) |
+| right | 1 |
+| smoothhigh | 1.2973..1.3871(sigma 0.0313) |
+| smoothlow | 1.2973..1.3871(sigma 0.0313) |
+| trim_code | 27..38(sigma 2.8) |
+| window_mv | 3.656..9.906(sigma 1.58) |
+| wrong_decisions | 0 |
 
 | Row | Verdict |
 |---|---|
-| placement | met on the schematic: 0.9666667 (at least 0.9333) at slow_high, mean of 30 samples |
-| placement_margin | missed on the schematic: -0.202001 mV (at least 1) at slow_high sample 10; 30 values from -0.202 to 3.8711, 5 outside |
+| placement | met on the schematic: 1 (at least 0.9333) at slow_high, mean of 30 samples |
+| placement_margin | missed on the schematic: 0.277599 mV (at least 1) at slow_high sample 10; 30 values from 0.2776 to 4.3336, 4 outside |
 
 ## edge_light at fast_rc_high
 
@@ -226,63 +168,135 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| dark_100p_mv | -13.89 |
-| dark_10p_mv | -13.25 |
-| dark_1n_mv | -14.18 |
-| decade_10n_mv | 80.9 |
-| decade_10p_mv | 76.02 |
-| flat_offset_mv | 0.001453 |
-| gate_min_v | 1.098 |
-| peak_100p_mv | 16.89 |
-| peak_100to1_mv | 30.34 |
-| peak_10p_mv | 15.96 |
-| peak_10to1_mv | 16.89 |
-| peak_1n_mv | 17.3 |
-| peak_3to1_mv | 7.995 |
-| peak_spread_pct | 4.533 |
-| tail_pct | 1.89 |
-| vref_v | 1.508 |
-| vsrc_v | 0.6973 |
+| dark_100p_mv | -13.13 |
+| dark_10p_mv | -12.53 |
+| dark_1n_mv | -13.39 |
+| decade_10n_mv | 83.34 |
+| decade_10p_mv | 78.33 |
+| flat_offset_mv | 0.0002928 |
+| follower_headroom_v | 1.055 |
+| gate_min_v | 0.2756 |
+| peak_100p_mv | 15.87 |
+| peak_100to1_mv | 27.47 |
+| peak_10p_mv | 15.02 |
+| peak_10to1_mv | 15.87 |
+| peak_1n_mv | 16.25 |
+| peak_3to1_mv | 7.584 |
+| peak_spread_pct | 4.446 |
+| tail_pct | 1.371 |
+| vref_v | 0.7955 |
+| vsrc_v | 0.179 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 4.53327 % (at most 25) at fast_rc_high |
-| edge_falloff | met on the schematic: 1.89043 % (at most 10) at fast_rc_high |
-| gate_min | met on the schematic: 1.0982 V (at least 0.15) at fast_rc_high |
-| flat_offset | met on the schematic: 0.00145336 mV (at most 0.3) at fast_rc_high |
-| vsrc_headroom | met on the schematic: 0.697312 V (at least 0.1) at fast_rc_high |
+| edge_spread | met on the schematic: 4.44601 % (at most 25) at fast_rc_high |
+| edge_falloff | met on the schematic: 1.37054 % (at most 10) at fast_rc_high |
+| gate_min | met on the schematic: 0.27555 V (at least 0.15) at fast_rc_high |
+| flat_offset | met on the schematic: 0.000292814 mV (at most 0.3) at fast_rc_high |
+| vsrc_headroom | met on the schematic: 0.179011 V (at least 0.1) at fast_rc_high |
+| follower_headroom | met on the schematic: 1.05489 V (at least 0.15) at fast_rc_high |
 
 ## edge_light at slow_rc_low
 
-`signoff sim records/crossings.toml edge_light --corner slow_rc_low -j 1 --out build/records/crossings/edge_light-slow_rc_low` exited with status 1.
+`signoff sim records/crossings.toml edge_light --corner slow_rc_low -j 1 --out build/records/crossings/edge_light-slow_rc_low` exited with status 0.
 
 | Figure | slow_rc_low |
 |---|---|
-| dark_100p_mv | -10.98 |
-| dark_10p_mv | -10.84 |
-| dark_1n_mv | -11.2 |
-| decade_10n_mv | 67.14 |
-| decade_10p_mv | 66.05 |
-| flat_offset_mv | 2.92e-05 |
-| gate_min_v | 0.4499 |
-| peak_100p_mv | 13.13 |
-| peak_100to1_mv | 23.72 |
-| peak_10p_mv | 12.93 |
-| peak_10to1_mv | 13.13 |
-| peak_1n_mv | 13.42 |
-| peak_3to1_mv | 6.272 |
-| peak_spread_pct | 1.996 |
-| tail_pct | 1.546 |
-| vref_v | 1.018 |
-| vsrc_v | 0.000288 |
+| dark_100p_mv | -11.21 |
+| dark_10p_mv | -11.07 |
+| dark_1n_mv | -11.42 |
+| decade_10n_mv | 66.35 |
+| decade_10p_mv | 65.25 |
+| flat_offset_mv | 2.407e-05 |
+| follower_headroom_v | 0.1799 |
+| gate_min_v | 0.7013 |
+| peak_100p_mv | 13.42 |
+| peak_100to1_mv | 24.53 |
+| peak_10p_mv | 13.23 |
+| peak_10to1_mv | 13.42 |
+| peak_1n_mv | 13.71 |
+| peak_3to1_mv | 6.394 |
+| peak_spread_pct | 1.914 |
+| tail_pct | 1.744 |
+| vref_v | 1.341 |
+| vsrc_v | 0.1495 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 1.99646 % (at most 25) at slow_rc_low |
-| edge_falloff | met on the schematic: 1.54561 % (at most 10) at slow_rc_low |
-| gate_min | met on the schematic: 0.449864 V (at least 0.15) at slow_rc_low |
-| flat_offset | met on the schematic: 2.91974e-05 mV (at most 0.3) at slow_rc_low |
-| vsrc_headroom | missed on the schematic: 0.000288016 V (at least 0.1) at slow_rc_low |
+| edge_spread | met on the schematic: 1.91412 % (at most 25) at slow_rc_low |
+| edge_falloff | met on the schematic: 1.74346 % (at most 10) at slow_rc_low |
+| gate_min | met on the schematic: 0.701301 V (at least 0.15) at slow_rc_low |
+| flat_offset | met on the schematic: 2.40656e-05 mV (at most 0.3) at slow_rc_low |
+| vsrc_headroom | met on the schematic: 0.149513 V (at least 0.1) at slow_rc_low |
+| follower_headroom | met on the schematic: 0.179935 V (at least 0.15) at slow_rc_low |
+
+## edge_light at fast_low
+
+`signoff sim records/crossings.toml edge_light --corner fast_low -j 1 --out build/records/crossings/edge_light-fast_low` exited with status 0.
+
+| Figure | fast_low |
+|---|---|
+| dark_100p_mv | -13.46 |
+| dark_10p_mv | -12.84 |
+| dark_1n_mv | -13.74 |
+| decade_10n_mv | 83.39 |
+| decade_10p_mv | 78.34 |
+| flat_offset_mv | 0.0003054 |
+| follower_headroom_v | 0.6933 |
+| gate_min_v | 0.3395 |
+| peak_100p_mv | 16.34 |
+| peak_100to1_mv | 28.48 |
+| peak_10p_mv | 15.44 |
+| peak_10to1_mv | 16.34 |
+| peak_1n_mv | 16.74 |
+| peak_3to1_mv | 7.791 |
+| peak_spread_pct | 4.516 |
+| tail_pct | 1.524 |
+| vref_v | 0.7986 |
+| vsrc_v | 0.1791 |
+
+| Row | Verdict |
+|---|---|
+| edge_spread | met on the schematic: 4.51622 % (at most 25) at fast_low |
+| edge_falloff | met on the schematic: 1.52352 % (at most 10) at fast_low |
+| gate_min | met on the schematic: 0.339472 V (at least 0.15) at fast_low |
+| flat_offset | met on the schematic: 0.000305424 mV (at most 0.3) at fast_low |
+| vsrc_headroom | met on the schematic: 0.179125 V (at least 0.1) at fast_low |
+| follower_headroom | met on the schematic: 0.693302 V (at least 0.15) at fast_low |
+
+## edge_light at slow_high
+
+`signoff sim records/crossings.toml edge_light --corner slow_high -j 1 --out build/records/crossings/edge_light-slow_high` exited with status 0.
+
+| Figure | slow_high |
+|---|---|
+| dark_100p_mv | -10.85 |
+| dark_10p_mv | -10.72 |
+| dark_1n_mv | -11.05 |
+| decade_10n_mv | 66.3 |
+| decade_10p_mv | 65.25 |
+| flat_offset_mv | 2.402e-05 |
+| follower_headroom_v | 0.5416 |
+| gate_min_v | 0.6259 |
+| peak_100p_mv | 12.94 |
+| peak_100to1_mv | 23.48 |
+| peak_10p_mv | 12.76 |
+| peak_10to1_mv | 12.94 |
+| peak_1n_mv | 13.22 |
+| peak_3to1_mv | 6.175 |
+| peak_spread_pct | 1.913 |
+| tail_pct | 1.517 |
+| vref_v | 1.337 |
+| vsrc_v | 0.1488 |
+
+| Row | Verdict |
+|---|---|
+| edge_spread | met on the schematic: 1.91321 % (at most 25) at slow_high |
+| edge_falloff | met on the schematic: 1.51721 % (at most 10) at slow_high |
+| gate_min | met on the schematic: 0.625898 V (at least 0.15) at slow_high |
+| flat_offset | met on the schematic: 2.40216e-05 mV (at most 0.3) at slow_high |
+| vsrc_headroom | met on the schematic: 0.148792 V (at least 0.1) at slow_high |
+| follower_headroom | met on the schematic: 0.541647 V (at least 0.15) at slow_high |
 
 ## readout_dc at fast_rc_high
 
@@ -290,16 +304,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| gain | 4.429 |
-| lsb_mv | 1.061 |
-| offset_mid_mv | 0.4698 |
-| out_cm_v | 1.367 |
-| pair_vds_v | 0.6127 |
-| trim_range_mv | 33.41 |
+| cm_v | 0.7939 |
+| gain | 4.333 |
+| lsb_mv | 1.072 |
+| offset_mid_mv | 0.473 |
+| out_cm_v | 1.381 |
+| pair_vds_v | 1.02 |
+| trim_range_mv | 33.77 |
 
 | Row | Verdict |
 |---|---|
-| readout_gain | met on the schematic: 4.42921 (at least 3.7, at most 4.9) at fast_rc_high |
+| readout_gain | met on the schematic: 4.33266 (at least 3.7, at most 4.9) at fast_rc_high |
 
 ## readout_dc at slow_rc_low
 
@@ -307,16 +322,35 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| gain | 3.994 |
-| lsb_mv | 0.7196 |
-| offset_mid_mv | 0.306 |
-| out_cm_v | 1.215 |
-| pair_vds_v | 0.5448 |
-| trim_range_mv | 22.67 |
+| cm_v | 1.34 |
+| gain | 4.007 |
+| lsb_mv | 0.7032 |
+| offset_mid_mv | 0.299 |
+| out_cm_v | 1.214 |
+| pair_vds_v | 0.466 |
+| trim_range_mv | 22.15 |
 
 | Row | Verdict |
 |---|---|
-| readout_gain | met on the schematic: 3.99407 (at least 3.7, at most 4.9) at slow_rc_low |
+| readout_gain | met on the schematic: 4.00739 (at least 3.7, at most 4.9) at slow_rc_low |
+
+## readout_dc at fast_low
+
+`signoff sim records/crossings.toml readout_dc --corner fast_low -j 1 --out build/records/crossings/readout_dc-fast_low` exited with status 0.
+
+| Figure | fast_low |
+|---|---|
+| cm_v | 0.797 |
+| gain | 3.841 |
+| lsb_mv | 0.8568 |
+| offset_mid_mv | 0.3725 |
+| out_cm_v | 1.175 |
+| pair_vds_v | 0.8139 |
+| trim_range_mv | 26.99 |
+
+| Row | Verdict |
+|---|---|
+| readout_gain | met on the schematic: 3.84047 (at least 3.7, at most 4.9) at fast_low |
 
 ## receptor_loop at fast_rc_high
 
@@ -324,14 +358,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | crossover_hz | crossover_receptor_hz | decade_10n_mv | decade_10p_mv | out_v | pd_dark_pa | pd_v | phase_margin_deg | phase_margin_receptor_deg | sm_v | step_mv | step_overshoot_pct | voltage_only_margin_receptor_deg | vsrc_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast_rc_high iph=1e-11 | 938.1 | 938.1 | 81.64 | 76.74 | 0.9097 | 1.328 | 0.8539 | 100 | 100 | 1.137 | 6.979 | 3.827e-05 | 100 | 0.5021 |
-| fast_rc_high iph=1e-10 | 8492 | 8492 | 81.64 | 76.74 | 0.9865 | 1.328 | 0.8531 | 102.2 | 102.2 | 1.213 | 7.733 | 2.469e-05 | 102.4 | 0.5021 |
-| fast_rc_high iph=1e-09 | 8.509e+04 | 8.509e+04 | 81.64 | 76.74 | 1.067 | 1.328 | 0.8522 | 102.2 | 102.2 | 1.293 | 7.859 | 3.649e-06 | 104.1 | 0.5021 |
-| fast_rc_high iph=1e-08 | 6.357e+05 | 6.357e+05 | 81.64 | 76.74 | 1.149 | 1.328 | 0.8514 | 62.04 | 62.04 | 1.374 | 7.996 | 10.7 | 74.57 | 0.5021 |
+| fast_rc_high iph=1e-11 | 897.8 | 897.8 | 83.26 | 78.25 | 0.4843 | 1.327 | 0.4912 | 99.84 | 99.84 | 0.7139 | 7.115 | 1.881e-05 | 99.86 | 0.192 |
+| fast_rc_high iph=1e-10 | 8199 | 8199 | 83.26 | 78.25 | 0.5626 | 1.327 | 0.4903 | 102.1 | 102.1 | 0.7917 | 7.887 | 1.29e-05 | 102.2 | 0.192 |
+| fast_rc_high iph=1e-09 | 8.235e+04 | 8.235e+04 | 83.26 | 78.25 | 0.6447 | 1.327 | 0.4894 | 101.8 | 101.8 | 0.8733 | 8.016 | 2.32e-06 | 103.8 | 0.192 |
+| fast_rc_high iph=1e-08 | 6.101e+05 | 6.101e+05 | 83.26 | 78.25 | 0.7279 | 1.327 | 0.4884 | 60.61 | 60.61 | 0.9561 | 8.154 | 11.8 | 73.96 | 0.192 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 62.04 deg (at least 45) at fast_rc_high iph=1e-08; 4 values from 62.04 to 102.24 |
+| receptor_stability | met on the schematic: 60.61 deg (at least 45) at fast_rc_high iph=1e-08; 4 values from 60.61 to 102.06 |
 
 ## receptor_loop at slow_rc_low
 
@@ -339,14 +373,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | crossover_hz | crossover_receptor_hz | decade_10n_mv | decade_10p_mv | out_v | pd_dark_pa | pd_v | phase_margin_deg | phase_margin_receptor_deg | sm_v | step_mv | step_overshoot_pct | voltage_only_margin_receptor_deg | vsrc_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_rc_low iph=1e-11 | 1313 | 1313 | 66.73 | 65.64 | 0.6209 | 0.001082 | 0.4522 | 102.5 | 102.5 | 1.151 | 6.354 | 5.502e-05 | 102.6 | 0.07286 |
-| slow_rc_low iph=1e-10 | 1.334e+04 | 1.334e+04 | 66.73 | 65.64 | 0.6865 | 0.001055 | 0.4515 | 105.6 | 105.6 | 1.216 | 6.371 | 1.644e-05 | 106 | 0.07286 |
-| slow_rc_low iph=1e-09 | 1.384e+05 | 1.384e+05 | 66.73 | 65.64 | 0.7524 | 0.001082 | 0.4508 | 103.2 | 103.2 | 1.282 | 6.417 | 2.43e-06 | 107.2 | 0.07286 |
-| slow_rc_low iph=1e-08 | 7.728e+05 | 7.728e+05 | 66.73 | 65.64 | 0.8191 | 0.001055 | 0.4502 | 49.51 | 49.51 | 1.348 | 6.555 | 20.79 | 62.74 | 0.07286 |
+| slow_rc_low iph=1e-11 | 1326 | 1326 | 66.31 | 65.22 | 0.738 | 0.001277 | 0.5515 | 102.6 | 102.6 | 1.267 | 6.314 | 0.000267 | 102.6 | 0.1566 |
+| slow_rc_low iph=1e-10 | 1.348e+04 | 1.348e+04 | 66.31 | 65.22 | 0.8033 | 0.001277 | 0.5509 | 105.7 | 105.7 | 1.332 | 6.331 | 4.386e-05 | 106 | 0.1566 |
+| slow_rc_low iph=1e-09 | 1.409e+05 | 1.409e+05 | 66.31 | 65.22 | 0.8688 | 0.001277 | 0.5502 | 102.3 | 102.3 | 1.397 | 6.376 | 6.523e-06 | 106.4 | 0.1566 |
+| slow_rc_low iph=1e-08 | 6.837e+05 | 6.837e+05 | 66.31 | 65.22 | 0.9351 | 0.001277 | 0.5495 | 46.43 | 46.43 | 1.463 | 6.515 | 23.64 | 55.38 | 0.1566 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 49.51 deg (at least 45) at slow_rc_low iph=1e-08; 4 values from 49.51 to 105.63 |
+| receptor_stability | met on the schematic: 46.43 deg (at least 45) at slow_rc_low iph=1e-08; 4 values from 46.43 to 105.71 |
 
 ## level_loop at fast_rc_high
 
@@ -354,38 +388,49 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| crossover_hz | 3.215e+04 |
-| crossover_row10n_hz | 3.213e+04 |
-| crossover_row10p_hz | 3.215e+04 |
-| level_10n_v | 1.508 |
-| level_10p_v | 1.508 |
-| phase_margin_deg | 94.01 |
-| phase_margin_row10n_deg | 94.47 |
-| phase_margin_row10p_deg | 94.01 |
-| sm8_10n_v | 1.615 |
-| sm8_10p_v | 1.381 |
-| vref_v | 1.508 |
-| vsrc_10n_v | 0.6973 |
-| vsrc_10p_v | 0.6973 |
-| vsrc_v | 0.6973 |
+| crossover_hz | 1.206e+05 |
+| crossover_row10n_hz | 1.218e+05 |
+| crossover_row10p_hz | 1.206e+05 |
+| level_10n_v | 0.7955 |
+| level_10p_v | 0.7955 |
+| phase_margin_deg | 72.34 |
+| phase_margin_row10n_deg | 76.59 |
+| phase_margin_row10p_deg | 72.34 |
+| sm8_10n_v | 0.9251 |
+| sm8_10p_v | 0.6832 |
+| vref_v | 0.7955 |
+| vsrc_10n_v | 0.179 |
+| vsrc_10p_v | 0.179 |
+| vsrc_v | 0.179 |
 
 | Row | Verdict |
 |---|---|
-| level_stability | met on the schematic: 94.01 deg (at least 45) at fast_rc_high |
+| level_stability | met on the schematic: 72.34 deg (at least 45) at fast_rc_high |
 
 ## level_loop at slow_rc_low
 
-`signoff sim records/crossings.toml level_loop --corner slow_rc_low -j 1 --out build/records/crossings/level_loop-slow_rc_low` exited with status 1.
+`signoff sim records/crossings.toml level_loop --corner slow_rc_low -j 1 --out build/records/crossings/level_loop-slow_rc_low` exited with status 0.
 
-Its printout could not be read: unreadable figure 'the post of bench level_loop exited with 1: loopgain: /work/main/build/records/crossings/level_loop-slow_rc_low/spec/level_loop/slow_rc_low/loopgain_row10n.txt: the loop gain is below one at the lowest frequency, so there is no crossover; see build/records/crossings/level_loop-slow_rc_low/spec/level_loop/slow_rc_low/post.log' in: level_loop slow_rc_low: the post of bench level_loop exited with 1: loopgain: /work/main/build/records/crossings/level_loop-slow_rc_low/spec/level_loop/slow_rc_low/loopgain_row10n.txt: the loop gain is below one at the lowest frequency, so there is no crossover; see build/records/crossings/level_loop-slow_rc_low/spec/level_loop/slow_rc_low/post.log
+| Figure | slow_rc_low |
+|---|---|
+| crossover_hz | 1.608e+05 |
+| crossover_row10n_hz | 1.652e+05 |
+| crossover_row10p_hz | 1.608e+05 |
+| level_10n_v | 1.341 |
+| level_10p_v | 1.341 |
+| phase_margin_deg | 66.68 |
+| phase_margin_row10n_deg | 72.65 |
+| phase_margin_row10p_deg | 66.68 |
+| sm8_10n_v | 1.44 |
+| sm8_10p_v | 1.245 |
+| vref_v | 1.341 |
+| vsrc_10n_v | 0.1495 |
+| vsrc_10p_v | 0.1495 |
+| vsrc_v | 0.1495 |
 
-It printed no figures. The end of its printout:
-
-```
-level_loop slow_rc_low: the post of bench level_loop exited with 1: loopgain: /work/main/build/records/crossings/level_loop-slow_rc_low/spec/level_loop/slow_rc_low/loopgain_row10n.txt: the loop gain is below one at the lowest frequency, so there is no crossover; see build/records/crossings/level_loop-slow_rc_low/spec/level_loop/slow_rc_low/post.log
-row level_stability, not measured: 1 of 1 runs gave no value: at slow_rc_low, the post of bench level_loop exited with 1: loopgain: /work/main/build/records/crossings/level_loop-slow_rc_low/spec/level_loop/slow_rc_low/loopgain_row10n.txt: the loop gain is below one at the lowest frequency, so there is no crossover; see build/records/crossings/level_loop-slow_rc_low/spec/level_loop/slow_rc_low/post.log
-Not a sign-off. Schematic of bias, receptor; runs in build/records/crossings/level_loop-slow_rc_low/spec
-```
+| Row | Verdict |
+|---|---|
+| level_stability | met on the schematic: 66.68 deg (at least 45) at slow_rc_low |
 
 ## trimdac_settle at fast_rc_high
 
@@ -393,10 +438,10 @@ Not a sign-off. Schematic of bias, receptor; runs in build/records/crossings/lev
 
 | Figure | fast_rc_high |
 |---|---|
-| final_a | 1.499e-07 |
-| settle_s | 2.958e-05 |
-| settle_us | 29.58 |
-| unit_na | 4.683 |
+| final_a | 1.471e-07 |
+| settle_s | 1.869e-05 |
+| settle_us | 18.69 |
+| unit_na | 4.598 |
 
 ## trimdac_settle at slow_rc_low
 
@@ -404,10 +449,10 @@ Not a sign-off. Schematic of bias, receptor; runs in build/records/crossings/lev
 
 | Figure | slow_rc_low |
 |---|---|
-| final_a | 1.353e-07 |
-| settle_s | 3.874e-05 |
-| settle_us | 38.74 |
-| unit_na | 4.229 |
+| final_a | 1.33e-07 |
+| settle_s | 2.605e-05 |
+| settle_us | 26.05 |
+| unit_na | 4.155 |
 
 ## startup at fast_rc_high
 
@@ -415,20 +460,20 @@ Not a sign-off. Schematic of bias, receptor; runs in build/records/crossings/lev
 
 | Figure | fast_rc_high |
 |---|---|
-| final | -0.013247..0.01596 |
-| final_drift_mv | 1.302e-05 |
-| last | 0.00024575..0.00088996 |
-| late | -0.013247..0.01596 |
-| pd_parked_v | 0.3342 |
-| pdpark | 0.3342 |
+| final | -0.012527..0.015016 |
+| final_drift_mv | 2.01e-06 |
+| last | 0.00021278..0.00056107 |
+| late | -0.012527..0.015016 |
+| pd_parked_v | 0.1995 |
+| pdpark | 0.1995 |
 | settle_pixel | 8 |
-| settle_us | 820 |
-| vsrc_parked_v | 0.3836 |
-| vsrcpark | 0.3836 |
+| settle_us | 491.1 |
+| vsrc_parked_v | 0.179 |
+| vsrcpark | 0.179 |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 819.955 us (at most 7000) at fast_rc_high |
+| startup_settle | met on the schematic: 491.074 us (at most 7000) at fast_rc_high |
 
 ## startup at slow_rc_low
 
@@ -436,17 +481,17 @@ Not a sign-off. Schematic of bias, receptor; runs in build/records/crossings/lev
 
 | Figure | slow_rc_low |
 |---|---|
-| final | -0.010839..0.012934 |
-| final_drift_mv | 3.3e-06 |
-| last | 0.00025376..0.00573 |
-| late | -0.010839..0.012934 |
-| pd_parked_v | 0.2825 |
-| pdpark | 0.2825 |
-| settle_pixel | 8 |
-| settle_us | 5660 |
-| vsrc_parked_v | 0.4779 |
-| vsrcpark | 0.4779 |
+| final | -0.011067..0.013229 |
+| final_drift_mv | 3e-05 |
+| last | 0.00027445..0.00062521 |
+| late | -0.011067..0.013229 |
+| pd_parked_v | 0.1584 |
+| pdpark | 0.1584 |
+| settle_pixel | 4 |
+| settle_us | 555.2 |
+| vsrc_parked_v | 0.1495 |
+| vsrcpark | 0.1495 |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 5660.03 us (at most 7000) at slow_rc_low |
+| startup_settle | met on the schematic: 555.213 us (at most 7000) at slow_rc_low |

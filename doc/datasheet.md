@@ -146,31 +146,34 @@ at 10 pA and slow, 5254 us after cal_done, the slowest case.
 ## At the crossings of the ranges
 
 The signoff corners pair the slow process with the low supply and cold and the fast process with
-the high supply and hot. `make crossings` (doc/crossing_runs.md) also ran fast_low (ff, 1.62 V,
+the high supply and hot. `make crossings` (doc/crossing_runs.md, run on the logic that raises cal
+at the start of the wait, extracted network, schematic elsewhere) also ran fast_low (ff, 1.62 V,
 70 C), slow_high (ss, 1.98 V, 0 C), and the resistors and capacitors at the other corner from the
 transistors: fast_rc_high (ff, 1.98 V, 70 C, high) and slow_rc_low (ss, 1.62 V, 0 C, low). Two
-cases fail and are open.
+cases miss a project row and are open.
 
 | Figure | fast_low | slow_high | fast_rc_high | slow_rc_low |
 |---|---|---|---|---|
 | Wrong decisions, both power-ups | 0 | 0 | | |
 | Calibration, cycles | 53 | 53 | | |
-| Supply current, uA | 12.36 | 12.15 | | |
-| Offset after trim, 3 sigma of 30 samples, mV | -1.00 to 0.51 | -1.07 to 0.62 | | |
-| Placement, seeds right of 30 | 25, below 28 | 29 | | |
-| Least placement margin of 30 samples, mV | -0.42 | -0.20 | | |
-| Edge peak spread, % | | | 4.53 | 2.00 |
-| Edge response 3 pixels out, % of peak | | | 1.89 | 1.55 |
-| Read-out gain | | | 4.43 | 3.99 |
-| Receptor phase margin at 10 nA, deg | | | 62.0 | 49.5 |
-| Level loop phase margin, deg | | | 94.0 | no crossover |
-| vsrc, V | | | 0.697 | 0.0003, below 0.1 |
-| Row settling at 10 pA, us | | | 820 | 5660 |
+| vref at the search's first compare less settled, mV (at most 1) | 0.15 | 2.61, missed | | |
+| Supply current, uA | 12.58 | 12.29 | | |
+| Offset after trim, 3 sigma of 30 samples, mV | -1.02 to 0.67 | -1.01 to 0.69 | | |
+| Placement, seeds right of 30 | 30 | 30 | | |
+| Least placement margin of 30 samples, mV (at least 1) | 0.61, missed | 0.28, missed | | |
+| Edge peak spread, % | 4.52 | 1.91 | 4.45 | 1.91 |
+| Edge response 3 pixels out, % of peak | 1.52 | 1.52 | 1.37 | 1.74 |
+| vsrc, V | 0.179 | 0.149 | 0.179 | 0.150 |
+| Follower-load headroom, V (at least 0.15) | 0.693 | 0.542 | 1.055 | 0.180 |
+| Read-out gain | 3.84 | | 4.33 | 4.01 |
+| Receptor phase margin at 10 nA, deg | | | 60.6 | 46.4 |
+| Level loop phase margin, deg | | | 72.3 | 66.7 |
+| Row settling at 10 pA, us | | | 491 | 555 |
 
-At slow_rc_low the level reference (800 nA into res_high_po) falls too low for the slow follower,
-so the level loop drives vsrc to ground and loses its gain. The edge figures still hold there
-because every receptor keeps regulating its photodiode node, but the row is out of its intended
-operating point. At fast_low three of the 30 samples place the edge wrongly. Both are listed in
+At slow_high vref at the first power-up's first compare is 2.61 mV under its settled value (0.08
+mV at the second power-up), the replica's approach from its park being slowest at the high
+supply and cold. Placement is right in all 30 samples at both supply crossings, but with less
+than 1 mV of margin in 2 (fast_low) and 4 (slow_high) of them. Both are listed in
 `signoff/pending`.
 
 ## Plots
