@@ -73,52 +73,48 @@ thr = 9 LSB (placement and the channel bench run at it; doc/attempts/placement_m
 ## Results
 
 Every figure below was printed by the clean-clone CI run of `signoff run signoff/ocore.toml` at
-commit e8c9ee4 (1573 s for the whole of `.ci/run`), unless the text names another run. The network is simulated
-from its drawn layout's extraction (capacitance only) and every other block from its schematic.
-Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
-
-The level block, the trim chain and the default threshold changed after that run (commit 287b6e4,
-doc/attempts/crossing_level_reference_1.md and placement_margin_5 to 7). This table has not yet
-been refreshed from a clean-clone run of that commit, so its level, placement, trim and channel
-figures describe the earlier netlist.
+commit 7308be7 (7299 s for the whole of `.ci/run`, with `make crossings` on the same machine),
+unless the text names another run. The network is simulated from its drawn layout's extraction
+(capacitance only) and every other block from its schematic. Corners are tt (1.8 V, 27 C), slow
+(ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 1.87 % | 1.93 % | 4.45 % |
-| edge_falloff | at most 10 % | 1.64 % | 1.74 % | 1.58 % |
-| trim_offset, 3 sigma of 30 samples | within 6 mV | -1.01 to 0.64 mV | -1.04 to 0.52 mV | -0.96 to 0.60 mV |
-| offset_before_trim, 3 sigma of 30 samples | reported | -10.0 to 12.6 mV | -10.2 to 12.6 mV | -10.1 to 13.3 mV |
+| edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 1.86 % | 1.91 % | 4.45 % |
+| edge_falloff | at most 10 % | 1.53 % | 1.74 % | 1.37 % |
+| trim_offset, 3 sigma of 30 samples | within 6 mV | -0.98 to 0.59 mV | -1.07 to 0.69 mV | -0.99 to 0.56 mV |
+| offset_before_trim, 3 sigma of 30 samples | reported | -8.3 to 9.9 mV | -9.2 to 11.0 mV | -10.0 to 11.2 mV |
 | cal_settle | at most 100 cycles | 53 | 53 | 53 |
 | edge_decisions (wrong pixels) | 0 | 0 | 0 | 0 |
-| placement, 30 samples | at least 28 of 30 | | 29 of 30 | |
-| supply_current | at most 18 uA | 12.1 uA | | |
-| receptor_stability, 10 pA / 10 nA | at least 45 deg | 101.2 / 55.9 | 100.1 / 56.1 | 102.4 / 55.1 |
-| level_stability | at least 45 deg | 89.1 | 91.5 | 86.9 |
-| readout_gain (project row) | 3.7 to 4.9 | 4.26 | 4.46 | 3.95 |
-| gate_min (project row) | at least 0.15 V | 0.669 V | 0.696 V | 0.653 V |
-| flat_offset (project row) | at most 0.3 mV | 0.00003 mV | 0.00001 mV | 0.0003 mV |
-| vsrc_headroom (project row) | at least 0.1 V | 0.260 V | 0.146 V | 0.415 V |
+| placement, 30 samples | at least 28 of 30 | | 30 of 30 | |
+| supply_current | at most 18 uA | 12.3 uA | | |
+| receptor_stability, 10 pA / 10 nA | at least 45 deg | 101.1 / 55.6 | 100.1 / 52.3 | 102.1 / 53.7 |
+| level_stability | at least 45 deg | 70.5 | 73.1 | 65.8 |
+| readout_gain (project row) | 3.7 to 4.9 | 4.23 | 4.46 | 3.85 |
+| gate_min (project row) | at least 0.15 V | 0.506 V | 0.701 V | 0.276 V |
+| flat_offset (project row) | at most 0.3 mV | 0.00001 mV | 0.00002 mV | 0.0003 mV |
+| vsrc_headroom (project row) | at least 0.1 V | 0.160 V | 0.150 V | 0.179 V |
+| follower_headroom (project row) | at least 0.15 V | 0.589 V | 0.180 V | 1.055 V |
+| vref_first_compare (project row) | at most 1 mV | 0.21 mV | 0.78 mV | 0.20 mV |
 | cal_code_dim (project row) | 0 codes | 0 | 0 | 0 |
 | edge_decisions_dim, 10:1 on 10 pA after a power-up (project row) | 0 | 0 | 0 | 0 |
 | early_valids (project row) | 0 | 0 | 0 | 0 |
-| startup_settle at 10 pA (project row) | at most 7000 us | 3908 us | 5254 us | 2056 us |
-| placement_margin, each of 30 samples (project row) | at least 1 mV | | -0.05 mV, unmet | |
-| model_agreement | at most 10 % | 3.08 % | 3.44 % | 3.99 % |
-| element_k, fitted by the model bench (project row) | 1.5 to 2.5 | 1.91 | 1.87 | 1.97 |
+| startup_settle at 10 pA (project row) | at most 7000 us | 254 us | 255 us | 346 us |
+| placement_margin, each of 30 samples (project row) | at least 1 mV | | 0.78 mV, unmet | |
+| model_agreement | at most 10 % | 3.16 % | 3.55 % | 4.03 % |
+| element_k, fitted by the model bench (project row) | 1.5 to 2.5 | 1.90 | 1.87 | 1.94 |
 | logic_bench (failures) | 0 | 0 | | |
-| logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 199.78 ns | | |
-| logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.138 ns | | |
+| logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 199.80 ns | | |
+| logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.207 ns | | |
 | logic_route (violations) | 0 | 0 | | |
 
 The trim offset's stretch row (2 mV at 3 sigma) is met at every corner. The search runs with half
 a DAC unit on outn, so the residual is centred on the trimmed zero.
 
-The placement row holds, but its margin row does not. In the CI run four of the 30 samples have a
-compare closer than 1 mV to its threshold and one sample (sample 6) decides pixel 9 on the wrong
-side by 0.05 mV. The window over 30 samples at slow is about 3.4 mV (least lobe 8.75 mV, greatest
-other response 5.37 mV, from `signoff sim signoff/ocore.toml placement --corner slow --samples 30`
-before the start-up switch was added, which changes the mismatch draws). `make placement-yield`
-placed 99 of 100 samples right (doc/placement_yield.md). The four attempts are in doc/attempts/.
+The placement row holds, but its margin row does not. In the CI run all 30 samples place the edge
+right, and two of them (both pixel 9, the bright-side neighbour, at 6.4 to 6.5 mV) have a compare
+closer than 1 mV to its threshold, the least 0.78 mV (sample 14). The seven attempts are in
+doc/attempts/placement_margin_1 to 7.
 
 ### Network layout
 
@@ -197,18 +193,15 @@ scan after the power-up hold agrees within 0.03 mV. The second run drew `doc/cha
 
 ### Run time
 
-A clean-clone `.ci/run` of commit 287b6e4, after the level change, took 4742 s (79 minutes): the
-channel bench now takes about 40 minutes a corner, and the cal_offset deck's co-simulation vector
-still lacked the logic's run output, fixed in the next commit and not yet run through CI. The
-figures below are from the earlier runs.
-
-`.ci/run` took 1573 s (26 minutes) on a clean clone of commit e8c9ee4 with an empty HOME, on this
-8-core machine, and ended SIGNOFF OPEN. A second clean-clone run, of commit 890645b, took 1419 s and
-printed the same figures. Its figures equal those of the two earlier clean-clone runs
-(2825 s and 3047 s) within the last printed digit. The time fell because the channel bench's
-stopped clock no longer sets breakpoints (design review P2): the bench now takes about 12 minutes
-of one core a corner, against about 40 before. cal_offset (90 co-simulated transients) and
-placement (30 samples at slow) run first, and the whole spec check took 1430 s.
+A clean-clone `.ci/run` of commit 7308be7 took 7299 s (122 minutes) with an empty HOME on this
+8-core machine and ended SIGNOFF OPEN, with placement_margin its one open row; the spec check
+alone took 7008 s. `make crossings` (up to six ngspice runs) ran on the same machine for most of
+that time, so the figure is longer than an unshared run. The last unshared clean-clone run, of
+commit 287b6e4 after the level change, took 4742 s (79 minutes). The channel bench is the long
+pole: since the level change its two power-ups take about 40 minutes of one core a corner in CI,
+against about 12 before, because the row's start-up from below costs time steps through the
+hold; cal_offset (90 co-simulated transients) and placement (30 samples at slow) run before it.
+CI is over its 30-minute aim.
 
 ## Open items
 

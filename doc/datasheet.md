@@ -90,7 +90,7 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast 
 res and cap low). Min, typ and max are the least, the tt and the greatest figure over the three
 corners unless a row says otherwise. Runs:
 
-- CI: the clean-clone `.ci/run` at commit e8c9ee4, `signoff run signoff/ocore.toml`, whose figures
+- CI: the clean-clone `.ci/run` at commit 7308be7, `signoff run signoff/ocore.toml`, whose figures
   the README's results table gives. The network is simulated from its drawn layout's extraction (capacitance
   only) and every other block from its schematic.
 - Records: `make receptor-sweep` (doc/receptor_light_sweep.md), `make crossings`
@@ -103,45 +103,46 @@ corners unless a row says otherwise. Runs:
 
 | Characteristic | Min | Typ | Max | Unit | Run, netlist |
 |---|---|---|---|---|---|
-| Edge peak, 10:1 step on 10 pA | 13.22 | 14.29 | 15.42 | mV | CI edge_light, extracted |
-| Edge peak, 10:1 step on 100 pA | 13.42 | 14.50 | 16.30 | mV | CI edge_light, extracted |
-| Edge peak, 10:1 step on 1 nA | 13.71 | 14.80 | 16.69 | mV | CI edge_light, extracted |
-| Edge peak spread over the three backgrounds | 1.87 | 1.87 | 4.45 | % of mean | CI edge_light, extracted |
-| Edge response 3 pixels from the step | 1.58 | 1.64 | 1.74 | % of peak | CI edge_light, extracted |
-| Edge peak on 100 pA, 3:1 step | 6.39 | 6.91 | 7.75 | mV | CI edge_light, extracted |
-| Edge peak on 100 pA, 100:1 step | 24.52 | 26.07 | 28.72 | mV | CI edge_light, extracted |
-| Receptor slope at 10 pA | 65.6 | 71.3 | 76.7 | mV/decade | CI receptor_loop, schematic |
-| Receptor slope at 10 nA | 66.7 | 72.4 | 81.6 | mV/decade | CI receptor_loop, schematic |
+| Edge peak, 10:1 step on 10 pA | 13.23 | 14.11 | 15.02 | mV | CI edge_light, extracted |
+| Edge peak, 10:1 step on 100 pA | 13.42 | 14.31 | 15.87 | mV | CI edge_light, extracted |
+| Edge peak, 10:1 step on 1 nA | 13.71 | 14.61 | 16.25 | mV | CI edge_light, extracted |
+| Edge peak spread over the three backgrounds | 1.86 | 1.86 | 4.45 | % of mean | CI edge_light, extracted |
+| Edge response 3 pixels from the step | 1.37 | 1.53 | 1.74 | % of peak | CI edge_light, extracted |
+| Edge peak on 100 pA, 3:1 step | 6.39 | 6.83 | 7.58 | mV | CI edge_light, extracted |
+| Edge peak on 100 pA, 100:1 step | 24.53 | 25.54 | 27.47 | mV | CI edge_light, extracted |
+| Receptor slope at 10 pA | 65.2 | 71.8 | 78.3 | mV/decade | CI receptor_loop, schematic |
+| Receptor slope at 10 nA | 66.3 | 72.9 | 83.3 | mV/decade | CI receptor_loop, schematic |
 | Photodiode node dark current | 0.001 | 0.009 | 1.33 | pA | CI receptor_loop, schematic |
-| Read-out gain | 3.95 | 4.26 | 4.46 | | CI readout_dc, schematic |
-| Trim LSB, input-referred | 0.852 | 0.875 | 0.900 | mV | CI readout_dc, schematic |
-| Offset before trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -10.2 | | 13.3 | mV | CI cal_offset, schematic |
-| Offset after trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -1.04 | | 0.64 | mV | CI cal_offset, schematic |
-| Threshold at thr = N, input-referred | 0.852 N | 0.875 N | 0.900 N | mV | from the trim LSB |
+| Read-out gain | 3.85 | 4.23 | 4.46 | | CI readout_dc, schematic |
+| Trim LSB, input-referred | 0.833 | 0.867 | 0.912 | mV | CI readout_dc, schematic |
+| Offset before trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -10.0 | | 11.2 | mV | CI cal_offset, schematic |
+| Offset after trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -1.07 | | 0.69 | mV | CI cal_offset, schematic |
+| Threshold at thr = N, input-referred | 0.833 N | 0.867 N | 0.912 N | mV | from the trim LSB |
 | Calibration, reset release to cal_done | 53 | 53 | 53 | cycles | CI channel, extracted |
 | Pair, address change to valid | 10 | 10 | 10 | cycles | logic |
 | Scan of the row | 160 | 160 | 160 | cycles | logic |
-| Row settling after cal_done, 10:1 step on 10 pA | 2056 | 3908 | 5254 | us | CI startup, extracted |
-| Row settling after cal_done, 10:1 step on 100 pA | 370 | 545 | 694 | us | make power-up, extracted |
+| Row settling after cal_done, 10:1 step on 10 pA | 254 | 254 | 346 | us | CI startup, extracted |
+| Row settling after cal_done, 10:1 step on 100 pA | 370 | 545 | 694 | us | make power-up on the earlier level block, extracted |
 | Supply ramp to first valid | 7078 | 7078 | 7078 | us | CI channel, extracted |
 | Early valid pulses after power-up | 0 | 0 | 0 | | CI channel, extracted |
-| Receptor loop phase margin at 10 pA | 100.1 | 101.2 | 102.4 | deg | CI receptor_loop, schematic |
-| Receptor loop phase margin at 10 nA | 55.1 | 55.9 | 56.1 | deg | CI receptor_loop, schematic |
-| Level loop phase margin | 86.9 | 89.1 | 91.5 | deg | CI level_loop, schematic |
-| Supply current of the analog channel | 11.96 | 12.12 | 12.81 | uA | CI channel, extracted |
-| Placement, seeds right at slow | | 29 of 30 | | | CI placement, extracted |
-| Logic power, flow default activity | 4.26 (fast) | | 4.67 (slow) | uW | Flow |
-| Logic area, standard cells | | 3108 | | um2 | Flow |
+| Receptor loop phase margin at 10 pA | 100.1 | 101.1 | 102.1 | deg | CI receptor_loop, schematic |
+| Receptor loop phase margin at 10 nA | 52.3 | 55.6 | 55.6 | deg | CI receptor_loop, schematic |
+| Level loop phase margin | 65.8 | 70.5 | 73.1 | deg | CI level_loop, schematic |
+| Supply current of the analog channel | 12.09 | 12.29 | 13.08 | uA | CI channel, extracted |
+| Placement, seeds right at slow | | 30 of 30 | | | CI placement, extracted |
+| Logic power, flow default activity | 5.19 (fast) | | 5.45 (slow) | uW | Flow |
+| Logic area, standard cells | | 3254 | | um2 | Flow |
 | Network area, 1219.85 x 61.41 um | | 74917 | | um2 | layout/network.py |
-| Model edge peak error against the transistors, 10:1 on three backgrounds | 3.08 | 3.08 | 3.99 | % | CI model, model and extracted |
-| Element K, fitted | 1.87 | 1.91 | 1.97 | | CI model, extracted |
-| Element Ibias, fitted | 26.4 | 26.6 | 26.8 | nA | CI model, extracted |
+| Model edge peak error against the transistors, 10:1 on three backgrounds | 3.16 | 3.16 | 4.03 | % | CI model, model and extracted |
+| Element K, fitted | 1.87 | 1.90 | 1.94 | | CI model, extracted |
+| Element Ibias, fitted | 25.7 | 26.2 | 26.7 | nA | CI model, extracted |
 | Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | CI model, extracted |
 
 The supply ramp to the first valid is set by the logic: reset is released 15 us into the ramp in
 the channel bench, calibration takes 53 cycles and the power-up hold 7000, so the first valid comes
-7078 us after the ramp starts at every corner and light. The hold is sized from the row's settling
-at 10 pA and slow, 5254 us after cal_done, the slowest case.
+7078 us after the ramp starts at every corner and light. The hold was sized from the row's settling
+at 10 pA and slow before the level change, 5254 us after cal_done. The row now settles in 254 to
+346 us at 10 pA (CI startup), so a shorter hold is within reach.
 
 ## At the crossings of the ranges
 
