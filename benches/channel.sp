@@ -168,7 +168,7 @@ foreach run 1 2
   end
 
   * vref at the search's first compare, and vref settled at the end of the hold
-  * cal rises with run, 40 cycles before the search. The search's first decision moves the code
+  * cal rises in the cycle after run, 40 cycles before the search. The search's first decision moves the code
   * off the mid code and always raises d4, one period after that compare's clock edge.
   meas tran tcal when v(cal)=$&half rise=1 td=$&calfrom
   meas tran tmove when v(d4)=$&half rise=1 td=$&tcal

@@ -1,8 +1,9 @@
 // Trim search and edge decisions of the OCORE read-out.
-// After reset release the controller raises run, then cal, which ties the read-out inputs to vref. It
-// waits for the bias lines and the level replica to settle, then finds the 6-bit trim code MSB first. After cal_done it holds valid low while the row
-// settles from power-up, then compares the addressed pixel at code + thr and at code - thr, pair
-// after pair, with a valid pulse once both flags of a pair are fresh.
+// After reset release the controller raises run, then cal, which ties the read-out inputs to vref.
+// It waits for the bias lines and the level replica to settle, then finds the 6-bit trim code MSB
+// first. After cal_done it holds valid low while the row settles from power-up, then compares the
+// addressed pixel at code + thr and at code - thr, pair after pair, with a valid pulse once both
+// flags of a pair are fresh.
 `timescale 1ns / 1ps
 
 module ocore_ctrl #(
