@@ -29,9 +29,9 @@ cvref vref 0 64f
 * it. The fine ramp runs from -7 to +4 mV, in 0.25 mV steps from -2.5 to +1 mV, where the
 * search leaves its residual (within half an LSB of zero).
 vraw rawsrc vref pwl(0 -0.018 2u -0.018 6u -0.006 14u 0.006 18u 0.018 19u 0.018 20u 0.01
-+ 74u 0.01 75u -0.0035 78u -0.00125 92u 0.0005 94u 0.002)
++ 90u 0.01 91u -0.0035 94u -0.00125 108u 0.0005 110u 0.002)
 vsm smsrc vref pwl(0 0.018 2u 0.018 6u 0.006 14u -0.006 18u -0.018 19u -0.018 20u -0.01
-+ 74u -0.01 75u 0.0035 78u 0.00125 92u -0.0005 94u -0.002)
++ 90u -0.01 91u 0.0035 94u 0.00125 108u -0.0005 110u -0.002)
 rraw rawsrc raw8 270k
 rsm smsrc sm8 270k
 rflat vref flat 10k
@@ -96,7 +96,7 @@ xbufd5 d5 din5 vdd 0 channel_buffer
 .control
 set num_threads=1
 save v(q) v(qf) v(vref) v(rawsrc) v(smsrc) v(rst) v(done) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(vdd)
-tran 100n 94u
+tran 100n 110u
 
 let vin = v(rawsrc) - v(smsrc)
 let half = v(vdd)[0] / 2
@@ -105,7 +105,7 @@ let half = v(vdd)[0] / 2
 * The first clock edge above the offset flips q, so each offset is the mean of the input at that
 * edge and at the edge before. Clock edges fall on whole microseconds.
 meas tran trip_before_s when v(qf)=half rise=1 from=2.5u to=18u
-meas tran trip_after_s when v(qf)=half rise=1 from=75.5u to=94u
+meas tran trip_after_s when v(qf)=half rise=1 from=91.5u to=110u
 let above_before_s = 1u * floor(trip_before_s / 1u)
 let below_before_s = above_before_s - 1u
 let above_after_s = 1u * floor(trip_after_s / 1u)
@@ -121,13 +121,13 @@ let offset_after = 500 * (above_after_v + below_after_v)
 meas tran release_s when v(rst)=half rise=1
 meas tran done_s when v(done)=half rise=1
 let cycles = ceil((done_s - release_s) / 1u)
-meas tran bit0_v find v(din0) at=93u
-meas tran bit1_v find v(din1) at=93u
-meas tran bit2_v find v(din2) at=93u
-meas tran bit3_v find v(din3) at=93u
-meas tran bit4_v find v(din4) at=93u
-meas tran bit5_v find v(din5) at=93u
-meas tran vref_v find v(vref) at=93u
+meas tran bit0_v find v(din0) at=109u
+meas tran bit1_v find v(din1) at=109u
+meas tran bit2_v find v(din2) at=109u
+meas tran bit3_v find v(din3) at=109u
+meas tran bit4_v find v(din4) at=109u
+meas tran bit5_v find v(din5) at=109u
+meas tran vref_v find v(vref) at=109u
 let code = floor(0.5 + (bit0_v + 2 * bit1_v + 4 * bit2_v + 8 * bit3_v + 16 * bit4_v + 32 * bit5_v) / v(vdd)[0])
 
 echo "offset_before_mv = $&offset_before"

@@ -65,7 +65,8 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
    * - R8
      - A search that starts at reset release decides every bit before the DAC line has charged.
      - serious
-     - The controller waits 40 cycles after reset release.
+     - The controller waits 56 cycles after reset release (40 at first, lengthened for the
+       replica's start-up at slow_high, R26).
      - cal_settle and edge_decisions in the channel bench, which releases reset 5 us after the
        supply ramp
    * - R9
@@ -216,7 +217,8 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - serious
      - The replica's output is parked on vsrc from the ramp until reset release, through a new
        logic output run (high from reset release) and the channel's own buffer and inverter, so
-       it comes up from below inside the 40-cycle wait. cal rises in the first cycle of the
+       it comes up from below inside the wait, 56 cycles since the replica's start-up at slow_high
+       took 40 (doc/failures/replica_start_slow_high.md). cal rises in the first cycle of the
        wait, so the charge that the read-out's gates take from vref is made up by the search.
      - vref_first_compare (channel, every corner): 0.78 mV at slow in ``signoff sim`` after cal
        was moved to the start of the wait (doc/failures/cal_gate_charge_on_vref.md); 2.61 mV at

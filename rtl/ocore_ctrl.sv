@@ -7,7 +7,9 @@
 `timescale 1ns / 1ps
 
 module ocore_ctrl #(
-    parameter int WAIT_CYCLES = 40,
+    // The level replica, released at run, climbs back from its start-up undershoot on its own
+    // 300 pA. At ss, 1.98 V, 0 C it was still 2.6 mV short after 40 cycles, hence 56.
+    parameter int WAIT_CYCLES = 56,
     parameter int SETTLE_CYCLES = 6,
     parameter int HOLD_CYCLES = 7000
 ) (

@@ -23,7 +23,7 @@ module channel_model #(
   localparam int SETTLE_CYCLES = 6;
   localparam int PAIR_CYCLES = 4 + SETTLE_CYCLES;
   localparam int CAL_LIMIT = 100;
-  localparam int WAIT_CYCLES = 40;
+  localparam int WAIT_CYCLES = 56;
   localparam logic [5:0] MID_CODE = 6'b100000;
   localparam real LSB_MV = 0.8;
   localparam real LATCH_DELAY_NS = 20.0;

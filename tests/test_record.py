@@ -62,6 +62,39 @@ def test_cut_short_printout_without_its_log_fails(tmp_path):
         record.full_figures(tmp_path, "model_contrast", runs)
 
 
+def deck_run(tmp_path, post=None):
+    run_dir = tmp_path / "spec" / "channel" / "slow_high"
+    run_dir.mkdir(parents=True)
+    (run_dir / "run.log").write_text(
+        "Doing analysis at TEMP = 0.000000 and TNOM = 27.000000\n"
+        "tcal                =  1.600000e-05\n"
+        "cal_cycles = 69\nvref_v = 1.3374\nearly_valids = 0\n")
+    if post is not None:
+        (run_dir / "post.log.cmd").write_text("python3 tools/decisions.py\n")
+        (run_dir / "post.log").write_text(post)
+    return {("slow_high", ""): {"cal_cycles": "69 and 20 more"}}
+
+
+def test_cut_short_deck_reads_run_and_post_logs(tmp_path):
+    runs = deck_run(tmp_path, post="vref_first_mv = 0.23\nearly_valids = 2\n")
+    figures = record.full_figures(tmp_path, "channel", runs)[("slow_high", "")]
+    # ngspice's own lines and padded measures are not figures; the post script's figure stands
+    assert figures == {"cal_cycles": 69.0, "vref_v": 1.3374, "vref_first_mv": 0.23, "early_valids": 2.0}
+
+
+def test_cut_short_deck_without_its_post_log_fails(tmp_path):
+    runs = deck_run(tmp_path, post="x = 1\n")
+    (tmp_path / "spec" / "channel" / "slow_high" / "post.log").unlink()
+    with pytest.raises(record.RecordError, match="post.log is missing"):
+        record.full_figures(tmp_path, "channel", runs)
+
+
+def test_cut_short_deck_with_a_garbled_figure_fails(tmp_path):
+    runs = deck_run(tmp_path, post="vref_first_mv = 0.2x\n")
+    with pytest.raises(record.RecordError, match="unreadable figure line"):
+        record.full_figures(tmp_path, "channel", runs)
+
+
 def test_mismatch_summary_keeps_ranges_and_sigma():
     text = ("placement fast_low mismatch: trim_code=25..38(sigma 3.33), right=0..1(sigma 0.379), "
             "margin_mv=-0.42309..4.5027(sigma 1.24)\n")

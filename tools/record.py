@@ -42,20 +42,32 @@ def read_figures(text, bench):
 
 
 def full_figures(folder, bench, runs):
-    """Figures of a command bench from its own log, where signoff's one-line summary was cut short."""
-    logs = sorted((folder / "spec" / bench).glob("*/command.log"))
-    if len(runs) != 1 or len(logs) != 1:
-        raise RecordError(f"{bench}: the printout is cut short and {len(logs)} command logs stand in for {len(runs)} runs")
+    """Figures of one run from its own logs, where signoff's one-line summary was cut short.
+
+    A command bench prints them to command.log. A deck prints them to run.log, and its post
+    script to post.log, whose figures come later and stand where both give one.
+    """
+    dirs = sorted(path for path in (folder / "spec" / bench).glob("*") if path.is_dir())
+    if len(runs) != 1 or len(dirs) != 1:
+        raise RecordError(f"{bench}: the printout is cut short and {len(dirs)} run folders stand in for {len(runs)} runs")
+    run_dir = dirs[0]
+    if (run_dir / "command.log").exists():
+        logs = [run_dir / "command.log"]
+    else:
+        logs = [run_dir / "run.log"] + ([run_dir / "post.log"] if (run_dir / "post.log.cmd").exists() else [])
     figures = {}
-    for line in logs[0].read_text(errors="replace").splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and re.fullmatch(r"\w+", name):
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                raise RecordError(f"{logs[0]}: unreadable figure line {line!r}") from None
+    for log in logs:
+        if not log.exists():
+            raise RecordError(f"{bench}: {log} is missing")
+        for line in log.read_text(errors="replace").splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals and re.fullmatch(r"\w+", name):
+                try:
+                    figures[name] = float(value)
+                except ValueError:
+                    raise RecordError(f"{log}: unreadable figure line {line!r}") from None
     if not figures:
-        raise RecordError(f"{logs[0]}: no figures")
+        raise RecordError(f"{bench}: no figures in {', '.join(str(log) for log in logs)}")
     return {key: figures for key in runs}
 
 

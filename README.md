@@ -61,8 +61,8 @@ flat-field offset), and `make test` runs both.
 
 After reset release the controller raises run, which releases the level block's replica receptor
 from its park on vsrc, and in the next cycle cal, which ties the read-out inputs to vref. It waits
-40 cycles, so that the replica settles and makes up the charge that the read-out's gates take from
-vref, then searches the trim code (calibration ends 53 cycles after release) and raises cal_done. cal_done releases
+56 cycles, so that the replica settles and makes up the charge that the read-out's gates take from
+vref, then searches the trim code (calibration ends 69 cycles after release) and raises cal_done. cal_done releases
 the receptors, whose outputs are parked on vsrc through the supply ramp, and the controller then
 holds valid and both edge flags low for 7000 cycles (7 ms at 1 MHz) while the row settles. From
 then on each pixel takes a pair of 10 cycles: six settling cycles after the address change, the
@@ -74,7 +74,10 @@ thr = 9 LSB (placement and the channel bench run at it; doc/attempts/placement_m
 
 Every figure below was printed by the clean-clone CI run of `signoff run signoff/ocore.toml` at
 commit 7308be7 (7299 s for the whole of `.ci/run`, with `make crossings` on the same machine),
-unless the text names another run. The network is simulated from its drawn layout's extraction
+unless the text names another run. The logic's wait before the search has since grown from 40 to
+56 cycles. The rows cal_settle and vref_first_compare are from `make power-up` on the new logic,
+the logic's slacks from `signoff sim signoff/ocore.toml logic_flow` on it, and the other
+channel and cal_offset rows are from the 40-cycle logic. The network is simulated from its drawn layout's extraction
 (capacitance only) and every other block from its schematic. Corners are tt (1.8 V, 27 C), slow
 (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
 
@@ -84,7 +87,7 @@ unless the text names another run. The network is simulated from its drawn layou
 | edge_falloff | at most 10 % | 1.53 % | 1.74 % | 1.37 % |
 | trim_offset, 3 sigma of 30 samples | within 6 mV | -0.98 to 0.59 mV | -1.07 to 0.69 mV | -0.99 to 0.56 mV |
 | offset_before_trim, 3 sigma of 30 samples | reported | -8.3 to 9.9 mV | -9.2 to 11.0 mV | -10.0 to 11.2 mV |
-| cal_settle | at most 100 cycles | 53 | 53 | 53 |
+| cal_settle | at most 100 cycles | 69 | 69 | 69 |
 | edge_decisions (wrong pixels) | 0 | 0 | 0 | 0 |
 | placement, 30 samples | at least 28 of 30 | | 30 of 30 | |
 | supply_current | at most 18 uA | 12.3 uA | | |
@@ -95,7 +98,7 @@ unless the text names another run. The network is simulated from its drawn layou
 | flat_offset (project row) | at most 0.3 mV | 0.00001 mV | 0.00002 mV | 0.0003 mV |
 | vsrc_headroom (project row) | at least 0.1 V | 0.160 V | 0.150 V | 0.179 V |
 | follower_headroom (project row) | at least 0.15 V | 0.589 V | 0.180 V | 1.055 V |
-| vref_first_compare (project row) | at most 1 mV | 0.21 mV | 0.78 mV | 0.20 mV |
+| vref_first_compare (project row) | at most 1 mV | 0.12 mV | 0.13 mV | 0.16 mV |
 | cal_code_dim (project row) | 0 codes | 0 | 0 | 0 |
 | edge_decisions_dim, 10:1 on 10 pA after a power-up (project row) | 0 | 0 | 0 | 0 |
 | early_valids (project row) | 0 | 0 | 0 | 0 |
@@ -104,8 +107,8 @@ unless the text names another run. The network is simulated from its drawn layou
 | model_agreement | at most 10 % | 3.16 % | 3.55 % | 4.03 % |
 | element_k, fitted by the model bench (project row) | 1.5 to 2.5 | 1.90 | 1.87 | 1.94 |
 | logic_bench (failures) | 0 | 0 | | |
-| logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 199.80 ns | | |
-| logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.207 ns | | |
+| logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 199.79 ns | | |
+| logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.156 ns | | |
 | logic_route (violations) | 0 | 0 | | |
 
 The trim offset's stretch row (2 mV at 3 sigma) is met at every corner. The search runs with half
@@ -133,13 +136,13 @@ max over the corners, and the main curves, each figure with the run that made it
 ### Logic
 
 `logic_bench` (`python3 tools/logic_bench.py`, about 1 s) runs the self-checking bench in `tb/`
-around a behavioural read-out, over 419 calibrations and 3800 pairs, and the Icarus reset test
+around a behavioural read-out, over 419 calibrations and 4465 pairs, and the Icarus reset test
 that drives X on every input. Both report no failure. The controller is routed on sky130hd by the
-stock OpenROAD flow (`make flow`, about 2 minutes on 2 cores, doc/logic_flow.md). It has 3254 um2 of
-standard cells in 381 cells on a 93 x 93 um die, and draws 5.45 uW at slow and 5.19 uW at fast with
-the flow's default activity. The worst slack over slow and fast with a 5% derate is 199.80 ns for
-setup and 0.207 ns for hold, with no detailed-route violation (`signoff sim signoff/ocore.toml
-logic_flow` on the logic that raises cal at the start of the wait).
+stock OpenROAD flow (`make flow`, about 2 minutes on 2 cores, doc/logic_flow.md). It has 3184 um2 of
+standard cells in 383 cells on a 93 x 93 um die, and draws 4.85 uW at slow and 4.54 uW at fast with
+the flow's default activity. The worst slack over slow and fast with a 5% derate is 199.79 ns for
+setup and 0.156 ns for hold, with no detailed-route violation (`signoff sim signoff/ocore.toml
+logic_flow` on the logic with the 56-cycle wait).
 
 ### Model
 
@@ -172,10 +175,11 @@ Each receptor's output is parked on vsrc until cal_done, and the level block's r
 until run rises at reset release, so the replica and vref are settled before the search and the
 row comes up from below once released. The controller then holds valid low for 7000 cycles. The
 startup bench releases the row as the logic does, with a 10:1 step on 10 pA, and the row settles
-within 0.5 mV in 245 us at tt, 253 us at slow and 345 us at fast (`signoff sim signoff/ocore.toml
-startup --corner C`, before the clean-clone CI run), so the hold now covers the settling many times
+within 0.5 mV in 254 us at tt, 255 us at slow and 346 us at fast (`make power-up`,
+doc/power_up.md), so the hold now covers the settling many times
 over (doc/failures/power_up_replica.md). doc/power_up.md records the settling at 10 pA and 100 pA
-and the first valid flag at each corner from the earlier level block. The channel bench runs a
+and the first valid flag at each corner (7094 us after the start of the supply ramp on both
+power-ups, `make power-up` on the logic with the 56-cycle wait). The channel bench runs a
 controller built with a 4-cycle hold and stops its clock for the other 6996 cycles, so the row
 sees the product's timing while the co-simulation skips the idle cycles. The startup bench shows
 the settling that this skips.
@@ -209,10 +213,10 @@ CI is over its 30-minute aim.
 against 1 mV at slow, seven recorded attempts), the photodiode node's dark current at
 fast (1.33 pA against an aim of 1 pA, three recorded attempts), the placement margin at the supply
 crossings (30 of 30 right at fast_low and slow_high, least margin 0.61 and 0.28 mV, two recorded
-attempts), and vref at the first compare at slow_high (2.61 mV, no attempt yet), both from
-`make crossings` (doc/crossing_runs.md). The level reference case at slow with low resistors is
-mended (design review P3, doc/attempts/crossing_level_reference_1.md). doc/power_up.md still
-records the earlier level block; `make power-up` is to be rerun.
+attempts, `make crossings`, doc/crossing_runs.md). vref at the first compare at slow_high, 2.61 mV
+with the 40-cycle wait, is 0.32 mV with the 56-cycle wait
+(doc/failures/replica_start_slow_high.md). The level reference case at slow with low resistors is
+mended (design review P3, doc/attempts/crossing_level_reference_1.md).
 
 ## Documents
 

@@ -8,35 +8,71 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 `signoff sim records/crossings.toml channel --corner fast_low -j 1 --out build/records/crossings/channel-fast_low` exited with status 0.
 
-Its printout could not be read: channel: the printout is cut short and 0 command logs stand in for 1 runs
+| Figure | fast_low |
+|---|---|
+| cal_cycles | 69 |
+| code_shift | 0 |
+| early_valids | 0 |
+| idd_ua | 12.58 |
+| lobe_min_mv | 13.46 |
+| nonedge_max_mv | 4.024 |
+| right | 1 |
+| scan_start_dim_us | 7094 |
+| scan_start_us | 7094 |
+| trim_code | 31 |
+| trim_code_dim | 31 |
+| vref_first_mv | 0.112 |
+| vref_v | 0.7986 |
+| vsrc_v | 0.1791 |
+| window_mv | 9.437 |
+| wrong_decisions | 0 |
+| wrong_decisions_dim | 0 |
 
-It printed no figures. The end of its printout:
-
-```
-row supply_current, met on the schematic: 12.579 uA (at most 18) at fast_low
-row vref_first_compare, met on the schematic: 0.149 mV (at most 1) at fast_low
-row cal_code_dim, met on the schematic: 0 codes (at most 0) at fast_low
-row edge_decisions_dim, met on the schematic: 0 pixels (at most 0) at fast_low
-row early_valids, met on the schematic: 0 pulses (at most 0) at fast_low
-Not a sign-off. Schematic of bias, receptor, level, mux16, readout and 2 more; runs in build/records/crossings/channel-fast_low/spec
-```
+| Row | Verdict |
+|---|---|
+| cal_settle | met on the schematic: 69.004 cycles (at most 100) at fast_low |
+| edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast_low |
+| edge_decisions | met on the schematic: 0 pixels (at most 0) at fast_low |
+| supply_current | met on the schematic: 12.5794 uA (at most 18) at fast_low |
+| vref_first_compare | met on the schematic: 0.112 mV (at most 1) at fast_low |
+| cal_code_dim | met on the schematic: 0 codes (at most 0) at fast_low |
+| edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast_low |
+| early_valids | met on the schematic: 0 pulses (at most 0) at fast_low |
 
 ## channel at slow_high
 
-`signoff sim records/crossings.toml channel --corner slow_high -j 1 --out build/records/crossings/channel-slow_high` exited with status 1.
+`signoff sim records/crossings.toml channel --corner slow_high -j 1 --out build/records/crossings/channel-slow_high` exited with status 0.
 
-Its printout could not be read: channel: the printout is cut short and 0 command logs stand in for 1 runs
+| Figure | slow_high |
+|---|---|
+| cal_cycles | 69 |
+| code_shift | 0 |
+| early_valids | 0 |
+| idd_ua | 12.3 |
+| lobe_min_mv | 10.85 |
+| nonedge_max_mv | 3.173 |
+| right | 1 |
+| scan_start_dim_us | 7094 |
+| scan_start_us | 7094 |
+| trim_code | 31 |
+| trim_code_dim | 31 |
+| vref_first_mv | 0.32 |
+| vref_v | 1.337 |
+| vsrc_v | 0.1488 |
+| window_mv | 7.68 |
+| wrong_decisions | 0 |
+| wrong_decisions_dim | 0 |
 
-It printed no figures. The end of its printout:
-
-```
-row supply_current, met on the schematic: 12.2937 uA (at most 18) at slow_high
-row vref_first_compare, missed on the schematic: 2.61 mV (at most 1) at slow_high
-row cal_code_dim, met on the schematic: 0 codes (at most 0) at slow_high
-row edge_decisions_dim, met on the schematic: 0 pixels (at most 0) at slow_high
-row early_valids, met on the schematic: 0 pulses (at most 0) at slow_high
-Not a sign-off. Schematic of bias, receptor, level, mux16, readout and 2 more; runs in build/records/crossings/channel-slow_high/spec
-```
+| Row | Verdict |
+|---|---|
+| cal_settle | met on the schematic: 69.004 cycles (at most 100) at slow_high |
+| edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at slow_high |
+| edge_decisions | met on the schematic: 0 pixels (at most 0) at slow_high |
+| supply_current | met on the schematic: 12.2957 uA (at most 18) at slow_high |
+| vref_first_compare | met on the schematic: 0.32 mV (at most 1) at slow_high |
+| cal_code_dim | met on the schematic: 0 codes (at most 0) at slow_high |
+| edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at slow_high |
+| early_valids | met on the schematic: 0 pulses (at most 0) at slow_high |
 
 ## cal_offset at fast_low
 
@@ -44,30 +80,30 @@ Not a sign-off. Schematic of bias, receptor, level, mux16, readout and 2 more; r
 
 | Figure | fast_low mismatch |
 |---|---|
-| above_after_v | -0.0005..0.00025(sigma 0.000282) |
+| above_after_v | -0.0005..0.00025(sigma 0.000273) |
 | above_before_v | -0.003..0.009(sigma 0.00291) |
-| below_after_v | -0.00075..6.7763e-18(sigma 0.000282) |
+| below_after_v | -0.00075..3.3881e-18(sigma 0.000273) |
 | below_before_v | -0.006..0.006(sigma 0.00291) |
-| bit0_v | 1.9378e-05..1.62(sigma 0.822) |
-| bit1_v | 1.8831e-05..1.62(sigma 0.822) |
-| bit2_v | 1.7774e-05..1.62(sigma 0.822) |
-| bit3_v | 2.027e-05..1.62(sigma 0.816) |
-| bit4_v | 2.0596e-05..1.62(sigma 0.816) |
-| bit5_v | 1.7364e-05..1.62(sigma 0.816) |
-| cal_cycles | 54 |
-| code | 24..38(sigma 3.43) |
-| done_s | 7.3003e-05..7.3003e-05(sigma 1.47e-11) |
-| offset_after_mv | -0.625..0.125(sigma 0.282) |
+| bit0_v | 1.9377e-05..1.62(sigma 0.824) |
+| bit1_v | 1.8832e-05..1.62(sigma 0.824) |
+| bit2_v | 1.7766e-05..1.62(sigma 0.824) |
+| bit3_v | 2.0328e-05..1.62(sigma 0.816) |
+| bit4_v | 2.0892e-05..1.62(sigma 0.816) |
+| bit5_v | 1.7369e-05..1.62(sigma 0.816) |
+| cal_cycles | 70 |
+| code | 24..38(sigma 3.48) |
+| done_s | 8.9003e-05..8.9003e-05(sigma 1.98e-11) |
+| offset_after_mv | -0.625..0.125(sigma 0.273) |
 | offset_before_mv | -4.5..7.5(sigma 2.91) |
 | release_s | 1.92e-05 |
-| trip_after_s | 8.6071e-05..8.9072e-05(sigma 1.13e-06) |
+| trip_after_s | 0.00010207..0.00010507(sigma 1.09e-06) |
 | trip_before_s | 9.0715e-06..1.3071e-05(sigma 9.71e-07) |
-| vref_v | 0.783..0.81229(sigma 0.00792) |
+| vref_v | 0.78311..0.81223(sigma 0.00784) |
 
 | Row | Verdict |
 |---|---|
-| trim_offset | met on the schematic: -1.019863 mV (at least -6, at most 6) at fast_low, 3sigma of 30 samples; 2 values from -1.0199 to 0.66986 |
-| trim_offset_stretch | met on the schematic: -1.019863 mV (at least -2, at most 2) at fast_low, 3sigma of 30 samples; 2 values from -1.0199 to 0.66986 |
+| trim_offset | met on the schematic: -0.9704026 mV (at least -6, at most 6) at fast_low, 3sigma of 30 samples; 2 values from -0.9704 to 0.6704 |
+| trim_offset_stretch | met on the schematic: -0.9704026 mV (at least -2, at most 2) at fast_low, 3sigma of 30 samples; 2 values from -0.9704 to 0.6704 |
 | offset_before_trim | measured on the schematic: -7.942879 mV (no limit) at fast_low, 3sigma of 30 samples; 2 values from -7.9429 to 9.5429 |
 
 ## cal_offset at slow_high
@@ -76,30 +112,30 @@ Not a sign-off. Schematic of bias, receptor, level, mux16, readout and 2 more; r
 
 | Figure | slow_high mismatch |
 |---|---|
-| above_after_v | -0.0005..0.00025(sigma 0.000284) |
+| above_after_v | -0.0005..0.00025(sigma 0.000282) |
 | above_before_v | -0.003..0.009(sigma 0.00322) |
-| below_after_v | -0.00075..6.7763e-18(sigma 0.000284) |
+| below_after_v | -0.00075..3.3881e-18(sigma 0.000282) |
 | below_before_v | -0.006..0.006(sigma 0.00322) |
-| bit0_v | -5.0489e-07..1.98(sigma 0.998) |
-| bit1_v | -6.6806e-07..1.98(sigma 0.97) |
-| bit2_v | -9.9035e-07..1.98(sigma 1.01) |
-| bit3_v | -3.3153e-07..1.98(sigma 1) |
-| bit4_v | -8.7445e-07..1.98(sigma 1.01) |
-| bit5_v | -1.9482e-06..1.98(sigma 1.01) |
-| cal_cycles | 54 |
+| bit0_v | -4.5771e-07..1.98(sigma 0.998) |
+| bit1_v | -6.7152e-07..1.98(sigma 0.97) |
+| bit2_v | -4.6501e-07..1.98(sigma 1.01) |
+| bit3_v | -8.7341e-07..1.98(sigma 1) |
+| bit4_v | -8.4039e-07..1.98(sigma 1.01) |
+| bit5_v | -1.9573e-06..1.98(sigma 1.01) |
+| cal_cycles | 70 |
 | code | 23..38(sigma 3.55) |
-| done_s | 7.3003e-05..7.3003e-05(sigma 1.81e-11) |
-| offset_after_mv | -0.625..0.125(sigma 0.284) |
+| done_s | 8.9003e-05..8.9003e-05(sigma 1.51e-11) |
+| offset_after_mv | -0.625..0.125(sigma 0.282) |
 | offset_before_mv | -4.5..7.5(sigma 3.22) |
 | release_s | 1.92e-05 |
-| trip_after_s | 8.6071e-05..8.9072e-05(sigma 1.14e-06) |
+| trip_after_s | 0.00010207..0.00010507(sigma 1.13e-06) |
 | trip_before_s | 9.0712e-06..1.3071e-05(sigma 1.07e-06) |
-| vref_v | 1.3214..1.3515(sigma 0.0081) |
+| vref_v | 1.3213..1.3514(sigma 0.00809) |
 
 | Row | Verdict |
 |---|---|
-| trim_offset | met on the schematic: -1.010814 mV (at least -6, at most 6) at slow_high, 3sigma of 30 samples; 2 values from -1.0108 to 0.69415 |
-| trim_offset_stretch | met on the schematic: -1.010814 mV (at least -2, at most 2) at slow_high, 3sigma of 30 samples; 2 values from -1.0108 to 0.69415 |
+| trim_offset | met on the schematic: -0.9801071 mV (at least -6, at most 6) at slow_high, 3sigma of 30 samples; 2 values from -0.98011 to 0.71344 |
+| trim_offset_stretch | met on the schematic: -0.9801071 mV (at least -2, at most 2) at slow_high, 3sigma of 30 samples; 2 values from -0.98011 to 0.71344 |
 | offset_before_trim | measured on the schematic: -8.853836 mV (no limit) at slow_high, 3sigma of 30 samples; 2 values from -8.8538 to 10.454 |
 
 ## placement at fast_low

@@ -10,12 +10,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|
-| tt background=1e-11 | 3908 | - | - | - | - | - | - |
-| tt background=1e-10 | 545.4 | - | - | - | - | - | - |
+| tt background=1e-11 | 254.2 | - | - | - | - | - | - |
+| tt background=1e-10 | 250.1 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 3908.23 us (at most 7000) at tt background=1e-11; 2 values from 545.4 to 3908.2 |
+| startup_settle | met on the schematic: 254.193 us (at most 7000) at tt background=1e-11; 2 values from 250.1 to 254.19 |
 
 ## startup at slow
 
@@ -23,12 +23,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|
-| slow background=1e-11 | 5254 | - | - | - | - | - | - |
-| slow background=1e-10 | 694 | - | - | - | - | - | - |
+| slow background=1e-11 | 254.9 | - | - | - | - | - | - |
+| slow background=1e-10 | 269.5 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 5254.46 us (at most 7000) at slow background=1e-11; 2 values from 694.04 to 5254.5 |
+| startup_settle | met on the schematic: 269.523 us (at most 7000) at slow background=1e-10; 2 values from 254.95 to 269.52 |
 
 ## startup at fast
 
@@ -36,27 +36,34 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|
-| fast background=1e-11 | 2056 | - | - | - | - | - | - |
-| fast background=1e-10 | 370.4 | - | - | - | - | - | - |
+| fast background=1e-11 | 345.6 | - | - | - | - | - | - |
+| fast background=1e-10 | 229.8 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 2055.83 us (at most 7000) at fast background=1e-11; 2 values from 370.36 to 2055.8 |
+| startup_settle | met on the schematic: 345.625 us (at most 7000) at fast background=1e-11; 2 values from 229.84 to 345.62 |
 
 ## channel at tt
 
 `signoff sim signoff/ocore.toml channel --corner tt -j 1 --out build/records/power_up/channel-tt` exited with status 0.
 
-| Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
-|---|---|---|---|---|---|---|---|
-| tt | - | 53 | 7078 | 7078 | 0 | 0 | 0 |
+| Figure | tt |
+|---|---|
+| settle_us | - |
+| cal_cycles | 69 |
+| scan_start_us | 7094 |
+| scan_start_dim_us | 7094 |
+| early_valids | 0 |
+| wrong_decisions | 0 |
+| wrong_decisions_dim | 0 |
 
 | Row | Verdict |
 |---|---|
-| cal_settle | met on the schematic: 53.0041 cycles (at most 100) at tt |
+| cal_settle | met on the schematic: 69.0041 cycles (at most 100) at tt |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at tt |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at tt |
-| supply_current | met on the schematic: 12.118 uA (at most 18) at tt |
+| supply_current | met on the schematic: 12.2909 uA (at most 18) at tt |
+| vref_first_compare | met on the schematic: 0.12 mV (at most 1) at tt |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at tt |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at tt |
 | early_valids | met on the schematic: 0 pulses (at most 0) at tt |
@@ -65,16 +72,23 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 `signoff sim signoff/ocore.toml channel --corner slow -j 1 --out build/records/power_up/channel-slow` exited with status 0.
 
-| Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
-|---|---|---|---|---|---|---|---|
-| slow | - | 53 | 7078 | 7078 | 0 | 0 | 0 |
+| Figure | slow |
+|---|---|
+| settle_us | - |
+| cal_cycles | 69 |
+| scan_start_us | 7094 |
+| scan_start_dim_us | 7094 |
+| early_valids | 0 |
+| wrong_decisions | 0 |
+| wrong_decisions_dim | 0 |
 
 | Row | Verdict |
 |---|---|
-| cal_settle | met on the schematic: 53.0041 cycles (at most 100) at slow |
+| cal_settle | met on the schematic: 69.0041 cycles (at most 100) at slow |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at slow |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at slow |
-| supply_current | met on the schematic: 11.9559 uA (at most 18) at slow |
+| supply_current | met on the schematic: 12.0881 uA (at most 18) at slow |
+| vref_first_compare | met on the schematic: 0.13 mV (at most 1) at slow |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at slow |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at slow |
 | early_valids | met on the schematic: 0 pulses (at most 0) at slow |
@@ -83,16 +97,23 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 `signoff sim signoff/ocore.toml channel --corner fast -j 1 --out build/records/power_up/channel-fast` exited with status 0.
 
-| Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
-|---|---|---|---|---|---|---|---|
-| fast | - | 53 | 7078 | 7078 | 0 | 0 | 0 |
+| Figure | fast |
+|---|---|
+| settle_us | - |
+| cal_cycles | 69 |
+| scan_start_us | 7094 |
+| scan_start_dim_us | 7094 |
+| early_valids | 0 |
+| wrong_decisions | 0 |
+| wrong_decisions_dim | 0 |
 
 | Row | Verdict |
 |---|---|
-| cal_settle | met on the schematic: 53.004 cycles (at most 100) at fast |
+| cal_settle | met on the schematic: 69.004 cycles (at most 100) at fast |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at fast |
-| supply_current | met on the schematic: 12.8094 uA (at most 18) at fast |
+| supply_current | met on the schematic: 13.0783 uA (at most 18) at fast |
+| vref_first_compare | met on the schematic: 0.162 mV (at most 1) at fast |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at fast |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast |
 | early_valids | met on the schematic: 0 pulses (at most 0) at fast |

@@ -21,11 +21,11 @@ power-up hold for the channel bench, which stops its clock for the rest of the h
 
 ## Sequence
 
-Reset release passes a two-stage synchroniser, then the controller waits 40 cycles for the bias
-and DAC lines. The search takes two cycles a bit: the trial code is set on a rising edge, the
-StrongARM fires on the next rising edge, and the decision is read on the edge after that. A bit is
-kept when cmp is 1, since a higher code lowers outp - outn. cal_done rises 54 cycles after
-reset release.
+Reset release passes a two-stage synchroniser, then the controller waits 56 cycles for the bias
+and DAC lines and the level replica. The search takes two cycles a bit: the trial code is set on a
+rising edge, the StrongARM fires on the next rising edge, and the decision is read on the edge
+after that. A bit is kept when cmp is 1, since a higher code lowers outp - outn. cal_done rises 70
+cycles after reset release.
 
 cal_done releases the receptors from their start-up, and the row then needs milliseconds to
 settle. The controller holds valid and both flags low for HOLD_CYCLES after cal_done and only

@@ -59,7 +59,7 @@ instance is built without an override and is checked against 7000 cycles.
 | hold_flags | a flag is high during the hold |
 | scan_dac | the DAC is not at code + thr from cal_done and from each valid, and at code - thr in the last two cycles of each pair |
 | reset_state | with rst_n low, dac is not 32 or run, cal, cal_done or valid is high |
-| run_release, cal_lead, run_wait | run is not high from two cycles after the release until the next reset, cal is not high from the cycle after run until cal_done, or the search's first compare (the cycle before the code first leaves the mid code) comes less than 40 cycles after run rose |
+| run_release, cal_lead, run_wait | run is not high from two cycles after the release until the next reset, cal is not high from the cycle after run until cal_done, or the search's first compare (the cycle before the code first leaves the mid code) comes less than 56 cycles after run rose |
 | address_step, pixel_coverage | the bench's address moves outside the cycle after valid, or 16 pairs do not cover every pixel |
 | no_valid | fewer valid pulses come than the run waits for |
 
@@ -67,8 +67,8 @@ Each check prints its first ten failures with a `FAIL` line that names it. The b
 
 ```
 calibrations = 419
-pairs = 3800
-cal_cycles = 54
+pairs = 4465
+cal_cycles = 70
 failures = 0
 ```
 
