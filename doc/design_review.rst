@@ -254,8 +254,12 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - The receptors put about 0.85 mV sigma into raw minus smoothed at slow, shared by the
        receptor's load and feedback device.
      - serious
-     - Not built yet: the receptor's load and feedback device sized for matching.
-     - nothing yet; placement_margin (doc/attempts/placement_margin_7) shows it as the limit
+     - Not built yet: the receptor's load and feedback device sized for matching. The load at
+       four times the area was tried and not kept, because the larger vprb line settles after
+       the replica's release.
+     - placement at slow, fast_low and slow_high with the larger load
+       (doc/attempts/crossing_placement_3.md); placement_margin (doc/attempts/placement_margin_7)
+       shows it as the limit
    * - R32
      - A vsrc target of about 0.25 V made as a current into res_high_po puts the slow level near
        1.45 to 1.50 V, which leaves the 10 nA pixels' follower loads 0.07 V or less to VDD at

@@ -212,8 +212,10 @@ CI is over its 30-minute aim.
 `signoff/pending` lists what is not met, each with its reason: the placement margin row (0.78 mV
 against 1 mV at slow, seven recorded attempts), the photodiode node's dark current at
 fast (1.33 pA against an aim of 1 pA, three recorded attempts), the placement margin at the supply
-crossings (30 of 30 right at fast_low and slow_high, least margin 0.61 and 0.28 mV, two recorded
-attempts, `make crossings`, doc/crossing_runs.md). vref at the first compare at slow_high, 2.61 mV
+crossings (30 of 30 right at fast_low and slow_high, least margin 0.61 and 0.28 mV, three recorded
+attempts, `make crossings`, doc/crossing_runs.md). The third attempt, the receptor load at four
+times the area, gave 1.11 mV at slow and 0.98 and 0.39 mV at the crossings, but the larger vprb
+line then settles after the replica's release (doc/attempts/crossing_placement_3.md). vref at the first compare at slow_high, 2.61 mV
 with the 40-cycle wait, is 0.32 mV with the 56-cycle wait
 (doc/failures/replica_start_slow_high.md). The level reference case at slow with low resistors is
 mended (design review P3, doc/attempts/crossing_level_reference_1.md).
