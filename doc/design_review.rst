@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel was read against its specification before design work, a second time
 after that, and once more with the first cuts of the bias, network, read-out and controller in
-hand, a fourth time on the whole channel on schematics (R19 to R25), and a fifth time on the steps beyond the specification (R26 to R32), of which R26, R29 and R32 are built and R27, R28, R30 and R31 are not yet. Each finding below is a failing case that was worked through by hand or shown in a short
+hand, a fourth time on the whole channel on schematics (R19 to R25), and a fifth time on the steps beyond the specification (R26 to R32), of which R26, R29, R31 (the receptor's load) and R32 are built and R27, R28 and R30 are not yet. Each finding below is a failing case that was worked through by hand or shown in a short
 run, with the fix that the plan now carries and the bench or row that keeps it covered. Rows named
 here are rows of ``signoff/ocore.toml`` and its locked limits. Where the covering bench is not
 built yet, the case stands in ``signoff/pending``. Rows marked P are the project's own findings.
@@ -220,9 +220,9 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
        it comes up from below inside the wait, 56 cycles since the replica's start-up at slow_high
        took 40 (doc/failures/replica_start_slow_high.md). cal rises in the first cycle of the
        wait, so the charge that the read-out's gates take from vref is made up by the search.
-     - vref_first_compare (channel, every corner): 0.78 mV at slow in ``signoff sim`` after cal
-       was moved to the start of the wait (doc/failures/cal_gate_charge_on_vref.md); 2.61 mV at
-       slow_high in make crossings, listed in ``signoff/pending``;
+     - vref_first_compare (channel, every corner), within 0.3 mV at tt, slow and fast (make
+       power-up); at slow_high 0.32 mV with the 56-cycle wait, then 2.48 mV once the receptor
+       load went to strong inversion (R31), listed in ``signoff/pending`` (make crossings);
        run_release, cal_lead and run_wait in logic_bench; the reset test on run
    * - R27
      - Parking the receptor outputs at the operating level opens each receptor loop, so a dim and
@@ -254,12 +254,13 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - The receptors put about 0.85 mV sigma into raw minus smoothed at slow, shared by the
        receptor's load and feedback device.
      - serious
-     - Not built yet: the receptor's load and feedback device sized for matching. The load at
-       four times the area was tried and not kept, because the larger vprb line settles after
-       the replica's release.
-     - placement at slow, fast_low and slow_high with the larger load
-       (doc/attempts/crossing_placement_3.md); placement_margin (doc/attempts/placement_margin_7)
-       shows it as the limit
+     - The receptor's load runs in strong inversion at W/L 1/8 (w=1 l=8, gm/ID 8 against 14),
+       which takes about 40% off its current mismatch for the same gate area, so the vprb line
+       still settles within the supply ramp. The load at four times the area did as well for
+       placement but delayed that line past the replica's release, and was not kept. The
+       feedback device is unchanged.
+     - placement_margin at slow, 1.06 mV (doc/attempts/placement_margin_8.md); placement in
+       make crossings; the larger load in doc/attempts/crossing_placement_3.md
    * - R32
      - A vsrc target of about 0.25 V made as a current into res_high_po puts the slow level near
        1.45 to 1.50 V, which leaves the 10 nA pixels' follower loads 0.07 V or less to VDD at

@@ -2,7 +2,8 @@
 .subckt bias ipr isf isat ird idac VDD VSS
 
 * receptor load reference, 200 nA, mirrored 1:1
-xprb ipr ipr VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W/L 1/8, strong inversion, as the receptor loads that it sets
+xprb ipr ipr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * follower load reference, 125 nA, mirrored 1:1
 * 96 um2 so the load mismatch stays below the follower's own

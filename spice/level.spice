@@ -9,8 +9,9 @@
 * less the 25 nA that its element halves draw.
 .subckt level_follower in out vprb VDD VSS
 xin VSS in out out sky130_fd_pr__pfet_01v8_lvt w=50 l=8 nf=2 ad=14.5 as=14.5 pd=51.16 ps=101.16
-* 100 nA, half the xprb diode's W/L; gm/ID 14 leaves VSD(sat) near 0.15 V, 0.27 V is there at slow
-xload out vprb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 100 nA, half the xprb diode's W/L by twice its length, since a narrower device carries more than
+* half in strong inversion (142 nA at w=0.5 l=8); about 98 nA with the 0.26 V that it has at slow
+xload out vprb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 * vsrc target, vtgt = UT ln(K) from the gate-source voltages of two weak-inversion devices on one gate
 * The line driver sinks the row's 3.4 uA in weak inversion, where it stays saturated above about
@@ -19,7 +20,7 @@ xload out vprb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4
 * resistor. Every device hangs on the receptor load reference, which is up within the supply ramp.
 .subckt level_target vtgt vprb VDD VSS
 * 200 nA, 1:1 from the receptor load reference
-xtsrc ga vprb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsrc ga vprb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * diode that sets ga, W/L 1 at 200 nA
 xta ga ga VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sink, W/L 1/8 on ga for about 25 nA; saturated above about 0.1 V
@@ -53,7 +54,7 @@ xin2 d2 vsrc ptail ptail sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=
 * tail, 200 nA, 1:1 from the xprb diode
 * The supply ramp leaves vsrc near 0.45 V, and the tail over the Miller capacitor sets how fast the
 * loop brings it down: 200 nA over 2 pF is 0.1 V/us, about 4 us where 50 nA over 4 pF took 35 us.
-xtail ptail vprb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail ptail vprb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * nMOS diodes and mirrors at 100 nA
 xn1 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn1m m1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

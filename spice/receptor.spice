@@ -11,7 +11,10 @@ xpd VSS pd sky130_fd_pr__photodiode area=1 perim=4
 xmn out pd vsrc VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * load, 200 nA, 1:1 from the xprb diode
-xload out vprb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W/L 1/8 for matching: gm/ID 8 against 14 at W/L 1/2 (tt) takes about 40% off its current
+* mismatch for the same 8 um2, and the vprb line keeps its gate area, so it still settles in the
+* supply ramp. Four times the area did as well but delayed that line past the replica's release.
+xload out vprb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * feedback, W/L 20 for stack headroom; gm/ID above 30 from 10 pA to 10 nA; 20 um2 for 1.2 mV sigma
 * Two fingers around one shared source on pd. The source junction's gate-edge perimeter is what

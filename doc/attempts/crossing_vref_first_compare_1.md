@@ -14,3 +14,6 @@ Runs: `make crossings` (channel at fast_low and slow_high, extracted network, sc
 before and after the change; the second figures are from the vref_settling lines of the runs'
 logs in build/records/crossings. The row is met at both supply crossings and at tt, slow and fast
 (`make power-up`: 0.12, 0.13 and 0.16 mV), and calibration takes 69 cycles against 100.
+
+With the receptor load later moved to strong inversion (doc/attempts/placement_margin_8.md) the
+miss came back at slow_high, 2.48 mV (doc/failures/replica_start_slow_high.md).

@@ -49,3 +49,13 @@ vref at the first compare less its settled value, channel bench, extracted netwo
 The 40-cycle figures are from the clean-clone CI run of 7308be7 and the crossing record made on
 it; the 56-cycle figures from `make power-up` (tt, slow, fast) and `make crossings` (fast_low,
 slow_high) on the new logic, each the first power-up, the larger of the two.
+
+## With the receptor load in strong inversion
+
+The receptor load at W/L 1/8 (doc/attempts/placement_margin_8.md) leaves the replica's output
+about 170 mV under its settled level after the release at slow_high, against 100 mV before, so
+the climb back takes about 10 us longer. vref at the first compare is then 2.48 mV short at
+slow_high (`make crossings`), and within 0.3 mV at tt, slow, fast and fast_low. The same probe at
+slow_high puts vref within 1 mV from about 80 us and within 0.5 mV from about 84 us, so a wait of
+about 72 cycles would cover it. That change is not made yet, and the miss is listed in
+`signoff/pending`.
