@@ -34,6 +34,8 @@ run: rtl layout
 	$(PYTHON) tools/run_channel.py $(LIGHT)
 
 test: all
+	@echo "open items, signoff/pending:"
+	@cat signoff/pending
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/network.toml
 	signoff run signoff/ocore.toml

@@ -17,8 +17,9 @@ response and decision, and writes `build/run/responses.png`. A bad file stops wi
 wrong, before anything is simulated.
 
 `signoff` is a tool that this project needs, and `make test` ends with its verdict. Only SIGNOFF
-PASS is signed off. Today the project ends SIGNOFF OPEN, because the rows and parts listed in
-`signoff/pending` are still open.
+PASS is signed off. At commit 9ee1aa6 `make test` ends SIGNOFF PASS for both configurations. The
+project's own open items, runs outside CI that still miss a project row and an aim that is not a
+row, are listed in `signoff/pending`, which `make test` prints first.
 
 ## Block diagram
 
@@ -73,38 +74,35 @@ thr = 9 LSB (placement and the channel bench run at it; doc/attempts/placement_m
 ## Results
 
 Every figure below was printed by the clean-clone CI run of `signoff run signoff/ocore.toml` at
-commit 7308be7 (7299 s for the whole of `.ci/run`, with `make crossings` on the same machine),
-unless the text names another run. The logic's wait before the search has since grown from 40 to
-56 cycles. The rows cal_settle and vref_first_compare are from `make power-up` on the new logic,
-the logic's slacks from `signoff sim signoff/ocore.toml logic_flow` on it, and the other
-channel and cal_offset rows are from the 40-cycle logic. The network is simulated from its drawn layout's extraction
-(capacitance only) and every other block from its schematic. Corners are tt (1.8 V, 27 C), slow
-(ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
+commit 9ee1aa6 (2138 s for the whole of `.ci/run`, ending SIGNOFF PASS), unless the text names
+another run. The network is simulated from its drawn layout's extraction (capacitance only) and
+every other block from its schematic. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C) and
+fast (ff, 1.98 V, 70 C).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 1.86 % | 1.91 % | 4.45 % |
+| edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 1.86 % | 1.92 % | 4.45 % |
 | edge_falloff | at most 10 % | 1.53 % | 1.74 % | 1.37 % |
-| trim_offset, 3 sigma of 30 samples | within 6 mV | -0.98 to 0.59 mV | -1.07 to 0.69 mV | -0.99 to 0.56 mV |
+| trim_offset, 3 sigma of 30 samples | within 6 mV | -0.98 to 0.59 mV | -1.07 to 0.69 mV | -0.95 to 0.57 mV |
 | offset_before_trim, 3 sigma of 30 samples | reported | -8.3 to 9.9 mV | -9.2 to 11.0 mV | -10.0 to 11.2 mV |
 | cal_settle | at most 100 cycles | 69 | 69 | 69 |
 | edge_decisions (wrong pixels) | 0 | 0 | 0 | 0 |
 | placement, 30 samples | at least 28 of 30 | | 30 of 30 | |
 | supply_current | at most 18 uA | 12.3 uA | | |
-| receptor_stability, 10 pA / 10 nA | at least 45 deg | 101.1 / 55.6 | 100.1 / 52.3 | 102.1 / 53.7 |
+| receptor_stability, 10 pA / 10 nA | at least 45 deg | 101.1 / 55.6 | 100.1 / 52.4 | 102.1 / 53.7 |
 | level_stability | at least 45 deg | 70.5 | 73.1 | 65.8 |
-| readout_gain (project row) | 3.7 to 4.9 | 4.23 | 4.46 | 3.85 |
-| gate_min (project row) | at least 0.15 V | 0.506 V | 0.701 V | 0.276 V |
-| flat_offset (project row) | at most 0.3 mV | 0.00001 mV | 0.00002 mV | 0.0003 mV |
+| readout_gain (project row) | 3.7 to 4.9 | 4.24 | 4.46 | 3.85 |
+| gate_min (project row) | at least 0.15 V | 0.506 V | 0.701 V | 0.275 V |
+| flat_offset (project row) | at most 0.3 mV | 0.00003 mV | 0.00004 mV | 0.0003 mV |
 | vsrc_headroom (project row) | at least 0.1 V | 0.160 V | 0.150 V | 0.179 V |
 | follower_headroom (project row) | at least 0.15 V | 0.589 V | 0.180 V | 1.055 V |
-| vref_first_compare (project row) | at most 1 mV | 0.12 mV | 0.13 mV | 0.16 mV |
+| vref_first_compare (project row) | at most 1 mV | 0.14 mV | 0.26 mV | 0.17 mV |
 | cal_code_dim (project row) | 0 codes | 0 | 0 | 0 |
 | edge_decisions_dim, 10:1 on 10 pA after a power-up (project row) | 0 | 0 | 0 | 0 |
 | early_valids (project row) | 0 | 0 | 0 | 0 |
-| startup_settle at 10 pA (project row) | at most 7000 us | 254 us | 255 us | 346 us |
-| placement_margin, each of 30 samples (project row) | at least 1 mV | | 0.78 mV, unmet | |
-| model_agreement | at most 10 % | 3.16 % | 3.55 % | 4.03 % |
+| startup_settle at 10 pA (project row) | at most 7000 us | 258 us | 258 us | 343 us |
+| placement_margin, each of 30 samples (project row) | at least 1 mV | | 1.06 mV | |
+| model_agreement | at most 10 % | 3.13 % | 3.51 % | 4.01 % |
 | element_k, fitted by the model bench (project row) | 1.5 to 2.5 | 1.90 | 1.87 | 1.94 |
 | logic_bench (failures) | 0 | 0 | | |
 | logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 199.79 ns | | |
@@ -114,10 +112,10 @@ channel and cal_offset rows are from the 40-cycle logic. The network is simulate
 The trim offset's stretch row (2 mV at 3 sigma) is met at every corner. The search runs with half
 a DAC unit on outn, so the residual is centred on the trimmed zero.
 
-The placement row holds, but its margin row does not. In the CI run all 30 samples place the edge
-right, and two of them (both pixel 9, the bright-side neighbour, at 6.4 to 6.5 mV) have a compare
-closer than 1 mV to its threshold, the least 0.78 mV (sample 14). The seven attempts are in
-doc/attempts/placement_margin_1 to 7.
+The placement row and its margin row hold. In the CI run all 30 samples place the edge right, and
+the compare closest to its threshold is 1.06 mV away (sample 14, pixel 9, the bright-side
+neighbour). The margin row was met on the eighth attempt, which runs the receptor's load in strong
+inversion at W/L 1/8 for matching (doc/attempts/placement_margin_1 to 8).
 
 ### Network layout
 
@@ -175,7 +173,7 @@ Each receptor's output is parked on vsrc until cal_done, and the level block's r
 until run rises at reset release, so the replica and vref are settled before the search and the
 row comes up from below once released. The controller then holds valid low for 7000 cycles. The
 startup bench releases the row as the logic does, with a 10:1 step on 10 pA, and the row settles
-within 0.5 mV in 254 us at tt, 255 us at slow and 346 us at fast (`make power-up`,
+within 0.5 mV in 258 us at tt, 258 us at slow and 344 us at fast (`make power-up`,
 doc/power_up.md), so the hold now covers the settling many times
 over (doc/failures/power_up_replica.md). doc/power_up.md records the settling at 10 pA and 100 pA
 and the first valid flag at each corner (7094 us after the start of the supply ramp on both
@@ -197,26 +195,24 @@ scan after the power-up hold agrees within 0.03 mV. The second run drew `doc/cha
 
 ### Run time
 
-A clean-clone `.ci/run` of commit 7308be7 took 7299 s (122 minutes) with an empty HOME on this
-8-core machine and ended SIGNOFF OPEN, with placement_margin its one open row; the spec check
-alone took 7008 s. `make crossings` (up to six ngspice runs) ran on the same machine for most of
-that time, so the figure is longer than an unshared run. The last unshared clean-clone run, of
-commit 287b6e4 after the level change, took 4742 s (79 minutes). The channel bench is the long
-pole: since the level change its two power-ups take about 40 minutes of one core a corner in CI,
-against about 12 before, because the row's start-up from below costs time steps through the
-hold; cal_offset (90 co-simulated transients) and placement (30 samples at slow) run before it.
-CI is over its 30-minute aim.
+A clean-clone `.ci/run` of commit 9ee1aa6 took 2138 s (36 minutes) with an empty HOME on this
+8-core machine and ended SIGNOFF PASS for both configurations. One channel run at slow_high from a
+work tree (doc/attempts/crossing_vref_first_compare_2.md) shared the machine for its first 30
+minutes. The spec check ran from 23:20 to 23:54 by the clock of that run: cal_offset's 90
+co-simulated transients took until 23:37, and the channel bench, the long pole, then took about
+17 minutes at each corner for its two power-ups. CI is over its 30-minute aim, and the channel
+bench is where time is to be won.
 
 ## Open items
 
-`signoff/pending` lists what is not met, each with its reason: the placement margin row (0.78 mV
-against 1 mV at slow, seven recorded attempts), the photodiode node's dark current at
-fast (1.33 pA against an aim of 1 pA, three recorded attempts), the placement margin at the supply
-crossings (30 of 30 right at fast_low and slow_high, least margin 0.61 and 0.28 mV, three recorded
-attempts, `make crossings`, doc/crossing_runs.md). The third attempt, the receptor load at four
-times the area, gave 1.11 mV at slow and 0.98 and 0.39 mV at the crossings, but the larger vprb
-line then settles after the replica's release (doc/attempts/crossing_placement_3.md). vref at the first compare at slow_high, 2.61 mV
-with the 40-cycle wait, is 0.32 mV with the 56-cycle wait
+`signoff/pending` lists what is not met, each with its reason: the photodiode node's dark current
+at fast (1.33 pA against an aim of 1 pA, three recorded attempts), the placement margin at the
+supply crossings (30 of 30 right at fast_low and slow_high, least margin 0.90 and 0.37 mV, four
+recorded attempts), and vref at the first compare at slow_high (2.48 mV, two recorded attempts, the second a 72-cycle
+wait that gave 0.30 mV in a work tree and is not yet in the product),
+both from `make crossings` (doc/crossing_runs.md). The 56-cycle wait had brought the slow_high
+vref from 2.61 to 0.32 mV, but the receptor load in strong inversion, which meets the placement
+margin row at slow, deepens the replica's undershoot at release
 (doc/failures/replica_start_slow_high.md). The level reference case at slow with low resistors is
 mended (design review P3, doc/attempts/crossing_level_reference_1.md).
 

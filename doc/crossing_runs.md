@@ -15,16 +15,16 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | early_valids | 0 |
 | idd_ua | 12.58 |
 | lobe_min_mv | 13.46 |
-| nonedge_max_mv | 4.024 |
+| nonedge_max_mv | 4.025 |
 | right | 1 |
 | scan_start_dim_us | 7094 |
 | scan_start_us | 7094 |
 | trim_code | 31 |
 | trim_code_dim | 31 |
-| vref_first_mv | 0.112 |
-| vref_v | 0.7986 |
+| vref_first_mv | 0.116 |
+| vref_v | 0.8024 |
 | vsrc_v | 0.1791 |
-| window_mv | 9.437 |
+| window_mv | 9.438 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
 
@@ -33,15 +33,15 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_settle | met on the schematic: 69.004 cycles (at most 100) at fast_low |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast_low |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at fast_low |
-| supply_current | met on the schematic: 12.5794 uA (at most 18) at fast_low |
-| vref_first_compare | met on the schematic: 0.112 mV (at most 1) at fast_low |
+| supply_current | met on the schematic: 12.5843 uA (at most 18) at fast_low |
+| vref_first_compare | met on the schematic: 0.116 mV (at most 1) at fast_low |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at fast_low |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast_low |
 | early_valids | met on the schematic: 0 pulses (at most 0) at fast_low |
 
 ## channel at slow_high
 
-`signoff sim records/crossings.toml channel --corner slow_high -j 1 --out build/records/crossings/channel-slow_high` exited with status 0.
+`signoff sim records/crossings.toml channel --corner slow_high -j 1 --out build/records/crossings/channel-slow_high` exited with status 1.
 
 | Figure | slow_high |
 |---|---|
@@ -49,17 +49,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | code_shift | 0 |
 | early_valids | 0 |
 | idd_ua | 12.3 |
-| lobe_min_mv | 10.85 |
+| lobe_min_mv | 10.86 |
 | nonedge_max_mv | 3.173 |
 | right | 1 |
 | scan_start_dim_us | 7094 |
 | scan_start_us | 7094 |
 | trim_code | 31 |
 | trim_code_dim | 31 |
-| vref_first_mv | 0.32 |
-| vref_v | 1.337 |
+| vref_first_mv | 2.48 |
+| vref_v | 1.341 |
 | vsrc_v | 0.1488 |
-| window_mv | 7.68 |
+| window_mv | 7.682 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
 
@@ -68,8 +68,8 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_settle | met on the schematic: 69.004 cycles (at most 100) at slow_high |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at slow_high |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at slow_high |
-| supply_current | met on the schematic: 12.2957 uA (at most 18) at slow_high |
-| vref_first_compare | met on the schematic: 0.32 mV (at most 1) at slow_high |
+| supply_current | met on the schematic: 12.3012 uA (at most 18) at slow_high |
+| vref_first_compare | missed on the schematic: 2.48 mV (at most 1) at slow_high |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at slow_high |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at slow_high |
 | early_valids | met on the schematic: 0 pulses (at most 0) at slow_high |
@@ -81,30 +81,30 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | Figure | fast_low mismatch |
 |---|---|
 | above_after_v | -0.0005..0.00025(sigma 0.000273) |
-| above_before_v | -0.003..0.009(sigma 0.00291) |
+| above_before_v | -0.003..0.009(sigma 0.00304) |
 | below_after_v | -0.00075..3.3881e-18(sigma 0.000273) |
-| below_before_v | -0.006..0.006(sigma 0.00291) |
-| bit0_v | 1.9377e-05..1.62(sigma 0.824) |
-| bit1_v | 1.8832e-05..1.62(sigma 0.824) |
-| bit2_v | 1.7766e-05..1.62(sigma 0.824) |
-| bit3_v | 2.0328e-05..1.62(sigma 0.816) |
-| bit4_v | 2.0892e-05..1.62(sigma 0.816) |
-| bit5_v | 1.7369e-05..1.62(sigma 0.816) |
+| below_before_v | -0.006..0.006(sigma 0.00304) |
+| bit0_v | 1.9379e-05..1.62(sigma 0.824) |
+| bit1_v | 1.8833e-05..1.62(sigma 0.824) |
+| bit2_v | 1.7778e-05..1.62(sigma 0.824) |
+| bit3_v | 2.0287e-05..1.62(sigma 0.816) |
+| bit4_v | 2.0725e-05..1.62(sigma 0.816) |
+| bit5_v | 1.7361e-05..1.62(sigma 0.816) |
 | cal_cycles | 70 |
 | code | 24..38(sigma 3.48) |
-| done_s | 8.9003e-05..8.9003e-05(sigma 1.98e-11) |
+| done_s | 8.9003e-05..8.9003e-05(sigma 2.03e-11) |
 | offset_after_mv | -0.625..0.125(sigma 0.273) |
-| offset_before_mv | -4.5..7.5(sigma 2.91) |
+| offset_before_mv | -4.5..7.5(sigma 3.04) |
 | release_s | 1.92e-05 |
 | trip_after_s | 0.00010207..0.00010507(sigma 1.09e-06) |
-| trip_before_s | 9.0715e-06..1.3071e-05(sigma 9.71e-07) |
-| vref_v | 0.78311..0.81223(sigma 0.00784) |
+| trip_before_s | 9.0715e-06..1.3071e-05(sigma 1.01e-06) |
+| vref_v | 0.78856..0.81389(sigma 0.00706) |
 
 | Row | Verdict |
 |---|---|
 | trim_offset | met on the schematic: -0.9704026 mV (at least -6, at most 6) at fast_low, 3sigma of 30 samples; 2 values from -0.9704 to 0.6704 |
 | trim_offset_stretch | met on the schematic: -0.9704026 mV (at least -2, at most 2) at fast_low, 3sigma of 30 samples; 2 values from -0.9704 to 0.6704 |
-| offset_before_trim | measured on the schematic: -7.942879 mV (no limit) at fast_low, 3sigma of 30 samples; 2 values from -7.9429 to 9.5429 |
+| offset_before_trim | measured on the schematic: -8.433493 mV (no limit) at fast_low, 3sigma of 30 samples; 2 values from -8.4335 to 9.8335 |
 
 ## cal_offset at slow_high
 
@@ -112,30 +112,30 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high mismatch |
 |---|---|
-| above_after_v | -0.0005..0.00025(sigma 0.000282) |
+| above_after_v | -0.0005..0.00025(sigma 0.00029) |
 | above_before_v | -0.003..0.009(sigma 0.00322) |
-| below_after_v | -0.00075..3.3881e-18(sigma 0.000282) |
+| below_after_v | -0.00075..3.3881e-18(sigma 0.00029) |
 | below_before_v | -0.006..0.006(sigma 0.00322) |
-| bit0_v | -4.5771e-07..1.98(sigma 0.998) |
-| bit1_v | -6.7152e-07..1.98(sigma 0.97) |
-| bit2_v | -4.6501e-07..1.98(sigma 1.01) |
-| bit3_v | -8.7341e-07..1.98(sigma 1) |
-| bit4_v | -8.4039e-07..1.98(sigma 1.01) |
-| bit5_v | -1.9573e-06..1.98(sigma 1.01) |
+| bit0_v | -4.5823e-07..1.98(sigma 0.998) |
+| bit1_v | -6.8125e-07..1.98(sigma 0.97) |
+| bit2_v | -9.2606e-07..1.98(sigma 1.01) |
+| bit3_v | -7.9961e-07..1.98(sigma 1) |
+| bit4_v | -7.5165e-07..1.98(sigma 1.01) |
+| bit5_v | -1.9487e-06..1.98(sigma 1.01) |
 | cal_cycles | 70 |
 | code | 23..38(sigma 3.55) |
-| done_s | 8.9003e-05..8.9003e-05(sigma 1.51e-11) |
-| offset_after_mv | -0.625..0.125(sigma 0.282) |
+| done_s | 8.9003e-05..8.9003e-05(sigma 1.38e-11) |
+| offset_after_mv | -0.625..0.125(sigma 0.29) |
 | offset_before_mv | -4.5..7.5(sigma 3.22) |
 | release_s | 1.92e-05 |
-| trip_after_s | 0.00010207..0.00010507(sigma 1.13e-06) |
-| trip_before_s | 9.0712e-06..1.3071e-05(sigma 1.07e-06) |
-| vref_v | 1.3213..1.3514(sigma 0.00809) |
+| trip_after_s | 0.00010207..0.00010507(sigma 1.16e-06) |
+| trip_before_s | 9.0713e-06..1.3071e-05(sigma 1.07e-06) |
+| vref_v | 1.3269..1.3526(sigma 0.00728) |
 
 | Row | Verdict |
 |---|---|
-| trim_offset | met on the schematic: -0.9801071 mV (at least -6, at most 6) at slow_high, 3sigma of 30 samples; 2 values from -0.98011 to 0.71344 |
-| trim_offset_stretch | met on the schematic: -0.9801071 mV (at least -2, at most 2) at slow_high, 3sigma of 30 samples; 2 values from -0.98011 to 0.71344 |
+| trim_offset | met on the schematic: -1.002712 mV (at least -6, at most 6) at slow_high, 3sigma of 30 samples; 2 values from -1.0027 to 0.73605 |
+| trim_offset_stretch | met on the schematic: -1.002712 mV (at least -2, at most 2) at slow_high, 3sigma of 30 samples; 2 values from -1.0027 to 0.73605 |
 | offset_before_trim | measured on the schematic: -8.853836 mV (no limit) at slow_high, 3sigma of 30 samples; 2 values from -8.8538 to 10.454 |
 
 ## placement at fast_low
@@ -144,29 +144,29 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low mismatch |
 |---|---|
-| compare_gain | 3.7532..3.8902(sigma 0.0281) |
-| lobe_min_mv | 11.723..15.565(sigma 1.04) |
-| margin_mv | 0.61187..5.3227(sigma 1.16) |
+| compare_gain | 3.753..3.8899(sigma 0.0281) |
+| lobe_min_mv | 11.761..15.537(sigma 1.02) |
+| margin_mv | 0.90318..5.1074(sigma 1.04) |
 | margin_negative_compare | 0..1(sigma 0.407) |
 | margin_pixel | 6..9(sigma 1.11) |
-| minushigh | 1.146..1.2336(sigma 0.0129) |
-| minuslow | 1.1159..1.2035(sigma 0.0129) |
-| nonedge_max_mv | 2.575..7.0465(sigma 1.24) |
-| plushigh | 1.1247..1.2092(sigma 0.0123) |
-| pluslow | 1.1546..1.2384(sigma 0.0122) |
-| rawhigh | 0.75026..0.85992(sigma 0.0412) |
-| rawlow | 0.75023..0.85991(sigma 0.0412) |
+| minushigh | 1.1458..1.2334(sigma 0.0129) |
+| minuslow | 1.1158..1.2033(sigma 0.0129) |
+| nonedge_max_mv | 2.4557..6.7372(sigma 1.13) |
+| plushigh | 1.125..1.2089(sigma 0.0123) |
+| pluslow | 1.1545..1.238(sigma 0.0122) |
+| rawhigh | 0.75027..0.85904(sigma 0.0412) |
+| rawlow | 0.75024..0.85903(sigma 0.0412) |
 | right | 1 |
-| smoothhigh | 0.75217..0.85837(sigma 0.039) |
-| smoothlow | 0.75218..0.85838(sigma 0.039) |
+| smoothhigh | 0.75248..0.85753(sigma 0.039) |
+| smoothlow | 0.75247..0.85753(sigma 0.039) |
 | trim_code | 27..38(sigma 2.76) |
-| window_mv | 5.4994..11.83(sigma 1.61) |
+| window_mv | 5.521..11.719(sigma 1.52) |
 | wrong_decisions | 0 |
 
 | Row | Verdict |
 |---|---|
 | placement | met on the schematic: 1 (at least 0.9333) at fast_low, mean of 30 samples |
-| placement_margin | missed on the schematic: 0.611866 mV (at least 1) at fast_low sample 26; 30 values from 0.61187 to 5.3227, 2 outside |
+| placement_margin | missed on the schematic: 0.903183 mV (at least 1) at fast_low sample 14; 30 values from 0.90318 to 5.1074, 1 outside |
 
 ## placement at slow_high
 
@@ -174,29 +174,29 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high mismatch |
 |---|---|
-| compare_gain | 4.4123..4.5626(sigma 0.0298) |
-| lobe_min_mv | 9.222..12.736(sigma 1.01) |
-| margin_mv | 0.2776..4.3336(sigma 1.04) |
-| margin_negative_compare | 0..1(sigma 0.43) |
-| margin_pixel | 7..9(sigma 0.817) |
-| minushigh | 1.4072..1.5006(sigma 0.014) |
-| minuslow | 1.3701..1.4633(sigma 0.0141) |
-| nonedge_max_mv | 2.151..6.169(sigma 1.14) |
-| plushigh | 1.3747..1.4685(sigma 0.0136) |
-| pluslow | 1.4132..1.5042(sigma 0.0136) |
-| rawhigh | 1.2953..1.3885(sigma 0.033) |
-| rawlow | 1.2953..1.3885(sigma 0.033) |
+| compare_gain | 4.4122..4.5625(sigma 0.0298) |
+| lobe_min_mv | 9.151..12.705(sigma 0.977) |
+| margin_mv | 0.36999..4.4129(sigma 1.02) |
+| margin_negative_compare | 0..1(sigma 0.346) |
+| margin_pixel | 7..9(sigma 0.691) |
+| minushigh | 1.4069..1.5004(sigma 0.014) |
+| minuslow | 1.3699..1.4631(sigma 0.0141) |
+| nonedge_max_mv | 2.2..5.903(sigma 1.04) |
+| plushigh | 1.3752..1.4681(sigma 0.0136) |
+| pluslow | 1.4129..1.5038(sigma 0.0136) |
+| rawhigh | 1.2953..1.3876(sigma 0.033) |
+| rawlow | 1.2953..1.3876(sigma 0.033) |
 | right | 1 |
-| smoothhigh | 1.2973..1.3871(sigma 0.0313) |
-| smoothlow | 1.2973..1.3871(sigma 0.0313) |
+| smoothhigh | 1.2974..1.3861(sigma 0.0313) |
+| smoothlow | 1.2975..1.3861(sigma 0.0313) |
 | trim_code | 27..38(sigma 2.8) |
-| window_mv | 3.656..9.906(sigma 1.58) |
+| window_mv | 3.675..9.881(sigma 1.49) |
 | wrong_decisions | 0 |
 
 | Row | Verdict |
 |---|---|
 | placement | met on the schematic: 1 (at least 0.9333) at slow_high, mean of 30 samples |
-| placement_margin | missed on the schematic: 0.277599 mV (at least 1) at slow_high sample 10; 30 values from 0.2776 to 4.3336, 4 outside |
+| placement_margin | missed on the schematic: 0.369994 mV (at least 1) at slow_high sample 10; 30 values from 0.36999 to 4.4129, 4 outside |
 
 ## edge_light at fast_rc_high
 
@@ -207,30 +207,30 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | dark_100p_mv | -13.13 |
 | dark_10p_mv | -12.53 |
 | dark_1n_mv | -13.39 |
-| decade_10n_mv | 83.34 |
-| decade_10p_mv | 78.33 |
+| decade_10n_mv | 83.36 |
+| decade_10p_mv | 78.35 |
 | flat_offset_mv | 0.0002928 |
 | follower_headroom_v | 1.055 |
-| gate_min_v | 0.2756 |
-| peak_100p_mv | 15.87 |
+| gate_min_v | 0.2754 |
+| peak_100p_mv | 15.88 |
 | peak_100to1_mv | 27.47 |
 | peak_10p_mv | 15.02 |
-| peak_10to1_mv | 15.87 |
-| peak_1n_mv | 16.25 |
-| peak_3to1_mv | 7.584 |
-| peak_spread_pct | 4.446 |
+| peak_10to1_mv | 15.88 |
+| peak_1n_mv | 16.26 |
+| peak_3to1_mv | 7.585 |
+| peak_spread_pct | 4.447 |
 | tail_pct | 1.371 |
-| vref_v | 0.7955 |
+| vref_v | 0.7992 |
 | vsrc_v | 0.179 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 4.44601 % (at most 25) at fast_rc_high |
-| edge_falloff | met on the schematic: 1.37054 % (at most 10) at fast_rc_high |
-| gate_min | met on the schematic: 0.27555 V (at least 0.15) at fast_rc_high |
-| flat_offset | met on the schematic: 0.000292814 mV (at most 0.3) at fast_rc_high |
-| vsrc_headroom | met on the schematic: 0.179011 V (at least 0.1) at fast_rc_high |
-| follower_headroom | met on the schematic: 1.05489 V (at least 0.15) at fast_rc_high |
+| edge_spread | met on the schematic: 4.44655 % (at most 25) at fast_rc_high |
+| edge_falloff | met on the schematic: 1.37048 % (at most 10) at fast_rc_high |
+| gate_min | met on the schematic: 0.275364 V (at least 0.15) at fast_rc_high |
+| flat_offset | met on the schematic: 0.000292847 mV (at most 0.3) at fast_rc_high |
+| vsrc_headroom | met on the schematic: 0.178985 V (at least 0.1) at fast_rc_high |
+| follower_headroom | met on the schematic: 1.055 V (at least 0.15) at fast_rc_high |
 
 ## edge_light at slow_rc_low
 
@@ -241,30 +241,30 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | dark_100p_mv | -11.21 |
 | dark_10p_mv | -11.07 |
 | dark_1n_mv | -11.42 |
-| decade_10n_mv | 66.35 |
-| decade_10p_mv | 65.25 |
-| flat_offset_mv | 2.407e-05 |
+| decade_10n_mv | 66.36 |
+| decade_10p_mv | 65.27 |
+| flat_offset_mv | 1.666e-05 |
 | follower_headroom_v | 0.1799 |
 | gate_min_v | 0.7013 |
-| peak_100p_mv | 13.42 |
-| peak_100to1_mv | 24.53 |
+| peak_100p_mv | 13.43 |
+| peak_100to1_mv | 24.54 |
 | peak_10p_mv | 13.23 |
-| peak_10to1_mv | 13.42 |
+| peak_10to1_mv | 13.43 |
 | peak_1n_mv | 13.71 |
-| peak_3to1_mv | 6.394 |
-| peak_spread_pct | 1.914 |
+| peak_3to1_mv | 6.396 |
+| peak_spread_pct | 1.915 |
 | tail_pct | 1.744 |
-| vref_v | 1.341 |
+| vref_v | 1.345 |
 | vsrc_v | 0.1495 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 1.91412 % (at most 25) at slow_rc_low |
-| edge_falloff | met on the schematic: 1.74346 % (at most 10) at slow_rc_low |
-| gate_min | met on the schematic: 0.701301 V (at least 0.15) at slow_rc_low |
-| flat_offset | met on the schematic: 2.40656e-05 mV (at most 0.3) at slow_rc_low |
-| vsrc_headroom | met on the schematic: 0.149513 V (at least 0.1) at slow_rc_low |
-| follower_headroom | met on the schematic: 0.179935 V (at least 0.15) at slow_rc_low |
+| edge_spread | met on the schematic: 1.91544 % (at most 25) at slow_rc_low |
+| edge_falloff | met on the schematic: 1.74353 % (at most 10) at slow_rc_low |
+| gate_min | met on the schematic: 0.701338 V (at least 0.15) at slow_rc_low |
+| flat_offset | met on the schematic: 1.66557e-05 mV (at most 0.3) at slow_rc_low |
+| vsrc_headroom | met on the schematic: 0.149514 V (at least 0.1) at slow_rc_low |
+| follower_headroom | met on the schematic: 0.179861 V (at least 0.15) at slow_rc_low |
 
 ## edge_light at fast_low
 
@@ -275,30 +275,30 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | dark_100p_mv | -13.46 |
 | dark_10p_mv | -12.84 |
 | dark_1n_mv | -13.74 |
-| decade_10n_mv | 83.39 |
-| decade_10p_mv | 78.34 |
+| decade_10n_mv | 83.41 |
+| decade_10p_mv | 78.35 |
 | flat_offset_mv | 0.0003054 |
 | follower_headroom_v | 0.6933 |
-| gate_min_v | 0.3395 |
+| gate_min_v | 0.3394 |
 | peak_100p_mv | 16.34 |
 | peak_100to1_mv | 28.48 |
-| peak_10p_mv | 15.44 |
+| peak_10p_mv | 15.45 |
 | peak_10to1_mv | 16.34 |
-| peak_1n_mv | 16.74 |
-| peak_3to1_mv | 7.791 |
-| peak_spread_pct | 4.516 |
+| peak_1n_mv | 16.75 |
+| peak_3to1_mv | 7.792 |
+| peak_spread_pct | 4.517 |
 | tail_pct | 1.524 |
-| vref_v | 0.7986 |
+| vref_v | 0.8024 |
 | vsrc_v | 0.1791 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 4.51622 % (at most 25) at fast_low |
+| edge_spread | met on the schematic: 4.5171 % (at most 25) at fast_low |
 | edge_falloff | met on the schematic: 1.52352 % (at most 10) at fast_low |
-| gate_min | met on the schematic: 0.339472 V (at least 0.15) at fast_low |
-| flat_offset | met on the schematic: 0.000305424 mV (at most 0.3) at fast_low |
-| vsrc_headroom | met on the schematic: 0.179125 V (at least 0.1) at fast_low |
-| follower_headroom | met on the schematic: 0.693302 V (at least 0.15) at fast_low |
+| gate_min | met on the schematic: 0.339394 V (at least 0.15) at fast_low |
+| flat_offset | met on the schematic: 0.000305371 mV (at most 0.3) at fast_low |
+| vsrc_headroom | met on the schematic: 0.179115 V (at least 0.1) at fast_low |
+| follower_headroom | met on the schematic: 0.693312 V (at least 0.15) at fast_low |
 
 ## edge_light at slow_high
 
@@ -309,30 +309,30 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | dark_100p_mv | -10.85 |
 | dark_10p_mv | -10.72 |
 | dark_1n_mv | -11.05 |
-| decade_10n_mv | 66.3 |
-| decade_10p_mv | 65.25 |
-| flat_offset_mv | 2.402e-05 |
-| follower_headroom_v | 0.5416 |
-| gate_min_v | 0.6259 |
+| decade_10n_mv | 66.31 |
+| decade_10p_mv | 65.27 |
+| flat_offset_mv | 6.952e-06 |
+| follower_headroom_v | 0.5417 |
+| gate_min_v | 0.6258 |
 | peak_100p_mv | 12.94 |
 | peak_100to1_mv | 23.48 |
 | peak_10p_mv | 12.76 |
 | peak_10to1_mv | 12.94 |
 | peak_1n_mv | 13.22 |
-| peak_3to1_mv | 6.175 |
-| peak_spread_pct | 1.913 |
+| peak_3to1_mv | 6.176 |
+| peak_spread_pct | 1.914 |
 | tail_pct | 1.517 |
-| vref_v | 1.337 |
+| vref_v | 1.341 |
 | vsrc_v | 0.1488 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 1.91321 % (at most 25) at slow_high |
-| edge_falloff | met on the schematic: 1.51721 % (at most 10) at slow_high |
-| gate_min | met on the schematic: 0.625898 V (at least 0.15) at slow_high |
-| flat_offset | met on the schematic: 2.40216e-05 mV (at most 0.3) at slow_high |
-| vsrc_headroom | met on the schematic: 0.148792 V (at least 0.1) at slow_high |
-| follower_headroom | met on the schematic: 0.541647 V (at least 0.15) at slow_high |
+| edge_spread | met on the schematic: 1.91367 % (at most 25) at slow_high |
+| edge_falloff | met on the schematic: 1.5172 % (at most 10) at slow_high |
+| gate_min | met on the schematic: 0.625825 V (at least 0.15) at slow_high |
+| flat_offset | met on the schematic: 6.9516e-06 mV (at most 0.3) at slow_high |
+| vsrc_headroom | met on the schematic: 0.148775 V (at least 0.1) at slow_high |
+| follower_headroom | met on the schematic: 0.541674 V (at least 0.15) at slow_high |
 
 ## readout_dc at fast_rc_high
 
@@ -340,17 +340,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| cm_v | 0.7939 |
-| gain | 4.333 |
+| cm_v | 0.7975 |
+| gain | 4.334 |
 | lsb_mv | 1.072 |
-| offset_mid_mv | 0.473 |
+| offset_mid_mv | 0.4729 |
 | out_cm_v | 1.381 |
-| pair_vds_v | 1.02 |
-| trim_range_mv | 33.77 |
+| pair_vds_v | 1.017 |
+| trim_range_mv | 33.76 |
 
 | Row | Verdict |
 |---|---|
-| readout_gain | met on the schematic: 4.33266 (at least 3.7, at most 4.9) at fast_rc_high |
+| readout_gain | met on the schematic: 4.33362 (at least 3.7, at most 4.9) at fast_rc_high |
 
 ## readout_dc at slow_rc_low
 
@@ -358,17 +358,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| cm_v | 1.34 |
-| gain | 4.007 |
-| lsb_mv | 0.7032 |
+| cm_v | 1.343 |
+| gain | 4.008 |
+| lsb_mv | 0.703 |
 | offset_mid_mv | 0.299 |
 | out_cm_v | 1.214 |
-| pair_vds_v | 0.466 |
+| pair_vds_v | 0.4627 |
 | trim_range_mv | 22.15 |
 
 | Row | Verdict |
 |---|---|
-| readout_gain | met on the schematic: 4.00739 (at least 3.7, at most 4.9) at slow_rc_low |
+| readout_gain | met on the schematic: 4.00786 (at least 3.7, at most 4.9) at slow_rc_low |
 
 ## readout_dc at fast_low
 
@@ -376,17 +376,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low |
 |---|---|
-| cm_v | 0.797 |
+| cm_v | 0.8007 |
 | gain | 3.841 |
-| lsb_mv | 0.8568 |
-| offset_mid_mv | 0.3725 |
+| lsb_mv | 0.8566 |
+| offset_mid_mv | 0.3724 |
 | out_cm_v | 1.175 |
-| pair_vds_v | 0.8139 |
-| trim_range_mv | 26.99 |
+| pair_vds_v | 0.8106 |
+| trim_range_mv | 26.98 |
 
 | Row | Verdict |
 |---|---|
-| readout_gain | met on the schematic: 3.84047 (at least 3.7, at most 4.9) at fast_low |
+| readout_gain | met on the schematic: 3.84144 (at least 3.7, at most 4.9) at fast_low |
 
 ## receptor_loop at fast_rc_high
 
@@ -394,14 +394,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | crossover_hz | crossover_receptor_hz | decade_10n_mv | decade_10p_mv | out_v | pd_dark_pa | pd_v | phase_margin_deg | phase_margin_receptor_deg | sm_v | step_mv | step_overshoot_pct | voltage_only_margin_receptor_deg | vsrc_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast_rc_high iph=1e-11 | 897.8 | 897.8 | 83.26 | 78.25 | 0.4843 | 1.327 | 0.4912 | 99.84 | 99.84 | 0.7139 | 7.115 | 1.881e-05 | 99.86 | 0.192 |
-| fast_rc_high iph=1e-10 | 8199 | 8199 | 83.26 | 78.25 | 0.5626 | 1.327 | 0.4903 | 102.1 | 102.1 | 0.7917 | 7.887 | 1.29e-05 | 102.2 | 0.192 |
-| fast_rc_high iph=1e-09 | 8.235e+04 | 8.235e+04 | 83.26 | 78.25 | 0.6447 | 1.327 | 0.4894 | 101.8 | 101.8 | 0.8733 | 8.016 | 2.32e-06 | 103.8 | 0.192 |
-| fast_rc_high iph=1e-08 | 6.101e+05 | 6.101e+05 | 83.26 | 78.25 | 0.7279 | 1.327 | 0.4884 | 60.61 | 60.61 | 0.9561 | 8.154 | 11.8 | 73.96 | 0.192 |
+| fast_rc_high iph=1e-11 | 898.8 | 898.8 | 83.28 | 78.27 | 0.4842 | 1.327 | 0.491 | 99.84 | 99.84 | 0.7138 | 7.117 | 2.206e-05 | 99.86 | 0.192 |
+| fast_rc_high iph=1e-10 | 8208 | 8208 | 83.28 | 78.27 | 0.5624 | 1.327 | 0.4901 | 102.1 | 102.1 | 0.7916 | 7.889 | 9.642e-06 | 102.2 | 0.192 |
+| fast_rc_high iph=1e-09 | 8.245e+04 | 8.245e+04 | 83.28 | 78.27 | 0.6445 | 1.327 | 0.4892 | 101.8 | 101.8 | 0.8732 | 8.018 | 4.093e-06 | 103.8 | 0.192 |
+| fast_rc_high iph=1e-08 | 6.109e+05 | 6.109e+05 | 83.28 | 78.27 | 0.7278 | 1.327 | 0.4884 | 60.58 | 60.58 | 0.956 | 8.155 | 11.81 | 73.97 | 0.192 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 60.61 deg (at least 45) at fast_rc_high iph=1e-08; 4 values from 60.61 to 102.06 |
+| receptor_stability | met on the schematic: 60.58 deg (at least 45) at fast_rc_high iph=1e-08; 4 values from 60.58 to 102.07 |
 
 ## receptor_loop at slow_rc_low
 
@@ -409,14 +409,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | crossover_hz | crossover_receptor_hz | decade_10n_mv | decade_10p_mv | out_v | pd_dark_pa | pd_v | phase_margin_deg | phase_margin_receptor_deg | sm_v | step_mv | step_overshoot_pct | voltage_only_margin_receptor_deg | vsrc_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_rc_low iph=1e-11 | 1326 | 1326 | 66.31 | 65.22 | 0.738 | 0.001277 | 0.5515 | 102.6 | 102.6 | 1.267 | 6.314 | 0.000267 | 102.6 | 0.1566 |
-| slow_rc_low iph=1e-10 | 1.348e+04 | 1.348e+04 | 66.31 | 65.22 | 0.8033 | 0.001277 | 0.5509 | 105.7 | 105.7 | 1.332 | 6.331 | 4.386e-05 | 106 | 0.1566 |
-| slow_rc_low iph=1e-09 | 1.409e+05 | 1.409e+05 | 66.31 | 65.22 | 0.8688 | 0.001277 | 0.5502 | 102.3 | 102.3 | 1.397 | 6.376 | 6.523e-06 | 106.4 | 0.1566 |
-| slow_rc_low iph=1e-08 | 6.837e+05 | 6.837e+05 | 66.31 | 65.22 | 0.9351 | 0.001277 | 0.5495 | 46.43 | 46.43 | 1.463 | 6.515 | 23.64 | 55.38 | 0.1566 |
+| slow_rc_low iph=1e-11 | 1329 | 1329 | 66.33 | 65.23 | 0.7381 | 0.001277 | 0.5515 | 102.6 | 102.6 | 1.267 | 6.315 | 0.0001612 | 102.6 | 0.1566 |
+| slow_rc_low iph=1e-10 | 1.35e+04 | 1.35e+04 | 66.33 | 65.23 | 0.8033 | 0.001277 | 0.5509 | 105.7 | 105.7 | 1.332 | 6.332 | 6.546e-05 | 106 | 0.1566 |
+| slow_rc_low iph=1e-09 | 1.412e+05 | 1.412e+05 | 66.33 | 65.23 | 0.8688 | 0.001277 | 0.5503 | 102.3 | 102.3 | 1.397 | 6.378 | 3.008e-06 | 106.4 | 0.1566 |
+| slow_rc_low iph=1e-08 | 6.851e+05 | 6.851e+05 | 66.33 | 65.23 | 0.9352 | 0.001277 | 0.5496 | 46.45 | 46.45 | 1.463 | 6.517 | 23.61 | 55.42 | 0.1566 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 46.43 deg (at least 45) at slow_rc_low iph=1e-08; 4 values from 46.43 to 105.71 |
+| receptor_stability | met on the schematic: 46.45 deg (at least 45) at slow_rc_low iph=1e-08; 4 values from 46.45 to 105.72 |
 
 ## level_loop at fast_rc_high
 
@@ -424,24 +424,24 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| crossover_hz | 1.206e+05 |
+| crossover_hz | 1.207e+05 |
 | crossover_row10n_hz | 1.218e+05 |
-| crossover_row10p_hz | 1.206e+05 |
-| level_10n_v | 0.7955 |
-| level_10p_v | 0.7955 |
-| phase_margin_deg | 72.34 |
-| phase_margin_row10n_deg | 76.59 |
-| phase_margin_row10p_deg | 72.34 |
-| sm8_10n_v | 0.9251 |
-| sm8_10p_v | 0.6832 |
-| vref_v | 0.7955 |
+| crossover_row10p_hz | 1.207e+05 |
+| level_10n_v | 0.7992 |
+| level_10p_v | 0.7992 |
+| phase_margin_deg | 72.32 |
+| phase_margin_row10n_deg | 76.6 |
+| phase_margin_row10p_deg | 72.32 |
+| sm8_10n_v | 0.925 |
+| sm8_10p_v | 0.6831 |
+| vref_v | 0.7992 |
 | vsrc_10n_v | 0.179 |
 | vsrc_10p_v | 0.179 |
 | vsrc_v | 0.179 |
 
 | Row | Verdict |
 |---|---|
-| level_stability | met on the schematic: 72.34 deg (at least 45) at fast_rc_high |
+| level_stability | met on the schematic: 72.32 deg (at least 45) at fast_rc_high |
 
 ## level_loop at slow_rc_low
 
@@ -449,24 +449,24 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| crossover_hz | 1.608e+05 |
-| crossover_row10n_hz | 1.652e+05 |
-| crossover_row10p_hz | 1.608e+05 |
-| level_10n_v | 1.341 |
-| level_10p_v | 1.341 |
-| phase_margin_deg | 66.68 |
-| phase_margin_row10n_deg | 72.65 |
-| phase_margin_row10p_deg | 66.68 |
+| crossover_hz | 1.612e+05 |
+| crossover_row10n_hz | 1.655e+05 |
+| crossover_row10p_hz | 1.612e+05 |
+| level_10n_v | 1.345 |
+| level_10p_v | 1.345 |
+| phase_margin_deg | 66.61 |
+| phase_margin_row10n_deg | 72.61 |
+| phase_margin_row10p_deg | 66.61 |
 | sm8_10n_v | 1.44 |
 | sm8_10p_v | 1.245 |
-| vref_v | 1.341 |
+| vref_v | 1.345 |
 | vsrc_10n_v | 0.1495 |
 | vsrc_10p_v | 0.1495 |
 | vsrc_v | 0.1495 |
 
 | Row | Verdict |
 |---|---|
-| level_stability | met on the schematic: 66.68 deg (at least 45) at slow_rc_low |
+| level_stability | met on the schematic: 66.61 deg (at least 45) at slow_rc_low |
 
 ## trimdac_settle at fast_rc_high
 
@@ -485,10 +485,10 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| final_a | 1.33e-07 |
+| final_a | 1.329e-07 |
 | settle_s | 2.605e-05 |
 | settle_us | 26.05 |
-| unit_na | 4.155 |
+| unit_na | 4.153 |
 
 ## startup at fast_rc_high
 
@@ -496,20 +496,20 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| final | -0.012527..0.015016 |
-| final_drift_mv | 2.01e-06 |
-| last | 0.00021278..0.00056107 |
-| late | -0.012527..0.015016 |
-| pd_parked_v | 0.1995 |
-| pdpark | 0.1995 |
+| final | -0.012529..0.015018 |
+| final_drift_mv | 2.1e-06 |
+| last | 0.00021273..0.00056037 |
+| late | -0.012529..0.015018 |
+| pd_parked_v | 0.1996 |
+| pdpark | 0.1996 |
 | settle_pixel | 8 |
-| settle_us | 491.1 |
+| settle_us | 490.4 |
 | vsrc_parked_v | 0.179 |
 | vsrcpark | 0.179 |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 491.074 us (at most 7000) at fast_rc_high |
+| startup_settle | met on the schematic: 490.372 us (at most 7000) at fast_rc_high |
 
 ## startup at slow_rc_low
 
@@ -517,17 +517,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| final | -0.011067..0.013229 |
-| final_drift_mv | 3e-05 |
-| last | 0.00027445..0.00062521 |
-| late | -0.011067..0.013229 |
-| pd_parked_v | 0.1584 |
-| pdpark | 0.1584 |
+| final | -0.011069..0.013231 |
+| final_drift_mv | 7e-05 |
+| last | 0.00027457..0.00060245 |
+| late | -0.011069..0.013231 |
+| pd_parked_v | 0.1611 |
+| pdpark | 0.1611 |
 | settle_pixel | 4 |
-| settle_us | 555.2 |
+| settle_us | 532.5 |
 | vsrc_parked_v | 0.1495 |
 | vsrcpark | 0.1495 |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 555.213 us (at most 7000) at slow_rc_low |
+| startup_settle | met on the schematic: 532.455 us (at most 7000) at slow_rc_low |

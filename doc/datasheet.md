@@ -90,7 +90,7 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast 
 res and cap low). Min, typ and max are the least, the tt and the greatest figure over the three
 corners unless a row says otherwise. Runs:
 
-- CI: the clean-clone `.ci/run` at commit 7308be7, `signoff run signoff/ocore.toml`, whose figures
+- CI: the clean-clone `.ci/run` at commit 9ee1aa6, `signoff run signoff/ocore.toml`, whose figures
   the README's results table gives. The network is simulated from its drawn layout's extraction (capacitance
   only) and every other block from its schematic.
 - Records: `make receptor-sweep` (doc/receptor_light_sweep.md), `make crossings`
@@ -113,69 +113,71 @@ corners unless a row says otherwise. Runs:
 | Receptor slope at 10 pA | 65.2 | 71.8 | 78.3 | mV/decade | CI receptor_loop, schematic |
 | Receptor slope at 10 nA | 66.3 | 72.9 | 83.3 | mV/decade | CI receptor_loop, schematic |
 | Photodiode node dark current | 0.001 | 0.009 | 1.33 | pA | CI receptor_loop, schematic |
-| Read-out gain | 3.85 | 4.23 | 4.46 | | CI readout_dc, schematic |
-| Trim LSB, input-referred | 0.833 | 0.867 | 0.912 | mV | CI readout_dc, schematic |
+| Read-out gain | 3.85 | 4.24 | 4.46 | | CI readout_dc, schematic |
+| Trim LSB, input-referred | 0.832 | 0.867 | 0.912 | mV | CI readout_dc, schematic |
 | Offset before trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -10.0 | | 11.2 | mV | CI cal_offset, schematic |
 | Offset after trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -1.07 | | 0.69 | mV | CI cal_offset, schematic |
-| Threshold at thr = N, input-referred | 0.833 N | 0.867 N | 0.912 N | mV | from the trim LSB |
-| Calibration, reset release to cal_done | 53 | 53 | 53 | cycles | CI channel, extracted |
+| Threshold at thr = N, input-referred | 0.832 N | 0.867 N | 0.912 N | mV | from the trim LSB |
+| Calibration, reset release to cal_done | 69 | 69 | 69 | cycles | CI channel, extracted |
 | Pair, address change to valid | 10 | 10 | 10 | cycles | logic |
 | Scan of the row | 160 | 160 | 160 | cycles | logic |
-| Row settling after cal_done, 10:1 step on 10 pA | 254 | 254 | 346 | us | CI startup, extracted |
+| Row settling after cal_done, 10:1 step on 10 pA | 258 | 258 | 343 | us | CI startup, extracted |
 | Row settling after cal_done, 10:1 step on 100 pA | 230 | 250 | 270 | us | make power-up, extracted |
 | Supply ramp to first valid | 7094 | 7094 | 7094 | us | make power-up channel, extracted |
 | Early valid pulses after power-up | 0 | 0 | 0 | | CI channel, extracted |
 | Receptor loop phase margin at 10 pA | 100.1 | 101.1 | 102.1 | deg | CI receptor_loop, schematic |
-| Receptor loop phase margin at 10 nA | 52.3 | 55.6 | 55.6 | deg | CI receptor_loop, schematic |
+| Receptor loop phase margin at 10 nA | 52.4 | 55.6 | 55.6 | deg | CI receptor_loop, schematic |
 | Level loop phase margin | 65.8 | 70.5 | 73.1 | deg | CI level_loop, schematic |
-| Supply current of the analog channel | 12.09 | 12.29 | 13.08 | uA | CI channel, extracted |
+| Supply current of the analog channel | 12.10 | 12.30 | 13.08 | uA | CI channel, extracted |
 | Placement, seeds right at slow | | 30 of 30 | | | CI placement, extracted |
+| Least placement margin of 30 samples at slow | | 1.06 | | mV | CI placement, extracted |
 | Logic power, flow default activity | 4.54 (fast) | | 4.85 (slow) | uW | Flow |
 | Logic area, standard cells | | 3184 | | um2 | Flow |
 | Network area, 1219.85 x 61.41 um | | 74917 | | um2 | layout/network.py |
-| Model edge peak error against the transistors, 10:1 on three backgrounds | 3.16 | 3.16 | 4.03 | % | CI model, model and extracted |
+| Model edge peak error against the transistors, 10:1 on three backgrounds | 3.13 | 3.13 | 4.01 | % | CI model, model and extracted |
 | Element K, fitted | 1.87 | 1.90 | 1.94 | | CI model, extracted |
-| Element Ibias, fitted | 25.7 | 26.2 | 26.7 | nA | CI model, extracted |
+| Element Ibias, fitted | 25.7 | 26.3 | 26.8 | nA | CI model, extracted |
 | Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | CI model, extracted |
 
 The supply ramp to the first valid is set by the logic: reset is released 15 us into the ramp in
 the channel bench, calibration takes 69 cycles and the power-up hold 7000, so the first valid comes
 7094 us after the ramp starts at every corner and light. The hold was sized from the row's settling
-at 10 pA and slow before the level change, 5254 us after cal_done. The row now settles in 254 to
-346 us at 10 pA (CI startup), so a shorter hold is within reach.
+at 10 pA and slow before the level change, 5254 us after cal_done. The row now settles in 258 to
+343 us at 10 pA (CI startup), so a shorter hold is within reach.
 
 ## At the crossings of the ranges
 
 The signoff corners pair the slow process with the low supply and cold and the fast process with
 the high supply and hot. `make crossings` (doc/crossing_runs.md, run on the logic with the 56-cycle
-wait, extracted network, schematic elsewhere) also ran fast_low (ff, 1.62 V,
+wait and the receptor load at W/L 1/8, extracted network, schematic elsewhere) also ran fast_low (ff, 1.62 V,
 70 C), slow_high (ss, 1.98 V, 0 C), and the resistors and capacitors at the other corner from the
-transistors: fast_rc_high (ff, 1.98 V, 70 C, high) and slow_rc_low (ss, 1.62 V, 0 C, low). One
-case misses a project row and is open.
+transistors: fast_rc_high (ff, 1.98 V, 70 C, high) and slow_rc_low (ss, 1.62 V, 0 C, low). Two
+cases miss a project row and are open.
 
 | Figure | fast_low | slow_high | fast_rc_high | slow_rc_low |
 |---|---|---|---|---|
 | Wrong decisions, both power-ups | 0 | 0 | | |
 | Calibration, cycles | 69 | 69 | | |
-| vref at the search's first compare less settled, mV (at most 1) | 0.11 | 0.32 | | |
+| vref at the search's first compare less settled, mV (at most 1) | 0.12 | 2.48, missed | | |
 | Supply current, uA | 12.58 | 12.30 | | |
-| Offset after trim, 3 sigma of 30 samples, mV | -0.97 to 0.67 | -0.98 to 0.71 | | |
+| Offset after trim, 3 sigma of 30 samples, mV | -0.97 to 0.67 | -1.00 to 0.74 | | |
 | Placement, seeds right of 30 | 30 | 30 | | |
-| Least placement margin of 30 samples, mV (at least 1) | 0.61, missed | 0.28, missed | | |
+| Least placement margin of 30 samples, mV (at least 1) | 0.90, missed | 0.37, missed | | |
 | Edge peak spread, % | 4.52 | 1.91 | 4.45 | 1.91 |
 | Edge response 3 pixels out, % of peak | 1.52 | 1.52 | 1.37 | 1.74 |
 | vsrc, V | 0.179 | 0.149 | 0.179 | 0.150 |
 | Follower-load headroom, V (at least 0.15) | 0.693 | 0.542 | 1.055 | 0.180 |
 | Read-out gain | 3.84 | | 4.33 | 4.01 |
-| Receptor phase margin at 10 nA, deg | | | 60.6 | 46.4 |
-| Level loop phase margin, deg | | | 72.3 | 66.7 |
-| Row settling at 10 pA, us | | | 491 | 555 |
+| Receptor phase margin at 10 nA, deg | | | 60.6 | 46.5 |
+| Level loop phase margin, deg | | | 72.3 | 66.6 |
+| Row settling at 10 pA, us | | | 490 | 533 |
 
-With the 40-cycle wait, vref at slow_high's first compare was 2.61 mV under its settled value,
-because the replica climbs back from its start-up undershoot slowest at the high supply and cold
-(doc/failures/replica_start_slow_high.md). The 56-cycle wait brings it to 0.32 mV. Placement is
-right in all 30 samples at both supply crossings, but with less than 1 mV of margin in 2
-(fast_low) and 4 (slow_high) of them, which is listed in `signoff/pending`.
+vref at slow_high's first compare is 2.48 mV under its settled value, because the replica climbs
+back from its start-up undershoot slowest at the high supply and cold, and the receptor load in
+strong inversion deepens that undershoot (doc/failures/replica_start_slow_high.md). The 56-cycle
+wait had brought it from 2.61 to 0.32 mV with the earlier load. Placement is right in all 30
+samples at both supply crossings, but with less than 1 mV of margin in 1 (fast_low) and 4
+(slow_high) of them. Both are listed in `signoff/pending`.
 
 ## Plots
 

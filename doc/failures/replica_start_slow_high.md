@@ -56,6 +56,6 @@ The receptor load at W/L 1/8 (doc/attempts/placement_margin_8.md) leaves the rep
 about 170 mV under its settled level after the release at slow_high, against 100 mV before, so
 the climb back takes about 10 us longer. vref at the first compare is then 2.48 mV short at
 slow_high (`make crossings`), and within 0.3 mV at tt, slow, fast and fast_low. The same probe at
-slow_high puts vref within 1 mV from about 80 us and within 0.5 mV from about 84 us, so a wait of
-about 72 cycles would cover it. That change is not made yet, and the miss is listed in
-`signoff/pending`.
+slow_high puts vref within 1 mV from about 80 us and within 0.5 mV from about 84 us, and a 72-cycle wait
+gave 0.30 mV in the channel bench at slow_high (doc/attempts/crossing_vref_first_compare_2.md).
+That change is not in the product yet, and the miss is listed in `signoff/pending`.
