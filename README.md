@@ -195,13 +195,12 @@ scan after the power-up hold agrees within 0.03 mV. The second run drew `doc/cha
 
 ### Run time
 
-A clean-clone `.ci/run` of commit 9ee1aa6 took 2138 s (36 minutes) with an empty HOME on this
-8-core machine and ended SIGNOFF PASS for both configurations. One channel run at slow_high from a
-work tree (doc/attempts/crossing_vref_first_compare_2.md) shared the machine for its first 30
-minutes. The spec check ran from 23:20 to 23:54 by the clock of that run: cal_offset's 90
-co-simulated transients took until 23:37, and the channel bench, the long pole, then took about
-17 minutes at each corner for its two power-ups. CI is over its 30-minute aim, and the channel
-bench is where time is to be won.
+A clean-clone `.ci/run` of commit 5871acb took 1719 s (29 minutes) with an empty HOME on this
+8-core machine, with nothing else running, and ended SIGNOFF PASS for both configurations. That
+commit changes only documents and the Makefile's printout of `signoff/pending` from 9ee1aa6, whose
+run gives the results above (2138 s, with a channel run from a work tree beside it). The channel
+bench is the long pole, about 17 minutes a corner for its two power-ups, after cal_offset's 90
+co-simulated transients. CI is within its 30-minute aim by about a minute.
 
 ## Open items
 
@@ -224,10 +223,13 @@ mended (design review P3, doc/attempts/crossing_level_reference_1.md).
 - `doc/failures/`: design failures met on the way, each with its cause and fix.
 - `doc/attempts/`: the recorded attempts at limits that are still missed.
 - `doc/network_layout.md`: the network's floorplan.
-- `doc/placement_yield.md`: placement over 100 samples at slow.
+- `doc/placement_yield.md`: placement over 100 samples at slow, recorded before the receptor load
+  moved to strong inversion (`make placement-yield` is to be rerun).
 - `doc/datasheet.md`: the channel's datasheet.
 - `doc/receptor_light_sweep.md`, `doc/crossing_runs.md`, `doc/power_up.md`, `doc/model_contrast.md`:
   records outside CI, written by `make receptor-sweep`, `make crossings`, `make power-up` and
-  `make model-contrast` (`make records` runs all four).
+  `make model-contrast` (`make records` runs all four). The crossing and power-up records are of
+  the receptor load in strong inversion; the light sweep and the contrast record are from the
+  earlier load and are to be rerun.
 - `doc/logic_flow.md`: the logic on the stock OpenROAD flow.
 - `tb/README.md`: the logic's self-checking bench and reset test.

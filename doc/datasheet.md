@@ -206,4 +206,5 @@ The drawn network (layout/network.py):
 ![network layout](network_layout.png)
 
 The plots are written by `python3 tools/datasheet_plots.py build/signoff/ocore/spec --run NAME`
-from the folders of a `signoff run signoff/ocore.toml`.
+from the folders of a `signoff run signoff/ocore.toml`. The edge, offset and loop plots are from the clean-clone CI of 5871acb,
+the same netlist as 9ee1aa6; the contrast plot is from `make model-contrast` on the earlier receptor load.
