@@ -9,7 +9,7 @@ iisf isf 0 125n
 iisat vdd isat 25n
 iird vdd ird 1u
 iidac vdd idac 60n
-iilvl ilvl 0 300p
+iilvl ilvl 0 3n
 xbias ipr isf isat ird idac vdd 0 bias
 
 * level block, which sets vref at the corner

@@ -43,7 +43,7 @@ iisf isf 0 pwl(0 0 10u 125n {down+1u} 125n {down+6u} 0 {down+11u} 0 {down+21u} 1
 iisat vdd isat pwl(0 0 10u 25n {down+1u} 25n {down+6u} 0 {down+11u} 0 {down+21u} 25n)
 iird vdd ird pwl(0 0 10u 1u {down+1u} 1u {down+6u} 0 {down+11u} 0 {down+21u} 1u)
 iidac vdd idac pwl(0 0 10u 60n {down+1u} 60n {down+6u} 0 {down+11u} 0 {down+21u} 60n)
-iilvl ilvl 0 pwl(0 0 10u 300p {down+1u} 300p {down+6u} 0 {down+11u} 0 {down+21u} 300p)
+iilvl ilvl 0 pwl(0 0 10u 3n {down+1u} 3n {down+6u} 0 {down+11u} 0 {down+21u} 3n)
 
 * photocurrents
 * While the supply is off the row is dimmed to a 10:1 step on 10 pA for the second power-up.

@@ -7,7 +7,7 @@ iisf isf 0 125n
 iisat vdd isat 25n
 iird vdd ird 1u
 iidac vdd idac 60n
-iilvl ilvl 0 300p
+iilvl ilvl 0 3n
 
 ipd0 pd0 0 100p
 ipd1 pd1 0 100p

@@ -15,7 +15,7 @@ iidac vdd idac 60n
 xbias ipr isf isat ird idac vdd 0 bias
 
 * replica light
-iilvl ilvl 0 300p
+iilvl ilvl 0 3n
 
 * level block, loop broken at the line driver gate
 xlevel vsrc vref ilvl ipr 0 amp drvg vdd 0 level_open

@@ -7,7 +7,7 @@ iisf isf 0 125n
 iisat vdd isat 25n
 iird vdd ird 1u
 iidac vdd idac 60n
-iilvl ilvl 0 300p
+iilvl ilvl 0 3n
 
 * 10:1 step on 100 pA between pixels 7 and 8
 ipd0 pd0 0 100p

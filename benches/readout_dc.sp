@@ -12,7 +12,7 @@ iidac vdd idac 60n
 xbias ipr isf isat ird idac vdd 0 bias
 
 * level block, whose vref sets the common mode at the corner; park low, the replica released
-iilvl ilvl 0 300p
+iilvl ilvl 0 3n
 xlevel vsrc level ilvl ipr 0 vdd 0 level
 
 * inputs through the multiplexer's on resistance, moved to the level below

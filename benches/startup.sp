@@ -12,7 +12,7 @@ iisf isf 0 pwl(0 0 10u 125n)
 iisat vdd isat pwl(0 0 10u 25n)
 iird vdd ird pwl(0 0 10u 1u)
 iidac vdd idac pwl(0 0 10u 60n)
-iilvl ilvl 0 pwl(0 0 10u 300p)
+iilvl ilvl 0 pwl(0 0 10u 3n)
 
 * light, dark half at the background
 ipd0 pd0 0 {background}

@@ -220,9 +220,10 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
        it comes up from below inside the wait, 56 cycles since the replica's start-up at slow_high
        took 40 (doc/failures/replica_start_slow_high.md). cal rises in the first cycle of the
        wait, so the charge that the read-out's gates take from vref is made up by the search.
-     - vref_first_compare (channel, every corner), within 0.3 mV at tt, slow and fast (make
-       power-up); at slow_high 0.32 mV with the 56-cycle wait, then 2.48 mV once the receptor
-       load went to strong inversion (R31), listed in ``signoff/pending`` (make crossings);
+       The replica is lit by 3 nA instead of 300 pA, so it settles about 10 us after run.
+     - vref_first_compare (channel, every corner); at slow_high 0.32 mV with the 56-cycle wait,
+       then 2.48 mV once the receptor load went to strong inversion (R31), and 0.13 mV with the
+       replica on 3 nA (doc/attempts/crossing_vref_first_compare_3.md, make crossings);
        run_release, cal_lead and run_wait in logic_bench; the reset test on run
    * - R27
      - Parking the receptor outputs at the operating level opens each receptor loop, so a dim and

@@ -7,8 +7,8 @@
 `timescale 1ns / 1ps
 
 module ocore_ctrl #(
-    // The level replica, released at run, climbs back from its start-up undershoot on its own
-    // 300 pA. At ss, 1.98 V, 0 C it was still 2.6 mV short after 40 cycles, hence 56.
+    // The level replica, released at run, settles within about 10 cycles on its 3 nA. The 56
+    // cycles were sized on 300 pA, where ss, 1.98 V, 0 C was still 2.6 mV short after 40.
     parameter int WAIT_CYCLES = 56,
     parameter int SETTLE_CYCLES = 6,
     parameter int HOLD_CYCLES = 7000

@@ -83,7 +83,7 @@ def transistor_row_deck(header, netlist, vdd, control=None):
 .include {ROOT / 'spice/channel.spice'}
 
 vdd vdd 0 {vdd}
-{BIAS}iilvl ilvl 0 300p
+{BIAS}iilvl ilvl 0 3n
 {light_sources(1e-10)}
 * logic lines held as in edge_light
 vcal cal 0 0
@@ -135,7 +135,7 @@ set wr_vecnames
 
 def receptor_deck(header, netlist, vdd):
     light = " ".join(f"{current:g}" for current in LIGHT)
-    return deck_head("transistor receptor on the level block's vsrc", header, netlist, vdd) + f"""iilvl ilvl 0 300p
+    return deck_head("transistor receptor on the level block's vsrc", header, netlist, vdd) + f"""iilvl ilvl 0 3n
 xlevel vsrc vref ilvl ipr 0 vdd 0 level
 ipd pd 0 100p
 vstart start 0 0

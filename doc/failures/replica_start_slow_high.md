@@ -58,4 +58,12 @@ the climb back takes about 10 us longer. vref at the first compare is then 2.48 
 slow_high (`make crossings`), and within 0.3 mV at tt, slow, fast and fast_low. The same probe at
 slow_high puts vref within 1 mV from about 80 us and within 0.5 mV from about 84 us, and a 72-cycle wait
 gave 0.30 mV in the channel bench at slow_high (doc/attempts/crossing_vref_first_compare_2.md).
-That change is not in the product yet, and the miss is listed in `signoff/pending`.
+That change was not kept.
+
+## Replica on 3 nA
+
+The approach is set by the replica's own photocurrent, so the ilvl bench current went from 300 pA
+to 3 nA, which takes the time constant from about 6.6 us to about 0.7 us. vref at the first compare
+is then 0.13 mV from its settled value at slow_high with the 56-cycle wait, and the settled vref
+is 66 mV higher (1.407 V against 1.341 V), about one receptor slope
+(doc/attempts/crossing_vref_first_compare_3.md).
