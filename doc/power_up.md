@@ -10,12 +10,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|
-| tt background=1e-11 | 257.9 | - | - | - | - | - | - |
+| tt background=1e-11 | 255.8 | - | - | - | - | - | - |
 | tt background=1e-10 | 250.1 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 257.923 us (at most 7000) at tt background=1e-11; 2 values from 250.1 to 257.92 |
+| startup_settle | met on the schematic: 255.75 us (at most 7000) at tt background=1e-11; 2 values from 250.1 to 255.75 |
 
 ## startup at slow
 
@@ -23,12 +23,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|
-| slow background=1e-11 | 258 | - | - | - | - | - | - |
+| slow background=1e-11 | 251.8 | - | - | - | - | - | - |
 | slow background=1e-10 | 269.5 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 269.508 us (at most 7000) at slow background=1e-10; 2 values from 258.01 to 269.51 |
+| startup_settle | met on the schematic: 269.494 us (at most 7000) at slow background=1e-10; 2 values from 251.76 to 269.49 |
 
 ## startup at fast
 
@@ -36,12 +36,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|
-| fast background=1e-11 | 343.5 | - | - | - | - | - | - |
+| fast background=1e-11 | 343.1 | - | - | - | - | - | - |
 | fast background=1e-10 | 229.8 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 343.475 us (at most 7000) at fast background=1e-11; 2 values from 229.85 to 343.48 |
+| startup_settle | met on the schematic: 343.11 us (at most 7000) at fast background=1e-11; 2 values from 229.84 to 343.11 |
 
 ## channel at tt
 
@@ -62,8 +62,8 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_settle | met on the schematic: 69.0041 cycles (at most 100) at tt |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at tt |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at tt |
-| supply_current | met on the schematic: 12.2966 uA (at most 18) at tt |
-| vref_first_compare | met on the schematic: 0.14 mV (at most 1) at tt |
+| supply_current | met on the schematic: 12.2992 uA (at most 18) at tt |
+| vref_first_compare | met on the schematic: 0.13 mV (at most 1) at tt |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at tt |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at tt |
 | early_valids | met on the schematic: 0 pulses (at most 0) at tt |
@@ -84,11 +84,11 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Row | Verdict |
 |---|---|
-| cal_settle | met on the schematic: 69.004 cycles (at most 100) at slow |
+| cal_settle | met on the schematic: 69.0041 cycles (at most 100) at slow |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at slow |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at slow |
-| supply_current | met on the schematic: 12.1008 uA (at most 18) at slow |
-| vref_first_compare | met on the schematic: 0.26 mV (at most 1) at slow |
+| supply_current | met on the schematic: 12.1014 uA (at most 18) at slow |
+| vref_first_compare | met on the schematic: 0.09 mV (at most 1) at slow |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at slow |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at slow |
 | early_valids | met on the schematic: 0 pulses (at most 0) at slow |
@@ -112,8 +112,8 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_settle | met on the schematic: 69.004 cycles (at most 100) at fast |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at fast |
-| supply_current | met on the schematic: 13.0764 uA (at most 18) at fast |
-| vref_first_compare | met on the schematic: 0.167 mV (at most 1) at fast |
+| supply_current | met on the schematic: 13.0791 uA (at most 18) at fast |
+| vref_first_compare | met on the schematic: 0.19 mV (at most 1) at fast |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at fast |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast |
 | early_valids | met on the schematic: 0 pulses (at most 0) at fast |
