@@ -149,35 +149,34 @@ at 10 pA and slow before the level change, 5254 us after cal_done. The row now s
 
 The signoff corners pair the slow process with the low supply and cold and the fast process with
 the high supply and hot. `make crossings` (doc/crossing_runs.md, run on the logic with the 56-cycle
-wait and the receptor load at W/L 1/8, extracted network, schematic elsewhere) also ran fast_low (ff, 1.62 V,
+wait, the receptor load at W/L 1/8 and the replica on 3 nA, extracted network, schematic elsewhere) also ran fast_low (ff, 1.62 V,
 70 C), slow_high (ss, 1.98 V, 0 C), and the resistors and capacitors at the other corner from the
-transistors: fast_rc_high (ff, 1.98 V, 70 C, high) and slow_rc_low (ss, 1.62 V, 0 C, low). Two
-cases miss a project row and are open.
+transistors: fast_rc_high (ff, 1.98 V, 70 C, high) and slow_rc_low (ss, 1.62 V, 0 C, low). One
+project row is missed there and is open.
 
 | Figure | fast_low | slow_high | fast_rc_high | slow_rc_low |
 |---|---|---|---|---|
 | Wrong decisions, both power-ups | 0 | 0 | | |
 | Calibration, cycles | 69 | 69 | | |
-| vref at the search's first compare less settled, mV (at most 1) | 0.12 | 2.48, missed | | |
-| Supply current, uA | 12.58 | 12.30 | | |
-| Offset after trim, 3 sigma of 30 samples, mV | -0.97 to 0.67 | -1.00 to 0.74 | | |
+| vref at the search's first compare less settled, mV (at most 1) | 0.13 | 0.13 | | |
+| Supply current, uA | 12.59 | 12.30 | | |
+| Offset after trim, 3 sigma of 30 samples, mV | -1.03 to 0.67 | -1.10 to 0.78 | | |
 | Placement, seeds right of 30 | 30 | 30 | | |
 | Least placement margin of 30 samples, mV (at least 1) | 0.90, missed | 0.37, missed | | |
 | Edge peak spread, % | 4.52 | 1.91 | 4.45 | 1.91 |
 | Edge response 3 pixels out, % of peak | 1.52 | 1.52 | 1.37 | 1.74 |
 | vsrc, V | 0.179 | 0.149 | 0.179 | 0.150 |
 | Follower-load headroom, V (at least 0.15) | 0.693 | 0.542 | 1.055 | 0.180 |
-| Read-out gain | 3.84 | | 4.33 | 4.01 |
+| Read-out gain | 3.86 | | 4.35 | 4.02 |
 | Receptor phase margin at 10 nA, deg | | | 60.6 | 46.5 |
-| Level loop phase margin, deg | | | 72.3 | 66.6 |
-| Row settling at 10 pA, us | | | 490 | 533 |
+| Level loop phase margin, deg | | | 72.4 | 66.6 |
+| Row settling at 10 pA, us | | | 490 | 531 |
 
-vref at slow_high's first compare is 2.48 mV under its settled value, because the replica climbs
-back from its start-up undershoot slowest at the high supply and cold, and the receptor load in
-strong inversion deepens that undershoot (doc/failures/replica_start_slow_high.md). The 56-cycle
-wait had brought it from 2.61 to 0.32 mV with the earlier load. Placement is right in all 30
-samples at both supply crossings, but with less than 1 mV of margin in 1 (fast_low) and 4
-(slow_high) of them. Both are listed in `signoff/pending`.
+vref at the first compare is within 0.13 mV of its settled value at both supply crossings. On
+300 pA the replica climbed back from its start-up undershoot slowest at the high supply and cold
+and was 2.48 mV short at slow_high, so it now runs on 3 nA (doc/failures/replica_start_slow_high.md).
+Placement is right in all 30 samples at both supply crossings, but with less than 1 mV of margin
+in 1 (fast_low) and 4 (slow_high) of them. That miss is listed in `signoff/pending`.
 
 ## Plots
 
