@@ -17,7 +17,7 @@ response and decision, and writes `build/run/responses.png`. A bad file stops wi
 wrong, before anything is simulated.
 
 `signoff` is a tool that this project needs, and `make test` ends with its verdict. Only SIGNOFF
-PASS is signed off. At commit 9ee1aa6 `make test` ends SIGNOFF PASS for both configurations. The
+PASS is signed off. At commit a875194 `make test` ends SIGNOFF PASS for both configurations. The
 project's own open items, runs outside CI that still miss a project row and an aim that is not a
 row, are listed in `signoff/pending`, which `make test` prints first.
 
@@ -74,7 +74,7 @@ thr = 9 LSB (placement and the channel bench run at it; doc/attempts/placement_m
 ## Results
 
 Every figure below was printed by the clean-clone CI run of `signoff run signoff/ocore.toml` at
-commit 9ee1aa6 (2138 s for the whole of `.ci/run`, ending SIGNOFF PASS), unless the text names
+commit a875194 (2753 s for the whole of `.ci/run`, ending SIGNOFF PASS), unless the text names
 another run. The network is simulated from its drawn layout's extraction (capacitance only) and
 every other block from its schematic. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C) and
 fast (ff, 1.98 V, 70 C).
@@ -83,27 +83,27 @@ fast (ff, 1.98 V, 70 C).
 |---|---|---|---|---|
 | edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 1.86 % | 1.92 % | 4.45 % |
 | edge_falloff | at most 10 % | 1.53 % | 1.74 % | 1.37 % |
-| trim_offset, 3 sigma of 30 samples | within 6 mV | -0.98 to 0.59 mV | -1.07 to 0.69 mV | -0.95 to 0.57 mV |
+| trim_offset, 3 sigma of 30 samples | within 6 mV | -0.98 to 0.59 mV | -1.04 to 0.64 mV | -0.91 to 0.55 mV |
 | offset_before_trim, 3 sigma of 30 samples | reported | -8.3 to 9.9 mV | -9.2 to 11.0 mV | -10.0 to 11.2 mV |
 | cal_settle | at most 100 cycles | 69 | 69 | 69 |
 | edge_decisions (wrong pixels) | 0 | 0 | 0 | 0 |
 | placement, 30 samples | at least 28 of 30 | | 30 of 30 | |
 | supply_current | at most 18 uA | 12.3 uA | | |
 | receptor_stability, 10 pA / 10 nA | at least 45 deg | 101.1 / 55.6 | 100.1 / 52.4 | 102.1 / 53.7 |
-| level_stability | at least 45 deg | 70.5 | 73.1 | 65.8 |
-| readout_gain (project row) | 3.7 to 4.9 | 4.24 | 4.46 | 3.85 |
+| level_stability | at least 45 deg | 70.6 | 73.0 | 65.9 |
+| readout_gain (project row) | 3.7 to 4.9 | 4.25 | 4.46 | 3.87 |
 | gate_min (project row) | at least 0.15 V | 0.506 V | 0.701 V | 0.275 V |
-| flat_offset (project row) | at most 0.3 mV | 0.00003 mV | 0.00004 mV | 0.0003 mV |
+| flat_offset (project row) | at most 0.3 mV | 0.00005 mV | 0.00006 mV | 0.0003 mV |
 | vsrc_headroom (project row) | at least 0.1 V | 0.160 V | 0.150 V | 0.179 V |
 | follower_headroom (project row) | at least 0.15 V | 0.589 V | 0.180 V | 1.055 V |
-| vref_first_compare (project row) | at most 1 mV | 0.14 mV | 0.26 mV | 0.17 mV |
+| vref_first_compare (project row) | at most 1 mV | 0.13 mV | 0.09 mV | 0.19 mV |
 | cal_code_dim (project row) | 0 codes | 0 | 0 | 0 |
 | edge_decisions_dim, 10:1 on 10 pA after a power-up (project row) | 0 | 0 | 0 | 0 |
 | early_valids (project row) | 0 | 0 | 0 | 0 |
-| startup_settle at 10 pA (project row) | at most 7000 us | 258 us | 258 us | 343 us |
+| startup_settle at 10 pA (project row) | at most 7000 us | 256 us | 252 us | 343 us |
 | placement_margin, each of 30 samples (project row) | at least 1 mV | | 1.06 mV | |
-| model_agreement | at most 10 % | 3.13 % | 3.51 % | 4.01 % |
-| element_k, fitted by the model bench (project row) | 1.5 to 2.5 | 1.90 | 1.87 | 1.94 |
+| model_agreement | at most 10 % | 2.56 % | 2.91 % | 4.51 % |
+| element_k, fitted by the model bench (project row) | 1.5 to 2.5 | 1.91 | 1.88 | 1.95 |
 | logic_bench (failures) | 0 | 0 | | |
 | logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 199.79 ns | | |
 | logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.156 ns | | |
@@ -148,8 +148,10 @@ logic_flow` on the logic with the 56-cycle wait).
 the follower, the saturating element with its tanh law and the read-out. `model/row.spice` builds
 the row from them. The `model` bench fits them at each corner to block runs on the transistors
 (the network from its extraction), runs both rows on edge_light's three 10:1 steps, and prints
-the largest difference of the edge peaks, 3.08 % at tt, 3.44 % at slow and 3.99 % at fast. It takes
-about 25 s a corner. The model's peak is the same on every background, since a pure log law turns a
+the largest difference of the edge peaks, 2.56 % at tt, 2.91 % at slow and 4.51 % at fast in the CI
+run above. It takes about 25 s a corner. The element and the read-out are fitted about vref, which
+sits at the replica's 3 nA level, about 66 mV above the 300 pA level of the earlier fits (3.13, 3.51
+and 4.01 %). The model's peak is the same on every background, since a pure log law turns a
 10:1 step into the same voltage step everywhere, while the transistors' peak grows by 2 to 8 % from
 10 pA to 1 nA. `make model-contrast` runs both rows on steps of 1.2:1 to 1000:1
 (doc/model_contrast.md).
@@ -171,9 +173,10 @@ on a patched copy, with the receptor's schematic and the network's extraction:
 
 Each receptor's output is parked on vsrc until cal_done, and the level block's replica receptor
 until run rises at reset release, so the replica and vref are settled before the search and the
-row comes up from below once released. The controller then holds valid low for 7000 cycles. The
+row comes up from below once released. The replica is lit by 3 nA, which brings it within 0.2 mV
+of its level about 10 us after run (doc/attempts/crossing_vref_first_compare_3.md). The controller then holds valid low for 7000 cycles. The
 startup bench releases the row as the logic does, with a 10:1 step on 10 pA, and the row settles
-within 0.5 mV in 258 us at tt, 258 us at slow and 344 us at fast (`make power-up`,
+within 0.5 mV in 256 us at tt, 252 us at slow and 343 us at fast (`make power-up`,
 doc/power_up.md), so the hold now covers the settling many times
 over (doc/failures/power_up_replica.md). doc/power_up.md records the settling at 10 pA and 100 pA
 and the first valid flag at each corner (7094 us after the start of the supply ramp on both
@@ -195,25 +198,27 @@ scan after the power-up hold agrees within 0.03 mV. The second run drew `doc/cha
 
 ### Run time
 
-A clean-clone `.ci/run` of commit 5871acb took 1719 s (29 minutes) with an empty HOME on this
-8-core machine, with nothing else running, and ended SIGNOFF PASS for both configurations. That
-commit changes only documents and the Makefile's printout of `signoff/pending` from 9ee1aa6, whose
-run gives the results above (2138 s, with a channel run from a work tree beside it). The channel
-bench is the long pole, about 17 minutes a corner for its two power-ups, after cal_offset's 90
-co-simulated transients. CI is within its 30-minute aim by about a minute.
+The clean-clone `.ci/run` of commit a875194 took 2753 s (46 minutes) with an empty HOME on this
+8-core machine, with nothing else running, and ended SIGNOFF PASS for both configurations. From
+the run folders' file times its deck benches took about 250 core-minutes: cal_offset's 90
+co-simulated transients 143, the three channel runs 73 (about 23 minutes each), placement 30, and
+the rest under 4. The channel runs are the long pole, since they start after cal_offset's samples
+and then run nearly alone. CI misses its 30-minute aim, and on a 2-core machine those 250 core-minutes
+alone would take longer than CI's 120 minutes.
 
 ## Open items
 
 `signoff/pending` lists what is not met, each with its reason: the photodiode node's dark current
-at fast (1.33 pA against an aim of 1 pA, three recorded attempts), the placement margin at the
-supply crossings (30 of 30 right at fast_low and slow_high, least margin 0.90 and 0.37 mV, four
-recorded attempts), and vref at the first compare at slow_high (2.48 mV, two recorded attempts, the second a 72-cycle
-wait that gave 0.30 mV in a work tree and is not yet in the product),
-both from `make crossings` (doc/crossing_runs.md). The 56-cycle wait had brought the slow_high
-vref from 2.61 to 0.32 mV, but the receptor load in strong inversion, which meets the placement
-margin row at slow, deepens the replica's undershoot at release
-(doc/failures/replica_start_slow_high.md). The level reference case at slow with low resistors is
-mended (design review P3, doc/attempts/crossing_level_reference_1.md).
+at fast (1.33 pA against an aim of 1 pA, three recorded attempts) and the placement margin at the
+supply crossings (30 of 30 right at fast_low and slow_high, least margin 0.90 and 0.37 mV against
+1 mV, four recorded attempts, `make crossings`, doc/crossing_runs.md). vref at the first compare
+at slow_high, 2.48 mV short while the replica ran on 300 pA, is 0.13 mV with the replica on 3 nA
+(doc/attempts/crossing_vref_first_compare_3.md). The level reference case at slow with low
+resistors is mended (design review P3, doc/attempts/crossing_level_reference_1.md).
+
+Calibration with reset released at the end of the supply ramp (design review R34) was run only as
+a probe, a copy of the channel bench that is not kept: vref stayed within 0.03 mV from 30 us to
+cal_done at tt, slow and fast. No bench or row of the project holds the reset's timing yet.
 
 ## Documents
 
@@ -229,7 +234,7 @@ mended (design review P3, doc/attempts/crossing_level_reference_1.md).
 - `doc/receptor_light_sweep.md`, `doc/crossing_runs.md`, `doc/power_up.md`, `doc/model_contrast.md`:
   records outside CI, written by `make receptor-sweep`, `make crossings`, `make power-up` and
   `make model-contrast` (`make records` runs all four). The crossing and power-up records are of
-  the receptor load in strong inversion; the light sweep and the contrast record are from the
-  earlier load and are to be rerun.
+  the receptor load in strong inversion with the replica on 3 nA; the light sweep and the contrast
+  record are from the earlier load and are to be rerun.
 - `doc/logic_flow.md`: the logic on the stock OpenROAD flow.
 - `tb/README.md`: the logic's self-checking bench and reset test.

@@ -90,7 +90,7 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast 
 res and cap low). Min, typ and max are the least, the tt and the greatest figure over the three
 corners unless a row says otherwise. Runs:
 
-- CI: the clean-clone `.ci/run` at commit 9ee1aa6, `signoff run signoff/ocore.toml`, whose figures
+- CI: the clean-clone `.ci/run` at commit a875194, `signoff run signoff/ocore.toml`, whose figures
   the README's results table gives. The network is simulated from its drawn layout's extraction (capacitance
   only) and every other block from its schematic.
 - Records: `make receptor-sweep` (doc/receptor_light_sweep.md), `make crossings`
@@ -113,36 +113,36 @@ corners unless a row says otherwise. Runs:
 | Receptor slope at 10 pA | 65.2 | 71.8 | 78.3 | mV/decade | CI receptor_loop, schematic |
 | Receptor slope at 10 nA | 66.3 | 72.9 | 83.3 | mV/decade | CI receptor_loop, schematic |
 | Photodiode node dark current | 0.001 | 0.009 | 1.33 | pA | CI receptor_loop, schematic |
-| Read-out gain | 3.85 | 4.24 | 4.46 | | CI readout_dc, schematic |
-| Trim LSB, input-referred | 0.832 | 0.867 | 0.912 | mV | CI readout_dc, schematic |
+| Read-out gain | 3.87 | 4.25 | 4.46 | | CI readout_dc, schematic |
+| Trim LSB, input-referred | 0.830 | 0.863 | 0.906 | mV | CI readout_dc, schematic |
 | Offset before trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -10.0 | | 11.2 | mV | CI cal_offset, schematic |
-| Offset after trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -1.07 | | 0.69 | mV | CI cal_offset, schematic |
-| Threshold at thr = N, input-referred | 0.832 N | 0.867 N | 0.912 N | mV | from the trim LSB |
+| Offset after trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -1.04 | | 0.64 | mV | CI cal_offset, schematic |
+| Threshold at thr = N, input-referred | 0.830 N | 0.863 N | 0.906 N | mV | from the trim LSB |
 | Calibration, reset release to cal_done | 69 | 69 | 69 | cycles | CI channel, extracted |
 | Pair, address change to valid | 10 | 10 | 10 | cycles | logic |
 | Scan of the row | 160 | 160 | 160 | cycles | logic |
-| Row settling after cal_done, 10:1 step on 10 pA | 258 | 258 | 343 | us | CI startup, extracted |
+| Row settling after cal_done, 10:1 step on 10 pA | 252 | 256 | 343 | us | CI startup, extracted |
 | Row settling after cal_done, 10:1 step on 100 pA | 230 | 250 | 270 | us | make power-up, extracted |
 | Supply ramp to first valid | 7094 | 7094 | 7094 | us | make power-up channel, extracted |
 | Early valid pulses after power-up | 0 | 0 | 0 | | CI channel, extracted |
 | Receptor loop phase margin at 10 pA | 100.1 | 101.1 | 102.1 | deg | CI receptor_loop, schematic |
 | Receptor loop phase margin at 10 nA | 52.4 | 55.6 | 55.6 | deg | CI receptor_loop, schematic |
-| Level loop phase margin | 65.8 | 70.5 | 73.1 | deg | CI level_loop, schematic |
+| Level loop phase margin | 65.9 | 70.6 | 73.0 | deg | CI level_loop, schematic |
 | Supply current of the analog channel | 12.10 | 12.30 | 13.08 | uA | CI channel, extracted |
 | Placement, seeds right at slow | | 30 of 30 | | | CI placement, extracted |
 | Least placement margin of 30 samples at slow | | 1.06 | | mV | CI placement, extracted |
 | Logic power, flow default activity | 4.54 (fast) | | 4.85 (slow) | uW | Flow |
 | Logic area, standard cells | | 3184 | | um2 | Flow |
 | Network area, 1219.85 x 61.41 um | | 74917 | | um2 | layout/network.py |
-| Model edge peak error against the transistors, 10:1 on three backgrounds | 3.13 | 3.13 | 4.01 | % | CI model, model and extracted |
-| Element K, fitted | 1.87 | 1.90 | 1.94 | | CI model, extracted |
-| Element Ibias, fitted | 25.7 | 26.3 | 26.8 | nA | CI model, extracted |
+| Model edge peak error against the transistors, 10:1 on three backgrounds | 2.56 | 2.56 | 4.51 | % | CI model, model and extracted |
+| Element K, fitted | 1.88 | 1.91 | 1.95 | | CI model, extracted |
+| Element Ibias, fitted | 25.9 | 26.4 | 26.9 | nA | CI model, extracted |
 | Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | CI model, extracted |
 
 The supply ramp to the first valid is set by the logic: reset is released 15 us into the ramp in
 the channel bench, calibration takes 69 cycles and the power-up hold 7000, so the first valid comes
 7094 us after the ramp starts at every corner and light. The hold was sized from the row's settling
-at 10 pA and slow before the level change, 5254 us after cal_done. The row now settles in 258 to
+at 10 pA and slow before the level change, 5254 us after cal_done. The row now settles in 252 to
 343 us at 10 pA (CI startup), so a shorter hold is within reach.
 
 ## At the crossings of the ranges
@@ -205,5 +205,5 @@ The drawn network (layout/network.py):
 ![network layout](network_layout.png)
 
 The plots are written by `python3 tools/datasheet_plots.py build/signoff/ocore/spec --run NAME`
-from the folders of a `signoff run signoff/ocore.toml`. The edge, offset and loop plots are from the clean-clone CI of 5871acb,
-the same netlist as 9ee1aa6; the contrast plot is from `make model-contrast` on the earlier receptor load.
+from the folders of a `signoff run signoff/ocore.toml`. The edge, offset and loop plots are from the clean-clone CI of a875194;
+the contrast plot is from `make model-contrast` on the earlier receptor load.
