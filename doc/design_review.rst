@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel was read against its specification before design work, a second time
 after that, and once more with the first cuts of the bias, network, read-out and controller in
-hand, a fourth time on the whole channel on schematics (R19 to R25), and a fifth time on the steps beyond the specification (R26 to R32), of which R26, R29, R31 (the receptor's load) and R32 are built and R27, R28 and R30 are not yet. Each finding below is a failing case that was worked through by hand or shown in a short
+hand, a fourth time on the whole channel on schematics (R19 to R25), and a fifth time on the steps beyond the specification (R26 to R32), of which R26, R29, R31 (the receptor's load) and R32 are built and R27, R28 and R30 are not yet. A sixth reading took the power-up sequence and the per-pixel start (R33 to R35), and a seventh the response map and the read-out core's layout (R36 to R39). Of those, only R34 has a change in the product so far, and none has its covering bench yet. Each finding below is a failing case that was worked through by hand or shown in a short
 run, with the fix that the plan now carries and the bench or row that keeps it covered. Rows named
 here are rows of ``signoff/ocore.toml`` and its locked limits. Where the covering bench is not
 built yet, the case stands in ``signoff/pending``. Rows marked P are the project's own findings.
@@ -271,6 +271,52 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
        level_loop) and follows the line driver's weak-inversion saturation over temperature.
      - vsrc_headroom and follower_headroom (edge_light) at every corner, and at slow_rc_low and
        fast_low in make crossings
+   * - R33
+     - A per-pixel search started straight after the specification's search would compare pixels
+       while the follower-load line and the element sink line are still rising, about 300 us
+       after the ramp.
+     - serious
+     - Not built yet: the bias lines brought up early, or the per-pixel search held until they
+       have settled.
+     - nothing yet; the bias-line row and the per-pixel channel run are still to be built
+   * - R34
+     - With reset released at the end of the supply ramp, run rises while vsrc is still far
+       above its target, and on 300 pA the replica was 160 to 185 mV short at the first compare.
+     - serious
+     - The replica is lit by 3 nA, so it recovers about ten times faster after vsrc settles.
+     - a probe only, not kept (doc/attempts/crossing_vref_first_compare_3.md): vref within
+       0.03 mV from 30 us to cal_done at tt, slow and fast; the short reset bench and its row
+       are still to be built, and the datasheet does not state the reset's timing yet
+   * - R35
+     - The receptor loop at 10 nA has 46.45 deg at slow_rc_low, where the MiM capacitor is at
+       its low corner, with 23.6% overshoot.
+     - serious
+     - Not built yet: compensation for the capacitor's low corner with out's real load.
+     - receptor_loop at slow_rc_low in make crossings (46.45 deg, doc/crossing_runs.md); not
+       yet in ``signoff/pending``
+   * - R36
+     - The search reaches codes 0 to 63 only, so in the response-map mode a pixel near a
+       saturated code is never flagged.
+     - serious
+     - Not built yet: the response-map mode.
+     - nothing yet
+   * - R37
+     - With the read-out's trim alone no thr code falls inside the map mode's window on every
+       part.
+     - serious
+     - Not built yet: the map mode only with the per-pixel trim.
+     - nothing yet
+   * - R38
+     - The built search takes two cycles a bit, so a map pixel takes 19 cycles and a frame 304.
+     - moderate
+     - Not built yet: the map mode's timing.
+     - nothing yet
+   * - R39
+     - Leaves drawn alone lose the wire loads between them, and the threshold's ratio starts at
+       the bias block's idac diode.
+     - moderate
+     - Not built yet: the read-out core's layout.
+     - nothing yet
    * - P4
      - At ff, 1.62 V and 70 C, 25 of 30 mismatch samples place the edge right, against the 28
        that the placement row asks at slow, and the least margin is -0.42 mV.
@@ -278,5 +324,5 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - The level now sits at 0.80 V at fast_low, the trim chain is sized for the threshold's
        spread (0.33 mV sigma of the half-width at slow, from 0.67) and the default threshold is
        thr 9. make crossings then placed 30 of 30 right at fast_low and at slow_high.
-     - make crossings (fast_low, slow_high); the margin row is still missed there (0.61 and
-       0.28 mV) and listed in ``signoff/pending`` with doc/attempts/crossing_placement_1 and 2
+     - make crossings (fast_low, slow_high); the margin row is still missed there (0.90 and
+       0.37 mV) and listed in ``signoff/pending`` with doc/attempts/crossing_placement_1 to 4

@@ -151,7 +151,7 @@ the row from them. The `model` bench fits them at each corner to block runs on t
 the largest difference of the edge peaks, 2.56 % at tt, 2.91 % at slow and 4.51 % at fast in the CI
 run above. It takes about 25 s a corner. The element and the read-out are fitted about vref, which
 sits at the replica's 3 nA level, about 66 mV above the 300 pA level of the earlier fits (3.13, 3.51
-and 4.01 %). The model's peak is the same on every background, since a pure log law turns a
+and 4.01 % in the clean-clone CI run of 9ee1aa6). The model's peak is the same on every background, since a pure log law turns a
 10:1 step into the same voltage step everywhere, while the transistors' peak grows by 2 to 8 % from
 10 pA to 1 nA. `make model-contrast` runs both rows on steps of 1.2:1 to 1000:1
 (doc/model_contrast.md).
@@ -174,7 +174,8 @@ on a patched copy, with the receptor's schematic and the network's extraction:
 Each receptor's output is parked on vsrc until cal_done, and the level block's replica receptor
 until run rises at reset release, so the replica and vref are settled before the search and the
 row comes up from below once released. The replica is lit by 3 nA, which brings it within 0.2 mV
-of its level about 10 us after run (doc/attempts/crossing_vref_first_compare_3.md). The controller then holds valid low for 7000 cycles. The
+of its level about 10 us after run (doc/attempts/crossing_vref_first_compare_3.md). The
+controller then holds valid low for 7000 cycles. The
 startup bench releases the row as the logic does, with a 10:1 step on 10 pA, and the row settles
 within 0.5 mV in 256 us at tt, 252 us at slow and 343 us at fast (`make power-up`,
 doc/power_up.md), so the hold now covers the settling many times
@@ -217,8 +218,8 @@ at slow_high, 2.48 mV short while the replica ran on 300 pA, is 0.13 mV with the
 resistors is mended (design review P3, doc/attempts/crossing_level_reference_1.md).
 
 Calibration with reset released at the end of the supply ramp (design review R34) was run only as
-a probe, a copy of the channel bench that is not kept: vref stayed within 0.03 mV from 30 us to
-cal_done at tt, slow and fast. No bench or row of the project holds the reset's timing yet.
+a probe, a copy of the channel bench that is not kept (extracted network, schematic elsewhere):
+vref stayed within 0.03 mV from 30 us to cal_done at tt, slow and fast. No bench or row of the project holds the reset's timing yet.
 
 ## Documents
 

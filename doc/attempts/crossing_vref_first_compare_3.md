@@ -17,17 +17,19 @@ from about 6.6 us to about 0.7 us. vref rises by about one receptor slope, 66 mV
 
 Run: `signoff sim records/crossings.toml channel --corner slow_high -j 1`, extracted network,
 schematic elsewhere (21.5 minutes of one core); the 300 pA figures are from `make crossings`
-before the change. In a copy of the channel bench stopped at 250 us (a probe not kept), vref came
+before the change. In a copy of the channel bench stopped at 250 us (a probe not kept, on the same
+netlists), vref came
 within 0.2 mV of its plateau about 10 us after run on 3 nA, and within 1 mV about 64 us after run
 on 300 pA.
 
 The same change takes the calibration off the reset's timing (design review R34). A copy of the
 channel bench that releases reset at the end of the supply ramp (10 us) and stops at 250 us, a
-probe not kept, had vref flat to within 0.03 mV from 30 us to cal_done at tt, slow and fast, with
+probe not kept (extracted network, schematic elsewhere), had vref flat to within 0.03 mV from 30 us to cal_done at tt, slow and fast, with
 run rising at 13 us while vsrc was still 0.46 V (tt) and 0.53 V (slow). On 300 pA the review's
 probe found vref 185 mV (tt) and 160 mV (slow) short at the first compare. That probe is not a
 bench of the project yet, so the reset's timing is not held by a row.
 
 placement_margin at slow on the new vref is 1.056 mV with 30 of 30 placements right
-(`signoff sim signoff/ocore.toml placement --corner slow --samples 30`), against 1.06 mV on 300
-pA, and readout_gain is 4.25, 4.46 and 3.87 at tt, slow and fast.
+(`signoff sim signoff/ocore.toml placement --corner slow --samples 30`, extracted network), against
+1.06 mV on 300 pA, and readout_gain is 4.25, 4.46 and 3.87 at tt, slow and fast (`signoff sim
+signoff/ocore.toml readout_dc`, schematic).
