@@ -204,8 +204,10 @@ The clean-clone `.ci/run` of commit a875194 took 2753 s (46 minutes) with an emp
 the run folders' file times its deck benches took about 250 core-minutes: cal_offset's 90
 co-simulated transients 143, the three channel runs 73 (about 23 minutes each), placement 30, and
 the rest under 4. The channel runs are the long pole, since they start after cal_offset's samples
-and then run nearly alone. CI misses its 30-minute aim, and on a 2-core machine those 250 core-minutes
-alone would take longer than CI's 120 minutes.
+and then run nearly alone. Timed with bash's `time` on a clone of 1cd0a73 (the same circuits),
+`signoff run signoff/ocore.toml` alone took 31.6 minutes and 194 core-minutes of user time, against
+the 100 core-minutes that a 2-core CI machine allows within its 120 minutes, so CI misses its
+30-minute aim and would not finish on 2 cores. It is listed in `signoff/pending`.
 
 ## Open items
 
@@ -214,8 +216,8 @@ at fast (1.33 pA against an aim of 1 pA, three recorded attempts) and the placem
 supply crossings (30 of 30 right at fast_low and slow_high, least margin 0.90 and 0.37 mV against
 1 mV, four recorded attempts, `make crossings`, doc/crossing_runs.md). vref at the first compare
 at slow_high, 2.48 mV short while the replica ran on 300 pA, is 0.13 mV with the replica on 3 nA
-(doc/attempts/crossing_vref_first_compare_3.md). The level reference case at slow with low
-resistors is mended (design review P3, doc/attempts/crossing_level_reference_1.md).
+(doc/attempts/crossing_vref_first_compare_3.md). The third row is CI's cost: 194 core-minutes
+against 100 (see Run time). The level reference case at slow with low resistors is mended (design review P3, doc/attempts/crossing_level_reference_1.md).
 
 Calibration with reset released at the end of the supply ramp (design review R34) was run only as
 a probe, a copy of the channel bench that is not kept (extracted network, schematic elsewhere):
