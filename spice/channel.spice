@@ -16,6 +16,7 @@ xp2 out mid VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.48
 
 * bias reference
 xbias ipr isf isat ird idac VDD VSS bias
+xboost park ipr isf isat ird VDD VSS bias_boost
 
 * receptors
 xrec0 pd0 out0 vsrc ipr start VDD VSS receptor
@@ -82,8 +83,8 @@ xcmp outp outn clkin q VDD VSS strongarm
 cvsrc vsrc VSS 64f
 cvref vref VSS 64f
 cstart start VSS 64f
-* park runs about 100 um to the level block
-cpark park VSS 10f
+* park runs about 100 um to the level block and 100 um on to the bias block
+cpark park VSS 20f
 crawbus rawbus VSS 10f
 csmbus smbus VSS 10f
 .ends
