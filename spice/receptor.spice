@@ -28,10 +28,16 @@ xfb VDD fbg pd VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=2.9 pd=41
 * vsrc would leave every pd node high again. Long and narrow for little leakage into out.
 xstart out start vsrc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Miller capacitor across the amplifier, about 30 fF of MiM
+* Miller capacitor across the amplifier, about 54 fF of MiM (45 to 63 fF over the cap corners)
 * It makes pd the dominant pole at every light level, so the crossover follows the photocurrent
-* and stays under the output pole up to 10 nA.
-xcm out pd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* and stays under the output pole up to 10 nA. At 4 x 4 um the low cap corner left 45 deg at
+* 10 nA and slow_rc_low; 5 x 5 um keeps 53 deg there and lowers the 10 pA crossover by about 30%.
+xcm out pd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* output wiring to the two follower inputs, at 0.1 fF/um
+* The receptor row is 640 um and the network 1220 um, so an end pixel's out runs about 300 um
+* along the row and 200 um across to the followers. Every pixel gets the end pixel's 50 fF.
+cout out VSS 50f
 .ends
 
 .subckt receptor pd out vsrc vprb start VDD VSS
