@@ -5,7 +5,7 @@ LIGHT ?= tests/cases/light_step_100p.txt
 
 all: rtl model gmid layout
 
-rtl: build/rtl/ocore_ctrl.vvp build/rtl/ocore_ctrl_bench.vvp
+rtl: build/rtl/ocore_ctrl.vvp build/rtl/ocore_ctrl_bench.vvp build/rtl/ocore_ctrl_trim.vvp
 
 build/rtl/ocore_ctrl.vvp: rtl/ocore_ctrl.sv rtl/ocore_cosim.sv
 	mkdir -p build/rtl
@@ -15,6 +15,12 @@ build/rtl/ocore_ctrl.vvp: rtl/ocore_ctrl.sv rtl/ocore_cosim.sv
 build/rtl/ocore_ctrl_bench.vvp: rtl/ocore_ctrl.sv rtl/ocore_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s ocore_cosim -P ocore_cosim.HOLD_CYCLES=4 -o $@ $^
+
+# The trim bench's controller: a 2-cycle wait and no boost, since that bench starts from its
+# operating point
+build/rtl/ocore_ctrl_trim.vvp: rtl/ocore_ctrl.sv rtl/ocore_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s ocore_cosim -P ocore_cosim.RELEASE_CYCLES=1 -P ocore_cosim.WAIT_CYCLES=2 -o $@ $^
 
 MODEL = $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
@@ -85,7 +91,7 @@ process with the high supply and hot. These runs take the supply to the other en
 from the transistors (fast_rc_high: ff, 1.98 V, 70 C, res and cap high; slow_rc_low: ss, 1.62 V, \
 0 C, res and cap low), with the corners of records/crossings.toml. Rows are judged as in CI." \
 		--folder build/records/crossings --jobs 3 \
-		channel:fast_low channel:slow_high \
+		channel:fast_low channel:slow_high reset_release:fast_low reset_release:slow_high \
 		"cal_offset:fast_low:$(SAMPLES)" "cal_offset:slow_high:$(SAMPLES)" \
 		"placement:fast_low:$(SAMPLES)" "placement:slow_high:$(SAMPLES)" \
 		edge_light:fast_rc_high edge_light:slow_rc_low edge_light:fast_low edge_light:slow_high \

@@ -28,10 +28,10 @@ cvref vref 0 64f
 * steps outside. The pixel then sits at +20 mV through calibration to show that the trim ignores
 * it. The fine ramp runs from -7 to +4 mV, in 0.25 mV steps from -2.5 to +1 mV, where the
 * search leaves its residual (within half an LSB of zero).
-vraw rawsrc vref pwl(0 -0.018 2u -0.018 6u -0.006 14u 0.006 18u 0.018 19u 0.018 20u 0.01
-+ 90u 0.01 91u -0.0035 94u -0.00125 108u 0.0005 110u 0.002)
-vsm smsrc vref pwl(0 0.018 2u 0.018 6u 0.006 14u -0.006 18u -0.018 19u -0.018 20u -0.01
-+ 90u -0.01 91u 0.0035 94u 0.00125 108u -0.0005 110u -0.002)
+vraw rawsrc vref pwl(0 -0.018 1u -0.018 5u -0.006 13u 0.006 17u 0.018 18u 0.018 19u 0.01
++ 35u 0.01 36u -0.0035 39u -0.00125 53u 0.0005 55u 0.002)
+vsm smsrc vref pwl(0 0.018 1u 0.018 5u 0.006 13u -0.006 17u -0.018 18u -0.018 19u -0.01
++ 35u -0.01 36u 0.0035 39u 0.00125 53u -0.0005 55u -0.002)
 rraw rawsrc raw8 270k
 rsm smsrc sm8 270k
 rflat vref flat 10k
@@ -63,13 +63,16 @@ rqf qbuf qf 1meg
 cqf qf 0 100f
 
 * clock and reset
-* Reset is released at 19.2 us, off the clock edge, and the controller's synchroniser aligns it.
+* Reset is released at 18.2 us, off the clock edge, and the controller's synchroniser aligns it.
 vclk clk 0 pulse(0 {vdd} 1u 2n 2n 498n 1u)
 xbufclk clk clkin vdd 0 channel_buffer
-vrst rst 0 pwl(0 0 19.2u 0 19.202u {vdd})
+vrst rst 0 pwl(0 0 18.2u 0 18.202u {vdd})
 vthr thr 0 0
 
 * controller
+* The bench runs a controller built with a 2-cycle wait and no boost (build/rtl/ocore_ctrl_trim.vvp)
+* in place of the product's 40, because it starts from its operating point with every bias line and
+* vref settled. The wait itself is shown by the reset_release and channel benches.
 * The adc bridge switches at half the supply with 100 ps delays. The dac bridge gives 1 ns edges
 * into the channel's buffers, which then drive the kit gates.
 aadc [clk rst q thr] [dclk drst dcmp dthr] tologic
@@ -78,7 +81,7 @@ actrl [dthr dthr dthr dthr dcmp drst dclk] [drun dvalid dneg dpos ddone dcal dd5
 adac [dd0 dd1 dd2 dd3 dd4 dd5 dcal ddone] [d0 d1 d2 d3 d4 d5 cal done] toanalog
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ocore_ctrl.vvp"]
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ocore_ctrl_trim.vvp"]
 
 xbufcal cal calin vdd 0 channel_buffer
 xbufd0 d0 din0 vdd 0 channel_buffer
@@ -92,11 +95,12 @@ xbufd5 d5 din5 vdd 0 channel_buffer
 * Trip points and code match a run without it. Do not loosen chgtol instead: at 1e-13 the SR
 * latch flips for a time step at some clock edges.
 .option bypass=1
+.options klu
 
 .control
 set num_threads=1
 save v(q) v(qf) v(vref) v(rawsrc) v(smsrc) v(rst) v(done) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(vdd)
-tran 100n 110u
+tran 100n 55u
 
 let vin = v(rawsrc) - v(smsrc)
 let half = v(vdd)[0] / 2
@@ -104,8 +108,8 @@ let half = v(vdd)[0] / 2
 * trip points
 * The first clock edge above the offset flips q, so each offset is the mean of the input at that
 * edge and at the edge before. Clock edges fall on whole microseconds.
-meas tran trip_before_s when v(qf)=half rise=1 from=2.5u to=18u
-meas tran trip_after_s when v(qf)=half rise=1 from=91.5u to=110u
+meas tran trip_before_s when v(qf)=half rise=1 from=1u to=17u
+meas tran trip_after_s when v(qf)=half rise=1 from=36u to=55u
 let above_before_s = 1u * floor(trip_before_s / 1u)
 let below_before_s = above_before_s - 1u
 let above_after_s = 1u * floor(trip_after_s / 1u)
@@ -121,13 +125,13 @@ let offset_after = 500 * (above_after_v + below_after_v)
 meas tran release_s when v(rst)=half rise=1
 meas tran done_s when v(done)=half rise=1
 let cycles = ceil((done_s - release_s) / 1u)
-meas tran bit0_v find v(din0) at=109u
-meas tran bit1_v find v(din1) at=109u
-meas tran bit2_v find v(din2) at=109u
-meas tran bit3_v find v(din3) at=109u
-meas tran bit4_v find v(din4) at=109u
-meas tran bit5_v find v(din5) at=109u
-meas tran vref_v find v(vref) at=109u
+meas tran bit0_v find v(din0) at=54u
+meas tran bit1_v find v(din1) at=54u
+meas tran bit2_v find v(din2) at=54u
+meas tran bit3_v find v(din3) at=54u
+meas tran bit4_v find v(din4) at=54u
+meas tran bit5_v find v(din5) at=54u
+meas tran vref_v find v(vref) at=54u
 let code = floor(0.5 + (bit0_v + 2 * bit1_v + 4 * bit2_v + 8 * bit3_v + 16 * bit4_v + 32 * bit5_v) / v(vdd)[0])
 
 echo "offset_before_mv = $&offset_before"

@@ -13,18 +13,18 @@ OCORE channel from a supply ramp: calibration, the power-up hold, then one scan 
 * (build/rtl/ocore_ctrl_bench.vvp) and stops the clock for the other hold - 4 periods, so the
 * analog row gets exactly the product's time before the first compare. The row's settling in
 * that time is shown by the startup bench.
-.param hold=7000 benchhold=4 pair=10
+.param hold=1400 benchhold=4 pair=10
 .param gap={(hold-benchhold)*period}
 
 * instants on the 1 us clock grid
-* Reset released at 15 us gives cal_done on the edge at 84 us. The clock stops in its low phase
+* Reset released at 15 us gives cal_done on the edge at 68 us. The clock stops in its low phase
 * after the first hold edge and resumes in the same phase. The second power-up starts once the
 * first scan is over, and its reset is released 26 us later on the same grid.
-.param done1=84u
+.param done1=68u
 .param stop1={done1+1.75u}
 .param down={done1+hold*period+(16*pair+15)*period}
 .param release2={down+26u}
-.param done2={release2+69u}
+.param done2={release2+53u}
 .param stop2={done2+1.75u}
 .param tstop={done2+hold*period+(16*pair+5)*period}
 .csparam hold={hold}
@@ -168,7 +168,7 @@ foreach run 1 2
   end
 
   * vref at the search's first compare, and vref settled at the end of the hold
-  * cal rises in the cycle after run, 56 cycles before the search. The search's first decision moves the code
+  * cal rises two cycles after the release and 40 before the search. The search's first decision moves the code
   * off the mid code and always raises d4, one period after that compare's clock edge.
   meas tran tcal when v(cal)=$&half rise=1 td=$&calfrom
   meas tran tmove when v(d4)=$&half rise=1 td=$&tcal

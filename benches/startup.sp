@@ -1,7 +1,7 @@
 OCORE power-up: the row parked by the start-up, released, and settling on a 10:1 step
 .include spice/channel.spice
 
-.param release=70u window=8m background=10p
+.param release=64u window=2m background=10p
 .csparam release={release}
 .csparam window={window}
 
@@ -32,14 +32,15 @@ ipd13 pd13 0 {10*background}
 ipd14 pd14 0 {10*background}
 ipd15 pd15 0 {10*background}
 
-* start line, released where the logic raises cal_done, 1 kOhm and 20 fF like a logic line
+* start line, released where the logic raises cal_done after a reset release at the end of the
+* supply ramp, the earliest, 1 kOhm and 20 fF like a logic line
 vdone donesrc 0 pwl(0 0 {release} 0 {release+2n} {vdd})
 rdone donesrc caldone 1k
 cdone caldone 0 20f
 
-* run line, raised 2 us after the ramp as the logic does two cycles after a reset release at
-* 15 us, 1 kOhm and 20 fF like a logic line
-vrun runsrc 0 pwl(0 0 17u 0 17.002u {vdd})
+* run line, raised 18 us after the ramp as the logic does after the same reset release, 1 kOhm
+* and 20 fF like a logic line
+vrun runsrc 0 pwl(0 0 28u 0 28.002u {vdd})
 rrun runsrc run 1k
 crun run 0 20f
 
@@ -71,7 +72,8 @@ save v(xch.raw0) v(xch.raw1) v(xch.raw2) v(xch.raw3) v(xch.raw4) v(xch.raw5) v(x
 
 * The run goes on well past the settling, so its last point is a settled reference.
 let tend = release + window
-tran 100n $&tend 0 2u
+let tstop = tend + 2u
+tran 100n $&tstop 0 2u
 let tlate = tend - 200u
 
 * vsrc and the dim photodiode node while parked

@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel was read against its specification before design work, a second time
 after that, and once more with the first cuts of the bias, network, read-out and controller in
-hand, a fourth time on the whole channel on schematics (R19 to R25), and a fifth time on the steps beyond the specification (R26 to R32), of which R26, R29, R31 (the receptor's load) and R32 are built and R27, R28 and R30 are not yet. A sixth reading took the power-up sequence and the per-pixel start (R33 to R35), and a seventh the response map and the read-out core's layout (R36 to R39). Of those, only R34 has a change in the product so far, and none has its covering bench yet. Each finding below is a failing case that was worked through by hand or shown in a short
+hand, a fourth time on the whole channel on schematics (R19 to R25), and a fifth time on the steps beyond the specification (R26 to R32), of which R26, R29, R31 (the receptor's load) and R32 are built and R27, R28 and R30 are not yet. A sixth reading took the power-up sequence and the per-pixel start (R33 to R35), and a seventh the response map and the read-out core's layout (R36 to R39). Of those, R33, R34 and R35 are built with their covering runs, and R36 to R39 are not built yet. Each finding below is a failing case that was worked through by hand or shown in a short
 run, with the fix that the plan now carries and the bench or row that keeps it covered. Rows named
 here are rows of ``signoff/ocore.toml`` and its locked limits. Where the covering bench is not
 built yet, the case stands in ``signoff/pending``. Rows marked P are the project's own findings.
@@ -276,24 +276,27 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
        while the follower-load line and the element sink line are still rising, about 300 us
        after the ramp.
      - serious
-     - Not built yet: the bias lines brought up early, or the per-pixel search held until they
-       have settled.
-     - nothing yet; the bias-line row and the per-pixel channel run are still to be built
+     - A start-up boost (bias_boost) drives extra diode units at the lines' own current density
+       while park is high, and the controller keeps run low for 16 cycles after reset release to
+       give it time. The lines are within 1 mV by 21 to 26 us after the ramp.
+     - bias_settle in reset_release at tt, slow and fast (at most 42 us, the first compare);
+       the per-pixel channel run is still to be built
    * - R34
      - With reset released at the end of the supply ramp, run rises while vsrc is still far
        above its target, and on 300 pA the replica was 160 to 185 mV short at the first compare.
      - serious
-     - The replica is lit by 3 nA, so it recovers about ten times faster after vsrc settles.
-     - a probe only, not kept (doc/attempts/crossing_vref_first_compare_3.md): vref within
-       0.03 mV from 30 us to cal_done at tt, slow and fast; the short reset bench and its row
-       are still to be built, and the datasheet does not state the reset's timing yet
+     - The replica is lit by 3 nA, so it recovers about ten times faster after vsrc settles, and
+       it is released 18 cycles after reset release, once vsrc has settled.
+     - reset_vref_first in reset_release at tt, slow and fast (reset released at the ramp's end,
+       at most 1 mV), and reset_release at fast_low and slow_high in make crossings
    * - R35
      - The receptor loop at 10 nA has 46.45 deg at slow_rc_low, where the MiM capacitor is at
        its low corner, with 23.6% overshoot.
      - serious
-     - Not built yet: compensation for the capacitor's low corner with out's real load.
-     - receptor_loop at slow_rc_low in make crossings (46.45 deg, doc/crossing_runs.md); not
-       yet in ``signoff/pending``
+     - The Miller capacitor is 5 x 5 um, with 50 fF of estimated wiring on out. The dim
+       settling after the release slows to at most 681 us, and the power-up hold is sized from it.
+     - receptor_stability at tt, slow and fast; receptor_loop at slow_rc_low and fast_rc_high in
+       make crossings (53.24 deg at 10 nA at slow_rc_low, doc/attempts/receptor_loop_slow_rc_low_3.md)
    * - R36
      - The search reaches codes 0 to 63 only, so in the response-map mode a pixel near a
        saturated code is never flagged.

@@ -2,14 +2,18 @@
 `timescale 1ns / 1ps
 
 module ocore_cosim #(
+    parameter int RELEASE_CYCLES = 16,
+    parameter int WAIT_CYCLES = 40,
     parameter int SETTLE_CYCLES = 6,
-    parameter int HOLD_CYCLES = 7000
+    parameter int HOLD_CYCLES = 1400
 ) (
     input  wire [6:0]  inputs,
     output wire [11:0] outputs
 );
 
   ocore_ctrl #(
+      .RELEASE_CYCLES(RELEASE_CYCLES),
+      .WAIT_CYCLES(WAIT_CYCLES),
       .SETTLE_CYCLES(SETTLE_CYCLES),
       .HOLD_CYCLES(HOLD_CYCLES)
   ) control (

@@ -1,17 +1,21 @@
 // Trim search and edge decisions of the OCORE read-out.
-// After reset release the controller raises run, then cal, which ties the read-out inputs to vref.
-// It waits for the bias lines and the level replica to settle, then finds the 6-bit trim code MSB
-// first. After cal_done it holds valid low while the row settles from power-up, then compares the
+// After reset release the controller raises cal, which ties the read-out inputs to vref, and keeps
+// run low for RELEASE_CYCLES while the channel boosts its bias lines with the level replica parked.
+// It then raises run, waits for the lines and the replica to settle, and finds the 6-bit trim code
+// MSB first. After cal_done it holds valid low while the row settles from power-up, then compares the
 // addressed pixel at code + thr and at code - thr, pair after pair, with a valid pulse once both
 // flags of a pair are fresh.
 `timescale 1ns / 1ps
 
 module ocore_ctrl #(
-    // The level replica, released at run, settles within about 10 cycles on its 3 nA. The 56
-    // cycles were sized on 300 pA, where ss, 1.98 V, 0 C was still 2.6 mV short after 40.
-    parameter int WAIT_CYCLES = 56,
+    // Reset may be released as the supply arrives, so the bias boost gets its own 16 cycles
+    // after the release. The replica, released at run, settles within about 10 cycles on its 3 nA,
+    // and the boosted lines come back to their own diodes within about 20, so the search starts
+    // 24 cycles after run.
+    parameter int RELEASE_CYCLES = 16,
+    parameter int WAIT_CYCLES = 40,
     parameter int SETTLE_CYCLES = 6,
-    parameter int HOLD_CYCLES = 7000
+    parameter int HOLD_CYCLES = 1400
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -54,9 +58,6 @@ module ocore_ctrl #(
   end
   assign reset_n = reset_sync[1];
 
-  // run is high from reset release until the next reset. The channel keeps its level replica
-  // parked on vsrc while run is low, so the replica settles in the wait before the search.
-  assign run = reset_n;
 
   // The StrongARM fires on the rising edge and its SR latch holds through the low phase,
   // so the decision is taken on the falling edge, well clear of the latch delay.
@@ -82,6 +83,7 @@ module ocore_ctrl #(
       bit_index <= 3'd5;
       phase     <= '0;
       dac       <= MID_CODE;
+      run       <= 1'b0;
       cal       <= 1'b0;
       cal_done  <= 1'b0;
       edge_pos  <= 1'b0;
@@ -91,13 +93,14 @@ module ocore_ctrl #(
       valid <= 1'b0;
       case (state)
 
-        // bias settling, with the read-out inputs already on vref
+        // bias boost, then settling, with the read-out inputs already on vref
         // The pair's gates come from the parked row's level, about 0.9 V below vref, and the
         // charge that they take from vref upsets the replica for about 10 us. cal rises at the
         // start of the wait, so the replica has made it up by the first compare.
         WAIT: begin
           count <= count + 1'b1;
           cal   <= 1'b1;
+          if (count == COUNT_BITS'(RELEASE_CYCLES - 1)) run <= 1'b1;
           if (count == COUNT_BITS'(WAIT_CYCLES - 1)) begin
             state     <= SEARCH;
             code      <= '0;

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module channel_model #(
-    parameter int HOLD_CYCLES = 7000,
+    parameter int HOLD_CYCLES = 1400,
     parameter NAME = "channel",
     parameter int SEED = 1
 ) (
@@ -23,7 +23,8 @@ module channel_model #(
   localparam int SETTLE_CYCLES = 6;
   localparam int PAIR_CYCLES = 4 + SETTLE_CYCLES;
   localparam int CAL_LIMIT = 100;
-  localparam int WAIT_CYCLES = 56;
+  localparam int RELEASE_CYCLES = 16;
+  localparam int WAIT_CYCLES = 40;
   localparam logic [5:0] MID_CODE = 6'b100000;
   localparam real LSB_MV = 0.8;
   localparam real LATCH_DELAY_NS = 20.0;
@@ -237,22 +238,28 @@ module channel_model #(
     end
   end
 
-  // run rises within two cycles of the release and stays high. cal follows run within a cycle,
-  // so the read-out's gates are on vref through the wait, and the search's first compare (the
-  // cycle before the code first moves) comes at least the wait after run.
+  // cal rises within three cycles of the release, the synchroniser's two and one more, and stays
+  // high until cal_done. run stays low for the bias boost's RELEASE_CYCLES, rises within three
+  // more and stays high, and the search's first compare (the cycle before the code first moves)
+  // comes at least the rest of the wait after run.
   function automatic void check_run();
     if (run === 1'b1 && run_cycle < 0) run_cycle = cycle;
     if (reported_run) return;
-    if (run !== 1'b1 && (run_cycle >= 0 || cycle - release_cycle > 2)) begin
+    if (run_cycle >= 0 && run_cycle - release_cycle < RELEASE_CYCLES) begin
+      fail("run_early", $sformatf("run high %0d cycles after the release, boost of %0d", run_cycle - release_cycle,
+                                  RELEASE_CYCLES));
+      reported_run = 1;
+    end
+    if (run !== 1'b1 && (run_cycle >= 0 || cycle - release_cycle > RELEASE_CYCLES + 3)) begin
       fail("run_release", $sformatf("run %b %0d cycles after the release", run, cycle - release_cycle));
       reported_run = 1;
     end
-    if (run_cycle >= 0 && cal_done !== 1'b1 && cal !== 1'b1 && cycle - run_cycle > 1) begin
-      fail("cal_lead", $sformatf("cal %b in cycle %0d, run high since cycle %0d", cal, cycle, run_cycle));
+    if (cal_done !== 1'b1 && cal !== 1'b1 && cycle - release_cycle > 3) begin
+      fail("cal_lead", $sformatf("cal %b in cycle %0d, released in cycle %0d", cal, cycle, release_cycle));
       reported_run = 1;
     end
     if (cal === 1'b1 && !search_moved && dac !== MID_CODE &&
-        (run_cycle < 0 || cycle - 1 - run_cycle < WAIT_CYCLES)) begin
+        (run_cycle < 0 || cycle - 1 - run_cycle < WAIT_CYCLES - RELEASE_CYCLES)) begin
       fail("run_wait", $sformatf("first compare in cycle %0d, run high since cycle %0d", cycle - 1, run_cycle));
       reported_run = 1;
     end

@@ -2,10 +2,10 @@
 `timescale 1ns / 1ps
 
 module ocore_ctrl_tb;
-  // Most power-ups use a hold of 20 cycles instead of 7000 to keep the run short. The product
-  // controller below keeps the RTL's own hold and is checked against 7000.
+  // Most power-ups use a hold of 20 cycles instead of 1400 to keep the run short. The product
+  // controller below keeps the RTL's own hold and is checked against 1400.
   localparam int SHORT_HOLD = 20;
-  localparam int PRODUCT_HOLD = 7000;
+  localparam int PRODUCT_HOLD = 1400;
 
   logic clk = 1'b0;
   always #500 clk = ~clk;
@@ -91,6 +91,12 @@ module ocore_ctrl_tb;
     short_hold.start(-12.3, 4'd5, 250.0);
     repeat (48) @(posedge clk);
     short_hold.calibrate(17.6, 4'd5);
+    short_hold.run_pairs(16);
+
+    // in the bias boost, with run still low
+    short_hold.start(21.7, 4'd3, 250.0);
+    repeat (9) @(posedge clk);
+    short_hold.calibrate(-14.2, 4'd3);
     short_hold.run_pairs(16);
   endtask
 

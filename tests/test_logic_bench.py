@@ -71,7 +71,7 @@ def test_controller_passes(tmp_path):
     assert done.returncode == 0, done.stderr
     assert done.stdout.strip() == "failures = 0"
     log = (tmp_path / "run/ocore_ctrl_tb.log").read_text()
-    assert re.search(r"(?m)^cal_cycles = 70$", log)
+    assert re.search(r"(?m)^cal_cycles = 54$", log)
 
 
 def test_search_on_the_wrong_comparator_sense_fails(tmp_path):

@@ -48,7 +48,7 @@ drives the logic's cmp.
 | isf | channel | bias | 125 nA out of the pin | follower load reference |
 | isat | channel | bias | 25 nA into the pin | element saturation current |
 | ird | channel | bias | 1 uA into the pin | read-out tail reference |
-| idac | channel | bias | 60 nA into the pin | trim DAC unit reference (6 nA a unit) |
+| idac | channel | bias | 60 nA into the pin | trim DAC reference; the DAC's chain scales it to 384 nA over 96 units, 4 nA a unit by design |
 | ilvl | channel | bias | 3 nA out of the pin | level block's replica photocurrent; vref is the replica pixel's level at this light |
 | VDD, VSS | channel | supply | 1.62 to 1.98 V | analog supply and ground |
 | rst_n | logic | in | logic | power-up reset, active low |

@@ -3,7 +3,9 @@
 `ocore_ctrl.sv` holds the trim search and the edge decisions. `ocore_cosim.sv` wraps it in one input
 and one output vector for ngspice's d_cosim, and `make rtl` compiles both with Icarus into
 `build/rtl/ocore_ctrl.vvp`. It also builds `build/rtl/ocore_ctrl_bench.vvp` with a 4-cycle
-power-up hold for the channel bench, which stops its clock for the rest of the hold.
+power-up hold for the channel bench, which stops its clock for the rest of the hold, and
+`build/rtl/ocore_ctrl_trim.vvp` with no boost and a 2-cycle wait for the trim bench, which starts
+from its operating point.
 
 ## Ports
 
@@ -18,6 +20,7 @@ power-up hold for the channel bench, which stops its clock for the rest of the h
 | cal_done | out | 1 | trim code settled, also the receptors' start-up release |
 | edge_pos, edge_neg | out | 1 each | decisions for the addressed pixel |
 | valid | out | 1 | one-cycle pulse once both decisions of a pair are fresh |
+| run | out | 1 | low in reset and for RELEASE_CYCLES after it, while the channel boosts its bias lines and parks its level replica |
 
 ## Sequence
 
@@ -33,9 +36,10 @@ then starts the first pair.
 
 | Parameter | Value | Set by |
 |---|---|---|
-| WAIT_CYCLES | 40 | bias and DAC line settling after power-up |
+| RELEASE_CYCLES | 16 | bias boost after reset release, run low and the level replica parked |
+| WAIT_CYCLES | 40 | release plus the 24 cycles in which the boosted lines and the replica settle, 20.7 / 20.7 / 25.6 us after the ramp at tt / slow / fast (schematic, `signoff sim signoff/ocore.toml reset_release --corner C`) |
 | SETTLE_CYCLES | 6 | bus settling after an address change, 5.2 us at fast (schematic probe, in the failure note "Edge compare taken before the buses settle") |
-| HOLD_CYCLES | 7000 | row settling after cal_done, 5254 us at slow (extracted network, `signoff sim signoff/ocore.toml startup --corner slow`) |
+| HOLD_CYCLES | 1400 | row settling after cal_done at 10 pA, at most 681 us over the corners and crossings (fast_rc_high, schematic with the extracted network, `signoff sim records/crossings.toml startup --corner fast_rc_high --at background=1e-11,1e-10`), with twice that margin |
 
 A pair takes 4 + SETTLE_CYCLES = 10 cycles. Counting from the rising edge E0 that raises valid:
 

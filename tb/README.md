@@ -39,10 +39,11 @@ of code - thr, each 0.05 to 0.95 LSB from its level.
 | threshold sweep | 20 | thr 0 to 15, each at a drawn offset, one near code 0 and one near code 63, 16 pairs each |
 | resets in a scan | 20 | 8 resets after 1 to 15 pairs, asserted between clock edges, new offset at least 20 LSB away |
 | reset in the search | 20 | one reset 48 cycles into a power-up |
-| product | 7000 | the RTL's own hold, offset 4.3 LSB, thr 7, judged for the whole run |
+| reset in the boost | 20 | one reset 9 cycles into a power-up, run still low |
+| product | 1400 | the RTL's own hold, offset 4.3 LSB, thr 7, judged for the whole run |
 
 The 20-cycle hold is a parameter override that keeps the many power-ups short. The product
-instance is built without an override and is checked against 7000 cycles.
+instance is built without an override and is checked against 1400 cycles.
 
 ## Checks
 
