@@ -91,7 +91,7 @@ xbufd3 d3 din3 vdd 0 channel_buffer
 xbufd4 d4 din4 vdd 0 channel_buffer
 xbufd5 d5 din5 vdd 0 channel_buffer
 
-* Device bypass saves about a third of the run, which d_cosim lengthens by forcing trtol to 1.
+* Device bypass saves about a third of the run.
 * Trip points and code match a run without it. Do not loosen chgtol instead: at 1e-13 the SR
 * latch flips for a time step at some clock edges.
 .option bypass=1
@@ -100,6 +100,10 @@ xbufd5 d5 din5 vdd 0 channel_buffer
 .control
 set num_threads=1
 save v(q) v(qf) v(vref) v(rawsrc) v(smsrc) v(rst) v(done) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(vdd)
+* ngspice cuts trtol to 1 in any deck with XSPICE 'A' devices. xtrtol gives back the default 7
+* that every analog bench runs at: two samples at tt gave the same codes and offsets as at 1, in
+* 26% less time.
+set xtrtol=7
 tran 100n 55u
 
 let vin = v(rawsrc) - v(smsrc)

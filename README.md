@@ -60,12 +60,15 @@ flat-field offset), and `make test` runs both.
 
 ## Operation
 
-After reset release the controller raises run, which releases the level block's replica receptor
-from its park on vsrc, and in the next cycle cal, which ties the read-out inputs to vref. It waits
-56 cycles, so that the replica settles and makes up the charge that the read-out's gates take from
-vref, then searches the trim code (calibration ends 69 cycles after release) and raises cal_done. cal_done releases
-the receptors, whose outputs are parked on vsrc through the supply ramp, and the controller then
-holds valid and both edge flags low for 7000 cycles (7 ms at 1 MHz) while the row settles. From
+Reset may be released at any time once the supply is up, at the end of its ramp included. The
+controller synchronises it over two cycles, then raises cal, which ties the read-out inputs to
+vref, and holds run low for 16 cycles: the level block's replica receptor stays parked on vsrc and
+the bias boost brings the follower-load and element-sink lines down to their levels. run then
+releases the replica and turns the boost off. 40 cycles after the release the controller searches
+the trim code MSB first (calibration ends 53 to 55 cycles after release) and raises cal_done.
+cal_done releases the receptors, whose outputs are parked on vsrc through the supply ramp, and the
+controller then holds valid and both edge flags low for 1400 cycles (1.4 ms at 1 MHz) while the
+row settles. From
 then on each pixel takes a pair of 10 cycles: six settling cycles after the address change, the
 compare at code + thr and the compare at code - thr, and a valid pulse. A scan of the row takes
 160 cycles. The address may change only in the cycle after valid. The default threshold is
@@ -236,8 +239,8 @@ vref stayed within 0.03 mV from 30 us to cal_done at tt, slow and fast. No bench
 - `doc/datasheet.md`: the channel's datasheet.
 - `doc/receptor_light_sweep.md`, `doc/crossing_runs.md`, `doc/power_up.md`, `doc/model_contrast.md`:
   records outside CI, written by `make receptor-sweep`, `make crossings`, `make power-up` and
-  `make model-contrast` (`make records` runs all four). The crossing and power-up records are of
-  the receptor load in strong inversion with the replica on 3 nA; the light sweep and the contrast
-  record are from the earlier load and are to be rerun.
+  `make model-contrast` (`make records` runs all four). The light sweep and the contrast record
+  were rerun on the circuit of this README (the receptor's Miller capacitor at 5 x 5 um and the
+  bias boost).
 - `doc/logic_flow.md`: the logic on the stock OpenROAD flow.
 - `tb/README.md`: the logic's self-checking bench and reset test.

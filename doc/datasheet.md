@@ -55,7 +55,7 @@ drives the logic's cmp.
 | cmp | logic | in | logic | the channel's q |
 | thr[3:0] | logic | in | 0 to 15 | edge threshold in trim LSBs (default 9) |
 | dac[5:0] | logic | out | 0 to 63 | trim code |
-| run | logic | out | logic | high from reset release until the next reset |
+| run | logic | out | logic | low for 16 cycles after reset release, then high until the next reset |
 | cal, cal_done | logic | out | logic | calibration in progress, trim code settled |
 | edge_pos, edge_neg | logic | out | logic | decision for the addressed pixel, read on valid |
 | valid | logic | out | logic | one-cycle pulse once both flags of a pair are fresh |
@@ -75,14 +75,19 @@ the threshold scales with idac, since idac sets the trim LSB.
 
 ## Operation
 
-After rst_n is released the logic raises run, which releases the level block's replica receptor
-from its park on vsrc, waits 56 cycles for the bias lines and the replica, then shorts the read-out
-inputs to vref and searches the trim code MSB first. cal_done rises 69 cycles after reset release.
-It releases the receptors, whose outputs were parked on vsrc through the supply ramp, and the logic
-then holds valid and both edge flags low for 7000 cycles (7 ms at 1 MHz) while the row settles.
-From then on each pixel takes a pair of 10 cycles (six settling cycles after the address change,
-one compare at code + thr and one at code - thr, and valid), so a scan of the row takes 160 cycles.
-edge_pos is set when the pixel lies above code + thr and edge_neg when it lies below code - thr.
+rst_n may be released at any time once the supply has reached its level, at the end of the ramp
+included; the logic synchronises it over two clock cycles. From the first cycle after that the
+logic raises cal, which ties the read-out inputs to vref, and holds run low for 16 cycles: the
+level block's replica receptor stays parked on vsrc and the bias boost brings the follower-load and
+element-sink lines down with extra diode units at many times their own current. run then rises, which releases the replica
+and turns the boost off, and the logic waits until 40 cycles after the release for the replica
+and the lines to settle before it searches the trim code MSB first, two cycles a bit. cal_done
+rises 53 to 55 cycles after reset release. It releases the receptors, whose outputs were parked
+on vsrc through the supply ramp, and the logic then holds valid and both edge flags low for 1400
+cycles (1.4 ms at 1 MHz) while the row settles. From then on each pixel takes a pair of 10 cycles
+(six settling cycles after the address change, one compare at code + thr and one at code - thr,
+and valid), so a scan of the row takes 160 cycles. edge_pos is set when the pixel lies above
+code + thr and edge_neg when it lies below code - thr.
 
 ## Characteristics
 

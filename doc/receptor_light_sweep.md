@@ -10,14 +10,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | out_v | pd_v | pd_dark_pa | phase_margin_deg | crossover_hz | step_overshoot_pct |
 |---|---|---|---|---|---|---|
-| tt iph=1e-11 | 0.7513 | 0.6285 | 0.009132 | 101.2 | 1064 | 0.0001012 |
-| tt iph=1e-10 | 0.8226 | 0.6277 | 0.009132 | 103.8 | 1.077e+04 | 2.459e-05 |
-| tt iph=1e-09 | 0.8942 | 0.627 | 0.009104 | 103 | 1.101e+05 | 1.137e-06 |
-| tt iph=1e-08 | 0.9667 | 0.6262 | 0.009132 | 55.9 | 7.275e+05 | 15.43 |
+| tt iph=1e-11 | 0.6276 | 0.5233 | 0.008937 | 98.2 | 754.6 | 1.798e-05 |
+| tt iph=1e-10 | 0.6994 | 0.5225 | 0.00891 | 100 | 7585 | 2.886e-05 |
+| tt iph=1e-09 | 0.7715 | 0.5218 | 0.00891 | 98.79 | 7.556e+04 | 4.073e-06 |
+| tt iph=1e-08 | 0.8443 | 0.521 | 0.00891 | 62.36 | 5.557e+05 | 10.44 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 55.9 deg (at least 45) at tt iph=1e-08; 4 values from 55.9 to 103.84 |
+| receptor_stability | met on the schematic: 62.36 deg (at least 45) at tt iph=1e-08; 4 values from 62.36 to 100.01 |
 
 ## receptor_loop at slow
 
@@ -25,14 +25,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | out_v | pd_v | pd_dark_pa | phase_margin_deg | crossover_hz | step_overshoot_pct |
 |---|---|---|---|---|---|---|
-| slow iph=1e-11 | 0.6209 | 0.4522 | 0.001082 | 100.1 | 1036 | 1.105e-05 |
-| slow iph=1e-10 | 0.6865 | 0.4515 | 0.001055 | 102.6 | 1.046e+04 | 1.587e-05 |
-| slow iph=1e-09 | 0.7524 | 0.4508 | 0.001082 | 101.7 | 1.061e+05 | 9.651e-07 |
-| slow iph=1e-08 | 0.8191 | 0.4502 | 0.001055 | 56.09 | 7.088e+05 | 15.35 |
+| slow iph=1e-11 | 0.7381 | 0.5515 | 0.001277 | 97.42 | 744.5 | 0 |
+| slow iph=1e-10 | 0.8033 | 0.5509 | 0.001277 | 99.13 | 7468 | 2.179e-05 |
+| slow iph=1e-09 | 0.8688 | 0.5503 | 0.001277 | 97.91 | 7.436e+04 | 6.918e-06 |
+| slow iph=1e-08 | 0.9352 | 0.5496 | 0.001277 | 59.82 | 5.095e+05 | 12.49 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 56.09 deg (at least 45) at slow iph=1e-08; 4 values from 56.09 to 102.59 |
+| receptor_stability | met on the schematic: 59.82 deg (at least 45) at slow iph=1e-08; 4 values from 59.82 to 99.13 |
 
 ## receptor_loop at fast
 
@@ -40,11 +40,11 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | out_v | pd_v | pd_dark_pa | phase_margin_deg | crossover_hz | step_overshoot_pct |
 |---|---|---|---|---|---|---|
-| fast iph=1e-11 | 0.9097 | 0.8539 | 1.328 | 102.4 | 1183 | 5.539e-05 |
-| fast iph=1e-10 | 0.9865 | 0.8531 | 1.328 | 105.2 | 1.078e+04 | 1.484e-05 |
-| fast iph=1e-09 | 1.067 | 0.8522 | 1.328 | 104.4 | 1.101e+05 | 3.14e-06 |
-| fast iph=1e-08 | 1.149 | 0.8514 | 1.328 | 55.12 | 7.066e+05 | 15.97 |
+| fast iph=1e-11 | 0.4842 | 0.491 | 1.327 | 99.04 | 818.6 | 2.464e-05 |
+| fast iph=1e-10 | 0.5624 | 0.4901 | 1.327 | 100.9 | 7452 | 1.237e-06 |
+| fast iph=1e-09 | 0.6445 | 0.4892 | 1.327 | 99.37 | 7.392e+04 | 5.145e-06 |
+| fast iph=1e-08 | 0.7278 | 0.4884 | 1.327 | 60.16 | 5.262e+05 | 12.16 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 55.12 deg (at least 45) at fast iph=1e-08; 4 values from 55.12 to 105.15 |
+| receptor_stability | met on the schematic: 60.16 deg (at least 45) at fast iph=1e-08; 4 values from 60.16 to 100.91 |
