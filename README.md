@@ -139,11 +139,12 @@ max over the corners, and the main curves, each figure with the run that made it
 `logic_bench` (`python3 tools/logic_bench.py`, about 1 s) runs the self-checking bench in `tb/`
 around a behavioural read-out, over 419 calibrations and 4465 pairs, and the Icarus reset test
 that drives X on every input. Both report no failure. The controller is routed on sky130hd by the
-stock OpenROAD flow (`make flow`, about 2 minutes on 2 cores, doc/logic_flow.md). It has 3184 um2 of
-standard cells in 383 cells on a 93 x 93 um die, and draws 4.85 uW at slow and 4.54 uW at fast with
-the flow's default activity. The worst slack over slow and fast with a 5% derate is 199.79 ns for
-setup and 0.156 ns for hold, with no detailed-route violation (`signoff sim signoff/ocore.toml
-logic_flow` on the logic with the 56-cycle wait).
+stock OpenROAD flow (`make flow`, about 2 minutes on 2 cores, doc/logic_flow.md). It has 3119 um2 of
+standard cells in 381 cells on a 92.1 x 92.1 um die, and draws 4.63 uW at slow and 4.22 uW at fast
+with the flow's default activity. The worst slack over slow and fast with a 5% derate is 199.81 ns
+for setup and 0.209 ns for hold, with no detailed-route violation (`signoff sim signoff/ocore.toml
+logic_flow` at commit 0795127, on the logic with the 16-cycle release, the 40-cycle wait and the
+1400-cycle hold).
 
 ### Model
 

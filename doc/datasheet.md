@@ -101,7 +101,8 @@ corners unless a row says otherwise. Runs:
 - Records: `make receptor-sweep` (doc/receptor_light_sweep.md), `make crossings`
   (doc/crossing_runs.md), `make power-up` (doc/power_up.md) and `make model-contrast`
   (doc/model_contrast.md), schematic and extracted network as in CI.
-- Flow: `make flow`, the logic routed by the stock OpenROAD flow (doc/logic_flow.md).
+- Flow: the logic routed by the stock OpenROAD flow, `signoff sim signoff/ocore.toml logic_flow`
+  (the `make flow` target in its own run folder) at commit 0795127 (doc/logic_flow.md).
 - Model: the `model` bench in CI fits the Verilog-A blocks (model/) at each corner and compares
   the model's edge peak with the extracted transistors; `make model-contrast` extends it to contrasts
   from 1.2:1 to 1000:1.
@@ -136,8 +137,8 @@ corners unless a row says otherwise. Runs:
 | Supply current of the analog channel | 12.10 | 12.30 | 13.08 | uA | CI channel, extracted |
 | Placement, seeds right at slow | | 30 of 30 | | | CI placement, extracted |
 | Least placement margin of 30 samples at slow | | 1.06 | | mV | CI placement, extracted |
-| Logic power, flow default activity | 4.54 (fast) | | 4.85 (slow) | uW | Flow |
-| Logic area, standard cells | | 3184 | | um2 | Flow |
+| Logic power, flow default activity | 4.22 (fast) | | 4.63 (slow) | uW | Flow |
+| Logic area, standard cells | | 3119 | | um2 | Flow |
 | Network area, 1219.85 x 61.41 um | | 74917 | | um2 | layout/network.py |
 | Model edge peak error against the transistors, 10:1 on three backgrounds | 2.56 | 2.56 | 4.51 | % | CI model, model and extracted |
 | Element K, fitted | 1.88 | 1.91 | 1.95 | | CI model, extracted |

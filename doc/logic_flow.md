@@ -45,22 +45,23 @@ recovery and removal checks are part of the slack.
 ## Results
 
 From `signoff sim signoff/ocore.toml logic_flow --corner tt --out build/sim-flow`, on the logic that
-waits 56 cycles before the search and raises cal at the start of the wait, beside the crossing
-and power-up records on the same machine:
+holds run low for 16 cycles after reset release, waits 40 cycles before the search and holds valid
+low for 1400 cycles after cal_done (commit 0795127), beside the crossing, power-up and
+placement-yield records on the same machine:
 
 | Figure | Value | Limit |
 |---|---|---|
-| Worst setup slack, both corners | 199.79 ns | at least 0 |
-| Worst hold slack, both corners | 0.156 ns | at least 0 |
+| Worst setup slack, both corners | 199.81 ns | at least 0 |
+| Worst hold slack, both corners | 0.209 ns | at least 0 |
 | Detailed-route violations | 0 | at most 0 |
-| Standard-cell area | 3184 um2 | |
-| Standard cells (80 of them tap cells) | 383 | |
-| Die | 93.0 um x 93.0 um, 47% of the core used | |
-| Power at slow | 4.85 uW | |
-| Power at fast | 4.54 uW | |
+| Standard-cell area | 3119 um2 | |
+| Standard cells (80 of them tap cells) | 381 | |
+| Die | 92.1 um x 92.1 um, 47% of the core used | |
+| Power at slow | 4.63 uW | |
+| Power at fast | 4.22 uW | |
 
 The setup figure is the `cmp` budget: 300 ns before the falling edge leaves 200 ns, of which the
-path uses under 0.4 ns. In the run before run was added (0.138 ns) the worst hold was the removal check of the synchronised reset on `phase[0]` at the fast corner; the worst hold path of this run was not read. Power is the flow's own estimate with OpenSTA's default switching
+path uses under 0.4 ns. In an earlier run, before run was added (0.138 ns), the worst hold was the removal check of the synchronised reset on `phase[0]` at the fast corner; the worst hold path of this run was not read. Power is the flow's own estimate with OpenSTA's default switching
 activity, since no activity file is given. The core sits 5 um inside the die, because with the
 flow's default margin of 1 um detailed routing kept four met3 spacing violations between VDD and
 two edge pins.
