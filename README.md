@@ -176,19 +176,22 @@ on a patched copy, with the receptor's schematic and the network's extraction:
 ### Power-up and scan timing
 
 Each receptor's output is parked on vsrc until cal_done, and the level block's replica receptor
-until run rises at reset release, so the replica and vref are settled before the search and the
-row comes up from below once released. The replica is lit by 3 nA, which brings it within 0.2 mV
-of its level about 10 us after run (doc/attempts/crossing_vref_first_compare_3.md). The
-controller then holds valid low for 7000 cycles. The
-startup bench releases the row as the logic does, with a 10:1 step on 10 pA, and the row settles
-within 0.5 mV in 256 us at tt, 252 us at slow and 343 us at fast (`make power-up`,
-doc/power_up.md), so the hold now covers the settling many times
-over (doc/failures/power_up_replica.md). doc/power_up.md records the settling at 10 pA and 100 pA
-and the first valid flag at each corner (7094 us after the start of the supply ramp on both
-power-ups, `make power-up` on the logic with the 56-cycle wait). The channel bench runs a
-controller built with a 4-cycle hold and stops its clock for the other 6996 cycles, so the row
-sees the product's timing while the co-simulation skips the idle cycles. The startup bench shows
-the settling that this skips.
+until run rises 16 cycles after reset release, so the replica is released once vsrc has settled
+and the row comes up from below once released. The replica is lit by 3 nA, which brings it within
+0.2 mV of its level about 10 us after run (doc/attempts/crossing_vref_first_compare_3.md). While run
+is low, the bias boost drives the follower-load and element-sink lines from extra diode units, and
+the reset_release bench, which releases reset at the end of a 10 us supply ramp, has every bias
+line within 1 mV of its settled value 20.7 to 25.6 us after the ramp and vref at the first compare
+within 0.1 mV (see the results table). The controller then holds valid low for 1400 cycles after
+cal_done. The startup bench releases the row as the logic does, with a 10:1 step on 10 pA, and the
+row settles within 0.5 mV in 360 us at tt, 409 us at slow and 455 us at fast, and on 100 pA in 95
+to 102 us (`make power-up` at commit 0795127, doc/power_up.md). The slowest settling over the
+corners and the crossings, 681 us at fast_rc_high (`make crossings`, doc/crossing_runs.md), sets
+the hold at twice that, and startup_settle's project limit is the hold, so a slower row fails at
+once. The first valid flag comes 1478 us after the start of the supply ramp on both power-ups at
+every corner (`make power-up`). The channel bench runs a controller built with a 4-cycle hold and
+stops its clock for the other 1396 cycles, so the row sees the product's timing while the
+co-simulation skips the idle cycles. The startup bench shows the settling that this skips.
 
 After an address change the charge left on the buses and read-out gates pulls the new pixel's
 followers, and through their gate capacitance its receptor output, for up to 5.2 us at fast
@@ -223,9 +226,9 @@ at slow_high, 2.48 mV short while the replica ran on 300 pA, is 0.13 mV with the
 (doc/attempts/crossing_vref_first_compare_3.md). The third row is CI's cost: 194 core-minutes
 against 100 (see Run time). The level reference case at slow with low resistors is mended (design review P3, doc/attempts/crossing_level_reference_1.md).
 
-Calibration with reset released at the end of the supply ramp (design review R34) was run only as
-a probe, a copy of the channel bench that is not kept (extracted network, schematic elsewhere):
-vref stayed within 0.03 mV from 30 us to cal_done at tt, slow and fast. No bench or row of the project holds the reset's timing yet.
+Calibration with reset released at the end of the supply ramp (design review R34) is held by the
+reset_release bench and its rows reset_vref_first and bias_settle at tt, slow and fast, and run at
+fast_low and slow_high by `make crossings`.
 
 ## Documents
 

@@ -10,31 +10,31 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low |
 |---|---|
-| cal_cycles | 69 |
+| cal_cycles | 53 |
 | code_shift | 0 |
 | early_valids | 0 |
 | idd_ua | 12.59 |
 | lobe_min_mv | 13.46 |
-| nonedge_max_mv | 4.024 |
+| nonedge_max_mv | 4.021 |
 | right | 1 |
-| scan_start_dim_us | 7094 |
-| scan_start_us | 7094 |
+| scan_start_dim_us | 1478 |
+| scan_start_us | 1478 |
 | trim_code | 31 |
 | trim_code_dim | 31 |
-| vref_first_mv | 0.13 |
+| vref_first_mv | 0.092 |
 | vref_v | 0.8849 |
 | vsrc_v | 0.1791 |
-| window_mv | 9.438 |
+| window_mv | 9.441 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
 
 | Row | Verdict |
 |---|---|
-| cal_settle | met on the schematic: 69.004 cycles (at most 100) at fast_low |
+| cal_settle | met on the schematic: 53.0041 cycles (at most 100) at fast_low |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast_low |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at fast_low |
-| supply_current | met on the schematic: 12.5869 uA (at most 18) at fast_low |
-| vref_first_compare | met on the schematic: 0.13 mV (at most 1) at fast_low |
+| supply_current | met on the schematic: 12.5923 uA (at most 18) at fast_low |
+| vref_first_compare | met on the schematic: 0.092 mV (at most 1) at fast_low |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at fast_low |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast_low |
 | early_valids | met on the schematic: 0 pulses (at most 0) at fast_low |
@@ -45,34 +45,90 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high |
 |---|---|
-| cal_cycles | 69 |
+| cal_cycles | 53 |
 | code_shift | 0 |
 | early_valids | 0 |
-| idd_ua | 12.3 |
-| lobe_min_mv | 10.86 |
-| nonedge_max_mv | 3.173 |
+| idd_ua | 12.31 |
+| lobe_min_mv | 10.85 |
+| nonedge_max_mv | 3.171 |
 | right | 1 |
-| scan_start_dim_us | 7094 |
-| scan_start_us | 7094 |
+| scan_start_dim_us | 1478 |
+| scan_start_us | 1478 |
 | trim_code | 31 |
 | trim_code_dim | 31 |
-| vref_first_mv | 0.13 |
+| vref_first_mv | 0.1 |
 | vref_v | 1.407 |
 | vsrc_v | 0.1488 |
-| window_mv | 7.682 |
+| window_mv | 7.683 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
 
 | Row | Verdict |
 |---|---|
-| cal_settle | met on the schematic: 69.004 cycles (at most 100) at slow_high |
+| cal_settle | met on the schematic: 53.004 cycles (at most 100) at slow_high |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at slow_high |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at slow_high |
-| supply_current | met on the schematic: 12.3037 uA (at most 18) at slow_high |
-| vref_first_compare | met on the schematic: 0.13 mV (at most 1) at slow_high |
+| supply_current | met on the schematic: 12.3072 uA (at most 18) at slow_high |
+| vref_first_compare | met on the schematic: 0.1 mV (at most 1) at slow_high |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at slow_high |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at slow_high |
 | early_valids | met on the schematic: 0 pulses (at most 0) at slow_high |
+
+## reset_release at fast_low
+
+`signoff sim records/crossings.toml reset_release --corner fast_low -j 1 --out build/records/crossings/reset_release-fast_low` exited with status 0.
+
+| Figure | fast_low |
+|---|---|
+| bias_first_mv | 0.07782 |
+| bias_settle_us | 20.87 |
+| cal_cycles | 55 |
+| dbit | -5.4458e-12..1.62 |
+| doneerror | 9.2752e-10..4.9091e-05 |
+| first_compare_us | 42.98 |
+| lineerror | 8.5556e-12..7.7818e-05 |
+| run_us | 18 |
+| tband | 1.0477e-05..3.0867e-05 |
+| tcal | 1.3e-05 |
+| tdone | 6.4e-05 |
+| tmove | 5.4e-05 |
+| trim_code | 31 |
+| trun | 2.8e-05 |
+| vref_first_mv | 0.09119 |
+| vreffirst | 0.8848 |
+
+| Row | Verdict |
+|---|---|
+| reset_vref_first | met on the schematic: 0.0911942 mV (at most 1) at fast_low |
+| bias_settle | met on the schematic: 20.8668 us (at most 42) at fast_low |
+
+## reset_release at slow_high
+
+`signoff sim records/crossings.toml reset_release --corner slow_high -j 1 --out build/records/crossings/reset_release-slow_high` exited with status 0.
+
+| Figure | slow_high |
+|---|---|
+| bias_first_mv | 0.2155 |
+| bias_settle_us | 20.62 |
+| cal_cycles | 55 |
+| dbit | 1.4788e-11..1.98 |
+| doneerror | 2.4568e-10..0.0001282 |
+| first_compare_us | 42.98 |
+| lineerror | 1.5714e-11..0.00021555 |
+| run_us | 18 |
+| tband | 1.0211e-05..3.0624e-05 |
+| tcal | 1.3e-05 |
+| tdone | 6.4e-05 |
+| tmove | 5.4e-05 |
+| trim_code | 31 |
+| trun | 2.8e-05 |
+| vref_first_mv | 0.09724 |
+| vreffirst | 1.407 |
+
+| Row | Verdict |
+|---|---|
+| reset_vref_first | met on the schematic: 0.0972449 mV (at most 1) at slow_high |
+| bias_settle | met on the schematic: 20.6238 us (at most 42) at slow_high |
 
 ## cal_offset at fast_low
 
@@ -80,31 +136,31 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low mismatch |
 |---|---|
-| above_after_v | -0.0005..0.00025(sigma 0.000284) |
-| above_before_v | -0.003..0.009(sigma 0.00291) |
-| below_after_v | -0.00075..3.3881e-18(sigma 0.000284) |
-| below_before_v | -0.006..0.006(sigma 0.00291) |
-| bit0_v | 1.9362e-05..1.62(sigma 0.807) |
-| bit1_v | 1.8816e-05..1.62(sigma 0.816) |
-| bit2_v | 1.7772e-05..1.62(sigma 0.824) |
-| bit3_v | 2.0273e-05..1.62(sigma 0.822) |
-| bit4_v | 2.0549e-05..1.62(sigma 0.816) |
-| bit5_v | 1.7494e-05..1.62(sigma 0.816) |
-| cal_cycles | 70 |
-| code | 23..38(sigma 3.54) |
-| done_s | 8.9003e-05..8.9003e-05(sigma 1.98e-11) |
-| offset_after_mv | -0.625..0.125(sigma 0.284) |
-| offset_before_mv | -4.5..7.5(sigma 2.91) |
-| release_s | 1.92e-05 |
-| trip_after_s | 0.00010207..0.00010507(sigma 1.14e-06) |
-| trip_before_s | 9.0715e-06..1.3071e-05(sigma 9.71e-07) |
-| vref_v | 0.87111..0.89625(sigma 0.00699) |
+| above_after_v | -0.0005..0.00025(sigma 0.000258) |
+| above_before_v | -0.003..0.009(sigma 0.00304) |
+| below_after_v | -0.00075..3.3881e-18(sigma 0.000258) |
+| below_before_v | -0.006..0.006(sigma 0.00304) |
+| bit0_v | 1.9421e-05..1.62(sigma 0.822) |
+| bit1_v | 1.9063e-05..1.62(sigma 0.824) |
+| bit2_v | 1.8491e-05..1.62(sigma 0.824) |
+| bit3_v | 2.0087e-05..1.62(sigma 0.816) |
+| bit4_v | 2.1671e-05..1.62(sigma 0.816) |
+| bit5_v | 1.9126e-05..1.62(sigma 0.816) |
+| cal_cycles | 16 |
+| code | 24..38(sigma 3.51) |
+| done_s | 3.4003e-05..3.4003e-05(sigma 2.81e-11) |
+| offset_after_mv | -0.625..0.125(sigma 0.258) |
+| offset_before_mv | -4.5..7.5(sigma 3.04) |
+| release_s | 1.82e-05 |
+| trip_after_s | 4.7072e-05..5.0072e-05(sigma 1.03e-06) |
+| trip_before_s | 8.0718e-06..1.2072e-05(sigma 1.01e-06) |
+| vref_v | 0.87086..0.89611(sigma 0.00705) |
 
 | Row | Verdict |
 |---|---|
-| trim_offset | met on the schematic: -1.034676 mV (at least -6, at most 6) at fast_low, 3sigma of 30 samples; 2 values from -1.0347 to 0.66801 |
-| trim_offset_stretch | met on the schematic: -1.034676 mV (at least -2, at most 2) at fast_low, 3sigma of 30 samples; 2 values from -1.0347 to 0.66801 |
-| offset_before_trim | measured on the schematic: -7.942879 mV (no limit) at fast_low, 3sigma of 30 samples; 2 values from -7.9429 to 9.5429 |
+| trim_offset | met on the schematic: -0.9083472 mV (at least -6, at most 6) at fast_low, 3sigma of 30 samples; 2 values from -0.90835 to 0.64168 |
+| trim_offset_stretch | met on the schematic: -0.9083472 mV (at least -2, at most 2) at fast_low, 3sigma of 30 samples; 2 values from -0.90835 to 0.64168 |
+| offset_before_trim | measured on the schematic: -8.433493 mV (no limit) at fast_low, 3sigma of 30 samples; 2 values from -8.4335 to 9.8335 |
 
 ## cal_offset at slow_high
 
@@ -112,61 +168,61 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high mismatch |
 |---|---|
-| above_after_v | -0.0005..0.0005(sigma 0.000313) |
+| above_after_v | -0.0005..0.00025(sigma 0.000267) |
 | above_before_v | -0.003..0.009(sigma 0.00322) |
-| below_after_v | -0.00075..0.00025(sigma 0.000313) |
+| below_after_v | -0.00075..3.3881e-18(sigma 0.000267) |
 | below_before_v | -0.006..0.006(sigma 0.00322) |
-| bit0_v | -5.0015e-07..1.98(sigma 0.987) |
-| bit1_v | -5.5559e-07..1.98(sigma 0.97) |
-| bit2_v | -8.6607e-07..1.98(sigma 1.01) |
-| bit3_v | -1.1024e-06..1.98(sigma 1) |
-| bit4_v | -1.2728e-06..1.98(sigma 1.01) |
-| bit5_v | -1.2257e-06..1.98(sigma 1.01) |
-| cal_cycles | 70 |
-| code | 22..38(sigma 3.63) |
-| done_s | 8.9003e-05..8.9003e-05(sigma 1.48e-11) |
-| offset_after_mv | -0.625..0.375(sigma 0.313) |
+| bit0_v | -3.665e-07..1.98(sigma 0.987) |
+| bit1_v | -4.8618e-07..1.98(sigma 0.987) |
+| bit2_v | -8.0435e-07..1.98(sigma 1.01) |
+| bit3_v | -1.2698e-06..1.98(sigma 1) |
+| bit4_v | -1.2166e-06..1.98(sigma 1.01) |
+| bit5_v | -7.7034e-07..1.98(sigma 1.01) |
+| cal_cycles | 16 |
+| code | 23..38(sigma 3.57) |
+| done_s | 3.4003e-05..3.4003e-05(sigma 2.36e-11) |
+| offset_after_mv | -0.625..0.125(sigma 0.267) |
 | offset_before_mv | -4.5..7.5(sigma 3.22) |
-| release_s | 1.92e-05 |
-| trip_after_s | 0.00010207..0.00010607(sigma 1.25e-06) |
-| trip_before_s | 9.0712e-06..1.3071e-05(sigma 1.07e-06) |
-| vref_v | 1.3927..1.4181(sigma 0.0072) |
+| release_s | 1.82e-05 |
+| trip_after_s | 4.7071e-05..5.0072e-05(sigma 1.07e-06) |
+| trip_before_s | 8.0716e-06..1.2071e-05(sigma 1.07e-06) |
+| vref_v | 1.3927..1.4181(sigma 0.00719) |
 
 | Row | Verdict |
 |---|---|
-| trim_offset | met on the schematic: -1.097427 mV (at least -6, at most 6) at slow_high, 3sigma of 30 samples; 2 values from -1.0974 to 0.78076 |
-| trim_offset_stretch | met on the schematic: -1.097427 mV (at least -2, at most 2) at slow_high, 3sigma of 30 samples; 2 values from -1.0974 to 0.78076 |
+| trim_offset | met on the schematic: -0.9163164 mV (at least -6, at most 6) at slow_high, 3sigma of 30 samples; 2 values from -0.91632 to 0.68298 |
+| trim_offset_stretch | met on the schematic: -0.9163164 mV (at least -2, at most 2) at slow_high, 3sigma of 30 samples; 2 values from -0.91632 to 0.68298 |
 | offset_before_trim | measured on the schematic: -8.853836 mV (no limit) at slow_high, 3sigma of 30 samples; 2 values from -8.8538 to 10.454 |
 
 ## placement at fast_low
 
-`signoff sim records/crossings.toml placement --corner fast_low --out build/records/crossings/placement-fast_low --samples 30 -j 2` exited with status 1.
+`signoff sim records/crossings.toml placement --corner fast_low --out build/records/crossings/placement-fast_low --samples 30 -j 2` exited with status 0.
 
 | Figure | fast_low mismatch |
 |---|---|
-| compare_gain | 3.753..3.8899(sigma 0.0281) |
-| lobe_min_mv | 11.761..15.537(sigma 1.02) |
-| margin_mv | 0.90319..5.1074(sigma 1.07) |
-| margin_negative_compare | 0..1(sigma 0.407) |
-| margin_pixel | 6..9(sigma 1.11) |
-| minushigh | 1.1458..1.2334(sigma 0.0128) |
-| minuslow | 1.1158..1.2033(sigma 0.0129) |
-| nonedge_max_mv | 2.4556..6.7372(sigma 1.13) |
-| plushigh | 1.1237..1.2089(sigma 0.0123) |
-| pluslow | 1.1538..1.238(sigma 0.0123) |
-| rawhigh | 0.75027..0.85904(sigma 0.0412) |
-| rawlow | 0.75024..0.85903(sigma 0.0412) |
+| compare_gain | 3.7586..3.8775(sigma 0.0269) |
+| lobe_min_mv | 11.448..15.061(sigma 0.831) |
+| margin_mv | 1.7072..4.8863(sigma 0.923) |
+| margin_negative_compare | 0..1(sigma 0.45) |
+| margin_pixel | 2..15(sigma 2.06) |
+| minushigh | 1.1513..1.2353(sigma 0.0127) |
+| minuslow | 1.1223..1.2067(sigma 0.0127) |
+| nonedge_max_mv | 2.7843..6.0893(sigma 0.843) |
+| plushigh | 1.1294..1.2119(sigma 0.012) |
+| pluslow | 1.1586..1.2408(sigma 0.012) |
+| rawhigh | 0.74616..0.85744(sigma 0.0412) |
+| rawlow | 0.74614..0.85745(sigma 0.0412) |
 | right | 1 |
-| smoothhigh | 0.75248..0.85753(sigma 0.039) |
-| smoothlow | 0.75247..0.85753(sigma 0.039) |
-| trim_code | 27..38(sigma 2.82) |
-| window_mv | 5.5209..11.719(sigma 1.52) |
+| smoothhigh | 0.74636..0.85785(sigma 0.0391) |
+| smoothlow | 0.74637..0.85787(sigma 0.0391) |
+| trim_code | 27..40(sigma 3.66) |
+| window_mv | 6.8683..11.075(sigma 1.25) |
 | wrong_decisions | 0 |
 
 | Row | Verdict |
 |---|---|
 | placement | met on the schematic: 1 (at least 0.9333) at fast_low, mean of 30 samples |
-| placement_margin | missed on the schematic: 0.903185 mV (at least 1) at fast_low sample 14; 30 values from 0.90319 to 5.1074, 1 outside |
+| placement_margin | met on the schematic: 1.70719 mV (at least 1) at fast_low sample 11; 30 values from 1.7072 to 4.8863 |
 
 ## placement at slow_high
 
@@ -174,29 +230,29 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high mismatch |
 |---|---|
-| compare_gain | 4.4122..4.5625(sigma 0.0298) |
-| lobe_min_mv | 9.151..12.705(sigma 0.977) |
-| margin_mv | 0.36999..4.413(sigma 1.02) |
+| compare_gain | 4.422..4.5521(sigma 0.0291) |
+| lobe_min_mv | 8.997..12.219(sigma 0.821) |
+| margin_mv | 0.59771..3.851(sigma 0.79) |
 | margin_negative_compare | 0..1(sigma 0.346) |
-| margin_pixel | 7..9(sigma 0.691) |
-| minushigh | 1.4069..1.5004(sigma 0.014) |
-| minuslow | 1.3699..1.4631(sigma 0.0141) |
-| nonedge_max_mv | 2.2..5.903(sigma 1.04) |
-| plushigh | 1.3752..1.4681(sigma 0.0136) |
-| pluslow | 1.4129..1.5038(sigma 0.0136) |
-| rawhigh | 1.2953..1.3876(sigma 0.033) |
-| rawlow | 1.2953..1.3876(sigma 0.033) |
+| margin_pixel | 7..9(sigma 0.551) |
+| minushigh | 1.4127..1.5048(sigma 0.0137) |
+| minuslow | 1.377..1.4698(sigma 0.0137) |
+| nonedge_max_mv | 2.437..5.331(sigma 0.78) |
+| plushigh | 1.3824..1.4736(sigma 0.0134) |
+| pluslow | 1.4182..1.509(sigma 0.0134) |
+| rawhigh | 1.2786..1.3863(sigma 0.0344) |
+| rawlow | 1.2802..1.3863(sigma 0.0343) |
 | right | 1 |
-| smoothhigh | 1.2974..1.3861(sigma 0.0313) |
-| smoothlow | 1.2975..1.3861(sigma 0.0313) |
-| trim_code | 27..38(sigma 2.8) |
-| window_mv | 3.675..9.882(sigma 1.49) |
+| smoothhigh | 1.2774..1.3868(sigma 0.0328) |
+| smoothlow | 1.2791..1.3868(sigma 0.0327) |
+| trim_code | 26..40(sigma 3.84) |
+| window_mv | 5.182..9.19(sigma 1.18) |
 | wrong_decisions | 0 |
 
 | Row | Verdict |
 |---|---|
 | placement | met on the schematic: 1 (at least 0.9333) at slow_high, mean of 30 samples |
-| placement_margin | missed on the schematic: 0.369994 mV (at least 1) at slow_high sample 10; 30 values from 0.36999 to 4.413, 4 outside |
+| placement_margin | missed on the schematic: 0.597714 mV (at least 1) at slow_high sample 6; 30 values from 0.59771 to 3.851, 2 outside |
 
 ## edge_light at fast_rc_high
 
@@ -206,18 +262,18 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 |---|---|
 | dark_100p_mv | -13.13 |
 | dark_10p_mv | -12.53 |
-| dark_1n_mv | -13.39 |
+| dark_1n_mv | -13.4 |
 | decade_10n_mv | 83.36 |
 | decade_10p_mv | 78.35 |
-| flat_offset_mv | 0.0002927 |
+| flat_offset_mv | 0.0002928 |
 | follower_headroom_v | 1.055 |
 | gate_min_v | 0.2754 |
 | peak_100p_mv | 15.88 |
-| peak_100to1_mv | 27.47 |
+| peak_100to1_mv | 27.48 |
 | peak_10p_mv | 15.02 |
 | peak_10to1_mv | 15.88 |
 | peak_1n_mv | 16.26 |
-| peak_3to1_mv | 7.585 |
+| peak_3to1_mv | 7.586 |
 | peak_spread_pct | 4.447 |
 | tail_pct | 1.371 |
 | vref_v | 0.8817 |
@@ -225,12 +281,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 4.44655 % (at most 25) at fast_rc_high |
-| edge_falloff | met on the schematic: 1.37048 % (at most 10) at fast_rc_high |
-| gate_min | met on the schematic: 0.275364 V (at least 0.15) at fast_rc_high |
-| flat_offset | met on the schematic: 0.000292726 mV (at most 0.3) at fast_rc_high |
+| edge_spread | met on the schematic: 4.44707 % (at most 25) at fast_rc_high |
+| edge_falloff | met on the schematic: 1.37078 % (at most 10) at fast_rc_high |
+| gate_min | met on the schematic: 0.275355 V (at least 0.15) at fast_rc_high |
+| flat_offset | met on the schematic: 0.000292761 mV (at most 0.3) at fast_rc_high |
 | vsrc_headroom | met on the schematic: 0.178985 V (at least 0.1) at fast_rc_high |
-| follower_headroom | met on the schematic: 1.055 V (at least 0.15) at fast_rc_high |
+| follower_headroom | met on the schematic: 1.05501 V (at least 0.15) at fast_rc_high |
 
 ## edge_light at slow_rc_low
 
@@ -243,7 +299,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | dark_1n_mv | -11.42 |
 | decade_10n_mv | 66.36 |
 | decade_10p_mv | 65.27 |
-| flat_offset_mv | 4.901e-05 |
+| flat_offset_mv | 5.676e-05 |
 | follower_headroom_v | 0.1799 |
 | gate_min_v | 0.7013 |
 | peak_100p_mv | 13.43 |
@@ -262,7 +318,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | edge_spread | met on the schematic: 1.91544 % (at most 25) at slow_rc_low |
 | edge_falloff | met on the schematic: 1.74352 % (at most 10) at slow_rc_low |
 | gate_min | met on the schematic: 0.701338 V (at least 0.15) at slow_rc_low |
-| flat_offset | met on the schematic: 4.90154e-05 mV (at most 0.3) at slow_rc_low |
+| flat_offset | met on the schematic: 5.67588e-05 mV (at most 0.3) at slow_rc_low |
 | vsrc_headroom | met on the schematic: 0.149514 V (at least 0.1) at slow_rc_low |
 | follower_headroom | met on the schematic: 0.179861 V (at least 0.15) at slow_rc_low |
 
@@ -277,15 +333,15 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | dark_1n_mv | -13.74 |
 | decade_10n_mv | 83.41 |
 | decade_10p_mv | 78.35 |
-| flat_offset_mv | 0.0003054 |
+| flat_offset_mv | 0.0003055 |
 | follower_headroom_v | 0.6933 |
 | gate_min_v | 0.3394 |
 | peak_100p_mv | 16.34 |
-| peak_100to1_mv | 28.48 |
+| peak_100to1_mv | 28.49 |
 | peak_10p_mv | 15.45 |
 | peak_10to1_mv | 16.34 |
 | peak_1n_mv | 16.75 |
-| peak_3to1_mv | 7.792 |
+| peak_3to1_mv | 7.793 |
 | peak_spread_pct | 4.517 |
 | tail_pct | 1.524 |
 | vref_v | 0.8849 |
@@ -293,46 +349,46 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 4.5171 % (at most 25) at fast_low |
-| edge_falloff | met on the schematic: 1.52352 % (at most 10) at fast_low |
-| gate_min | met on the schematic: 0.339394 V (at least 0.15) at fast_low |
-| flat_offset | met on the schematic: 0.000305412 mV (at most 0.3) at fast_low |
+| edge_spread | met on the schematic: 4.51719 % (at most 25) at fast_low |
+| edge_falloff | met on the schematic: 1.52386 % (at most 10) at fast_low |
+| gate_min | met on the schematic: 0.339384 V (at least 0.15) at fast_low |
+| flat_offset | met on the schematic: 0.000305494 mV (at most 0.3) at fast_low |
 | vsrc_headroom | met on the schematic: 0.179115 V (at least 0.1) at fast_low |
-| follower_headroom | met on the schematic: 0.693312 V (at least 0.15) at fast_low |
+| follower_headroom | met on the schematic: 0.693324 V (at least 0.15) at fast_low |
 
 ## edge_light at slow_high
 
-`signoff sim records/crossings.toml edge_light --corner slow_high -j 1 --out build/records/crossings/edge_light-slow_high` exited with status 0.
+`signoff sim records/crossings.toml edge_light --corner slow_high -j 1 --out build/records/crossings/edge_light-slow_high` exited with status 1.
 
 | Figure | slow_high |
 |---|---|
-| dark_100p_mv | -10.85 |
-| dark_10p_mv | -10.72 |
-| dark_1n_mv | -11.05 |
-| decade_10n_mv | 66.31 |
-| decade_10p_mv | 65.27 |
-| flat_offset_mv | 5.626e-06 |
-| follower_headroom_v | 0.5417 |
-| gate_min_v | 0.6258 |
-| peak_100p_mv | 12.94 |
-| peak_100to1_mv | 23.48 |
-| peak_10p_mv | 12.76 |
-| peak_10to1_mv | 12.94 |
-| peak_1n_mv | 13.22 |
-| peak_3to1_mv | 6.176 |
-| peak_spread_pct | 1.914 |
-| tail_pct | 1.517 |
+| dark_100p_mv | -6.443 |
+| dark_10p_mv | -7.071 |
+| dark_1n_mv | -10.36 |
+| decade_10n_mv | 66.18 |
+| decade_10p_mv | 41.72 |
+| flat_offset_mv | 0.1813 |
+| follower_headroom_v | 0.5294 |
+| gate_min_v | 0.671 |
+| peak_100p_mv | 7.537 |
+| peak_100to1_mv | 17.14 |
+| peak_10p_mv | 7.788 |
+| peak_10to1_mv | 7.537 |
+| peak_1n_mv | 12.41 |
+| peak_3to1_mv | 2.026 |
+| peak_spread_pct | 34.27 |
+| tail_pct | 3.276 |
 | vref_v | 1.407 |
 | vsrc_v | 0.1488 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 1.91367 % (at most 25) at slow_high |
-| edge_falloff | met on the schematic: 1.5172 % (at most 10) at slow_high |
-| gate_min | met on the schematic: 0.625825 V (at least 0.15) at slow_high |
-| flat_offset | met on the schematic: 5.62613e-06 mV (at most 0.3) at slow_high |
-| vsrc_headroom | met on the schematic: 0.148775 V (at least 0.1) at slow_high |
-| follower_headroom | met on the schematic: 0.541674 V (at least 0.15) at slow_high |
+| edge_spread | missed on the schematic: 34.267 % (at most 25) at slow_high |
+| edge_falloff | met on the schematic: 3.27599 % (at most 10) at slow_high |
+| gate_min | met on the schematic: 0.671029 V (at least 0.15) at slow_high |
+| flat_offset | met on the schematic: 0.181308 mV (at most 0.3) at slow_high |
+| vsrc_headroom | met on the schematic: 0.148764 V (at least 0.1) at slow_high |
+| follower_headroom | met on the schematic: 0.529405 V (at least 0.15) at slow_high |
 
 ## readout_dc at fast_rc_high
 
@@ -394,14 +450,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | crossover_hz | crossover_receptor_hz | decade_10n_mv | decade_10p_mv | out_v | pd_dark_pa | pd_v | phase_margin_deg | phase_margin_receptor_deg | sm_v | step_mv | step_overshoot_pct | voltage_only_margin_receptor_deg | vsrc_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast_rc_high iph=1e-11 | 898.8 | 898.8 | 83.28 | 78.27 | 0.4842 | 1.327 | 0.491 | 99.84 | 99.84 | 0.7138 | 7.117 | 2.206e-05 | 99.86 | 0.192 |
-| fast_rc_high iph=1e-10 | 8208 | 8208 | 83.28 | 78.27 | 0.5624 | 1.327 | 0.4901 | 102.1 | 102.1 | 0.7916 | 7.889 | 9.642e-06 | 102.2 | 0.192 |
-| fast_rc_high iph=1e-09 | 8.245e+04 | 8.245e+04 | 83.28 | 78.27 | 0.6445 | 1.327 | 0.4892 | 101.8 | 101.8 | 0.8732 | 8.018 | 4.093e-06 | 103.8 | 0.192 |
-| fast_rc_high iph=1e-08 | 6.109e+05 | 6.109e+05 | 83.28 | 78.27 | 0.7278 | 1.327 | 0.4884 | 60.58 | 60.58 | 0.956 | 8.155 | 11.81 | 73.97 | 0.192 |
+| fast_rc_high iph=1e-11 | 646.6 | 646.6 | 83.28 | 78.27 | 0.4842 | 1.327 | 0.491 | 97.33 | 97.33 | 0.7138 | 7.117 | 8.514e-06 | 97.35 | 0.192 |
+| fast_rc_high iph=1e-10 | 5855 | 5855 | 83.28 | 78.27 | 0.5624 | 1.327 | 0.4901 | 98.82 | 98.82 | 0.7916 | 7.889 | 2.416e-06 | 98.92 | 0.192 |
+| fast_rc_high iph=1e-09 | 5.771e+04 | 5.771e+04 | 83.28 | 78.27 | 0.6445 | 1.327 | 0.4892 | 98.09 | 98.09 | 0.8732 | 8.018 | 1.862e-06 | 99.18 | 0.192 |
+| fast_rc_high iph=1e-08 | 4.586e+05 | 4.586e+05 | 83.28 | 78.27 | 0.7278 | 1.327 | 0.4884 | 67.21 | 67.21 | 0.956 | 8.155 | 6.892 | 75.32 | 0.192 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 60.58 deg (at least 45) at fast_rc_high iph=1e-08; 4 values from 60.58 to 102.07 |
+| receptor_stability | met on the schematic: 67.21 deg (at least 45) at fast_rc_high iph=1e-08; 4 values from 67.21 to 98.82 |
 
 ## receptor_loop at slow_rc_low
 
@@ -409,14 +465,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | crossover_hz | crossover_receptor_hz | decade_10n_mv | decade_10p_mv | out_v | pd_dark_pa | pd_v | phase_margin_deg | phase_margin_receptor_deg | sm_v | step_mv | step_overshoot_pct | voltage_only_margin_receptor_deg | vsrc_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_rc_low iph=1e-11 | 1329 | 1329 | 66.33 | 65.23 | 0.7381 | 0.001277 | 0.5515 | 102.6 | 102.6 | 1.267 | 6.315 | 0.0001612 | 102.6 | 0.1566 |
-| slow_rc_low iph=1e-10 | 1.35e+04 | 1.35e+04 | 66.33 | 65.23 | 0.8033 | 0.001277 | 0.5509 | 105.7 | 105.7 | 1.332 | 6.332 | 6.546e-05 | 106 | 0.1566 |
-| slow_rc_low iph=1e-09 | 1.412e+05 | 1.412e+05 | 66.33 | 65.23 | 0.8688 | 0.001277 | 0.5503 | 102.3 | 102.3 | 1.397 | 6.378 | 3.008e-06 | 106.4 | 0.1566 |
-| slow_rc_low iph=1e-08 | 6.851e+05 | 6.851e+05 | 66.33 | 65.23 | 0.9352 | 0.001277 | 0.5496 | 46.45 | 46.45 | 1.463 | 6.517 | 23.61 | 55.42 | 0.1566 |
+| slow_rc_low iph=1e-11 | 950.3 | 950.3 | 66.33 | 65.23 | 0.7381 | 0.001277 | 0.5515 | 99.25 | 99.25 | 1.267 | 6.315 | 0 | 99.26 | 0.1566 |
+| slow_rc_low iph=1e-10 | 9567 | 9567 | 66.33 | 65.23 | 0.8033 | 0.001277 | 0.5509 | 101.4 | 101.4 | 1.332 | 6.332 | 3.485e-05 | 101.5 | 0.1566 |
+| slow_rc_low iph=1e-09 | 9.61e+04 | 9.61e+04 | 66.33 | 65.23 | 0.8688 | 0.001277 | 0.5503 | 98.83 | 98.83 | 1.397 | 6.378 | 2.078e-06 | 100.8 | 0.1566 |
+| slow_rc_low iph=1e-08 | 5.67e+05 | 5.67e+05 | 66.33 | 65.23 | 0.9352 | 0.001277 | 0.5496 | 53.24 | 53.24 | 1.463 | 6.517 | 17.75 | 60.14 | 0.1566 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 46.45 deg (at least 45) at slow_rc_low iph=1e-08; 4 values from 46.45 to 105.72 |
+| receptor_stability | met on the schematic: 53.24 deg (at least 45) at slow_rc_low iph=1e-08; 4 values from 53.24 to 101.38 |
 
 ## level_loop at fast_rc_high
 
@@ -424,14 +480,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| crossover_hz | 1.208e+05 |
-| crossover_row10n_hz | 1.219e+05 |
-| crossover_row10p_hz | 1.208e+05 |
+| crossover_hz | 1.195e+05 |
+| crossover_row10n_hz | 1.222e+05 |
+| crossover_row10p_hz | 1.195e+05 |
 | level_10n_v | 0.8817 |
 | level_10p_v | 0.8817 |
-| phase_margin_deg | 72.4 |
-| phase_margin_row10n_deg | 76.7 |
-| phase_margin_row10p_deg | 72.4 |
+| phase_margin_deg | 72.1 |
+| phase_margin_row10n_deg | 75.62 |
+| phase_margin_row10p_deg | 72.1 |
 | sm8_10n_v | 0.925 |
 | sm8_10p_v | 0.6831 |
 | vref_v | 0.8817 |
@@ -441,7 +497,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Row | Verdict |
 |---|---|
-| level_stability | met on the schematic: 72.4 deg (at least 45) at fast_rc_high |
+| level_stability | met on the schematic: 72.1 deg (at least 45) at fast_rc_high |
 
 ## level_loop at slow_rc_low
 
@@ -449,14 +505,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| crossover_hz | 1.613e+05 |
-| crossover_row10n_hz | 1.657e+05 |
-| crossover_row10p_hz | 1.613e+05 |
+| crossover_hz | 1.587e+05 |
+| crossover_row10n_hz | 1.658e+05 |
+| crossover_row10p_hz | 1.587e+05 |
 | level_10n_v | 1.409 |
 | level_10p_v | 1.409 |
-| phase_margin_deg | 66.6 |
-| phase_margin_row10n_deg | 72.59 |
-| phase_margin_row10p_deg | 66.6 |
+| phase_margin_deg | 66.92 |
+| phase_margin_row10n_deg | 71.27 |
+| phase_margin_row10p_deg | 66.92 |
 | sm8_10n_v | 1.44 |
 | sm8_10p_v | 1.245 |
 | vref_v | 1.409 |
@@ -466,7 +522,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Row | Verdict |
 |---|---|
-| level_stability | met on the schematic: 66.6 deg (at least 45) at slow_rc_low |
+| level_stability | met on the schematic: 66.92 deg (at least 45) at slow_rc_low |
 
 ## trimdac_settle at fast_rc_high
 
@@ -496,20 +552,20 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| final | -0.012529..0.015018 |
-| final_drift_mv | 1e-06 |
-| last | 0.0002127..0.00056025 |
-| late | -0.012529..0.015018 |
-| pd_parked_v | 0.1996 |
-| pdpark | 0.1996 |
+| final | -0.012525..0.015014 |
+| final_drift_mv | 0.0041 |
+| last | 6.7825e-05..0.00074477 |
+| late | -0.012523..0.015009 |
+| pd_parked_v | 0.1893 |
+| pdpark | 0.1893 |
 | settle_pixel | 8 |
-| settle_us | 490.2 |
+| settle_us | 680.8 |
 | vsrc_parked_v | 0.179 |
 | vsrcpark | 0.179 |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 490.252 us (at most 7000) at fast_rc_high |
+| startup_settle | met on the schematic: 680.769 us (at most 1400) at fast_rc_high |
 
 ## startup at slow_rc_low
 
@@ -517,17 +573,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| final | -0.011069..0.013231 |
-| final_drift_mv | 4e-05 |
-| last | 0.00027455..0.00060141 |
-| late | -0.011069..0.013231 |
-| pd_parked_v | 0.1611 |
-| pdpark | 0.1611 |
-| settle_pixel | 4 |
-| settle_us | 531.4 |
+| final | -0.01107..0.013232 |
+| final_drift_mv | 0.00092 |
+| last | 6.857e-05..0.00072666 |
+| late | -0.011071..0.013233 |
+| pd_parked_v | 0.1463 |
+| pdpark | 0.1463 |
+| settle_pixel | 8 |
+| settle_us | 662.7 |
 | vsrc_parked_v | 0.1495 |
 | vsrcpark | 0.1495 |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 531.409 us (at most 7000) at slow_rc_low |
+| startup_settle | met on the schematic: 662.659 us (at most 1400) at slow_rc_low |

@@ -76,7 +76,9 @@ the threshold scales with idac, since idac sets the trim LSB.
 ## Operation
 
 rst_n may be released at any time once the supply has reached its level, at the end of the ramp
-included; the logic synchronises it over two clock cycles. From the first cycle after that the
+included; the logic synchronises it over two clock cycles. The benches ramp the supply and the
+bias currents from 0 in 10 us; the reset_release bench releases rst_n at the ramp's end and the
+channel bench 5 us after it. A release during the ramp, or a slower ramp, was not run. From the first cycle after that the
 logic raises cal, which ties the read-out inputs to vref, and holds run low for 16 cycles: the
 level block's replica receptor stays parked on vsrc and the bias boost brings the follower-load and
 element-sink lines down with extra diode units at many times their own current. run then rises, which releases the replica
@@ -124,12 +126,12 @@ corners unless a row says otherwise. Runs:
 | Offset before trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -10.0 | | 11.2 | mV | CI cal_offset, schematic |
 | Offset after trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -1.04 | | 0.64 | mV | CI cal_offset, schematic |
 | Threshold at thr = N, input-referred | 0.830 N | 0.863 N | 0.906 N | mV | from the trim LSB |
-| Calibration, reset release to cal_done | 69 | 69 | 69 | cycles | CI channel, extracted |
+| Calibration, reset release to cal_done | 53 | 53 | 53 | cycles | make power-up channel, extracted |
 | Pair, address change to valid | 10 | 10 | 10 | cycles | logic |
 | Scan of the row | 160 | 160 | 160 | cycles | logic |
-| Row settling after cal_done, 10:1 step on 10 pA | 252 | 256 | 343 | us | CI startup, extracted |
-| Row settling after cal_done, 10:1 step on 100 pA | 230 | 250 | 270 | us | make power-up, extracted |
-| Supply ramp to first valid | 7094 | 7094 | 7094 | us | make power-up channel, extracted |
+| Row settling after cal_done, 10:1 step on 10 pA | 360 | 360 | 455 | us | make power-up startup, extracted |
+| Row settling after cal_done, 10:1 step on 100 pA | 94.7 | 101.7 | 101.7 | us | make power-up startup, extracted |
+| Supply ramp to first valid | 1478 | 1478 | 1478 | us | make power-up channel, extracted |
 | Early valid pulses after power-up | 0 | 0 | 0 | | CI channel, extracted |
 | Receptor loop phase margin at 10 pA | 100.1 | 101.1 | 102.1 | deg | CI receptor_loop, schematic |
 | Receptor loop phase margin at 10 nA | 52.4 | 55.6 | 55.6 | deg | CI receptor_loop, schematic |
@@ -146,10 +148,12 @@ corners unless a row says otherwise. Runs:
 | Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | CI model, extracted |
 
 The supply ramp to the first valid is set by the logic: reset is released 15 us into the ramp in
-the channel bench, calibration takes 69 cycles and the power-up hold 7000, so the first valid comes
-7094 us after the ramp starts at every corner and light. The hold was sized from the row's settling
-at 10 pA and slow before the level change, 5254 us after cal_done. The row now settles in 252 to
-343 us at 10 pA (CI startup), so a shorter hold is within reach.
+the channel bench, calibration takes 53 cycles and the power-up hold 1400, and the first pair 10
+more, so the first valid comes 1478 us after the ramp starts at every corner and on both lights
+(`make power-up` at commit 0795127). The hold is twice the slowest row settling at 10 pA met over
+the corners and the crossings, 681 us at fast_rc_high (`make crossings`, below). The Miller capacitor that holds the
+receptor loop's margin at slow_rc_low sets that settling, and the first valid misses the aim of
+about 1.1 ms after the ramp; it stands in signoff/pending.
 
 ## At the crossings of the ranges
 

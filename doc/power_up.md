@@ -10,12 +10,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|
-| tt background=1e-11 | 255.8 | - | - | - | - | - | - |
-| tt background=1e-10 | 250.1 | - | - | - | - | - | - |
+| tt background=1e-11 | 360.1 | - | - | - | - | - | - |
+| tt background=1e-10 | 101.7 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 255.75 us (at most 7000) at tt background=1e-11; 2 values from 250.1 to 255.75 |
+| startup_settle | met on the schematic: 360.123 us (at most 1400) at tt background=1e-11; 2 values from 101.65 to 360.12 |
 
 ## startup at slow
 
@@ -23,12 +23,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|
-| slow background=1e-11 | 251.8 | - | - | - | - | - | - |
-| slow background=1e-10 | 269.5 | - | - | - | - | - | - |
+| slow background=1e-11 | 409 | - | - | - | - | - | - |
+| slow background=1e-10 | 94.74 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 269.494 us (at most 7000) at slow background=1e-10; 2 values from 251.76 to 269.49 |
+| startup_settle | met on the schematic: 409.039 us (at most 1400) at slow background=1e-11; 2 values from 94.741 to 409.04 |
 
 ## startup at fast
 
@@ -36,12 +36,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|
-| fast background=1e-11 | 343.1 | - | - | - | - | - | - |
-| fast background=1e-10 | 229.8 | - | - | - | - | - | - |
+| fast background=1e-11 | 454.8 | - | - | - | - | - | - |
+| fast background=1e-10 | 96.25 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 343.11 us (at most 7000) at fast background=1e-11; 2 values from 229.84 to 343.11 |
+| startup_settle | met on the schematic: 454.754 us (at most 1400) at fast background=1e-11; 2 values from 96.248 to 454.75 |
 
 ## channel at tt
 
@@ -50,20 +50,20 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | Figure | tt |
 |---|---|
 | settle_us | - |
-| cal_cycles | 69 |
-| scan_start_us | 7094 |
-| scan_start_dim_us | 7094 |
+| cal_cycles | 53 |
+| scan_start_us | 1478 |
+| scan_start_dim_us | 1478 |
 | early_valids | 0 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
 
 | Row | Verdict |
 |---|---|
-| cal_settle | met on the schematic: 69.0041 cycles (at most 100) at tt |
+| cal_settle | met on the schematic: 53.004 cycles (at most 100) at tt |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at tt |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at tt |
-| supply_current | met on the schematic: 12.2992 uA (at most 18) at tt |
-| vref_first_compare | met on the schematic: 0.13 mV (at most 1) at tt |
+| supply_current | met on the schematic: 12.3119 uA (at most 18) at tt |
+| vref_first_compare | met on the schematic: 0.1 mV (at most 1) at tt |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at tt |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at tt |
 | early_valids | met on the schematic: 0 pulses (at most 0) at tt |
@@ -75,20 +75,20 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | Figure | slow |
 |---|---|
 | settle_us | - |
-| cal_cycles | 69 |
-| scan_start_us | 7094 |
-| scan_start_dim_us | 7094 |
+| cal_cycles | 53 |
+| scan_start_us | 1478 |
+| scan_start_dim_us | 1478 |
 | early_valids | 0 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
 
 | Row | Verdict |
 |---|---|
-| cal_settle | met on the schematic: 69.0041 cycles (at most 100) at slow |
+| cal_settle | met on the schematic: 53.0041 cycles (at most 100) at slow |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at slow |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at slow |
-| supply_current | met on the schematic: 12.1014 uA (at most 18) at slow |
-| vref_first_compare | met on the schematic: 0.09 mV (at most 1) at slow |
+| supply_current | met on the schematic: 12.1043 uA (at most 18) at slow |
+| vref_first_compare | met on the schematic: 0.07 mV (at most 1) at slow |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at slow |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at slow |
 | early_valids | met on the schematic: 0 pulses (at most 0) at slow |
@@ -100,20 +100,20 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | Figure | fast |
 |---|---|
 | settle_us | - |
-| cal_cycles | 69 |
-| scan_start_us | 7094 |
-| scan_start_dim_us | 7094 |
+| cal_cycles | 53 |
+| scan_start_us | 1478 |
+| scan_start_dim_us | 1478 |
 | early_valids | 0 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
 
 | Row | Verdict |
 |---|---|
-| cal_settle | met on the schematic: 69.004 cycles (at most 100) at fast |
+| cal_settle | met on the schematic: 53.004 cycles (at most 100) at fast |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at fast |
-| supply_current | met on the schematic: 13.0791 uA (at most 18) at fast |
-| vref_first_compare | met on the schematic: 0.19 mV (at most 1) at fast |
+| supply_current | met on the schematic: 13.0858 uA (at most 18) at fast |
+| vref_first_compare | met on the schematic: 0.135 mV (at most 1) at fast |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at fast |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast |
 | early_valids | met on the schematic: 0 pulses (at most 0) at fast |

@@ -24,11 +24,13 @@ from its operating point.
 
 ## Sequence
 
-Reset release passes a two-stage synchroniser, then the controller waits 56 cycles for the bias
-and DAC lines and the level replica. The search takes two cycles a bit: the trial code is set on a
-rising edge, the StrongARM fires on the next rising edge, and the decision is read on the edge
-after that. A bit is kept when cmp is 1, since a higher code lowers outp - outn. cal_done rises 70
-cycles after reset release.
+Reset release passes a two-stage synchroniser. The controller then raises cal and keeps run low
+for RELEASE_CYCLES while the channel boosts its bias lines with the level replica parked, raises
+run, and starts the search WAIT_CYCLES after the release, once the lines and the replica have
+settled. The search takes two cycles a bit: the trial code is set on a rising edge, the StrongARM
+fires on the next rising edge, and the decision is read on the edge after that. A bit is kept
+when cmp is 1, since a higher code lowers outp - outn. cal_done rises 53 to 55 cycles after reset
+release in the channel and reset_release benches, as the release falls against the clock.
 
 cal_done releases the receptors from their start-up, and the row then needs milliseconds to
 settle. The controller holds valid and both flags low for HOLD_CYCLES after cal_done and only

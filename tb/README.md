@@ -60,7 +60,7 @@ instance is built without an override and is checked against 1400 cycles.
 | hold_flags | a flag is high during the hold |
 | scan_dac | the DAC is not at code + thr from cal_done and from each valid, and at code - thr in the last two cycles of each pair |
 | reset_state | with rst_n low, dac is not 32 or run, cal, cal_done or valid is high |
-| run_release, cal_lead, run_wait | run is not high from two cycles after the release until the next reset, cal is not high from the cycle after run until cal_done, or the search's first compare (the cycle before the code first leaves the mid code) comes less than 56 cycles after run rose |
+| run_early, run_release, cal_lead, run_wait | run rises less than RELEASE_CYCLES (16) after the release, is not high from RELEASE_CYCLES + 3 cycles after it until the next reset, cal is not high from three cycles after the release until cal_done, or the search's first compare (the cycle before the code first leaves the mid code) comes less than WAIT_CYCLES - RELEASE_CYCLES (24) cycles after run rose |
 | address_step, pixel_coverage | the bench's address moves outside the cycle after valid, or 16 pairs do not cover every pixel |
 | no_valid | fewer valid pulses come than the run waits for |
 
