@@ -329,3 +329,15 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
        thr 9. make crossings then placed 30 of 30 right at fast_low and at slow_high.
      - make crossings (fast_low, slow_high); the margin row is still missed there (0.90 and
        0.37 mV) and listed in ``signoff/pending`` with doc/attempts/crossing_placement_1 to 4
+   * - P5
+     - With the bias boost off, the isf half's 32 diode units hang on picoamps of leakage between
+       two off switches, and the channel's DC operating points fail to converge (gmin and source
+       stepping) in 69 of 100 placement samples at slow and at slow_high; ngspice's transient
+       op then stands in with unsettled photodiode nodes, which gave both wrong samples of
+       make placement-yield and an edge spread of 34% in edge_light at slow_high.
+     - serious
+     - Not fixed yet. A keeper (w=0.42 l=20 on the ird line, 21 to 26 nA) made these operating
+       points converge, but left the benches that start from a supply at 0 V with no operating
+       point at slow, and was taken out.
+     - signoff/pending (dc_op_convergence); no check yet fails a run whose log holds a transient
+       op (doc/failures/bias_boost_floating_unit_node.md)

@@ -43,9 +43,8 @@ cdac idac VSS 20f
 * Each line gets extra diode units equal to its own diode, fed a whole multiple of its own current,
 * so the current density and hence the line voltage are those of operation while the boost is on.
 * The extra currents are copies of ird and vprb, which are up within the supply ramp.
-* Off at fast and 70 C, it leaks under 1 fA into isf (xsflinep, with the keeper xsfkeep) and 2 pA
-* out of isat (xsatline), and the settled lines agree with those of the bias block alone within
-* 0.01 uV (isf) and 4.1 uV (isat), in an op of the bias block and the boost alone.
+* Off at fast and 70 C, it leaks 24 pA into isf (xsflinep) and 2 pA out of isat (xsatline), and the
+* settled lines agree with those of the bias block alone within 2 uV.
 .subckt bias_boost park ipr isf isat ird VDD VSS
 
 * park inverse, minimum size since park only moves twice a power-up
@@ -98,12 +97,6 @@ xsfu31 sfunit sfunit VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.
 * transmission gate joins the units to it. w=2 keeps its drop small while it carries the slew.
 xsflinen isf park sfunit VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsflinep isf parkb sfunit VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* keeper, a copy of the ird diode at W/L 1/48 that always sinks 21 to 26 nA from the units
-* With the boost off, the units would otherwise hang on picoamps of leakage between two off
-* switches, and no DC operating point of the channel converged at slow with gmin at 1e-15 S
-* (doc/failures/bias_boost_floating_unit_node.md). It holds the units about 0.3 V above the
-* isf line, so the off gate leaks nothing measurable into isf, and it adds under 1% to the boost.
-xsfkeep sfunit ird VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * isat boost, 1.6 uA into 64 units
 * Eight copies of the xprb diode source 64 times the isat current. The boost must outlast the isf

@@ -41,15 +41,24 @@ of the runs that took the transient op are not operating points.
   into isf at fast and 70 C (24 pA without the clamp, an op of the bias block and the boost alone),
   4.5% of the line. Not kept.
 
-## Fix
+- A keeper, a copy of the ird diode at W/L 1/48 (w=0.42 l=20 on the ird line), always sinking
+  21 to 26 nA from the units. In an op of the bias block and the boost alone it holds the units
+  about 0.3 V above isf, the off gate leaks under 1 fA into isf at fast and 70 C, and isf agrees
+  with the bias block alone within 0.01 uV at tt, slow and fast. Sample 48's first operating point
+  then converged, edge_light at slow_high (`signoff sim records/crossings.toml edge_light --corner
+  slow_high`) gave an edge spread of 1.91% with every operating point converged, and four
+  placement samples at slow converged, all right, least margin 2.63 mV. But the clean-clone CI
+  run of that commit (ffa1d23) failed: at slow the channel, reset_release and startup benches,
+  which start from a supply at 0 V, found no operating point at their first time point (gmin
+  stepping, source stepping and the transient op all failed on the photodiode junctions), so
+  nine rows gave no value. The keeper was taken out again.
 
-A keeper, a copy of the ird diode at W/L 1/48 (w=0.42 l=20), always sinks 21 to 26 nA from the
-units, so with the boost off they sit about 0.3 V above the isf line on a defined current. In an
-op of the bias block and the boost alone, the off transmission gate then leaks under 1 fA into isf
-at fast and 70 C, and isf agrees with the bias block alone within 0.01 uV at tt, slow and fast.
-Sample 48's first operating point converges by true gmin stepping, and its receptor outputs and
-vsrc agree with the clamp's converged solution within 1 nV. edge_light at slow_high (`signoff sim
-records/crossings.toml edge_light --corner slow_high`) converges at every operating point and gives
-an edge spread of 1.91%, and four placement samples at slow (`signoff sim signoff/ocore.toml
-placement --corner slow --samples 4`) converge at every operating point, all right, least margin
-2.63 mV.
+## Next step
+
+Give `sfunit` a defined DC path that keeps it near the isf level while off and that also leaves
+the operating point at 0 V supply solvable at slow, for instance a keeper switched on by parkb,
+or units whose gates stay on the isf line with only their drains switched. Then state the
+off-state leakage again, run channel, reset_release and startup at slow before anything else,
+rerun placement, `make placement-yield` and `make crossings`, and check that no log of a DC bench
+holds a transient op. A check that fails a run whose log holds a transient op would then guard
+it. Until then the row stands in signoff/pending.
