@@ -327,8 +327,9 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - The level now sits at 0.80 V at fast_low, the trim chain is sized for the threshold's
        spread (0.33 mV sigma of the half-width at slow, from 0.67) and the default threshold is
        thr 9. make crossings then placed 30 of 30 right at fast_low and at slow_high.
-     - make crossings (fast_low, slow_high); the margin row is still missed there (0.90 and
-       0.37 mV) and listed in ``signoff/pending`` with doc/attempts/crossing_placement_1 to 4
+     - make crossings (fast_low, slow_high); the margin row is met at fast_low (1.71 mV) and
+       still missed at slow_high (0.60 mV, from runs whose operating points did not converge,
+       P5), listed in ``signoff/pending`` with doc/attempts/crossing_placement_1 to 4
    * - P5
      - With the bias boost off, the isf half's 32 diode units hang on picoamps of leakage between
        two off switches, and the channel's DC operating points fail to converge (gmin and source

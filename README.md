@@ -17,7 +17,7 @@ response and decision, and writes `build/run/responses.png`. A bad file stops wi
 wrong, before anything is simulated.
 
 `signoff` is a tool that this project needs, and `make test` ends with its verdict. Only SIGNOFF
-PASS is signed off. At commit a875194 `make test` ends SIGNOFF PASS for both configurations. The
+PASS is signed off. At commit 0296670 `make test` ends SIGNOFF PASS for both configurations. The
 project's own open items, runs outside CI that still miss a project row and an aim that is not a
 row, are listed in `signoff/pending`, which `make test` prints first.
 
@@ -77,48 +77,55 @@ thr = 9 LSB (placement and the channel bench run at it; doc/attempts/placement_m
 ## Results
 
 Every figure below was printed by the clean-clone CI run of `signoff run signoff/ocore.toml` at
-commit a875194 (2753 s for the whole of `.ci/run`, ending SIGNOFF PASS), unless the text names
-another run. The network is simulated from its drawn layout's extraction (capacitance only) and
-every other block from its schematic. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C) and
-fast (ff, 1.98 V, 70 C).
+commit 0296670 (1542 s for the whole of `.ci/run`, ending SIGNOFF PASS for both configurations),
+unless the text names another run. The network is simulated from its drawn layout's extraction
+(capacitance only) and every other block from its schematic. Corners are tt (1.8 V, 27 C), slow
+(ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 1.86 % | 1.92 % | 4.45 % |
 | edge_falloff | at most 10 % | 1.53 % | 1.74 % | 1.37 % |
-| trim_offset, 3 sigma of 30 samples | within 6 mV | -0.98 to 0.59 mV | -1.04 to 0.64 mV | -0.91 to 0.55 mV |
+| trim_offset, 3 sigma of 30 samples | within 6 mV | -0.88 to 0.59 mV | -1.04 to 0.64 mV | -0.94 to 0.57 mV |
 | offset_before_trim, 3 sigma of 30 samples | reported | -8.3 to 9.9 mV | -9.2 to 11.0 mV | -10.0 to 11.2 mV |
-| cal_settle | at most 100 cycles | 69 | 69 | 69 |
+| cal_settle | at most 100 cycles | 53 | 53 | 53 |
 | edge_decisions (wrong pixels) | 0 | 0 | 0 | 0 |
-| placement, 30 samples | at least 28 of 30 | | 30 of 30 | |
+| placement, 30 samples | at least 28 of 30 | | 30 of 30 (a) | |
 | supply_current | at most 18 uA | 12.3 uA | | |
-| receptor_stability, 10 pA / 10 nA | at least 45 deg | 101.1 / 55.6 | 100.1 / 52.4 | 102.1 / 53.7 |
-| level_stability | at least 45 deg | 70.6 | 73.0 | 65.9 |
+| receptor_stability, 10 pA / 10 nA | at least 45 deg | 98.2 / 62.4 | 97.4 / 59.8 | 99.0 / 60.2 |
+| level_stability | at least 45 deg | 70.4 | 72.9 | 66.0 |
 | readout_gain (project row) | 3.7 to 4.9 | 4.25 | 4.46 | 3.87 |
 | gate_min (project row) | at least 0.15 V | 0.506 V | 0.701 V | 0.275 V |
-| flat_offset (project row) | at most 0.3 mV | 0.00005 mV | 0.00006 mV | 0.0003 mV |
+| flat_offset (project row) | at most 0.3 mV | 0.00003 mV | 0.00005 mV | 0.0003 mV |
 | vsrc_headroom (project row) | at least 0.1 V | 0.160 V | 0.150 V | 0.179 V |
 | follower_headroom (project row) | at least 0.15 V | 0.589 V | 0.180 V | 1.055 V |
-| vref_first_compare (project row) | at most 1 mV | 0.13 mV | 0.09 mV | 0.19 mV |
+| vref_first_compare (project row) | at most 1 mV | 0.10 mV | 0.07 mV | 0.135 mV |
+| reset_vref_first, reset released at the ramp's end (project row) | at most 1 mV | 0.095 mV | 0.062 mV | 0.133 mV |
+| bias_settle, latest bias line within 1 mV after the ramp (project row) | at most 42 us | 20.7 us | 20.7 us | 25.6 us |
 | cal_code_dim (project row) | 0 codes | 0 | 0 | 0 |
 | edge_decisions_dim, 10:1 on 10 pA after a power-up (project row) | 0 | 0 | 0 | 0 |
 | early_valids (project row) | 0 | 0 | 0 | 0 |
-| startup_settle at 10 pA (project row) | at most 7000 us | 256 us | 252 us | 343 us |
-| placement_margin, each of 30 samples (project row) | at least 1 mV | | 1.06 mV | |
-| model_agreement | at most 10 % | 2.56 % | 2.91 % | 4.51 % |
+| startup_settle at 10 pA (project row) | at most 1400 us | 360 us | 409 us | 455 us |
+| placement_margin, each of 30 samples (project row) | at least 1 mV | | 1.86 mV (a) | |
+| model_agreement | at most 10 % | 2.56 % | 2.91 % | 4.50 % |
 | element_k, fitted by the model bench (project row) | 1.5 to 2.5 | 1.91 | 1.88 | 1.95 |
 | logic_bench (failures) | 0 | 0 | | |
-| logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 199.79 ns | | |
-| logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.156 ns | | |
+| logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 199.81 ns | | |
+| logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.209 ns | | |
 | logic_route (violations) | 0 | 0 | | |
+
+(a) In 21 of the 30 placement samples some DC operating point did not converge and ngspice's
+transient op stood in (design review P5, doc/failures/bias_boost_floating_unit_node.md), so these
+two figures rest partly on operating points that are not settled. It stands in `signoff/pending`
+(dc_op_convergence).
 
 The trim offset's stretch row (2 mV at 3 sigma) is met at every corner. The search runs with half
 a DAC unit on outn, so the residual is centred on the trimmed zero.
 
-The placement row and its margin row hold. In the CI run all 30 samples place the edge right, and
-the compare closest to its threshold is 1.06 mV away (sample 14, pixel 9, the bright-side
-neighbour). The margin row was met on the eighth attempt, which runs the receptor's load in strong
-inversion at W/L 1/8 for matching (doc/attempts/placement_margin_1 to 8).
+The placement row and its margin row hold in the CI run: all 30 samples place the edge right, and
+the compare closest to its threshold is 1.86 mV away (sample 4, pixel 7, the dark-side lobe), with
+the caveat (a) above. The margin row was met on the eighth attempt, which runs the receptor's load
+in strong inversion at W/L 1/8 for matching (doc/attempts/placement_margin_1 to 8).
 
 ### Network layout
 
@@ -206,25 +213,35 @@ scan after the power-up hold agrees within 0.03 mV. The second run drew `doc/cha
 
 ### Run time
 
-The clean-clone `.ci/run` of commit a875194 took 2753 s (46 minutes) with an empty HOME on this
-8-core machine, with nothing else running, and ended SIGNOFF PASS for both configurations. From
-the run folders' file times its deck benches took about 250 core-minutes: cal_offset's 90
-co-simulated transients 143, the three channel runs 73 (about 23 minutes each), placement 30, and
-the rest under 4. The channel runs are the long pole, since they start after cal_offset's samples
-and then run nearly alone. Timed with bash's `time` on a clone of 1cd0a73 (the same circuits),
-`signoff run signoff/ocore.toml` alone took 31.6 minutes and 194 core-minutes of user time, against
-the 100 core-minutes that a 2-core CI machine allows within its 120 minutes, so CI misses its
-30-minute aim and would not finish on 2 cores. It is listed in `signoff/pending`.
+The clean-clone `.ci/run` of commit 0296670 took 1542 s (25.7 minutes) with an empty HOME on this
+8-core machine with nothing else running, and ended SIGNOFF PASS for both configurations. bash's
+`time` gave 166 core-minutes of user time and 1.3 of system time for the whole of `.ci/run`
+(pytest, `signoff run signoff/network.toml` and `signoff run signoff/ocore.toml`). From the run
+folders' file times the deck benches took about 156 core-minutes: placement's 30 samples 50,
+the three channel runs 50 (about 17 minutes each), cal_offset's 90 co-simulated transients 46,
+reset_release 7 and the rest under 3. That is still over the 100 core-minutes that a 2-core CI
+machine allows within its 120 minutes, so CI would not finish there; it stands in
+`signoff/pending` with three recorded attempts (doc/attempts/ci_core_minutes_1 to 3). By the same file times the clean-clone run of a875194 (hold of 7000
+cycles, trtol 1 in the co-simulated benches, other runs beside it) gave 73 core-minutes for the
+channel runs and 143 for cal_offset.
 
 ## Open items
 
-`signoff/pending` lists what is not met, each with its reason: the photodiode node's dark current
-at fast (1.33 pA against an aim of 1 pA, three recorded attempts) and the placement margin at the
-supply crossings (30 of 30 right at fast_low and slow_high, least margin 0.90 and 0.37 mV against
-1 mV, four recorded attempts, `make crossings`, doc/crossing_runs.md). vref at the first compare
-at slow_high, 2.48 mV short while the replica ran on 300 pA, is 0.13 mV with the replica on 3 nA
-(doc/attempts/crossing_vref_first_compare_3.md). The third row is CI's cost: 194 core-minutes
-against 100 (see Run time). The level reference case at slow with low resistors is mended (design review P3, doc/attempts/crossing_level_reference_1.md).
+`signoff/pending` lists what is not met, each with its reason:
+
+- the photodiode node's dark current at fast (1.33 pA against an aim of 1 pA, three recorded
+  attempts);
+- the placement margin at slow_high (0.60 mV against 1 mV in `make crossings`; fast_low now meets
+  it at 1.71 mV), four recorded attempts;
+- the channel's DC operating points with the bias boost off, which do not converge in many
+  mismatch samples at slow and at slow_high, so that ngspice's transient op stands in
+  (doc/failures/bias_boost_floating_unit_node.md): both wrong samples of `make placement-yield`
+  and the slow_high figures of edge_light and placement come from such runs;
+- CI's cost in core-minutes (see Run time), with three recorded attempts;
+- the first valid flag 1.48 ms after the supply ramp, against an aim of about 1.1 ms.
+
+The level reference case at slow with low resistors is mended (design review P3,
+doc/attempts/crossing_level_reference_1.md).
 
 Calibration with reset released at the end of the supply ramp (design review R34) is held by the
 reset_release bench and its rows reset_vref_first and bias_settle at tt, slow and fast, and run at
@@ -238,8 +255,9 @@ fast_low and slow_high by `make crossings`.
 - `doc/failures/`: design failures met on the way, each with its cause and fix.
 - `doc/attempts/`: the recorded attempts at limits that are still missed.
 - `doc/network_layout.md`: the network's floorplan.
-- `doc/placement_yield.md`: placement over 100 samples at slow, recorded before the receptor load
-  moved to strong inversion (`make placement-yield` is to be rerun).
+- `doc/placement_yield.md`: placement over 100 samples at slow, 98 of 100 right (`make
+  placement-yield` at commit 0795127, the circuit of this README); 69 of the 100 samples took
+  ngspice's transient op for some operating point, both wrong ones among them (see Open items).
 - `doc/datasheet.md`: the channel's datasheet.
 - `doc/receptor_light_sweep.md`, `doc/crossing_runs.md`, `doc/power_up.md`, `doc/model_contrast.md`:
   records outside CI, written by `make receptor-sweep`, `make crossings`, `make power-up` and

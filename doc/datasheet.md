@@ -97,9 +97,11 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast 
 res and cap low). Min, typ and max are the least, the tt and the greatest figure over the three
 corners unless a row says otherwise. Runs:
 
-- CI: the clean-clone `.ci/run` at commit a875194, `signoff run signoff/ocore.toml`, whose figures
-  the README's results table gives. The network is simulated from its drawn layout's extraction (capacitance
-  only) and every other block from its schematic.
+- CI: the clean-clone `.ci/run` at commit 0296670, `signoff run signoff/ocore.toml`, whose figures
+  the README's results table gives. Rows marked "CI a875194" come from the clean-clone run at
+  commit a875194, before the receptor's Miller capacitor grew to 5 x 5 um and the bias boost was
+  added, and were not read again from the later run. The network is simulated from its drawn
+  layout's extraction (capacitance only) and every other block from its schematic.
 - Records: `make receptor-sweep` (doc/receptor_light_sweep.md), `make crossings`
   (doc/crossing_runs.md), `make power-up` (doc/power_up.md) and `make model-contrast`
   (doc/model_contrast.md), schematic and extracted network as in CI.
@@ -111,18 +113,18 @@ corners unless a row says otherwise. Runs:
 
 | Characteristic | Min | Typ | Max | Unit | Run, netlist |
 |---|---|---|---|---|---|
-| Edge peak, 10:1 step on 10 pA | 13.23 | 14.11 | 15.02 | mV | CI edge_light, extracted |
-| Edge peak, 10:1 step on 100 pA | 13.42 | 14.31 | 15.87 | mV | CI edge_light, extracted |
-| Edge peak, 10:1 step on 1 nA | 13.71 | 14.61 | 16.25 | mV | CI edge_light, extracted |
+| Edge peak, 10:1 step on 10 pA | 13.23 | 14.11 | 15.02 | mV | CI a875194 edge_light, extracted |
+| Edge peak, 10:1 step on 100 pA | 13.42 | 14.31 | 15.87 | mV | CI a875194 edge_light, extracted |
+| Edge peak, 10:1 step on 1 nA | 13.71 | 14.61 | 16.25 | mV | CI a875194 edge_light, extracted |
 | Edge peak spread over the three backgrounds | 1.86 | 1.86 | 4.45 | % of mean | CI edge_light, extracted |
 | Edge response 3 pixels from the step | 1.37 | 1.53 | 1.74 | % of peak | CI edge_light, extracted |
-| Edge peak on 100 pA, 3:1 step | 6.39 | 6.83 | 7.58 | mV | CI edge_light, extracted |
-| Edge peak on 100 pA, 100:1 step | 24.53 | 25.54 | 27.47 | mV | CI edge_light, extracted |
-| Receptor slope at 10 pA | 65.2 | 71.8 | 78.3 | mV/decade | CI receptor_loop, schematic |
-| Receptor slope at 10 nA | 66.3 | 72.9 | 83.3 | mV/decade | CI receptor_loop, schematic |
-| Photodiode node dark current | 0.001 | 0.009 | 1.33 | pA | CI receptor_loop, schematic |
+| Edge peak on 100 pA, 3:1 step | 6.39 | 6.83 | 7.58 | mV | CI a875194 edge_light, extracted |
+| Edge peak on 100 pA, 100:1 step | 24.53 | 25.54 | 27.47 | mV | CI a875194 edge_light, extracted |
+| Receptor slope at 10 pA | 65.2 | 71.8 | 78.3 | mV/decade | CI a875194 receptor_loop, schematic |
+| Receptor slope at 10 nA | 66.3 | 72.9 | 83.3 | mV/decade | CI a875194 receptor_loop, schematic |
+| Photodiode node dark current | 0.001 | 0.009 | 1.33 | pA | CI a875194 receptor_loop, schematic |
 | Read-out gain | 3.87 | 4.25 | 4.46 | | CI readout_dc, schematic |
-| Trim LSB, input-referred | 0.830 | 0.863 | 0.906 | mV | CI readout_dc, schematic |
+| Trim LSB, input-referred | 0.830 | 0.863 | 0.906 | mV | CI a875194 readout_dc, schematic |
 | Offset before trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -10.0 | | 11.2 | mV | CI cal_offset, schematic |
 | Offset after trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -1.04 | | 0.64 | mV | CI cal_offset, schematic |
 | Threshold at thr = N, input-referred | 0.830 N | 0.863 N | 0.906 N | mV | from the trim LSB |
@@ -133,19 +135,22 @@ corners unless a row says otherwise. Runs:
 | Row settling after cal_done, 10:1 step on 100 pA | 94.7 | 101.7 | 101.7 | us | make power-up startup, extracted |
 | Supply ramp to first valid | 1478 | 1478 | 1478 | us | make power-up channel, extracted |
 | Early valid pulses after power-up | 0 | 0 | 0 | | CI channel, extracted |
-| Receptor loop phase margin at 10 pA | 100.1 | 101.1 | 102.1 | deg | CI receptor_loop, schematic |
-| Receptor loop phase margin at 10 nA | 52.4 | 55.6 | 55.6 | deg | CI receptor_loop, schematic |
-| Level loop phase margin | 65.9 | 70.6 | 73.0 | deg | CI level_loop, schematic |
-| Supply current of the analog channel | 12.10 | 12.30 | 13.08 | uA | CI channel, extracted |
-| Placement, seeds right at slow | | 30 of 30 | | | CI placement, extracted |
-| Least placement margin of 30 samples at slow | | 1.06 | | mV | CI placement, extracted |
+| Receptor loop phase margin at 10 pA | 97.4 | 98.2 | 99.0 | deg | CI receptor_loop, schematic |
+| Receptor loop phase margin at 10 nA | 59.8 | 62.4 | 62.4 | deg | CI receptor_loop, schematic |
+| Level loop phase margin | 66.0 | 70.4 | 72.9 | deg | CI level_loop, schematic |
+| Supply current of the analog channel | 12.10 | 12.31 | 13.09 | uA | CI channel (tt), signoff sim channel at slow and fast, extracted |
+| Placement, seeds right at slow | | 30 of 30 (b) | | | CI placement, extracted |
+| Least placement margin of 30 samples at slow | | 1.86 (b) | | mV | CI placement, extracted |
 | Logic power, flow default activity | 4.22 (fast) | | 4.63 (slow) | uW | Flow |
 | Logic area, standard cells | | 3119 | | um2 | Flow |
 | Network area, 1219.85 x 61.41 um | | 74917 | | um2 | layout/network.py |
-| Model edge peak error against the transistors, 10:1 on three backgrounds | 2.56 | 2.56 | 4.51 | % | CI model, model and extracted |
+| Model edge peak error against the transistors, 10:1 on three backgrounds | 2.56 | 2.56 | 4.50 | % | CI model, model and extracted |
 | Element K, fitted | 1.88 | 1.91 | 1.95 | | CI model, extracted |
-| Element Ibias, fitted | 25.9 | 26.4 | 26.9 | nA | CI model, extracted |
-| Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | CI model, extracted |
+| Element Ibias, fitted | 25.9 | 26.4 | 26.9 | nA | CI a875194 model, extracted |
+| Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | CI a875194 model, extracted |
+
+(b) In 21 of the 30 samples some DC operating point did not converge and ngspice's transient op
+stood in (doc/failures/bias_boost_floating_unit_node.md); the item stands in `signoff/pending`.
 
 The supply ramp to the first valid is set by the logic: reset is released 15 us into the ramp in
 the channel bench, calibration takes 53 cycles and the power-up hold 1400, and the first pair 10
@@ -158,35 +163,39 @@ about 1.1 ms after the ramp; it stands in signoff/pending.
 ## At the crossings of the ranges
 
 The signoff corners pair the slow process with the low supply and cold and the fast process with
-the high supply and hot. `make crossings` (doc/crossing_runs.md, run on the logic with the 56-cycle
-wait, the receptor load at W/L 1/8 and the replica on 3 nA, extracted network, schematic elsewhere) also ran fast_low (ff, 1.62 V,
-70 C), slow_high (ss, 1.98 V, 0 C), and the resistors and capacitors at the other corner from the
-transistors: fast_rc_high (ff, 1.98 V, 70 C, high) and slow_rc_low (ss, 1.62 V, 0 C, low). One
-project row is missed there and is open.
+the high supply and hot. `make crossings` (doc/crossing_runs.md, at commit 3042756, extracted
+network, schematic elsewhere) also ran fast_low (ff, 1.62 V, 70 C), slow_high (ss, 1.98 V, 0 C),
+and the resistors and capacitors at the other corner from the transistors: fast_rc_high (ff,
+1.98 V, 70 C, high) and slow_rc_low (ss, 1.62 V, 0 C, low).
 
 | Figure | fast_low | slow_high | fast_rc_high | slow_rc_low |
 |---|---|---|---|---|
 | Wrong decisions, both power-ups | 0 | 0 | | |
-| Calibration, cycles | 69 | 69 | | |
-| vref at the search's first compare less settled, mV (at most 1) | 0.13 | 0.13 | | |
-| Supply current, uA | 12.59 | 12.30 | | |
-| Offset after trim, 3 sigma of 30 samples, mV | -1.03 to 0.67 | -1.10 to 0.78 | | |
-| Placement, seeds right of 30 | 30 | 30 | | |
-| Least placement margin of 30 samples, mV (at least 1) | 0.90, missed | 0.37, missed | | |
-| Edge peak spread, % | 4.52 | 1.91 | 4.45 | 1.91 |
-| Edge response 3 pixels out, % of peak | 1.52 | 1.52 | 1.37 | 1.74 |
-| vsrc, V | 0.179 | 0.149 | 0.179 | 0.150 |
-| Follower-load headroom, V (at least 0.15) | 0.693 | 0.542 | 1.055 | 0.180 |
+| Calibration, cycles | 53 | 53 | | |
+| vref at the search's first compare less settled, mV (at most 1) | 0.092 | 0.100 | | |
+| Same, reset released at the ramp's end (reset_release), mV (at most 1) | 0.091 | 0.097 | | |
+| Latest bias line within 1 mV, us after the ramp (at most 42) | 20.9 | 20.6 | | |
+| Supply current, uA | 12.59 | 12.31 | | |
+| Offset after trim, 3 sigma of 30 samples, mV | -0.91 to 0.64 | -0.92 to 0.68 | | |
+| Placement, seeds right of 30 | 30 | 30 (a) | | |
+| Least placement margin of 30 samples, mV (at least 1) | 1.71 | 0.60, missed (a) | | |
+| Edge peak spread, % (at most 25) | 4.52 | 34.3 (a) | 4.45 | 1.92 |
+| Edge response 3 pixels out, % of peak | 1.52 | 3.28 (a) | 1.37 | 1.74 |
+| vsrc, V | 0.179 | 0.149 (a) | 0.179 | 0.150 |
+| Follower-load headroom, V (at least 0.15) | 0.693 | 0.529 (a) | 1.055 | 0.180 |
 | Read-out gain | 3.86 | | 4.35 | 4.02 |
-| Receptor phase margin at 10 nA, deg | | | 60.6 | 46.5 |
-| Level loop phase margin, deg | | | 72.4 | 66.6 |
-| Row settling at 10 pA, us | | | 490 | 531 |
+| Receptor phase margin at 10 nA, deg | | | 67.2 | 53.2 |
+| Level loop phase margin, deg | | | 72.1 | 66.9 |
+| Row settling at 10 pA, us | | | 681 | 663 |
 
-vref at the first compare is within 0.13 mV of its settled value at both supply crossings. On
-300 pA the replica climbed back from its start-up undershoot slowest at the high supply and cold
-and was 2.48 mV short at slow_high, so it now runs on 3 nA (doc/failures/replica_start_slow_high.md).
-Placement is right in all 30 samples at both supply crossings, but with less than 1 mV of margin
-in 1 (fast_low) and 4 (slow_high) of them. That miss is listed in `signoff/pending`.
+(a) At slow_high the DC operating points of edge_light and of 26 of the 30 placement samples did
+not converge, and ngspice's transient op stood in with photodiode nodes that had not settled
+(doc/failures/bias_boost_floating_unit_node.md). These figures are not measurements of the
+channel; edge_light at slow_high gave a 1.91% spread in a run whose operating points converged
+(the record before the bias boost, and a probe with a keeper that was later taken out). The
+item stands in `signoff/pending` (dc_op_convergence), with the placement margin at slow_high
+(crossing_placement). vref at the first compare is within 0.1 mV of its settled value at both
+supply crossings, with reset released 5 us after the ramp (channel) and at its end (reset_release).
 
 ## Plots
 
@@ -215,5 +224,6 @@ The drawn network (layout/network.py):
 ![network layout](network_layout.png)
 
 The plots are written by `python3 tools/datasheet_plots.py build/signoff/ocore/spec --run NAME`
-from the folders of a `signoff run signoff/ocore.toml`. The edge, offset and loop plots are from the clean-clone CI of a875194;
-the contrast plot is from `make model-contrast` on the earlier receptor load.
+from the folders of a `signoff run signoff/ocore.toml`. The edge, offset and loop plots are from the
+clean-clone CI of 0296670; the contrast plot is from `make model-contrast` at commit 0795127 (the
+same circuit).
