@@ -100,10 +100,6 @@ xbufd5 d5 din5 vdd 0 channel_buffer
 .control
 set num_threads=1
 save v(q) v(qf) v(vref) v(rawsrc) v(smsrc) v(rst) v(done) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(vdd)
-* ngspice cuts trtol to 1 in any deck with XSPICE 'A' devices. xtrtol gives back the default 7
-* that every analog bench runs at: two samples at tt gave the same codes and offsets as at 1, in
-* 26% less time.
-set xtrtol=7
 tran 100n 55u
 
 let vin = v(rawsrc) - v(smsrc)

@@ -135,11 +135,6 @@ ra3 a3src a3 10k
 .control
 save v(vdd) v(cal) v(run) v(caldone) v(valid) v(edgepos) v(edgeneg) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd)
 + v(a0) v(a1) v(a2) v(a3) v(xch.rawbus) v(xch.smbus) v(xch.vsrc) v(xch.vref)
-* ngspice cuts trtol to 1 in any deck with XSPICE 'A' devices, which here took 1.7 times the
-* time steps of the default 7 that every analog bench runs at. xtrtol gives the default back. A
-* probe of the first 70 us at tt gave vref within 0.3 uV of the trtol = 1 run and cal_done on the
-* same edge, with 41% fewer steps.
-set xtrtol=7
 tran 20n $&tstop 0 1u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 

@@ -94,11 +94,6 @@ cd5 d5 0 20f
 .control
 save v(vdd) v(cal) v(run) v(caldone) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 + v(xch.vref) v(xch.vsrc) v(ipr) v(isf) v(isat) v(ird) v(idac)
-* ngspice cuts trtol to 1 in any deck with XSPICE 'A' devices, which took 1.7 times the time
-* steps of the default 7 that every analog bench runs at. xtrtol gives the default back. A probe
-* of the channel bench's first 70 us at tt gave vref within 0.3 uV of the trtol = 1 run and
-* cal_done on the same edge, with 41% fewer steps.
-set xtrtol=7
 tran 20n $&settled 0 1u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let last = length(v(vdd)) - 1

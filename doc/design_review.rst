@@ -337,8 +337,11 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
        op then stands in with unsettled photodiode nodes, which gave both wrong samples of
        make placement-yield and an edge spread of 34% in edge_light at slow_high.
      - serious
-     - Not fixed yet. A keeper (w=0.42 l=20 on the ird line, 21 to 26 nA) made these operating
-       points converge, but left the benches that start from a supply at 0 V with no operating
-       point at slow, and was taken out.
-     - signoff/pending (dc_op_convergence); no check yet fails a run whose log holds a transient
-       op (doc/failures/bias_boost_floating_unit_node.md)
+     - The units are clamped to VDD while the boost is off (xsfclamp) and the transmission
+       gate's pMOS is l=0.5, so the off boost leaks 0.065 pA into isf at fast and 70 C. A keeper
+       tried before it left the benches that start from a supply at 0 V with no operating point
+       at slow, and was taken out. tools/opcheck.py fails any deck bench's run whose log holds a
+       transient op.
+     - signoff sim placement at slow, 30 samples: all 210 operating points converged; startup,
+       reset_release and channel at slow start from 0 V supply
+       (doc/failures/bias_boost_floating_unit_node.md); CI runs opcheck on every deck bench

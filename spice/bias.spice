@@ -43,8 +43,9 @@ cdac idac VSS 20f
 * Each line gets extra diode units equal to its own diode, fed a whole multiple of its own current,
 * so the current density and hence the line voltage are those of operation while the boost is on.
 * The extra currents are copies of ird and vprb, which are up within the supply ramp.
-* Off at fast and 70 C, it leaks 24 pA into isf (xsflinep) and 2 pA out of isat (xsatline), and the
-* settled lines agree with those of the bias block alone within 2 uV.
+* Off at fast and 70 C, it leaks 0.07 pA into isf (xsflinep, with the units clamped to VDD by
+* xsfclamp) and 2 pA out of isat (xsatline), and the settled lines agree with those of the bias
+* block alone within 0.1 uV (isf) and 4.1 uV (isat), in an op of the bias block and the boost alone.
 .subckt bias_boost park ipr isf isat ird VDD VSS
 
 * park inverse, minimum size since park only moves twice a power-up
@@ -95,8 +96,15 @@ xsfu30 sfunit sfunit VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.
 xsfu31 sfunit sfunit VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * The line comes down through 1 V at slow, where a pMOS switch alone is nearly off, so a
 * transmission gate joins the units to it. w=2 keeps its drop small while it carries the slew.
+* Its pMOS is l=0.5, w=4: with the units clamped to VDD while off, it stands the whole drop from
+* VDD to isf at zero gate drive, where l=0.15 leaked 5.7 nA into isf at fast and 70 C.
 xsflinen isf park sfunit VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsflinep isf parkb sfunit VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsflinep isf parkb sfunit VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* clamp, on while the boost is off, so that the units sit at VDD and carry nothing instead of
+* hanging between two off switches on picoamps of leakage, where the channel's DC operating point
+* did not converge at slow with gmin at 1e-15 S (doc/failures/bias_boost_floating_unit_node.md).
+* Minimum width and l=1, since it only holds a node that carries leakage.
+xsfclamp sfunit park VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * isat boost, 1.6 uA into 64 units
 * Eight copies of the xprb diode source 64 times the isat current. The boost must outlast the isf

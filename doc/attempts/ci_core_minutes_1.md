@@ -3,7 +3,10 @@
 ngspice sets trtol to 1 in any deck that holds XSPICE 'A' devices, where every analog bench runs
 at the default of 7. The channel, reset_release and cal_offset benches co-simulate the logic
 through d_cosim, so their time step was cut by the truncation-error test alone. `set xtrtol=7`
-before each of their `tran` lines gives the default back.
+gives the default back. It first stood before each of their `tran` lines and now stands once in
+the start-up lines (`[spice] init`) of the sign-off configuration, where it changes nothing in a
+deck without such devices: reset_release at tt gave the same figures both ways (vref at the first
+compare 0.0948377 mV, bias lines settled at 20.6982 us).
 
 | Run | trtol 1 | xtrtol 7 | Agreement |
 |---|---|---|---|

@@ -53,12 +53,28 @@ of the runs that took the transient op are not operating points.
   stepping, source stepping and the transient op all failed on the photodiode junctions), so
   nine rows gave no value. The keeper was taken out again.
 
-## Next step
+## Fix
 
-Give `sfunit` a defined DC path that keeps it near the isf level while off and that also leaves
-the operating point at 0 V supply solvable at slow, for instance a keeper switched on by parkb,
-or units whose gates stay on the isf line with only their drains switched. Then state the
-off-state leakage again, run channel, reset_release and startup at slow before anything else,
-rerun placement, `make placement-yield` and `make crossings`, and check that no log of a DC bench
-holds a transient op. A check that fails a run whose log holds a transient op would then guard
-it. Until then the row stands in signoff/pending.
+The units are now clamped to VDD while the boost is off (`xsfclamp`, a pMOS w=0.42 l=1 with its
+gate on park), so they carry nothing and their node has a DC path in every state. The clamp
+alone had put the whole drop from VDD to isf across the transmission gate's pMOS at zero gate
+drive, which leaked 5.7 nA at l=0.15; that pMOS is now l=0.5, w=4 (w=2 at l=0.15 before).
+
+- Op of the bias block and the boost alone, park low: the boost leaks 0.065 pA into isf at fast
+  and 70 C (23.6 pA with the floating units), and isf agrees with the bias block alone within
+  0.08 uV at fast and 0.003 uV at slow.
+- Sample 48's first operating point (from `make placement-yield` at 0795127) converged by dynamic
+  gmin stepping, at the same solution as the keeper's (isf 0.53531 V, outputs within 0.1 uV).
+- `signoff sim signoff/ocore.toml placement --corner slow --samples 30`: all 210 operating points
+  converged by dynamic gmin stepping, none took the transient op.
+- startup at slow and fast, reset_release at tt, slow and fast, channel at slow: the first point
+  at 0 V supply converged (the channel's without any stepping); reset_vref_first 0.0948, 0.0622
+  and 0.1332 mV and bias_settle 20.70, 20.66 and 25.36 us, as before within 0.3 us.
+
+`tools/opcheck.py` now runs first in the post script of every deck bench and fails a run whose
+log holds a transient op, or no analysis at all.
+
+The two new devices come early in the netlist and every sample's trim code moved, so the 30
+placement samples at slow are 30 new parts: their least margin is 0.56 mV (sample 25, the
+dark-side lobe of pixel 7 at 8.13 mV), under the placement margin row's 1 mV, where the old draw
+gave 1.86 mV. That row stands in signoff/pending with this figure.
