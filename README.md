@@ -17,7 +17,9 @@ response and decision, and writes `build/run/responses.png`. A bad file stops wi
 wrong, before anything is simulated.
 
 `signoff` is a tool that this project needs, and `make test` ends with its verdict. Only SIGNOFF
-PASS is signed off. At commit 0296670 `make test` ends SIGNOFF PASS for both configurations. The
+PASS is signed off. At commit e9fa771 `make test` ends SIGNOFF PASS for the network and SIGNOFF
+OPEN for the channel, whose placement margin row at slow stands in `signoff/pending` (commit
+0296670 ended SIGNOFF PASS for both, on a draw whose operating points had not all converged). The
 project's own open items, runs outside CI that still miss a project row and an aim that is not a
 row, are listed in `signoff/pending`, which `make test` prints first.
 
@@ -106,7 +108,7 @@ unless the text names another run. The network is simulated from its drawn layou
 | edge_decisions_dim, 10:1 on 10 pA after a power-up (project row) | 0 | 0 | 0 | 0 |
 | early_valids (project row) | 0 | 0 | 0 | 0 |
 | startup_settle at 10 pA (project row) | at most 1400 us | 360 us | 409 us | 455 us |
-| placement_margin, each of 30 samples (project row) | at least 1 mV | | 1.86 mV (a) | |
+| placement_margin, each of 30 samples (project row) | at least 1 mV | | 0.56 mV, missed (a) | |
 | model_agreement | at most 10 % | 2.56 % | 2.91 % | 4.50 % |
 | element_k, fitted by the model bench (project row) | 1.5 to 2.5 | 1.91 | 1.88 | 1.95 |
 | logic_bench (failures) | 0 | 0 | | |
@@ -114,17 +116,19 @@ unless the text names another run. The network is simulated from its drawn layou
 | logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.209 ns | | |
 | logic_route (violations) | 0 | 0 | | |
 
-(a) In 21 of the 30 placement samples some DC operating point did not converge and ngspice's
-transient op stood in (design review P5, doc/failures/bias_boost_floating_unit_node.md), so these
-two figures rest partly on operating points that are not settled. It stands in `signoff/pending`
-(dc_op_convergence).
+(a) From the clean-clone CI run of e9fa771 (1702 s, SIGNOFF OPEN), after the bias boost's isf
+units were clamped to VDD while off (design review P5, doc/failures/bias_boost_floating_unit_node.md):
+every operating point of the 30 samples converged. At 0296670, 21 of the 30 samples had taken
+ngspice's transient op and the least margin was 1.86 mV. The clamp's two devices change every
+sample's draw (each trim code moved), and this draw's least margin is 0.56 mV, in
+`signoff/pending`.
 
 The trim offset's stretch row (2 mV at 3 sigma) is met at every corner. The search runs with half
 a DAC unit on outn, so the residual is centred on the trimmed zero.
 
-The placement row and its margin row hold in the CI run: all 30 samples place the edge right, and
-the compare closest to its threshold is 1.86 mV away (sample 4, pixel 7, the dark-side lobe), with
-the caveat (a) above. The margin row was met on the eighth attempt, which runs the receptor's load
+The placement row holds in the CI run of e9fa771: all 30 samples place the edge right. The compare
+closest to its threshold is 0.56 mV away (sample 25, pixel 7, the dark-side lobe at 8.13 mV), the
+only one of the 30 under the margin row's 1 mV, the next at 1.52 mV. The margin row was met on the eighth attempt, which runs the receptor's load
 in strong inversion at W/L 1/8 for matching (doc/attempts/placement_margin_1 to 8).
 
 ### Network layout
@@ -223,7 +227,9 @@ reset_release 7 and the rest under 3. That is still over the 100 core-minutes th
 machine allows within its 120 minutes, so CI would not finish there; it stands in
 `signoff/pending` with three recorded attempts (doc/attempts/ci_core_minutes_1 to 3). By the same file times the clean-clone run of a875194 (hold of 7000
 cycles, trtol 1 in the co-simulated benches, other runs beside it) gave 73 core-minutes for the
-channel runs and 143 for cal_offset.
+channel runs and 143 for cal_offset. The clean-clone run of e9fa771 (the clamped boost, whose
+placement operating points no longer step through true gmin) took 1702 s and 158.7 core-minutes
+of user time, with probe runs beside it on the same machine.
 
 ## Open items
 
@@ -231,12 +237,12 @@ channel runs and 143 for cal_offset.
 
 - the photodiode node's dark current at fast (1.33 pA against an aim of 1 pA, three recorded
   attempts);
-- the placement margin at slow_high (0.60 mV against 1 mV in `make crossings`; fast_low now meets
-  it at 1.71 mV), four recorded attempts;
-- the channel's DC operating points with the bias boost off, which do not converge in many
-  mismatch samples at slow and at slow_high, so that ngspice's transient op stands in
-  (doc/failures/bias_boost_floating_unit_node.md): both wrong samples of `make placement-yield`
-  and the slow_high figures of edge_light and placement come from such runs;
+- the placement margin at slow_high (0.60 mV against 1 mV in `make crossings` at 3042756, from
+  runs whose operating points had not converged before the clamp; fast_low meets it at 1.71 mV),
+  four recorded attempts; `make crossings` and `make placement-yield` are still to be rerun on the
+  clamped boost;
+- the placement margin at slow in CI (0.56 mV against 1 mV, one sample of 30, on the draw that the
+  clamped boost units give);
 - CI's cost in core-minutes (see Run time), with three recorded attempts;
 - the first valid flag 1.48 ms after the supply ramp, against an aim of about 1.1 ms.
 
@@ -256,8 +262,9 @@ fast_low and slow_high by `make crossings`.
 - `doc/attempts/`: the recorded attempts at limits that are still missed.
 - `doc/network_layout.md`: the network's floorplan.
 - `doc/placement_yield.md`: placement over 100 samples at slow, 98 of 100 right (`make
-  placement-yield` at commit 0795127, the circuit of this README); 69 of the 100 samples took
-  ngspice's transient op for some operating point, both wrong ones among them (see Open items).
+  placement-yield` at commit 0795127, before the boost's units were clamped); 69 of the 100
+  samples took ngspice's transient op for some operating point, both wrong ones among them, so the
+  record is to be rerun.
 - `doc/datasheet.md`: the channel's datasheet.
 - `doc/receptor_light_sweep.md`, `doc/crossing_runs.md`, `doc/power_up.md`, `doc/model_contrast.md`:
   records outside CI, written by `make receptor-sweep`, `make crossings`, `make power-up` and

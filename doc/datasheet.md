@@ -139,8 +139,8 @@ corners unless a row says otherwise. Runs:
 | Receptor loop phase margin at 10 nA | 59.8 | 62.4 | 62.4 | deg | CI receptor_loop, schematic |
 | Level loop phase margin | 66.0 | 70.4 | 72.9 | deg | CI level_loop, schematic |
 | Supply current of the analog channel | 12.10 | 12.31 | 13.09 | uA | CI channel (tt), signoff sim channel at slow and fast, extracted |
-| Placement, seeds right at slow | | 30 of 30 (b) | | | CI placement, extracted |
-| Least placement margin of 30 samples at slow | | 1.86 (b) | | mV | CI placement, extracted |
+| Placement, seeds right at slow | | 30 of 30 (b) | | | CI e9fa771 placement, extracted |
+| Least placement margin of 30 samples at slow | | 0.56 (b) | | mV | CI e9fa771 placement, extracted |
 | Logic power, flow default activity | 4.22 (fast) | | 4.63 (slow) | uW | Flow |
 | Logic area, standard cells | | 3119 | | um2 | Flow |
 | Network area, 1219.85 x 61.41 um | | 74917 | | um2 | layout/network.py |
@@ -149,8 +149,10 @@ corners unless a row says otherwise. Runs:
 | Element Ibias, fitted | 25.9 | 26.4 | 26.9 | nA | CI a875194 model, extracted |
 | Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | CI a875194 model, extracted |
 
-(b) In 21 of the 30 samples some DC operating point did not converge and ngspice's transient op
-stood in (doc/failures/bias_boost_floating_unit_node.md); the item stands in `signoff/pending`.
+(b) From the clean-clone CI of e9fa771, where every operating point converged after the bias
+boost's isf units were clamped while off (doc/failures/bias_boost_floating_unit_node.md). The
+least margin misses the placement margin row's 1 mV in one sample of 30 and stands in
+`signoff/pending`; at 0296670, with 21 samples on ngspice's transient op, it was 1.86 mV.
 
 The supply ramp to the first valid is set by the logic: reset is released 15 us into the ramp in
 the channel bench, calibration takes 53 cycles and the power-up hold 1400, and the first pair 10
@@ -193,8 +195,8 @@ not converge, and ngspice's transient op stood in with photodiode nodes that had
 (doc/failures/bias_boost_floating_unit_node.md). These figures are not measurements of the
 channel; edge_light at slow_high gave a 1.91% spread in a run whose operating points converged
 (the record before the bias boost, and a probe with a keeper that was later taken out). The
-item stands in `signoff/pending` (dc_op_convergence), with the placement margin at slow_high
-(crossing_placement). vref at the first compare is within 0.1 mV of its settled value at both
+boost's units are now clamped while off, so these operating points converge, and the record is
+to be rerun; the placement margin at slow_high stands in `signoff/pending` (crossing_placement). vref at the first compare is within 0.1 mV of its settled value at both
 supply crossings, with reset released 5 us after the ramp (channel) and at its end (reset_release).
 
 ## Plots
