@@ -13,7 +13,7 @@ OCORE channel from a supply ramp: calibration, the power-up hold, then one scan 
 * (build/rtl/ocore_ctrl_bench.vvp) and stops the clock for the other hold - 4 periods, so the
 * analog row gets exactly the product's time before the first compare. The row's settling in
 * that time is shown by the startup bench.
-.param hold=1400 benchhold=4 pair=10
+.param hold=1100 benchhold=4 pair=10
 .param gap={(hold-benchhold)*period}
 
 * instants on the 1 us clock grid

@@ -293,10 +293,14 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - The receptor loop at 10 nA has 46.45 deg at slow_rc_low, where the MiM capacitor is at
        its low corner, with 23.6% overshoot.
      - serious
-     - The Miller capacitor is 5 x 5 um, with 50 fF of estimated wiring on out. The dim
-       settling after the release slows to at most 681 us, and the power-up hold is sized from it.
+     - The receptor's load is W/L 2/8 (about 280 nA), which moves the output pole up, and the Miller
+       capacitor is 4 x 4 um, with 50 fF of estimated wiring on out. The start line releases the
+       row over about 30 us, so the pd nodes do not overshoot. The dim settling after the
+       release is at most 538 us (fast_rc_high), and the power-up hold of 1100 cycles is sized
+       from it (doc/attempts/first_valid_time_1 to 3).
      - receptor_stability at tt, slow and fast; receptor_loop at slow_rc_low and fast_rc_high in
-       make crossings (53.24 deg at 10 nA at slow_rc_low, doc/attempts/receptor_loop_slow_rc_low_3.md)
+       make crossings (50.39 deg at 10 nA at slow_rc_low in signoff sim, before the record);
+       startup at fast_rc_high and slow_rc_low in make crossings
    * - R36
      - The search reaches codes 0 to 63 only, so in the response-map mode a pixel near a
        saturated code is never flagged.

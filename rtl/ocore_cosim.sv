@@ -5,7 +5,7 @@ module ocore_cosim #(
     parameter int RELEASE_CYCLES = 16,
     parameter int WAIT_CYCLES = 40,
     parameter int SETTLE_CYCLES = 6,
-    parameter int HOLD_CYCLES = 1400
+    parameter int HOLD_CYCLES = 1100
 ) (
     input  wire [6:0]  inputs,
     output wire [11:0] outputs

@@ -15,7 +15,7 @@ module ocore_ctrl #(
     parameter int RELEASE_CYCLES = 16,
     parameter int WAIT_CYCLES = 40,
     parameter int SETTLE_CYCLES = 6,
-    parameter int HOLD_CYCLES = 1400
+    parameter int HOLD_CYCLES = 1100
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -7,14 +7,19 @@
 * Kept small because its perimeter leaks about 0.17 pA/um at 70 C, and 10 x 10 um leaked 8 pA.
 xpd VSS pd sky130_fd_pr__photodiode area=1 perim=4
 
-* amplifier, W/L 20 for stack headroom; gm/ID 28, weak inversion at 200 nA; 80 um2 for 0.6 mV sigma
+* amplifier, W/L 20 for stack headroom; gm/ID 27, weak inversion at 280 nA; 80 um2 for 0.6 mV sigma
 xmn out pd vsrc VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* load, 200 nA, 1:1 from the xprb diode
-* W/L 1/8 for matching: gm/ID 8 against 14 at W/L 1/2 (tt) takes about 40% off its current
-* mismatch for the same 8 um2, and the vprb line keeps its gate area, so it still settles in the
-* supply ramp. Four times the area did as well but delayed that line past the replica's release.
-xload out vprb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* load, W/L 2/8 against the xprb diode's 1/8: 281 nA at tt, 293 nA at slow and 271 nA at fast,
+* since the kit's models bin w=1 and w=2 apart, so the ratio is about 1.4 and not 2 (an op of one
+* receptor on its own xprb diode; w=1 gives 200 nA). Two w=1 units would make it a true 2:1.
+* gm/ID 8.5 against 14 at W/L 1/2 (tt) takes about 40% off its current mismatch. The larger
+* current raises the amplifier's gm, which moves the output pole up, so that a Miller capacitor
+* of 16 um2 in place of 25 keeps the loop's margin at the low capacitor corner, and the dim row's
+* settling at fast_rc_high fell from 681 to 481 us. The channel's supply current at tt rose from
+* 12.3 to 13.7 uA. The vprb line's gate area doubles with it and still settles within 22 us of the
+* ramp at slow; four times the area at 1:1 delayed that line past the replica's release.
+xload out vprb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * feedback, W/L 20 for stack headroom; gm/ID above 30 from 10 pA to 10 nA; 20 um2 for 1.2 mV sigma
 * Two fingers around one shared source on pd. The source junction's gate-edge perimeter is what
@@ -24,15 +29,16 @@ xfb VDD fbg pd VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=2.9 pd=41
 * start-up switch, out to vsrc while start is high
 * Parking out on vsrc keeps the feedback device off through the supply ramp, so pd never charges
 * high, and the load current keeps flowing into vsrc as it will in operation. A switch to VSS
-* would take 3.2 uA off the level loop and hand it back as a step at release, and the bump on
+* would take about 4.5 uA off the level loop and hand it back as a step at release, and the bump on
 * vsrc would leave every pd node high again. Long and narrow for little leakage into out.
 xstart out start vsrc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Miller capacitor across the amplifier, about 54 fF of MiM (45 to 63 fF over the cap corners)
+* Miller capacitor across the amplifier, about 35 fF of MiM (29 to 41 fF over the cap corners)
 * It makes pd the dominant pole at every light level, so the crossover follows the photocurrent
-* and stays under the output pole up to 10 nA. At 4 x 4 um the low cap corner left 45 deg at
-* 10 nA and slow_rc_low; 5 x 5 um keeps 53 deg there and lowers the 10 pA crossover by about 30%.
-xcm out pd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* and stays under the output pole up to 10 nA. It also sets the dim row's settling, whose time
+* constant is about this capacitance over the feedback device's gm at 10 pA. With the load above,
+* 4 x 4 um keeps 50.4 deg at 10 nA and slow_rc_low (5 x 5 um gave 58.8, 3.5 x 3.5 um 46.4).
+xcm out pd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * output wiring to the two follower inputs, at 0.1 fF/um
 * The receptor row is 640 um and the network 1220 um, so an end pixel's out runs about 300 um

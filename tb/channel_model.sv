@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module channel_model #(
-    parameter int HOLD_CYCLES = 1400,
+    parameter int HOLD_CYCLES = 1100,
     parameter NAME = "channel",
     parameter int SEED = 1
 ) (

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module ocore_ctrl_reset_tb;
-  // hold cut from 1400 cycles to keep the run short
+  // hold cut from 1100 cycles to keep the run short
   localparam int HOLD = 20;
   localparam int RUN_CYCLES = 300;
   localparam logic [5:0] TRIP_CODE = 6'd21;

@@ -2,10 +2,10 @@
 `timescale 1ns / 1ps
 
 module ocore_ctrl_tb;
-  // Most power-ups use a hold of 20 cycles instead of 1400 to keep the run short. The product
-  // controller below keeps the RTL's own hold and is checked against 1400.
+  // Most power-ups use a hold of 20 cycles instead of 1100 to keep the run short. The product
+  // controller below keeps the RTL's own hold and is checked against 1100.
   localparam int SHORT_HOLD = 20;
-  localparam int PRODUCT_HOLD = 1400;
+  localparam int PRODUCT_HOLD = 1100;
 
   logic clk = 1'b0;
   always #500 clk = ~clk;

@@ -13,18 +13,18 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_cycles | 53 |
 | code_shift | 0 |
 | early_valids | 0 |
-| idd_ua | 12.59 |
-| lobe_min_mv | 13.46 |
-| nonedge_max_mv | 4.021 |
+| idd_ua | 13.79 |
+| lobe_min_mv | 13.48 |
+| nonedge_max_mv | 4.038 |
 | right | 1 |
-| scan_start_dim_us | 1478 |
-| scan_start_us | 1478 |
+| scan_start_dim_us | 1178 |
+| scan_start_us | 1178 |
 | trim_code | 31 |
 | trim_code_dim | 31 |
-| vref_first_mv | 0.092 |
-| vref_v | 0.8849 |
-| vsrc_v | 0.1791 |
-| window_mv | 9.441 |
+| vref_first_mv | 0.094 |
+| vref_v | 0.899 |
+| vsrc_v | 0.1792 |
+| window_mv | 9.439 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
 
@@ -33,8 +33,8 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_settle | met on the schematic: 53.0041 cycles (at most 100) at fast_low |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast_low |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at fast_low |
-| supply_current | met on the schematic: 12.5923 uA (at most 18) at fast_low |
-| vref_first_compare | met on the schematic: 0.092 mV (at most 1) at fast_low |
+| supply_current | met on the schematic: 13.7897 uA (at most 18) at fast_low |
+| vref_first_compare | met on the schematic: 0.094 mV (at most 1) at fast_low |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at fast_low |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast_low |
 | early_valids | met on the schematic: 0 pulses (at most 0) at fast_low |
@@ -48,17 +48,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_cycles | 53 |
 | code_shift | 0 |
 | early_valids | 0 |
-| idd_ua | 12.31 |
-| lobe_min_mv | 10.85 |
-| nonedge_max_mv | 3.171 |
+| idd_ua | 13.89 |
+| lobe_min_mv | 10.87 |
+| nonedge_max_mv | 3.186 |
 | right | 1 |
-| scan_start_dim_us | 1478 |
-| scan_start_us | 1478 |
+| scan_start_dim_us | 1178 |
+| scan_start_us | 1178 |
 | trim_code | 31 |
 | trim_code_dim | 31 |
-| vref_first_mv | 0.1 |
-| vref_v | 1.407 |
-| vsrc_v | 0.1488 |
+| vref_first_mv | 0.08 |
+| vref_v | 1.421 |
+| vsrc_v | 0.1489 |
 | window_mv | 7.683 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
@@ -68,8 +68,8 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_settle | met on the schematic: 53.004 cycles (at most 100) at slow_high |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at slow_high |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at slow_high |
-| supply_current | met on the schematic: 12.3072 uA (at most 18) at slow_high |
-| vref_first_compare | met on the schematic: 0.1 mV (at most 1) at slow_high |
+| supply_current | met on the schematic: 13.8938 uA (at most 18) at slow_high |
+| vref_first_compare | met on the schematic: 0.08 mV (at most 1) at slow_high |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at slow_high |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at slow_high |
 | early_valids | met on the schematic: 0 pulses (at most 0) at slow_high |
@@ -80,27 +80,27 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low |
 |---|---|
-| bias_first_mv | 0.07782 |
-| bias_settle_us | 20.87 |
+| bias_first_mv | 0.07638 |
+| bias_settle_us | 21.68 |
 | cal_cycles | 55 |
-| dbit | -5.4458e-12..1.62 |
-| doneerror | 9.2752e-10..4.9091e-05 |
+| dbit | -3.9868e-12..1.62 |
+| doneerror | 9.3802e-10..4.8181e-05 |
 | first_compare_us | 42.98 |
-| lineerror | 8.5556e-12..7.7818e-05 |
+| lineerror | 2.3282e-11..7.6382e-05 |
 | run_us | 18 |
-| tband | 1.0477e-05..3.0867e-05 |
+| tband | 1.0453e-05..3.168e-05 |
 | tcal | 1.3e-05 |
 | tdone | 6.4e-05 |
 | tmove | 5.4e-05 |
 | trim_code | 31 |
 | trun | 2.8e-05 |
-| vref_first_mv | 0.09119 |
-| vreffirst | 0.8848 |
+| vref_first_mv | 0.09167 |
+| vreffirst | 0.8989 |
 
 | Row | Verdict |
 |---|---|
-| reset_vref_first | met on the schematic: 0.0911942 mV (at most 1) at fast_low |
-| bias_settle | met on the schematic: 20.8668 us (at most 42) at fast_low |
+| reset_vref_first | met on the schematic: 0.0916657 mV (at most 1) at fast_low |
+| bias_settle | met on the schematic: 21.6801 us (at most 42) at fast_low |
 
 ## reset_release at slow_high
 
@@ -108,27 +108,27 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high |
 |---|---|
-| bias_first_mv | 0.2155 |
-| bias_settle_us | 20.62 |
+| bias_first_mv | 0.214 |
+| bias_settle_us | 21.38 |
 | cal_cycles | 55 |
-| dbit | 1.4788e-11..1.98 |
-| doneerror | 2.4568e-10..0.0001282 |
+| dbit | 1.4702e-11..1.98 |
+| doneerror | 2.5309e-10..0.00012727 |
 | first_compare_us | 42.98 |
-| lineerror | 1.5714e-11..0.00021555 |
+| lineerror | 1.7384e-11..0.00021401 |
 | run_us | 18 |
-| tband | 1.0211e-05..3.0624e-05 |
+| tband | 1.0208e-05..3.1383e-05 |
 | tcal | 1.3e-05 |
 | tdone | 6.4e-05 |
 | tmove | 5.4e-05 |
 | trim_code | 31 |
 | trun | 2.8e-05 |
-| vref_first_mv | 0.09724 |
-| vreffirst | 1.407 |
+| vref_first_mv | 0.07944 |
+| vreffirst | 1.421 |
 
 | Row | Verdict |
 |---|---|
-| reset_vref_first | met on the schematic: 0.0972449 mV (at most 1) at slow_high |
-| bias_settle | met on the schematic: 20.6238 us (at most 42) at slow_high |
+| reset_vref_first | met on the schematic: 0.0794364 mV (at most 1) at slow_high |
+| bias_settle | met on the schematic: 21.383 us (at most 42) at slow_high |
 
 ## cal_offset at fast_low
 
@@ -140,12 +140,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | above_before_v | -0.003..0.009(sigma 0.00304) |
 | below_after_v | -0.00075..3.3881e-18(sigma 0.000258) |
 | below_before_v | -0.006..0.006(sigma 0.00304) |
-| bit0_v | 1.9421e-05..1.62(sigma 0.822) |
-| bit1_v | 1.9063e-05..1.62(sigma 0.824) |
-| bit2_v | 1.8491e-05..1.62(sigma 0.824) |
-| bit3_v | 2.0087e-05..1.62(sigma 0.816) |
-| bit4_v | 2.1671e-05..1.62(sigma 0.816) |
-| bit5_v | 1.9126e-05..1.62(sigma 0.816) |
+| bit0_v | 1.9422e-05..1.62(sigma 0.822) |
+| bit1_v | 1.895e-05..1.62(sigma 0.824) |
+| bit2_v | 1.8434e-05..1.62(sigma 0.824) |
+| bit3_v | 2.0088e-05..1.62(sigma 0.816) |
+| bit4_v | 2.1664e-05..1.62(sigma 0.816) |
+| bit5_v | 1.9095e-05..1.62(sigma 0.816) |
 | cal_cycles | 16 |
 | code | 24..38(sigma 3.51) |
 | done_s | 3.4003e-05..3.4003e-05(sigma 2.81e-11) |
@@ -153,8 +153,8 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | offset_before_mv | -4.5..7.5(sigma 3.04) |
 | release_s | 1.82e-05 |
 | trip_after_s | 4.7072e-05..5.0072e-05(sigma 1.03e-06) |
-| trip_before_s | 8.0718e-06..1.2072e-05(sigma 1.01e-06) |
-| vref_v | 0.87086..0.89611(sigma 0.00705) |
+| trip_before_s | 8.0719e-06..1.2072e-05(sigma 1.01e-06) |
+| vref_v | 0.88496..0.9099(sigma 0.00716) |
 
 | Row | Verdict |
 |---|---|
@@ -172,21 +172,21 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | above_before_v | -0.003..0.009(sigma 0.00322) |
 | below_after_v | -0.00075..3.3881e-18(sigma 0.000267) |
 | below_before_v | -0.006..0.006(sigma 0.00322) |
-| bit0_v | -3.665e-07..1.98(sigma 0.987) |
-| bit1_v | -4.8618e-07..1.98(sigma 0.987) |
-| bit2_v | -8.0435e-07..1.98(sigma 1.01) |
-| bit3_v | -1.2698e-06..1.98(sigma 1) |
-| bit4_v | -1.2166e-06..1.98(sigma 1.01) |
-| bit5_v | -7.7034e-07..1.98(sigma 1.01) |
+| bit0_v | -2.8978e-07..1.98(sigma 0.987) |
+| bit1_v | -5.0689e-07..1.98(sigma 0.987) |
+| bit2_v | -7.99e-07..1.98(sigma 1.01) |
+| bit3_v | -1.2058e-06..1.98(sigma 1) |
+| bit4_v | -9.8726e-07..1.98(sigma 1.01) |
+| bit5_v | -8.9176e-07..1.98(sigma 1.01) |
 | cal_cycles | 16 |
 | code | 23..38(sigma 3.57) |
-| done_s | 3.4003e-05..3.4003e-05(sigma 2.36e-11) |
+| done_s | 3.4003e-05..3.4003e-05(sigma 2.34e-11) |
 | offset_after_mv | -0.625..0.125(sigma 0.267) |
 | offset_before_mv | -4.5..7.5(sigma 3.22) |
 | release_s | 1.82e-05 |
 | trip_after_s | 4.7071e-05..5.0072e-05(sigma 1.07e-06) |
 | trip_before_s | 8.0716e-06..1.2071e-05(sigma 1.07e-06) |
-| vref_v | 1.3927..1.4181(sigma 0.00719) |
+| vref_v | 1.4071..1.4327(sigma 0.00731) |
 
 | Row | Verdict |
 |---|---|
@@ -200,29 +200,29 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low mismatch |
 |---|---|
-| compare_gain | 3.7586..3.8775(sigma 0.0269) |
-| lobe_min_mv | 11.448..15.061(sigma 0.831) |
-| margin_mv | 1.7072..4.8863(sigma 0.923) |
-| margin_negative_compare | 0..1(sigma 0.45) |
-| margin_pixel | 2..15(sigma 2.06) |
-| minushigh | 1.1513..1.2353(sigma 0.0127) |
-| minuslow | 1.1223..1.2067(sigma 0.0127) |
-| nonedge_max_mv | 2.7843..6.0893(sigma 0.843) |
-| plushigh | 1.1294..1.2119(sigma 0.012) |
-| pluslow | 1.1586..1.2408(sigma 0.012) |
-| rawhigh | 0.74616..0.85744(sigma 0.0412) |
-| rawlow | 0.74614..0.85745(sigma 0.0412) |
+| compare_gain | 3.7762..3.8867(sigma 0.0251) |
+| lobe_min_mv | 10.474..15.786(sigma 1.28) |
+| margin_mv | 1.2546..4.847(sigma 0.913) |
+| margin_negative_compare | 0..1(sigma 0.407) |
+| margin_pixel | 1..9(sigma 1.7) |
+| minushigh | 1.1468..1.2338(sigma 0.0128) |
+| minuslow | 1.1178..1.2035(sigma 0.0128) |
+| nonedge_max_mv | 2.9033..5.835(sigma 0.796) |
+| plushigh | 1.1226..1.2083(sigma 0.0123) |
+| pluslow | 1.1522..1.2382(sigma 0.0123) |
+| rawhigh | 0.76155..0.87091(sigma 0.0411) |
+| rawlow | 0.76153..0.87091(sigma 0.0411) |
 | right | 1 |
-| smoothhigh | 0.74636..0.85785(sigma 0.0391) |
-| smoothlow | 0.74637..0.85787(sigma 0.0391) |
-| trim_code | 27..40(sigma 3.66) |
-| window_mv | 6.8683..11.075(sigma 1.25) |
+| smoothhigh | 0.76257..0.87062(sigma 0.039) |
+| smoothlow | 0.76257..0.87063(sigma 0.039) |
+| trim_code | 27..37(sigma 2.97) |
+| window_mv | 5.8725..12.239(sigma 1.34) |
 | wrong_decisions | 0 |
 
 | Row | Verdict |
 |---|---|
 | placement | met on the schematic: 1 (at least 0.9333) at fast_low, mean of 30 samples |
-| placement_margin | met on the schematic: 1.70719 mV (at least 1) at fast_low sample 11; 30 values from 1.7072 to 4.8863 |
+| placement_margin | met on the schematic: 1.25456 mV (at least 1) at fast_low sample 15; 30 values from 1.2546 to 4.847 |
 
 ## placement at slow_high
 
@@ -230,29 +230,29 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high mismatch |
 |---|---|
-| compare_gain | 4.422..4.5521(sigma 0.0291) |
-| lobe_min_mv | 8.997..12.219(sigma 0.821) |
-| margin_mv | 0.59771..3.851(sigma 0.79) |
-| margin_negative_compare | 0..1(sigma 0.346) |
-| margin_pixel | 7..9(sigma 0.551) |
-| minushigh | 1.4127..1.5048(sigma 0.0137) |
-| minuslow | 1.377..1.4698(sigma 0.0137) |
-| nonedge_max_mv | 2.437..5.331(sigma 0.78) |
-| plushigh | 1.3824..1.4736(sigma 0.0134) |
-| pluslow | 1.4182..1.509(sigma 0.0134) |
-| rawhigh | 1.2786..1.3863(sigma 0.0344) |
-| rawlow | 1.2802..1.3863(sigma 0.0343) |
+| compare_gain | 4.4405..4.555(sigma 0.0263) |
+| lobe_min_mv | 7.802..13.061(sigma 1.26) |
+| margin_mv | 0.074949..4.8633(sigma 1.1) |
+| margin_negative_compare | 0..1(sigma 0.379) |
+| margin_pixel | 7..9(sigma 0.758) |
+| minushigh | 1.4044..1.5023(sigma 0.0141) |
+| minuslow | 1.3688..1.4647(sigma 0.0141) |
+| nonedge_max_mv | 2.27..5.025(sigma 0.726) |
+| plushigh | 1.3747..1.4658(sigma 0.0135) |
+| pluslow | 1.4091..1.5026(sigma 0.0135) |
+| rawhigh | 1.3068..1.4011(sigma 0.033) |
+| rawlow | 1.3067..1.4011(sigma 0.033) |
 | right | 1 |
-| smoothhigh | 1.2774..1.3868(sigma 0.0328) |
-| smoothlow | 1.2791..1.3868(sigma 0.0327) |
-| trim_code | 26..40(sigma 3.84) |
-| window_mv | 5.182..9.19(sigma 1.18) |
+| smoothhigh | 1.3077..1.4008(sigma 0.0313) |
+| smoothlow | 1.3077..1.4009(sigma 0.0313) |
+| trim_code | 27..37(sigma 2.93) |
+| window_mv | 3.818..10.369(sigma 1.31) |
 | wrong_decisions | 0 |
 
 | Row | Verdict |
 |---|---|
 | placement | met on the schematic: 1 (at least 0.9333) at slow_high, mean of 30 samples |
-| placement_margin | missed on the schematic: 0.597714 mV (at least 1) at slow_high sample 6; 30 values from 0.59771 to 3.851, 2 outside |
+| placement_margin | missed on the schematic: 0.0749493 mV (at least 1) at slow_high sample 25; 30 values from 0.074949 to 4.8633, 4 outside |
 
 ## edge_light at fast_rc_high
 
@@ -260,33 +260,33 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| dark_100p_mv | -13.13 |
-| dark_10p_mv | -12.53 |
+| dark_100p_mv | -13.14 |
+| dark_10p_mv | -12.54 |
 | dark_1n_mv | -13.4 |
-| decade_10n_mv | 83.36 |
-| decade_10p_mv | 78.35 |
-| flat_offset_mv | 0.0002928 |
-| follower_headroom_v | 1.055 |
-| gate_min_v | 0.2754 |
-| peak_100p_mv | 15.88 |
-| peak_100to1_mv | 27.48 |
-| peak_10p_mv | 15.02 |
-| peak_10to1_mv | 15.88 |
-| peak_1n_mv | 16.26 |
-| peak_3to1_mv | 7.586 |
-| peak_spread_pct | 4.447 |
-| tail_pct | 1.371 |
-| vref_v | 0.8817 |
-| vsrc_v | 0.179 |
+| decade_10n_mv | 83.28 |
+| decade_10p_mv | 78.28 |
+| flat_offset_mv | 0.0002942 |
+| follower_headroom_v | 1.042 |
+| gate_min_v | 0.2906 |
+| peak_100p_mv | 15.89 |
+| peak_100to1_mv | 27.52 |
+| peak_10p_mv | 15.03 |
+| peak_10to1_mv | 15.89 |
+| peak_1n_mv | 16.27 |
+| peak_3to1_mv | 7.59 |
+| peak_spread_pct | 4.441 |
+| tail_pct | 1.378 |
+| vref_v | 0.8957 |
+| vsrc_v | 0.1791 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 4.44707 % (at most 25) at fast_rc_high |
-| edge_falloff | met on the schematic: 1.37078 % (at most 10) at fast_rc_high |
-| gate_min | met on the schematic: 0.275355 V (at least 0.15) at fast_rc_high |
-| flat_offset | met on the schematic: 0.000292761 mV (at most 0.3) at fast_rc_high |
-| vsrc_headroom | met on the schematic: 0.178985 V (at least 0.1) at fast_rc_high |
-| follower_headroom | met on the schematic: 1.05501 V (at least 0.15) at fast_rc_high |
+| edge_spread | met on the schematic: 4.4411 % (at most 25) at fast_rc_high |
+| edge_falloff | met on the schematic: 1.37794 % (at most 10) at fast_rc_high |
+| gate_min | met on the schematic: 0.290609 V (at least 0.15) at fast_rc_high |
+| flat_offset | met on the schematic: 0.000294167 mV (at most 0.3) at fast_rc_high |
+| vsrc_headroom | met on the schematic: 0.179112 V (at least 0.1) at fast_rc_high |
+| follower_headroom | met on the schematic: 1.04208 V (at least 0.15) at fast_rc_high |
 
 ## edge_light at slow_rc_low
 
@@ -294,33 +294,33 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| dark_100p_mv | -11.21 |
-| dark_10p_mv | -11.07 |
-| dark_1n_mv | -11.42 |
-| decade_10n_mv | 66.36 |
-| decade_10p_mv | 65.27 |
-| flat_offset_mv | 5.676e-05 |
-| follower_headroom_v | 0.1799 |
-| gate_min_v | 0.7013 |
-| peak_100p_mv | 13.43 |
-| peak_100to1_mv | 24.54 |
-| peak_10p_mv | 13.23 |
-| peak_10to1_mv | 13.43 |
-| peak_1n_mv | 13.71 |
-| peak_3to1_mv | 6.396 |
-| peak_spread_pct | 1.915 |
-| tail_pct | 1.744 |
-| vref_v | 1.409 |
-| vsrc_v | 0.1495 |
+| dark_100p_mv | -11.23 |
+| dark_10p_mv | -11.09 |
+| dark_1n_mv | -11.43 |
+| decade_10n_mv | 66.31 |
+| decade_10p_mv | 65.21 |
+| flat_offset_mv | 3.583e-05 |
+| follower_headroom_v | 0.1654 |
+| gate_min_v | 0.7193 |
+| peak_100p_mv | 13.45 |
+| peak_100to1_mv | 24.58 |
+| peak_10p_mv | 13.25 |
+| peak_10to1_mv | 13.45 |
+| peak_1n_mv | 13.72 |
+| peak_3to1_mv | 6.404 |
+| peak_spread_pct | 1.859 |
+| tail_pct | 1.758 |
+| vref_v | 1.423 |
+| vsrc_v | 0.1497 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 1.91544 % (at most 25) at slow_rc_low |
-| edge_falloff | met on the schematic: 1.74352 % (at most 10) at slow_rc_low |
-| gate_min | met on the schematic: 0.701338 V (at least 0.15) at slow_rc_low |
-| flat_offset | met on the schematic: 5.67588e-05 mV (at most 0.3) at slow_rc_low |
-| vsrc_headroom | met on the schematic: 0.149514 V (at least 0.1) at slow_rc_low |
-| follower_headroom | met on the schematic: 0.179861 V (at least 0.15) at slow_rc_low |
+| edge_spread | met on the schematic: 1.85915 % (at most 25) at slow_rc_low |
+| edge_falloff | met on the schematic: 1.75778 % (at most 10) at slow_rc_low |
+| gate_min | met on the schematic: 0.719285 V (at least 0.15) at slow_rc_low |
+| flat_offset | met on the schematic: 3.58325e-05 mV (at most 0.3) at slow_rc_low |
+| vsrc_headroom | met on the schematic: 0.149659 V (at least 0.1) at slow_rc_low |
+| follower_headroom | met on the schematic: 0.165366 V (at least 0.15) at slow_rc_low |
 
 ## edge_light at fast_low
 
@@ -328,67 +328,67 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low |
 |---|---|
-| dark_100p_mv | -13.46 |
-| dark_10p_mv | -12.84 |
-| dark_1n_mv | -13.74 |
-| decade_10n_mv | 83.41 |
-| decade_10p_mv | 78.35 |
-| flat_offset_mv | 0.0003055 |
-| follower_headroom_v | 0.6933 |
-| gate_min_v | 0.3394 |
-| peak_100p_mv | 16.34 |
-| peak_100to1_mv | 28.49 |
-| peak_10p_mv | 15.45 |
-| peak_10to1_mv | 16.34 |
-| peak_1n_mv | 16.75 |
-| peak_3to1_mv | 7.793 |
-| peak_spread_pct | 4.517 |
-| tail_pct | 1.524 |
-| vref_v | 0.8849 |
-| vsrc_v | 0.1791 |
+| dark_100p_mv | -13.47 |
+| dark_10p_mv | -12.85 |
+| dark_1n_mv | -13.76 |
+| decade_10n_mv | 83.34 |
+| decade_10p_mv | 78.3 |
+| flat_offset_mv | 0.0003062 |
+| follower_headroom_v | 0.6794 |
+| gate_min_v | 0.3561 |
+| peak_100p_mv | 16.36 |
+| peak_100to1_mv | 28.54 |
+| peak_10p_mv | 15.46 |
+| peak_10to1_mv | 16.36 |
+| peak_1n_mv | 16.76 |
+| peak_3to1_mv | 7.8 |
+| peak_spread_pct | 4.513 |
+| tail_pct | 1.533 |
+| vref_v | 0.899 |
+| vsrc_v | 0.1792 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 4.51719 % (at most 25) at fast_low |
-| edge_falloff | met on the schematic: 1.52386 % (at most 10) at fast_low |
-| gate_min | met on the schematic: 0.339384 V (at least 0.15) at fast_low |
-| flat_offset | met on the schematic: 0.000305494 mV (at most 0.3) at fast_low |
-| vsrc_headroom | met on the schematic: 0.179115 V (at least 0.1) at fast_low |
-| follower_headroom | met on the schematic: 0.693324 V (at least 0.15) at fast_low |
+| edge_spread | met on the schematic: 4.51346 % (at most 25) at fast_low |
+| edge_falloff | met on the schematic: 1.53324 % (at most 10) at fast_low |
+| gate_min | met on the schematic: 0.356059 V (at least 0.15) at fast_low |
+| flat_offset | met on the schematic: 0.000306159 mV (at most 0.3) at fast_low |
+| vsrc_headroom | met on the schematic: 0.179243 V (at least 0.1) at fast_low |
+| follower_headroom | met on the schematic: 0.679366 V (at least 0.15) at fast_low |
 
 ## edge_light at slow_high
 
-`signoff sim records/crossings.toml edge_light --corner slow_high -j 1 --out build/records/crossings/edge_light-slow_high` exited with status 1.
+`signoff sim records/crossings.toml edge_light --corner slow_high -j 1 --out build/records/crossings/edge_light-slow_high` exited with status 0.
 
 | Figure | slow_high |
 |---|---|
-| dark_100p_mv | -6.443 |
-| dark_10p_mv | -7.071 |
-| dark_1n_mv | -10.36 |
-| decade_10n_mv | 66.18 |
-| decade_10p_mv | 41.72 |
-| flat_offset_mv | 0.1813 |
-| follower_headroom_v | 0.5294 |
-| gate_min_v | 0.671 |
-| peak_100p_mv | 7.537 |
-| peak_100to1_mv | 17.14 |
-| peak_10p_mv | 7.788 |
-| peak_10to1_mv | 7.537 |
-| peak_1n_mv | 12.41 |
-| peak_3to1_mv | 2.026 |
-| peak_spread_pct | 34.27 |
-| tail_pct | 3.276 |
-| vref_v | 1.407 |
-| vsrc_v | 0.1488 |
+| dark_100p_mv | -10.87 |
+| dark_10p_mv | -10.73 |
+| dark_1n_mv | -11.07 |
+| decade_10n_mv | 66.26 |
+| decade_10p_mv | 65.21 |
+| flat_offset_mv | 2.1e-05 |
+| follower_headroom_v | 0.5271 |
+| gate_min_v | 0.6433 |
+| peak_100p_mv | 12.96 |
+| peak_100to1_mv | 23.54 |
+| peak_10p_mv | 12.78 |
+| peak_10to1_mv | 12.96 |
+| peak_1n_mv | 13.24 |
+| peak_3to1_mv | 6.184 |
+| peak_spread_pct | 1.915 |
+| tail_pct | 1.529 |
+| vref_v | 1.421 |
+| vsrc_v | 0.1489 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | missed on the schematic: 34.267 % (at most 25) at slow_high |
-| edge_falloff | met on the schematic: 3.27599 % (at most 10) at slow_high |
-| gate_min | met on the schematic: 0.671029 V (at least 0.15) at slow_high |
-| flat_offset | met on the schematic: 0.181308 mV (at most 0.3) at slow_high |
-| vsrc_headroom | met on the schematic: 0.148764 V (at least 0.1) at slow_high |
-| follower_headroom | met on the schematic: 0.529405 V (at least 0.15) at slow_high |
+| edge_spread | met on the schematic: 1.9152 % (at most 25) at slow_high |
+| edge_falloff | met on the schematic: 1.52923 % (at most 10) at slow_high |
+| gate_min | met on the schematic: 0.643265 V (at least 0.15) at slow_high |
+| flat_offset | met on the schematic: 2.09978e-05 mV (at most 0.3) at slow_high |
+| vsrc_headroom | met on the schematic: 0.148919 V (at least 0.1) at slow_high |
+| follower_headroom | met on the schematic: 0.527117 V (at least 0.15) at slow_high |
 
 ## readout_dc at fast_rc_high
 
@@ -396,17 +396,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| cm_v | 0.88 |
-| gain | 4.354 |
+| cm_v | 0.8941 |
+| gain | 4.358 |
 | lsb_mv | 1.065 |
-| offset_mid_mv | 0.4704 |
-| out_cm_v | 1.379 |
-| pair_vds_v | 0.944 |
-| trim_range_mv | 33.56 |
+| offset_mid_mv | 0.47 |
+| out_cm_v | 1.378 |
+| pair_vds_v | 0.9315 |
+| trim_range_mv | 33.53 |
 
 | Row | Verdict |
 |---|---|
-| readout_gain | met on the schematic: 4.35454 (at least 3.7, at most 4.9) at fast_rc_high |
+| readout_gain | met on the schematic: 4.35795 (at least 3.7, at most 4.9) at fast_rc_high |
 
 ## readout_dc at slow_rc_low
 
@@ -414,17 +414,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| cm_v | 1.408 |
-| gain | 4.015 |
-| lsb_mv | 0.7005 |
-| offset_mid_mv | 0.2979 |
+| cm_v | 1.422 |
+| gain | 4.017 |
+| lsb_mv | 0.6999 |
+| offset_mid_mv | 0.2976 |
 | out_cm_v | 1.212 |
-| pair_vds_v | 0.4051 |
-| trim_range_mv | 22.06 |
+| pair_vds_v | 0.3925 |
+| trim_range_mv | 22.05 |
 
 | Row | Verdict |
 |---|---|
-| readout_gain | met on the schematic: 4.0153 (at least 3.7, at most 4.9) at slow_rc_low |
+| readout_gain | met on the schematic: 4.01661 (at least 3.7, at most 4.9) at slow_rc_low |
 
 ## readout_dc at fast_low
 
@@ -432,17 +432,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low |
 |---|---|
-| cm_v | 0.8833 |
-| gain | 3.862 |
-| lsb_mv | 0.8511 |
-| offset_mid_mv | 0.37 |
+| cm_v | 0.8973 |
+| gain | 3.865 |
+| lsb_mv | 0.8502 |
+| offset_mid_mv | 0.3696 |
 | out_cm_v | 1.173 |
-| pair_vds_v | 0.738 |
-| trim_range_mv | 26.81 |
+| pair_vds_v | 0.7256 |
+| trim_range_mv | 26.78 |
 
 | Row | Verdict |
 |---|---|
-| readout_gain | met on the schematic: 3.86176 (at least 3.7, at most 4.9) at fast_low |
+| readout_gain | met on the schematic: 3.86505 (at least 3.7, at most 4.9) at fast_low |
 
 ## receptor_loop at fast_rc_high
 
@@ -450,14 +450,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | crossover_hz | crossover_receptor_hz | decade_10n_mv | decade_10p_mv | out_v | pd_dark_pa | pd_v | phase_margin_deg | phase_margin_receptor_deg | sm_v | step_mv | step_overshoot_pct | voltage_only_margin_receptor_deg | vsrc_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast_rc_high iph=1e-11 | 646.6 | 646.6 | 83.28 | 78.27 | 0.4842 | 1.327 | 0.491 | 97.33 | 97.33 | 0.7138 | 7.117 | 8.514e-06 | 97.35 | 0.192 |
-| fast_rc_high iph=1e-10 | 5855 | 5855 | 83.28 | 78.27 | 0.5624 | 1.327 | 0.4901 | 98.82 | 98.82 | 0.7916 | 7.889 | 2.416e-06 | 98.92 | 0.192 |
-| fast_rc_high iph=1e-09 | 5.771e+04 | 5.771e+04 | 83.28 | 78.27 | 0.6445 | 1.327 | 0.4892 | 98.09 | 98.09 | 0.8732 | 8.018 | 1.862e-06 | 99.18 | 0.192 |
-| fast_rc_high iph=1e-08 | 4.586e+05 | 4.586e+05 | 83.28 | 78.27 | 0.7278 | 1.327 | 0.4884 | 67.21 | 67.21 | 0.956 | 8.155 | 6.892 | 75.32 | 0.192 |
+| fast_rc_high iph=1e-11 | 899.8 | 899.8 | 83.21 | 78.21 | 0.4992 | 1.327 | 0.5037 | 99.83 | 99.83 | 0.7287 | 7.112 | 7.251e-05 | 99.85 | 0.1927 |
+| fast_rc_high iph=1e-10 | 8208 | 8208 | 83.21 | 78.21 | 0.5774 | 1.327 | 0.5028 | 102 | 102 | 0.8064 | 7.883 | 8.093e-06 | 102.2 | 0.1927 |
+| fast_rc_high iph=1e-09 | 8.206e+04 | 8.206e+04 | 83.21 | 78.21 | 0.6594 | 1.327 | 0.5019 | 101.4 | 101.4 | 0.888 | 8.012 | 4.804e-06 | 103 | 0.1927 |
+| fast_rc_high iph=1e-08 | 6.015e+05 | 6.015e+05 | 83.21 | 78.21 | 0.7426 | 1.327 | 0.501 | 63.48 | 63.48 | 0.9707 | 8.149 | 9.684 | 73.41 | 0.1927 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 67.21 deg (at least 45) at fast_rc_high iph=1e-08; 4 values from 67.21 to 98.82 |
+| receptor_stability | met on the schematic: 63.48 deg (at least 45) at fast_rc_high iph=1e-08; 4 values from 63.48 to 102.01 |
 
 ## receptor_loop at slow_rc_low
 
@@ -465,14 +465,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | crossover_hz | crossover_receptor_hz | decade_10n_mv | decade_10p_mv | out_v | pd_dark_pa | pd_v | phase_margin_deg | phase_margin_receptor_deg | sm_v | step_mv | step_overshoot_pct | voltage_only_margin_receptor_deg | vsrc_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_rc_low iph=1e-11 | 950.3 | 950.3 | 66.33 | 65.23 | 0.7381 | 0.001277 | 0.5515 | 99.25 | 99.25 | 1.267 | 6.315 | 0 | 99.26 | 0.1566 |
-| slow_rc_low iph=1e-10 | 9567 | 9567 | 66.33 | 65.23 | 0.8033 | 0.001277 | 0.5509 | 101.4 | 101.4 | 1.332 | 6.332 | 3.485e-05 | 101.5 | 0.1566 |
-| slow_rc_low iph=1e-09 | 9.61e+04 | 9.61e+04 | 66.33 | 65.23 | 0.8688 | 0.001277 | 0.5503 | 98.83 | 98.83 | 1.397 | 6.378 | 2.078e-06 | 100.8 | 0.1566 |
-| slow_rc_low iph=1e-08 | 5.67e+05 | 5.67e+05 | 66.33 | 65.23 | 0.9352 | 0.001277 | 0.5496 | 53.24 | 53.24 | 1.463 | 6.517 | 17.75 | 60.14 | 0.1566 |
+| slow_rc_low iph=1e-11 | 1326 | 1326 | 66.27 | 65.17 | 0.754 | 0.001305 | 0.5651 | 102.5 | 102.5 | 1.283 | 6.31 | 5.155e-05 | 102.6 | 0.1575 |
+| slow_rc_low iph=1e-10 | 1.347e+04 | 1.347e+04 | 66.27 | 65.17 | 0.8192 | 0.001277 | 0.5645 | 105.6 | 105.6 | 1.348 | 6.326 | 3.545e-05 | 105.9 | 0.1575 |
+| slow_rc_low iph=1e-09 | 1.392e+05 | 1.392e+05 | 66.27 | 65.17 | 0.8847 | 0.001305 | 0.5638 | 102.3 | 102.3 | 1.413 | 6.372 | 3.926e-06 | 105.2 | 0.1575 |
+| slow_rc_low iph=1e-08 | 6.933e+05 | 6.933e+05 | 66.27 | 65.17 | 0.9509 | 0.001277 | 0.5632 | 50.39 | 50.39 | 1.478 | 6.511 | 20.07 | 57.22 | 0.1575 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 53.24 deg (at least 45) at slow_rc_low iph=1e-08; 4 values from 53.24 to 101.38 |
+| receptor_stability | met on the schematic: 50.39 deg (at least 45) at slow_rc_low iph=1e-08; 4 values from 50.39 to 105.64 |
 
 ## level_loop at fast_rc_high
 
@@ -481,23 +481,23 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | Figure | fast_rc_high |
 |---|---|
 | crossover_hz | 1.195e+05 |
-| crossover_row10n_hz | 1.222e+05 |
+| crossover_row10n_hz | 1.21e+05 |
 | crossover_row10p_hz | 1.195e+05 |
-| level_10n_v | 0.8817 |
-| level_10p_v | 0.8817 |
-| phase_margin_deg | 72.1 |
-| phase_margin_row10n_deg | 75.62 |
-| phase_margin_row10p_deg | 72.1 |
-| sm8_10n_v | 0.925 |
-| sm8_10p_v | 0.6831 |
-| vref_v | 0.8817 |
-| vsrc_10n_v | 0.179 |
-| vsrc_10p_v | 0.179 |
-| vsrc_v | 0.179 |
+| level_10n_v | 0.8957 |
+| level_10p_v | 0.8957 |
+| phase_margin_deg | 73.55 |
+| phase_margin_row10n_deg | 77.13 |
+| phase_margin_row10p_deg | 73.55 |
+| sm8_10n_v | 0.9389 |
+| sm8_10p_v | 0.6972 |
+| vref_v | 0.8957 |
+| vsrc_10n_v | 0.1791 |
+| vsrc_10p_v | 0.1791 |
+| vsrc_v | 0.1791 |
 
 | Row | Verdict |
 |---|---|
-| level_stability | met on the schematic: 72.1 deg (at least 45) at fast_rc_high |
+| level_stability | met on the schematic: 73.55 deg (at least 45) at fast_rc_high |
 
 ## level_loop at slow_rc_low
 
@@ -505,24 +505,24 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| crossover_hz | 1.587e+05 |
-| crossover_row10n_hz | 1.658e+05 |
-| crossover_row10p_hz | 1.587e+05 |
-| level_10n_v | 1.409 |
-| level_10p_v | 1.409 |
-| phase_margin_deg | 66.92 |
-| phase_margin_row10n_deg | 71.27 |
-| phase_margin_row10p_deg | 66.92 |
-| sm8_10n_v | 1.44 |
-| sm8_10p_v | 1.245 |
-| vref_v | 1.409 |
-| vsrc_10n_v | 0.1495 |
-| vsrc_10p_v | 0.1495 |
-| vsrc_v | 0.1495 |
+| crossover_hz | 1.592e+05 |
+| crossover_row10n_hz | 1.628e+05 |
+| crossover_row10p_hz | 1.592e+05 |
+| level_10n_v | 1.423 |
+| level_10p_v | 1.423 |
+| phase_margin_deg | 69.3 |
+| phase_margin_row10n_deg | 73.76 |
+| phase_margin_row10p_deg | 69.3 |
+| sm8_10n_v | 1.455 |
+| sm8_10p_v | 1.26 |
+| vref_v | 1.423 |
+| vsrc_10n_v | 0.1497 |
+| vsrc_10p_v | 0.1497 |
+| vsrc_v | 0.1497 |
 
 | Row | Verdict |
 |---|---|
-| level_stability | met on the schematic: 66.92 deg (at least 45) at slow_rc_low |
+| level_stability | met on the schematic: 69.3 deg (at least 45) at slow_rc_low |
 
 ## trimdac_settle at fast_rc_high
 
@@ -552,20 +552,20 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| final | -0.012525..0.015014 |
-| final_drift_mv | 0.0041 |
-| last | 6.7825e-05..0.00074477 |
-| late | -0.012523..0.015009 |
-| pd_parked_v | 0.1893 |
-| pdpark | 0.1893 |
+| final | -0.012538..0.01503 |
+| final_drift_mv | 0.0006 |
+| last | 9.4952e-05..0.00060186 |
+| late | -0.012538..0.015029 |
+| pd_parked_v | 0.206 |
+| pdpark | 0.206 |
 | settle_pixel | 8 |
-| settle_us | 680.8 |
-| vsrc_parked_v | 0.179 |
-| vsrcpark | 0.179 |
+| settle_us | 537.9 |
+| vsrc_parked_v | 0.1791 |
+| vsrcpark | 0.1791 |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 680.769 us (at most 1400) at fast_rc_high |
+| startup_settle | met on the schematic: 537.864 us (at most 1100) at fast_rc_high |
 
 ## startup at slow_rc_low
 
@@ -573,17 +573,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| final | -0.01107..0.013232 |
-| final_drift_mv | 0.00092 |
-| last | 6.857e-05..0.00072666 |
-| late | -0.011071..0.013233 |
-| pd_parked_v | 0.1463 |
-| pdpark | 0.1463 |
-| settle_pixel | 8 |
-| settle_us | 662.7 |
-| vsrc_parked_v | 0.1495 |
-| vsrcpark | 0.1495 |
+| final | -0.011085..0.013252 |
+| final_drift_mv | 3.03e-06 |
+| last | 8.4828e-05..0.0002213 |
+| late | -0.011085..0.013252 |
+| pd_parked_v | 0.183 |
+| pdpark | 0.183 |
+| settle_pixel | 7 |
+| settle_us | 157.3 |
+| vsrc_parked_v | 0.1497 |
+| vsrcpark | 0.1497 |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 662.659 us (at most 1400) at slow_rc_low |
+| startup_settle | met on the schematic: 157.303 us (at most 1100) at slow_rc_low |

@@ -10,12 +10,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|
-| tt background=1e-11 | 360.1 | - | - | - | - | - | - |
-| tt background=1e-10 | 101.7 | - | - | - | - | - | - |
+| tt background=1e-11 | 384.7 | - | - | - | - | - | - |
+| tt background=1e-10 | 90.52 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 360.123 us (at most 1400) at tt background=1e-11; 2 values from 101.65 to 360.12 |
+| startup_settle | met on the schematic: 384.677 us (at most 1100) at tt background=1e-11; 2 values from 90.523 to 384.68 |
 
 ## startup at slow
 
@@ -23,12 +23,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|
-| slow background=1e-11 | 409 | - | - | - | - | - | - |
-| slow background=1e-10 | 94.74 | - | - | - | - | - | - |
+| slow background=1e-11 | 401.8 | - | - | - | - | - | - |
+| slow background=1e-10 | 79.42 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 409.039 us (at most 1400) at slow background=1e-11; 2 values from 94.741 to 409.04 |
+| startup_settle | met on the schematic: 401.774 us (at most 1100) at slow background=1e-11; 2 values from 79.425 to 401.77 |
 
 ## startup at fast
 
@@ -36,12 +36,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|
-| fast background=1e-11 | 454.8 | - | - | - | - | - | - |
-| fast background=1e-10 | 96.25 | - | - | - | - | - | - |
+| fast background=1e-11 | 409.3 | - | - | - | - | - | - |
+| fast background=1e-10 | 105.6 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 454.754 us (at most 1400) at fast background=1e-11; 2 values from 96.248 to 454.75 |
+| startup_settle | met on the schematic: 409.318 us (at most 1100) at fast background=1e-11; 2 values from 105.6 to 409.32 |
 
 ## channel at tt
 
@@ -51,8 +51,8 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 |---|---|
 | settle_us | - |
 | cal_cycles | 53 |
-| scan_start_us | 1478 |
-| scan_start_dim_us | 1478 |
+| scan_start_us | 1178 |
+| scan_start_dim_us | 1178 |
 | early_valids | 0 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
@@ -62,8 +62,8 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_settle | met on the schematic: 53.004 cycles (at most 100) at tt |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at tt |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at tt |
-| supply_current | met on the schematic: 12.3119 uA (at most 18) at tt |
-| vref_first_compare | met on the schematic: 0.1 mV (at most 1) at tt |
+| supply_current | met on the schematic: 13.6827 uA (at most 18) at tt |
+| vref_first_compare | met on the schematic: 0.09 mV (at most 1) at tt |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at tt |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at tt |
 | early_valids | met on the schematic: 0 pulses (at most 0) at tt |
@@ -76,8 +76,8 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 |---|---|
 | settle_us | - |
 | cal_cycles | 53 |
-| scan_start_us | 1478 |
-| scan_start_dim_us | 1478 |
+| scan_start_us | 1178 |
+| scan_start_dim_us | 1178 |
 | early_valids | 0 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
@@ -87,8 +87,8 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_settle | met on the schematic: 53.0041 cycles (at most 100) at slow |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at slow |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at slow |
-| supply_current | met on the schematic: 12.1043 uA (at most 18) at slow |
-| vref_first_compare | met on the schematic: 0.07 mV (at most 1) at slow |
+| supply_current | met on the schematic: 13.6884 uA (at most 18) at slow |
+| vref_first_compare | met on the schematic: 0.06 mV (at most 1) at slow |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at slow |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at slow |
 | early_valids | met on the schematic: 0 pulses (at most 0) at slow |
@@ -101,8 +101,8 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 |---|---|
 | settle_us | - |
 | cal_cycles | 53 |
-| scan_start_us | 1478 |
-| scan_start_dim_us | 1478 |
+| scan_start_us | 1178 |
+| scan_start_dim_us | 1178 |
 | early_valids | 0 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
@@ -112,8 +112,8 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_settle | met on the schematic: 53.004 cycles (at most 100) at fast |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at fast |
-| supply_current | met on the schematic: 13.0858 uA (at most 18) at fast |
-| vref_first_compare | met on the schematic: 0.135 mV (at most 1) at fast |
+| supply_current | met on the schematic: 14.2747 uA (at most 18) at fast |
+| vref_first_compare | met on the schematic: 0.138 mV (at most 1) at fast |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at fast |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast |
 | early_valids | met on the schematic: 0 pulses (at most 0) at fast |

@@ -10,14 +10,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | out_v | pd_v | pd_dark_pa | phase_margin_deg | crossover_hz | step_overshoot_pct |
 |---|---|---|---|---|---|---|
-| tt iph=1e-11 | 0.6276 | 0.5233 | 0.008937 | 98.2 | 754.6 | 1.798e-05 |
-| tt iph=1e-10 | 0.6994 | 0.5225 | 0.00891 | 100 | 7585 | 2.886e-05 |
-| tt iph=1e-09 | 0.7715 | 0.5218 | 0.00891 | 98.79 | 7.556e+04 | 4.073e-06 |
-| tt iph=1e-08 | 0.8443 | 0.521 | 0.00891 | 62.36 | 5.557e+05 | 10.44 |
+| tt iph=1e-11 | 0.6427 | 0.5361 | 0.008965 | 101.1 | 1054 | 0 |
+| tt iph=1e-10 | 0.7144 | 0.5353 | 0.008965 | 103.7 | 1.067e+04 | 2.088e-05 |
+| tt iph=1e-09 | 0.7865 | 0.5346 | 0.008937 | 102.5 | 1.083e+05 | 1.637e-07 |
+| tt iph=1e-08 | 0.8593 | 0.5339 | 0.008937 | 59.44 | 7.198e+05 | 12.64 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 62.36 deg (at least 45) at tt iph=1e-08; 4 values from 62.36 to 100.01 |
+| receptor_stability | met on the schematic: 59.44 deg (at least 45) at tt iph=1e-08; 4 values from 59.44 to 103.72 |
 
 ## receptor_loop at slow
 
@@ -25,14 +25,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | out_v | pd_v | pd_dark_pa | phase_margin_deg | crossover_hz | step_overshoot_pct |
 |---|---|---|---|---|---|---|
-| slow iph=1e-11 | 0.7381 | 0.5515 | 0.001277 | 97.42 | 744.5 | 0 |
-| slow iph=1e-10 | 0.8033 | 0.5509 | 0.001277 | 99.13 | 7468 | 2.179e-05 |
-| slow iph=1e-09 | 0.8688 | 0.5503 | 0.001277 | 97.91 | 7.436e+04 | 6.918e-06 |
-| slow iph=1e-08 | 0.9352 | 0.5496 | 0.001277 | 59.82 | 5.095e+05 | 12.49 |
+| slow iph=1e-11 | 0.754 | 0.5651 | 0.001305 | 100.1 | 1046 | 4.218e-05 |
+| slow iph=1e-10 | 0.8192 | 0.5645 | 0.001277 | 102.6 | 1.056e+04 | 3.375e-05 |
+| slow iph=1e-09 | 0.8847 | 0.5638 | 0.001305 | 101.3 | 1.072e+05 | 3.592e-06 |
+| slow iph=1e-08 | 0.9509 | 0.5632 | 0.001277 | 56.2 | 6.425e+05 | 15.37 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 59.82 deg (at least 45) at slow iph=1e-08; 4 values from 59.82 to 99.13 |
+| receptor_stability | met on the schematic: 56.2 deg (at least 45) at slow iph=1e-08; 4 values from 56.2 to 102.61 |
 
 ## receptor_loop at fast
 
@@ -40,11 +40,11 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | out_v | pd_v | pd_dark_pa | phase_margin_deg | crossover_hz | step_overshoot_pct |
 |---|---|---|---|---|---|---|
-| fast iph=1e-11 | 0.4842 | 0.491 | 1.327 | 99.04 | 818.6 | 2.464e-05 |
-| fast iph=1e-10 | 0.5624 | 0.4901 | 1.327 | 100.9 | 7452 | 1.237e-06 |
-| fast iph=1e-09 | 0.6445 | 0.4892 | 1.327 | 99.37 | 7.392e+04 | 5.145e-06 |
-| fast iph=1e-08 | 0.7278 | 0.4884 | 1.327 | 60.16 | 5.262e+05 | 12.16 |
+| fast iph=1e-11 | 0.4992 | 0.5037 | 1.327 | 102.1 | 1128 | 2.602e-05 |
+| fast iph=1e-10 | 0.5774 | 0.5028 | 1.327 | 104.8 | 1.038e+04 | 2.01e-05 |
+| fast iph=1e-09 | 0.6594 | 0.5019 | 1.327 | 103 | 1.052e+05 | 5.6e-06 |
+| fast iph=1e-08 | 0.7426 | 0.501 | 1.327 | 56.89 | 6.656e+05 | 14.61 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 60.16 deg (at least 45) at fast iph=1e-08; 4 values from 60.16 to 100.91 |
+| receptor_stability | met on the schematic: 56.89 deg (at least 45) at fast iph=1e-08; 4 values from 56.89 to 104.77 |
