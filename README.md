@@ -17,9 +17,10 @@ response and decision, and writes `build/run/responses.png`. A bad file stops wi
 wrong, before anything is simulated.
 
 `signoff` is a tool that this project needs, and `make test` ends with its verdict. Only SIGNOFF
-PASS is signed off. At commit e9fa771 `make test` ends SIGNOFF PASS for the network and SIGNOFF
-OPEN for the channel, whose placement margin row at slow stands in `signoff/pending` (commit
-0296670 ended SIGNOFF PASS for both, on a draw whose operating points had not all converged). The
+PASS is signed off. On the circuit of commit 3eb5867 `make test` ends SIGNOFF PASS for the network,
+and the channel's rows end SIGNOFF OPEN: its placement margin row at slow stands in
+`signoff/pending` (commit 0296670 ended SIGNOFF PASS for both, on a draw whose operating points had
+not all converged). The
 project's own open items, runs outside CI that still miss a project row and an aim that is not a
 row, are listed in `signoff/pending`, which `make test` prints first.
 
@@ -69,7 +70,7 @@ the bias boost brings the follower-load and element-sink lines down to their lev
 releases the replica and turns the boost off. 40 cycles after the release the controller searches
 the trim code MSB first (calibration ends 53 to 55 cycles after release) and raises cal_done.
 cal_done releases the receptors, whose outputs are parked on vsrc through the supply ramp, and the
-controller then holds valid and both edge flags low for 1400 cycles (1.4 ms at 1 MHz) while the
+controller then holds valid and both edge flags low for 1100 cycles (1.1 ms at 1 MHz) while the
 row settles. From
 then on each pixel takes a pair of 10 cycles: six settling cycles after the address change, the
 compare at code + thr and the compare at code - thr, and a valid pulse. A scan of the row takes
@@ -78,58 +79,59 @@ thr = 9 LSB (placement and the channel bench run at it; doc/attempts/placement_m
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of `signoff run signoff/ocore.toml` at
-commit 0296670 (1542 s for the whole of `.ci/run`, ending SIGNOFF PASS for both configurations),
-unless the text names another run. The network is simulated from its drawn layout's extraction
+Every figure below was printed by the clean-clone CI run of `signoff run signoff/ocore.toml` on
+the circuit of commit 3eb5867 (its commit b724970 on a work branch, whose spice comments and
+receptor fault patch 3eb5867 then corrected; every row as in the table, and its fault check failed
+only because that patch no longer applied), unless the text names another run. The network is simulated from its drawn layout's extraction
 (capacitance only) and every other block from its schematic. Corners are tt (1.8 V, 27 C), slow
 (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 1.86 % | 1.92 % | 4.45 % |
-| edge_falloff | at most 10 % | 1.53 % | 1.74 % | 1.37 % |
-| trim_offset, 3 sigma of 30 samples | within 6 mV | -0.88 to 0.59 mV | -1.04 to 0.64 mV | -0.94 to 0.57 mV |
+| edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 1.86 % | 1.86 % | 4.44 % |
+| edge_falloff | at most 10 % | 1.54 % | 1.76 % | 1.38 % |
+| trim_offset, 3 sigma of 30 samples | within 6 mV | -0.90 to 0.60 mV | -1.04 to 0.64 mV | -0.94 to 0.57 mV |
 | offset_before_trim, 3 sigma of 30 samples | reported | -8.3 to 9.9 mV | -9.2 to 11.0 mV | -10.0 to 11.2 mV |
 | cal_settle | at most 100 cycles | 53 | 53 | 53 |
 | edge_decisions (wrong pixels) | 0 | 0 | 0 | 0 |
-| placement, 30 samples | at least 28 of 30 | | 30 of 30 (a) | |
-| supply_current | at most 18 uA | 12.3 uA | | |
-| receptor_stability, 10 pA / 10 nA | at least 45 deg | 98.2 / 62.4 | 97.4 / 59.8 | 99.0 / 60.2 |
-| level_stability | at least 45 deg | 70.4 | 72.9 | 66.0 |
-| readout_gain (project row) | 3.7 to 4.9 | 4.25 | 4.46 | 3.87 |
-| gate_min (project row) | at least 0.15 V | 0.506 V | 0.701 V | 0.275 V |
-| flat_offset (project row) | at most 0.3 mV | 0.00003 mV | 0.00005 mV | 0.0003 mV |
+| placement, 30 samples | at least 28 of 30 | | 30 of 30 | |
+| supply_current | at most 18 uA | 13.7 uA | | |
+| receptor_stability, 10 pA / 10 nA | at least 45 deg | 101.1 / 59.4 | 100.1 / 56.2 | 102.1 / 56.9 |
+| level_stability | at least 45 deg | 72.2 | 74.7 | 67.9 |
+| readout_gain (project row) | 3.7 to 4.9 | 4.25 | 4.45 | 3.88 |
+| gate_min (project row) | at least 0.15 V | 0.522 V | 0.719 V | 0.291 V |
+| flat_offset (project row) | at most 0.3 mV | 0.00004 mV | 0.00006 mV | 0.0003 mV |
 | vsrc_headroom (project row) | at least 0.1 V | 0.160 V | 0.150 V | 0.179 V |
-| follower_headroom (project row) | at least 0.15 V | 0.589 V | 0.180 V | 1.055 V |
-| vref_first_compare (project row) | at most 1 mV | 0.10 mV | 0.07 mV | 0.135 mV |
-| reset_vref_first, reset released at the ramp's end (project row) | at most 1 mV | 0.095 mV | 0.062 mV | 0.133 mV |
-| bias_settle, latest bias line within 1 mV after the ramp (project row) | at most 42 us | 20.7 us | 20.7 us | 25.6 us |
+| follower_headroom (project row) | at least 0.15 V | 0.576 V | 0.165 V | 1.042 V |
+| vref_first_compare (project row) | at most 1 mV | 0.09 mV | 0.06 mV | 0.138 mV |
+| reset_vref_first, reset released at the ramp's end (project row) | at most 1 mV | 0.088 mV | 0.051 mV | 0.135 mV |
+| bias_settle, latest bias line within 1 mV after the ramp (project row) | at most 42 us | 21.5 us | 21.5 us | 25.4 us |
 | cal_code_dim (project row) | 0 codes | 0 | 0 | 0 |
 | edge_decisions_dim, 10:1 on 10 pA after a power-up (project row) | 0 | 0 | 0 | 0 |
 | early_valids (project row) | 0 | 0 | 0 | 0 |
-| startup_settle at 10 pA (project row) | at most 1400 us | 360 us | 409 us | 455 us |
-| placement_margin, each of 30 samples (project row) | at least 1 mV | | 0.56 mV, missed (a) | |
-| model_agreement | at most 10 % | 2.56 % | 2.91 % | 4.50 % |
+| startup_settle at 10 pA (project row) | at most 1100 us | 385 us | 402 us | 409 us |
+| placement_margin, each of 30 samples (project row) | at least 1 mV | | 0.92 mV, missed (a) | |
+| model_agreement | at most 10 % | 2.56 % | 2.86 % | 4.54 % |
 | element_k, fitted by the model bench (project row) | 1.5 to 2.5 | 1.91 | 1.88 | 1.95 |
 | logic_bench (failures) | 0 | 0 | | |
-| logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 199.81 ns | | |
-| logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.209 ns | | |
+| logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 199.80 ns | | |
+| logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.206 ns | | |
 | logic_route (violations) | 0 | 0 | | |
 
-(a) From the clean-clone CI run of e9fa771 (1702 s, SIGNOFF OPEN), after the bias boost's isf
-units were clamped to VDD while off (design review P5, doc/failures/bias_boost_floating_unit_node.md):
-every operating point of the 30 samples converged. At 0296670, 21 of the 30 samples had taken
-ngspice's transient op and the least margin was 1.86 mV. The clamp's two devices change every
-sample's draw (each trim code moved), and this draw's least margin is 0.56 mV, in
-`signoff/pending`.
+(a) Every operating point of the 30 samples converged, since the bias boost's isf units are
+clamped to VDD while off (design review P5, doc/failures/bias_boost_floating_unit_node.md). At
+0296670, 21 of the 30 samples had taken ngspice's transient op and the least margin was 1.86 mV;
+the clamp's two devices changed every sample's draw (each trim code moved), and the CI run of
+e9fa771 gave 0.56 mV. It stands in `signoff/pending`.
 
 The trim offset's stretch row (2 mV at 3 sigma) is met at every corner. The search runs with half
 a DAC unit on outn, so the residual is centred on the trimmed zero.
 
-The placement row holds in the CI run of e9fa771: all 30 samples place the edge right. The compare
-closest to its threshold is 0.56 mV away (sample 25, pixel 7, the dark-side lobe at 8.13 mV), the
-only one of the 30 under the margin row's 1 mV, the next at 1.52 mV. The margin row was met on the eighth attempt, which runs the receptor's load
-in strong inversion at W/L 1/8 for matching (doc/attempts/placement_margin_1 to 8).
+The placement row holds in the CI run: all 30 samples place the edge right. The compare closest to
+its threshold is 0.92 mV away (sample 25), the only one of the 30 under the margin row's 1 mV, the
+next at 1.52 mV. The margin row was met on the eighth attempt, which runs the receptor's load
+in strong inversion at W/L 1/8 for matching (doc/attempts/placement_margin_1 to 8), on a draw whose
+operating points had not all converged; the load is now W/L 2/8.
 
 ### Network layout
 
@@ -150,12 +152,12 @@ max over the corners, and the main curves, each figure with the run that made it
 `logic_bench` (`python3 tools/logic_bench.py`, about 1 s) runs the self-checking bench in `tb/`
 around a behavioural read-out, over 419 calibrations and 4465 pairs, and the Icarus reset test
 that drives X on every input. Both report no failure. The controller is routed on sky130hd by the
-stock OpenROAD flow (`make flow`, about 2 minutes on 2 cores, doc/logic_flow.md). It has 3119 um2 of
-standard cells in 381 cells on a 92.1 x 92.1 um die, and draws 4.63 uW at slow and 4.22 uW at fast
-with the flow's default activity. The worst slack over slow and fast with a 5% derate is 199.81 ns
-for setup and 0.209 ns for hold, with no detailed-route violation (`signoff sim signoff/ocore.toml
-logic_flow` at commit 0795127, on the logic with the 16-cycle release, the 40-cycle wait and the
-1400-cycle hold).
+stock OpenROAD flow (`make flow`, about 2 minutes on 2 cores, doc/logic_flow.md). It has 3100.5
+um2 of standard cells in 364 cells, and draws 4.90 uW at slow and 4.64 uW at fast with the flow's
+default activity. The worst slack over slow and fast with a 5% derate is 199.80 ns for setup and
+0.206 ns for hold, with no detailed-route violation (CI's logic_flow bench, on the logic with the
+16-cycle release, the 40-cycle wait and the 1100-cycle hold). The die was 92.1 x 92.1 um in the
+run of commit 0795127 (1400-cycle hold).
 
 ### Model
 
@@ -163,7 +165,7 @@ logic_flow` at commit 0795127, on the logic with the 16-cycle release, the 40-cy
 the follower, the saturating element with its tanh law and the read-out. `model/row.spice` builds
 the row from them. The `model` bench fits them at each corner to block runs on the transistors
 (the network from its extraction), runs both rows on edge_light's three 10:1 steps, and prints
-the largest difference of the edge peaks, 2.56 % at tt, 2.91 % at slow and 4.51 % at fast in the CI
+the largest difference of the edge peaks, 2.56 % at tt, 2.86 % at slow and 4.54 % at fast in the CI
 run above. It takes about 25 s a corner. The element and the read-out are fitted about vref, which
 sits at the replica's 3 nA level, about 66 mV above the 300 pA level of the earlier fits (3.13, 3.51
 and 4.01 % in the clean-clone CI run of 9ee1aa6). The model's peak is the same on every background, since a pure log law turns a
@@ -174,12 +176,14 @@ and 4.01 % in the clean-clone CI run of 9ee1aa6). The model's peak is the same o
 ### Planted faults
 
 Each is a patch that signoff applies to a copy of the project, and each must fail its row. The CI
-run caught all three of signoff/ocore.toml. The figures in brackets come from `signoff sim` at tt
+run of 0296670 caught all three of signoff/ocore.toml; the CI run of b724970 failed its fault check
+because the receptor fault's patch no longer applied to the resized capacitor, and 3eb5867 carries
+the regenerated patch, checked to apply (`git apply --check`) and to take the margin to 32.89 deg. The figures in brackets come from `signoff sim` at tt
 on a patched copy, with the receptor's schematic and the network's extraction:
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| the receptor's Miller capacitor wired to vsrc instead of pd | `tests/faults/receptor_miller_node.patch` | receptor_stability (29 deg at 10 nA, tt) |
+| the receptor's Miller capacitor wired to vsrc instead of pd | `tests/faults/receptor_miller_node.patch` | receptor_stability (33 deg at 10 nA, tt) |
 | MDM drawn as one copy, K = 1, in schematic and layout | `tests/faults/element_mdm_one_copy.patch` | element_k (0.96 at tt) |
 | the search keeping a bit on the wrong comparator sense | `tests/faults/logic_search_sense.patch` | logic_bench |
 | a missing contact at each element's M2 (signoff/network.toml) | `tests/faults/layout_element_contact.patch` | lvs |
@@ -192,16 +196,19 @@ and the row comes up from below once released. The replica is lit by 3 nA, which
 0.2 mV of its level about 10 us after run (doc/attempts/crossing_vref_first_compare_3.md). While run
 is low, the bias boost drives the follower-load and element-sink lines from extra diode units, and
 the reset_release bench, which releases reset at the end of a 10 us supply ramp, has every bias
-line within 1 mV of its settled value 20.7 to 25.6 us after the ramp and vref at the first compare
-within 0.1 mV (see the results table). The controller then holds valid low for 1400 cycles after
-cal_done. The startup bench releases the row as the logic does, with a 10:1 step on 10 pA, and the
-row settles within 0.5 mV in 360 us at tt, 409 us at slow and 455 us at fast, and on 100 pA in 95
-to 102 us (`make power-up` at commit 0795127, doc/power_up.md). The slowest settling over the
-corners and the crossings, 681 us at fast_rc_high (`make crossings`, doc/crossing_runs.md), sets
-the hold at twice that, and startup_settle's project limit is the hold, so a slower row fails at
-once. The first valid flag comes 1478 us after the start of the supply ramp on both power-ups at
-every corner (`make power-up`). The channel bench runs a controller built with a 4-cycle hold and
-stops its clock for the other 1396 cycles, so the row sees the product's timing while the
+line within 1 mV of its settled value 21.5 to 25.4 us after the ramp and vref at the first compare
+within 0.14 mV (see the results table). cal_done releases the row through a start line that falls
+on about 6 nA, so the receptors let go over about 30 us and their photodiode nodes do not
+overshoot. The controller then holds valid low for 1100 cycles after cal_done. The startup bench
+releases the row as the logic does, with a 10:1 step on 10 pA, and the row settles within 0.5 mV in
+385 us at tt, 402 us at slow and 409 us at fast, and on 100 pA in 79 to 106 us (`make power-up` on
+the circuit of commit 3eb5867, doc/power_up.md). The slowest settling over the corners and the
+crossings, 538 us at fast_rc_high (`make crossings`, doc/crossing_runs.md), sets the hold at about
+twice that, and startup_settle's project limit is the hold, so a slower row fails at once. The
+first valid flag comes 1178 us after the start of the supply ramp on both power-ups at every
+corner (`make power-up`), against the aim of about 1.1 ms (doc/attempts/first_valid_time_1 to 3).
+The channel bench runs a controller built with a 4-cycle hold and stops its clock for the other
+1096 cycles, so the row sees the product's timing while the
 co-simulation skips the idle cycles. The startup bench shows the settling that this skips.
 
 After an address change the charge left on the buses and read-out gates pulls the new pixel's
@@ -209,7 +216,8 @@ followers, and through their gate capacitance its receptor output, for up to 5.2
 (doc/failures/mux_address_settling.md). The controller therefore waits six cycles before the
 first compare of a pair.
 
-On the extracted network at tt, `make run LIGHT=tests/cases/light_step_10p.txt` (a 10:1 step on
+On the extracted network at tt, at commit 6deb8cc (before the receptor's load and capacitor
+changed; not rerun since), `make run LIGHT=tests/cases/light_step_10p.txt` (a 10:1 step on
 10 pA) decided pixel 7 negative at -11.91 mV and pixel 8 positive at 14.26 mV and nothing else, and
 `make run` (a 10:1 step on 100 pA) decided pixel 7 negative at -12.06 mV and pixel 8 positive at
 14.48 mV. edge_light's operating points give -11.91 and 14.29 mV, and -12.05 and 14.50 mV, so the
@@ -229,7 +237,9 @@ machine allows within its 120 minutes, so CI would not finish there; it stands i
 cycles, trtol 1 in the co-simulated benches, other runs beside it) gave 73 core-minutes for the
 channel runs and 143 for cal_offset. The clean-clone run of e9fa771 (the clamped boost, whose
 placement operating points no longer step through true gmin) took 1702 s and 158.7 core-minutes
-of user time, with probe runs beside it on the same machine.
+of user time, with probe runs beside it on the same machine. The run of b724970, the circuit of the
+table, ran beside the crossing and power-up records and took 3207 s and 199 core-minutes of user
+time, so neither is a figure for a quiet machine.
 
 ## Open items
 
@@ -237,14 +247,13 @@ of user time, with probe runs beside it on the same machine.
 
 - the photodiode node's dark current at fast (1.33 pA against an aim of 1 pA, three recorded
   attempts);
-- the placement margin at slow_high (0.60 mV against 1 mV in `make crossings` at 3042756, from
-  runs whose operating points had not converged before the clamp; fast_low meets it at 1.71 mV),
-  four recorded attempts; `make crossings` and `make placement-yield` are still to be rerun on the
-  clamped boost;
-- the placement margin at slow in CI (0.56 mV against 1 mV, one sample of 30, on the draw that the
-  clamped boost units give);
-- CI's cost in core-minutes (see Run time), with three recorded attempts;
-- the first valid flag 1.48 ms after the supply ramp, against an aim of about 1.1 ms.
+- the placement margin at slow_high (0.075 mV against 1 mV in `make crossings`, 4 samples of 30
+  under it, every operating point converged; fast_low meets it at 1.25 mV), four recorded attempts;
+- the placement margin at slow in CI (0.92 mV against 1 mV, one sample of 30);
+- CI's cost in core-minutes (see Run time), with three recorded attempts.
+
+The first valid flag now comes 1178 us after the supply ramp, with a 1100-cycle hold, which is
+the aim of about 1.1 ms that the hold's sizing gives (doc/attempts/first_valid_time_1 to 3).
 
 The level reference case at slow with low resistors is mended (design review P3,
 doc/attempts/crossing_level_reference_1.md).
@@ -268,8 +277,7 @@ fast_low and slow_high by `make crossings`.
 - `doc/datasheet.md`: the channel's datasheet.
 - `doc/receptor_light_sweep.md`, `doc/crossing_runs.md`, `doc/power_up.md`, `doc/model_contrast.md`:
   records outside CI, written by `make receptor-sweep`, `make crossings`, `make power-up` and
-  `make model-contrast` (`make records` runs all four). The light sweep and the contrast record
-  were rerun on the circuit of this README (the receptor's Miller capacitor at 5 x 5 um and the
-  bias boost).
+  `make model-contrast` (`make records` runs all four), each rerun on the circuit of commit
+  3eb5867 (the receptor's W/L 2/8 load, its 4 x 4 um Miller capacitor and the slow start release).
 - `doc/logic_flow.md`: the logic on the stock OpenROAD flow.
 - `tb/README.md`: the logic's self-checking bench and reset test.

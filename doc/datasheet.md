@@ -44,7 +44,7 @@ drives the logic's cmp.
 | d0..d5 | channel | in | logic | trim DAC code (from the logic) |
 | clk | channel, logic | in | 1 MHz | clock of the StrongARM and the logic |
 | q | channel | out | logic | comparator decision, 1 when the read-out's outp is above outn |
-| ipr | channel | bias | 200 nA out of the pin | receptor load reference |
+| ipr | channel | bias | 200 nA out of the pin | receptor load reference; each receptor's load carries about 280 nA at tt (W/L 2/8 against 1/8) |
 | isf | channel | bias | 125 nA out of the pin | follower load reference |
 | isat | channel | bias | 25 nA into the pin | element saturation current |
 | ird | channel | bias | 1 uA into the pin | read-out tail reference |
@@ -85,8 +85,9 @@ element-sink lines down with extra diode units at many times their own current. 
 and turns the boost off, and the logic waits until 40 cycles after the release for the replica
 and the lines to settle before it searches the trim code MSB first, two cycles a bit. cal_done
 rises 53 to 55 cycles after reset release. It releases the receptors, whose outputs were parked
-on vsrc through the supply ramp, and the logic then holds valid and both edge flags low for 1400
-cycles (1.4 ms at 1 MHz) while the row settles. From then on each pixel takes a pair of 10 cycles
+on vsrc through the supply ramp, over about 30 us (the start line falls on about 6 nA), and the
+logic then holds valid and both edge flags low for 1100 cycles (1.1 ms at 1 MHz) while the row
+settles. From then on each pixel takes a pair of 10 cycles
 (six settling cycles after the address change, one compare at code + thr and one at code - thr,
 and valid), so a scan of the row takes 160 cycles. edge_pos is set when the pixel lies above
 code + thr and edge_neg when it lies below code - thr.
@@ -97,33 +98,35 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast 
 res and cap low). Min, typ and max are the least, the tt and the greatest figure over the three
 corners unless a row says otherwise. Runs:
 
-- CI: the clean-clone `.ci/run` at commit 0296670, `signoff run signoff/ocore.toml`, whose figures
-  the README's results table gives. Rows marked "CI a875194" come from the clean-clone run at
-  commit a875194, before the receptor's Miller capacitor grew to 5 x 5 um and the bias boost was
-  added, and were not read again from the later run. The network is simulated from its drawn
+- CI: the clean-clone `.ci/run` on the circuit of commit 3eb5867 (run at b724970, whose spice
+  comments and fault patch 3eb5867 corrected), `signoff run signoff/ocore.toml`, whose figures the
+  README's results table gives. Rows marked "CI a875194" come from the clean-clone run at commit
+  a875194, before the receptor's Miller capacitor, its load and the bias boost changed, and were not
+  read again from the later run; rows marked "CI e9fa771" from the run before the receptor change. The network is simulated from its drawn
   layout's extraction (capacitance only) and every other block from its schematic.
 - Records: `make receptor-sweep` (doc/receptor_light_sweep.md), `make crossings`
   (doc/crossing_runs.md), `make power-up` (doc/power_up.md) and `make model-contrast`
   (doc/model_contrast.md), schematic and extracted network as in CI.
 - Flow: the logic routed by the stock OpenROAD flow, `signoff sim signoff/ocore.toml logic_flow`
-  (the `make flow` target in its own run folder) at commit 0795127 (doc/logic_flow.md).
+  (the `make flow` target in its own run folder) at commit 0795127, and CI's logic_flow bench on
+  the circuit of 3eb5867 (doc/logic_flow.md).
 - Model: the `model` bench in CI fits the Verilog-A blocks (model/) at each corner and compares
   the model's edge peak with the extracted transistors; `make model-contrast` extends it to contrasts
   from 1.2:1 to 1000:1.
 
 | Characteristic | Min | Typ | Max | Unit | Run, netlist |
 |---|---|---|---|---|---|
-| Edge peak, 10:1 step on 10 pA | 13.23 | 14.11 | 15.02 | mV | CI a875194 edge_light, extracted |
-| Edge peak, 10:1 step on 100 pA | 13.42 | 14.31 | 15.87 | mV | CI a875194 edge_light, extracted |
-| Edge peak, 10:1 step on 1 nA | 13.71 | 14.61 | 16.25 | mV | CI a875194 edge_light, extracted |
-| Edge peak spread over the three backgrounds | 1.86 | 1.86 | 4.45 | % of mean | CI edge_light, extracted |
-| Edge response 3 pixels from the step | 1.37 | 1.53 | 1.74 | % of peak | CI edge_light, extracted |
-| Edge peak on 100 pA, 3:1 step | 6.39 | 6.83 | 7.58 | mV | CI a875194 edge_light, extracted |
-| Edge peak on 100 pA, 100:1 step | 24.53 | 25.54 | 27.47 | mV | CI a875194 edge_light, extracted |
-| Receptor slope at 10 pA | 65.2 | 71.8 | 78.3 | mV/decade | CI a875194 receptor_loop, schematic |
-| Receptor slope at 10 nA | 66.3 | 72.9 | 83.3 | mV/decade | CI a875194 receptor_loop, schematic |
-| Photodiode node dark current | 0.001 | 0.009 | 1.33 | pA | CI a875194 receptor_loop, schematic |
-| Read-out gain | 3.87 | 4.25 | 4.46 | | CI readout_dc, schematic |
+| Edge peak, 10:1 step on 10 pA | 13.25 | 14.13 | 15.03 | mV | CI edge_light, extracted |
+| Edge peak, 10:1 step on 100 pA | 13.45 | 14.33 | 15.89 | mV | CI edge_light, extracted |
+| Edge peak, 10:1 step on 1 nA | 13.72 | 14.63 | 16.27 | mV | CI edge_light, extracted |
+| Edge peak spread over the three backgrounds | 1.86 | 1.86 | 4.44 | % of mean | CI edge_light, extracted |
+| Edge response 3 pixels from the step | 1.38 | 1.54 | 1.76 | % of peak | CI edge_light, extracted |
+| Edge peak on 100 pA, 3:1 step | 6.40 | 6.84 | 7.59 | mV | CI edge_light, extracted |
+| Edge peak on 100 pA, 100:1 step | 24.58 | 25.59 | 27.52 | mV | CI edge_light, extracted |
+| Receptor slope at 10 pA | 65.2 | 71.7 | 78.2 | mV/decade | CI receptor_loop, schematic |
+| Receptor slope at 10 nA | 66.3 | 72.8 | 83.2 | mV/decade | CI receptor_loop, schematic |
+| Photodiode node dark current | 0.001 | 0.009 | 1.33 | pA | CI receptor_loop, schematic |
+| Read-out gain | 3.88 | 4.25 | 4.45 | | CI readout_dc, schematic |
 | Trim LSB, input-referred | 0.830 | 0.863 | 0.906 | mV | CI a875194 readout_dc, schematic |
 | Offset before trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -10.0 | | 11.2 | mV | CI cal_offset, schematic |
 | Offset after trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -1.04 | | 0.64 | mV | CI cal_offset, schematic |
@@ -131,42 +134,43 @@ corners unless a row says otherwise. Runs:
 | Calibration, reset release to cal_done | 53 | 53 | 53 | cycles | make power-up channel, extracted |
 | Pair, address change to valid | 10 | 10 | 10 | cycles | logic |
 | Scan of the row | 160 | 160 | 160 | cycles | logic |
-| Row settling after cal_done, 10:1 step on 10 pA | 360 | 360 | 455 | us | make power-up startup, extracted |
-| Row settling after cal_done, 10:1 step on 100 pA | 94.7 | 101.7 | 101.7 | us | make power-up startup, extracted |
-| Supply ramp to first valid | 1478 | 1478 | 1478 | us | make power-up channel, extracted |
+| Row settling after cal_done, 10:1 step on 10 pA | 385 | 385 | 409 | us | make power-up startup, extracted |
+| Row settling after cal_done, 10:1 step on 100 pA | 79.4 | 90.5 | 105.6 | us | make power-up startup, extracted |
+| Supply ramp to first valid | 1178 | 1178 | 1178 | us | make power-up channel, extracted |
 | Early valid pulses after power-up | 0 | 0 | 0 | | CI channel, extracted |
-| Receptor loop phase margin at 10 pA | 97.4 | 98.2 | 99.0 | deg | CI receptor_loop, schematic |
-| Receptor loop phase margin at 10 nA | 59.8 | 62.4 | 62.4 | deg | CI receptor_loop, schematic |
-| Level loop phase margin | 66.0 | 70.4 | 72.9 | deg | CI level_loop, schematic |
-| Supply current of the analog channel | 12.10 | 12.31 | 13.09 | uA | CI channel (tt), signoff sim channel at slow and fast, extracted |
-| Placement, seeds right at slow | | 30 of 30 (b) | | | CI e9fa771 placement, extracted |
-| Least placement margin of 30 samples at slow | | 0.56 (b) | | mV | CI e9fa771 placement, extracted |
-| Logic power, flow default activity | 4.22 (fast) | | 4.63 (slow) | uW | Flow |
-| Logic area, standard cells | | 3119 | | um2 | Flow |
+| Receptor loop phase margin at 10 pA | 100.1 | 101.1 | 102.1 | deg | CI receptor_loop, schematic |
+| Receptor loop phase margin at 10 nA | 56.2 | 59.4 | 59.4 | deg | CI receptor_loop, schematic |
+| Level loop phase margin | 67.9 | 72.2 | 74.7 | deg | CI level_loop, schematic |
+| Supply current of the analog channel | 13.68 | 13.68 | 14.27 | uA | CI channel (tt), make power-up channel at slow and fast, extracted |
+| Placement, seeds right at slow | | 30 of 30 (b) | | | CI placement, extracted |
+| Least placement margin of 30 samples at slow | | 0.92 (b) | | mV | CI placement, extracted |
+| Logic power, flow default activity | 4.64 (fast) | | 4.90 (slow) | uW | Flow, CI logic_flow |
+| Logic area, standard cells | | 3100.5 | | um2 | Flow, CI logic_flow |
 | Network area, 1219.85 x 61.41 um | | 74917 | | um2 | layout/network.py |
-| Model edge peak error against the transistors, 10:1 on three backgrounds | 2.56 | 2.56 | 4.50 | % | CI model, model and extracted |
+| Model edge peak error against the transistors, 10:1 on three backgrounds | 2.56 | 2.56 | 4.54 | % | CI model, model and extracted |
 | Element K, fitted | 1.88 | 1.91 | 1.95 | | CI model, extracted |
 | Element Ibias, fitted | 25.9 | 26.4 | 26.9 | nA | CI a875194 model, extracted |
 | Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | CI a875194 model, extracted |
 
-(b) From the clean-clone CI of e9fa771, where every operating point converged after the bias
-boost's isf units were clamped while off (doc/failures/bias_boost_floating_unit_node.md). The
-least margin misses the placement margin row's 1 mV in one sample of 30 and stands in
-`signoff/pending`; at 0296670, with 21 samples on ngspice's transient op, it was 1.86 mV.
+(b) Every operating point converged, since the bias boost's isf units are clamped while off
+(doc/failures/bias_boost_floating_unit_node.md). The least margin misses the placement margin
+row's 1 mV in one sample of 30 (sample 25) and stands in `signoff/pending`; at e9fa771 it was
+0.56 mV on another draw, and at 0296670, with 21 samples on ngspice's transient op, 1.86 mV.
 
 The supply ramp to the first valid is set by the logic: reset is released 15 us into the ramp in
-the channel bench, calibration takes 53 cycles and the power-up hold 1400, and the first pair 10
-more, so the first valid comes 1478 us after the ramp starts at every corner and on both lights
-(`make power-up` at commit 0795127). The hold is twice the slowest row settling at 10 pA met over
-the corners and the crossings, 681 us at fast_rc_high (`make crossings`, below). The Miller capacitor that holds the
-receptor loop's margin at slow_rc_low sets that settling, and the first valid misses the aim of
-about 1.1 ms after the ramp; it stands in signoff/pending.
+the channel bench, calibration takes 53 cycles and the power-up hold 1100, and the first pair 10
+more, so the first valid comes 1178 us after the ramp starts at every corner and on both lights
+(`make power-up` on the circuit of commit 3eb5867). The hold is about twice the slowest row
+settling at 10 pA met over the corners and the crossings, 538 us at fast_rc_high (`make
+crossings`, below). The Miller capacitor that holds the receptor loop's margin at slow_rc_low sets
+that settling; the receptor's larger load let it shrink to 4 x 4 um, and the slow start release
+keeps the photodiode nodes from overshooting (doc/attempts/first_valid_time_1 to 3).
 
 ## At the crossings of the ranges
 
 The signoff corners pair the slow process with the low supply and cold and the fast process with
-the high supply and hot. `make crossings` (doc/crossing_runs.md, at commit 3042756, extracted
-network, schematic elsewhere) also ran fast_low (ff, 1.62 V, 70 C), slow_high (ss, 1.98 V, 0 C),
+the high supply and hot. `make crossings` (doc/crossing_runs.md, on the circuit of commit 3eb5867,
+extracted network, schematic elsewhere) also ran fast_low (ff, 1.62 V, 70 C), slow_high (ss, 1.98 V, 0 C),
 and the resistors and capacitors at the other corner from the transistors: fast_rc_high (ff,
 1.98 V, 70 C, high) and slow_rc_low (ss, 1.62 V, 0 C, low).
 
@@ -174,30 +178,29 @@ and the resistors and capacitors at the other corner from the transistors: fast_
 |---|---|---|---|---|
 | Wrong decisions, both power-ups | 0 | 0 | | |
 | Calibration, cycles | 53 | 53 | | |
-| vref at the search's first compare less settled, mV (at most 1) | 0.092 | 0.100 | | |
-| Same, reset released at the ramp's end (reset_release), mV (at most 1) | 0.091 | 0.097 | | |
-| Latest bias line within 1 mV, us after the ramp (at most 42) | 20.9 | 20.6 | | |
-| Supply current, uA | 12.59 | 12.31 | | |
+| vref at the search's first compare less settled, mV (at most 1) | 0.094 | 0.080 | | |
+| Same, reset released at the ramp's end (reset_release), mV (at most 1) | 0.092 | 0.079 | | |
+| Latest bias line within 1 mV, us after the ramp (at most 42) | 21.7 | 21.4 | | |
+| Supply current, uA | 13.79 | 13.89 | | |
 | Offset after trim, 3 sigma of 30 samples, mV | -0.91 to 0.64 | -0.92 to 0.68 | | |
-| Placement, seeds right of 30 | 30 | 30 (a) | | |
-| Least placement margin of 30 samples, mV (at least 1) | 1.71 | 0.60, missed (a) | | |
-| Edge peak spread, % (at most 25) | 4.52 | 34.3 (a) | 4.45 | 1.92 |
-| Edge response 3 pixels out, % of peak | 1.52 | 3.28 (a) | 1.37 | 1.74 |
-| vsrc, V | 0.179 | 0.149 (a) | 0.179 | 0.150 |
-| Follower-load headroom, V (at least 0.15) | 0.693 | 0.529 (a) | 1.055 | 0.180 |
-| Read-out gain | 3.86 | | 4.35 | 4.02 |
-| Receptor phase margin at 10 nA, deg | | | 67.2 | 53.2 |
-| Level loop phase margin, deg | | | 72.1 | 66.9 |
-| Row settling at 10 pA, us | | | 681 | 663 |
+| Placement, seeds right of 30 | 30 | 30 | | |
+| Least placement margin of 30 samples, mV (at least 1) | 1.25 | 0.075, missed (a) | | |
+| Edge peak spread, % (at most 25) | 4.51 | 1.92 | 4.44 | 1.86 |
+| Edge response 3 pixels out, % of peak | 1.53 | 1.53 | 1.38 | 1.76 |
+| vsrc, V | 0.179 | 0.149 | 0.179 | 0.150 |
+| Follower-load headroom, V (at least 0.15) | 0.679 | 0.527 | 1.042 | 0.165 |
+| Read-out gain | 3.87 | | 4.36 | 4.02 |
+| Receptor phase margin at 10 nA, deg | | | 63.5 | 50.4 |
+| Level loop phase margin, deg | | | 73.6 | 69.3 |
+| Row settling at 10 pA, us | | | 538 | 157 |
 
-(a) At slow_high the DC operating points of edge_light and of 26 of the 30 placement samples did
-not converge, and ngspice's transient op stood in with photodiode nodes that had not settled
-(doc/failures/bias_boost_floating_unit_node.md). These figures are not measurements of the
-channel; edge_light at slow_high gave a 1.91% spread in a run whose operating points converged
-(the record before the bias boost, and a probe with a keeper that was later taken out). The
-boost's units are now clamped while off, so these operating points converge, and the record is
-to be rerun; the placement margin at slow_high stands in `signoff/pending` (crossing_placement). vref at the first compare is within 0.1 mV of its settled value at both
-supply crossings, with reset released 5 us after the ramp (channel) and at its end (reset_release).
+(a) Four of the 30 samples at slow_high are under the placement margin row's 1 mV, sample 25
+the least; every operating point of the record converged, and the item stands in
+`signoff/pending` (crossing_placement). The record before the boost's units were clamped gave
+0.60 mV and a 34% edge spread at slow_high from operating points that had not converged
+(doc/failures/bias_boost_floating_unit_node.md). vref at the first compare is within 0.1 mV of its
+settled value at both supply crossings, with reset released 5 us after the ramp (channel) and at
+its end (reset_release).
 
 ## Plots
 
@@ -227,5 +230,5 @@ The drawn network (layout/network.py):
 
 The plots are written by `python3 tools/datasheet_plots.py build/signoff/ocore/spec --run NAME`
 from the folders of a `signoff run signoff/ocore.toml`. The edge, offset and loop plots are from the
-clean-clone CI of 0296670; the contrast plot is from `make model-contrast` at commit 0795127 (the
-same circuit).
+clean-clone CI on the circuit of 3eb5867; the contrast plot is from `make model-contrast` on the
+same circuit.

@@ -44,21 +44,22 @@ recovery and removal checks are part of the slack.
 
 ## Results
 
-From `signoff sim signoff/ocore.toml logic_flow --corner tt --out build/sim-flow`, on the logic that
-holds run low for 16 cycles after reset release, waits 40 cycles before the search and holds valid
-low for 1400 cycles after cal_done (commit 0795127), beside the crossing, power-up and
-placement-yield records on the same machine:
+From the logic_flow bench of the clean-clone CI run on the circuit of commit 3eb5867, on the logic
+that holds run low for 16 cycles after reset release, waits 40 cycles before the search and holds
+valid low for 1100 cycles after cal_done, and, for the die and the tap cells, from `signoff sim
+signoff/ocore.toml logic_flow --corner tt --out build/sim-flow` at commit 0795127 (1400-cycle
+hold), whose figures are in the second column:
 
-| Figure | Value | Limit |
-|---|---|---|
-| Worst setup slack, both corners | 199.81 ns | at least 0 |
-| Worst hold slack, both corners | 0.209 ns | at least 0 |
-| Detailed-route violations | 0 | at most 0 |
-| Standard-cell area | 3119 um2 | |
-| Standard cells (80 of them tap cells) | 381 | |
-| Die | 92.1 um x 92.1 um, 47% of the core used | |
-| Power at slow | 4.63 uW | |
-| Power at fast | 4.22 uW | |
+| Figure | Hold 1100 (CI) | Hold 1400 (0795127) | Limit |
+|---|---|---|---|
+| Worst setup slack, both corners | 199.80 ns | 199.81 ns | at least 0 |
+| Worst hold slack, both corners | 0.206 ns | 0.209 ns | at least 0 |
+| Detailed-route violations | 0 | 0 | at most 0 |
+| Standard-cell area | 3100.5 um2 | 3119 um2 | |
+| Standard cells | 364 | 381 (80 of them tap cells) | |
+| Die | not printed by the bench | 92.1 um x 92.1 um, 47% of the core used | |
+| Power at slow | 4.90 uW | 4.63 uW | |
+| Power at fast | 4.64 uW | 4.22 uW | |
 
 The setup figure is the `cmp` budget: 300 ns before the falling edge leaves 200 ns, of which the
 path uses under 0.4 ns. In an earlier run, before run was added (0.138 ns), the worst hold was the removal check of the synchronised reset on `phase[0]` at the fast corner; the worst hold path of this run was not read. Power is the flow's own estimate with OpenSTA's default switching
