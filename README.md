@@ -150,7 +150,7 @@ max over the corners, and the main curves, each figure with the run that made it
 ### Logic
 
 `logic_bench` (`python3 tools/logic_bench.py`, about 1 s) runs the self-checking bench in `tb/`
-around a behavioural read-out, over 419 calibrations and 4465 pairs, and the Icarus reset test
+around a behavioural read-out, over 421 calibrations and 4431 pairs, and the Icarus reset test
 that drives X on every input. Both report no failure. The controller is routed on sky130hd by the
 stock OpenROAD flow (`make flow`, about 2 minutes on 2 cores, doc/logic_flow.md). It has 3100.5
 um2 of standard cells in 364 cells, and draws 4.90 uW at slow and 4.64 uW at fast with the flow's

@@ -41,7 +41,7 @@ then starts the first pair.
 | RELEASE_CYCLES | 16 | bias boost after reset release, run low and the level replica parked |
 | WAIT_CYCLES | 40 | release plus the 24 cycles in which the boosted lines and the replica settle, 20.7 / 20.7 / 25.6 us after the ramp at tt / slow / fast (schematic, `signoff sim signoff/ocore.toml reset_release --corner C`) |
 | SETTLE_CYCLES | 6 | bus settling after an address change, 5.2 us at fast (schematic probe, in the failure note "Edge compare taken before the buses settle") |
-| HOLD_CYCLES | 1400 | row settling after cal_done at 10 pA, at most 681 us over the corners and crossings (fast_rc_high, schematic with the extracted network, `signoff sim records/crossings.toml startup --corner fast_rc_high --at background=1e-11,1e-10`), with twice that margin |
+| HOLD_CYCLES | 1100 | row settling after cal_done at 10 pA, at most 538 us over the corners and crossings (fast_rc_high, schematic with the extracted network, `make crossings` on the circuit of commit 3eb5867), with about twice that margin (doc/attempts/first_valid_time_1 to 3) |
 
 A pair takes 4 + SETTLE_CYCLES = 10 cycles. Counting from the rising edge E0 that raises valid:
 

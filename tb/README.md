@@ -40,10 +40,10 @@ of code - thr, each 0.05 to 0.95 LSB from its level.
 | resets in a scan | 20 | 8 resets after 1 to 15 pairs, asserted between clock edges, new offset at least 20 LSB away |
 | reset in the search | 20 | one reset 48 cycles into a power-up |
 | reset in the boost | 20 | one reset 9 cycles into a power-up, run still low |
-| product | 1400 | the RTL's own hold, offset 4.3 LSB, thr 7, judged for the whole run |
+| product | 1100 | the RTL's own hold, offset 4.3 LSB, thr 7, judged for the whole run |
 
 The 20-cycle hold is a parameter override that keeps the many power-ups short. The product
-instance is built without an override and is checked against 1400 cycles.
+instance is built without an override and is checked against 1100 cycles.
 
 ## Checks
 
@@ -64,12 +64,12 @@ instance is built without an override and is checked against 1400 cycles.
 | address_step, pixel_coverage | the bench's address moves outside the cycle after valid, or 16 pairs do not cover every pixel |
 | no_valid | fewer valid pulses come than the run waits for |
 
-Each check prints its first ten failures with a `FAIL` line that names it. The bench ends with
+Each check prints its first ten failures with a `FAIL` line that names it. The bench ends with (run of the circuit of commit 3eb5867)
 
 ```
-calibrations = 419
-pairs = 4465
-cal_cycles = 70
+calibrations = 421
+pairs = 4431
+cal_cycles = 54
 failures = 0
 ```
 
