@@ -32,3 +32,10 @@ every pd node overshoot (0.63 V against 0.556 V settled), the amplifier then pul
 about a volt to bring pd back through the capacitor, and the dim outputs climb back from 70 mV
 below their final level at no more than their photocurrent over the capacitor. The larger load
 makes that overshoot larger. Kept, with attempt 3.
+
+A later probe, not kept yet, made the load two w=1 l=8 units in parallel, a true 2:1 (400 nA):
+with the 4 x 4 um capacitor the loop at 10 nA and slow_rc_low had 54.47 deg, and with 3.5 x 3.5 um
+50.34 deg; with 3.5 x 3.5 um and the slow start release of attempt 3, startup settled in 469.5 us
+at fast_rc_high and 104.2 us at slow_rc_low (`signoff sim records/crossings.toml BENCH --corner C`
+on the circuit of commit f6d8a78 with the receptor changed). It would allow a hold of about 950
+cycles; the rows at tt, slow and fast and the records were not run on it.
