@@ -270,10 +270,10 @@ fast_low and slow_high by `make crossings`.
 - `doc/failures/`: design failures met on the way, each with its cause and fix.
 - `doc/attempts/`: the recorded attempts at limits that are still missed.
 - `doc/network_layout.md`: the network's floorplan.
-- `doc/placement_yield.md`: placement over 100 samples at slow, 98 of 100 right (`make
-  placement-yield` at commit 0795127, before the boost's units were clamped); 69 of the 100
-  samples took ngspice's transient op for some operating point, both wrong ones among them, so the
-  record is to be rerun.
+- `doc/placement_yield.md`: placement over 100 samples at slow, 100 of 100 right (`make
+  placement-yield` on the circuit of commit 3eb5867, every operating point converged); the least
+  placement margin is 0.92 mV (sample 25) and 2 of the 100 are under 1 mV (0.97 mV, sample 85). The
+  record before, at 0795127, gave 98 of 100 with both wrong samples on ngspice's transient op.
 - `doc/datasheet.md`: the channel's datasheet.
 - `doc/receptor_light_sweep.md`, `doc/crossing_runs.md`, `doc/power_up.md`, `doc/model_contrast.md`:
   records outside CI, written by `make receptor-sweep`, `make crossings`, `make power-up` and
