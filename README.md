@@ -239,7 +239,11 @@ channel runs and 143 for cal_offset. The clean-clone run of e9fa771 (the clamped
 placement operating points no longer step through true gmin) took 1702 s and 158.7 core-minutes
 of user time, with probe runs beside it on the same machine. The run of b724970, the circuit of the
 table, ran beside the crossing and power-up records and took 3207 s and 199 core-minutes of user
-time, so neither is a figure for a quiet machine.
+time, so neither is a figure for a quiet machine. The clean-clone run of ac86d94 (the same circuit,
+its documents updated) on this machine with nothing else running took 1653 s and 154.6
+core-minutes of user time, and ended SIGNOFF PASS for the network and SIGNOFF OPEN for the
+channel, its one failing item the placement margin row in `signoff/pending`, with all three
+planted faults caught.
 
 ## Open items
 
