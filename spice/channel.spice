@@ -69,7 +69,8 @@ xbufrun run runin VDD VSS channel_buffer
 * start gates and their wiring), so that the row is released over about 30 us. A release at full
 * speed let every pd node overshoot, and the dim outputs then came back from below at their
 * photocurrent over the Miller capacitor: 681 us of settling at slow_rc_low, where the slow
-* release gives 169 us. The rise, which parks the row, stays at full speed.
+* release gives 157 us (make crossings on the circuit of commit 3eb5867). The rise, which parks
+* the row, stays at full speed.
 xstartn start donein startsink VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstarts startsink isat VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xstartp start donein VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
