@@ -243,7 +243,9 @@ time, so neither is a figure for a quiet machine. The clean-clone run of ac86d94
 its documents updated) on this machine with nothing else running took 1653 s and 154.6
 core-minutes of user time, and ended SIGNOFF PASS for the network and SIGNOFF OPEN for the
 channel, its one failing item the placement margin row in `signoff/pending`, with all three
-planted faults caught.
+planted faults caught. The clean-clone run of d0d10cf (the same circuit, a failure note and a
+comment added) ended the same way in 2094 s with 195.7 core-minutes of user time, with nothing else
+started beside it, so the figure varies by about a quarter between runs.
 
 ## Open items
 
