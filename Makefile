@@ -98,18 +98,22 @@ from the transistors (fast_rc_high: ff, 1.98 V, 70 C, res and cap high; slow_rc_
 		readout_dc:fast_rc_high readout_dc:slow_rc_low readout_dc:fast_low \
 		"receptor_loop:fast_rc_high:$(SWEEP)" "receptor_loop:slow_rc_low:$(SWEEP)" \
 		level_loop:fast_rc_high level_loop:slow_rc_low trimdac_settle:fast_rc_high trimdac_settle:slow_rc_low \
-		startup:fast_rc_high startup:slow_rc_low
+		startup:fast_rc_high startup:slow_rc_low startup:fast_low \
+		"start_line:fast_low:$(SAMPLES)" "start_line:fast_rc_high:$(SAMPLES)"
 
 power-up: rtl layout
-	$(RECORD) --title "Power-up: row settling and the first valid flag" --out doc/power_up.md \
+	$(RECORD) $(CROSSINGS) --title "Power-up: row settling and the first valid flag" --out doc/power_up.md \
 		--folder build/records/power_up \
 		--intro "startup releases the parked row on a 10:1 step on 10 pA and on 100 pA and gives the \
 time after cal_done until every pixel stays within 0.5 mV of its final response. channel powers up \
 on a 10:1 step on 100 pA and then, after a power cycle, on a 10:1 step on 10 pA. scan_start_us and \
-scan_start_dim_us are the first valid flag of each, from the start of its supply ramp." \
-		--names settle_us,cal_cycles,scan_start_us,scan_start_dim_us,early_valids,wrong_decisions,wrong_decisions_dim \
+scan_start_dim_us are the first valid flag of each, from the start of its supply ramp. startup \
+also runs at fast_rc_high, the slowest settling of the crossings, on 5 pA and 10 pA, which gives \
+the dimmest background that the 1100-cycle hold covers." \
+		--names settle_us,start_mv,step_lobe_mv,cal_cycles,scan_start_us,scan_start_dim_us,early_valids,wrong_decisions,wrong_decisions_dim \
 		"startup:tt:--at background=1e-11,1e-10" "startup:slow:--at background=1e-11,1e-10" \
-		"startup:fast:--at background=1e-11,1e-10" channel:tt channel:slow channel:fast
+		"startup:fast:--at background=1e-11,1e-10" "startup:fast_rc_high:--at background=5e-12,1e-11" \
+		channel:tt channel:slow channel:fast
 
 model-contrast: model layout
 	$(RECORD) --config records/model.toml --title "Edge peak against contrast, model and transistors" \

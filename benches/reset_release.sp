@@ -119,11 +119,17 @@ let comparus = (tcompare - ramp) * 1e6
 meas tran trun when v(run)=$&half rise=1
 let runus = (trun - ramp) * 1e6
 
+* the replica's release
+* vref follows the parked replica on vsrc until run rises, then climbs to its operating level. A
+* run line that never rose would leave vref parked, equal at the first compare and at the end.
+meas tran vrefparked find v(xch.vref) at=$&trun
+
 * vref at the first compare against its settled value
 meas tran vreffirst find v(xch.vref) at=$&tcompare
 let vrefsettled = v(xch.vref)[last]
 let vrefmv = 1000 * abs(vreffirst - vrefsettled)
 echo "vref_settling first_v $&vreffirst settled_v $&vrefsettled"
+let releasemv = 1000 * (vreffirst - vrefparked)
 
 * bias lines, each against its settled value
 * A line's settling time is its last crossing of a 1 mV band around its settled value before
@@ -159,6 +165,7 @@ end
 echo "cal_cycles = $&cycles"
 echo "trim_code = $&code"
 echo "run_us = $&runus"
+echo "vref_release_mv = $&releasemv"
 echo "first_compare_us = $&comparus"
 echo "vref_first_mv = $&vrefmv"
 echo "bias_first_mv = $&worstmv"

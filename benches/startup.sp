@@ -100,6 +100,12 @@ foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let tp = (last - release) * 1e6
   let finalmv = 1000 * final
   echo "settle pixel $p us $&tp response_mv $&finalmv"
+  if $p eq 7
+    let lobe7 = abs(finalmv)
+  end
+  if $p eq 8
+    let lobe8 = abs(finalmv)
+  end
   if tp gt settle
     let settle = tp
     let worst = $p
@@ -112,6 +118,18 @@ end
 echo "settle_us = $&settle"
 echo "settle_pixel = $&worst"
 echo "final_drift_mv = $&drift"
+
+* the row released
+* A row left parked by its start line gives no step response and a settling time of zero, so the
+* step pixels' responses and the start line itself are judged at the end of the run.
+meas tran startend find v(xch.start) at=$&tend
+let startmv = 1000 * startend
+let lobe = lobe7
+if lobe8 lt lobe
+  let lobe = lobe8
+end
+echo "start_mv = $&startmv"
+echo "step_lobe_mv = $&lobe"
 
 .endc
 .end

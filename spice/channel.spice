@@ -11,6 +11,22 @@ xn2 out mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.24
 xp2 out mid VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends
 
+* receptor start line driver
+* Its fall is starved by a copy of the isat diode at a quarter of its W/L (about 6 nA into the 16
+* start gates and their wiring), so that the row is released over about 30 us. A release at full
+* speed let every pd node overshoot, and the dim outputs then came back from below at their
+* photocurrent over the Miller capacitor: 681 us of settling at slow_rc_low, where the slow
+* release gives 157 us (make crossings on the circuit of commit 3eb5867). The rise, which parks
+* the row, stays at full speed.
+.subckt start_driver donein start isat VDD VSS
+xstartn start donein startsink VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstarts startsink isat VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The pull-up must leak far less than the starved sink while off. At ff, 1.98 V and 70 C a
+* minimum-length pMOS leaks about 21 nA and held the released line at 0.6 V, with every start
+* switch half on. At l=0.5 it leaks about 1.4 pA.
+xstartp start donein VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends
+
 .subckt channel pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + a0 a1 a2 a3 cal caldone run d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl VDD VSS
 
@@ -64,16 +80,7 @@ xbufdone caldone donein VDD VSS channel_buffer
 xbufrun run runin VDD VSS channel_buffer
 
 * receptor start-up, parked until cal_done
-* one inverter of minimum size, since start only moves twice a power-up
-* Its fall is starved by a copy of the isat diode at a quarter of its W/L (about 6 nA into the 16
-* start gates and their wiring), so that the row is released over about 30 us. A release at full
-* speed let every pd node overshoot, and the dim outputs then came back from below at their
-* photocurrent over the Miller capacitor: 681 us of settling at slow_rc_low, where the slow
-* release gives 157 us (make crossings on the circuit of commit 3eb5867). The rise, which parks
-* the row, stays at full speed.
-xstartn start donein startsink VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstarts startsink isat VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xstartp start donein VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstartdrv donein start isat VDD VSS start_driver
 
 * replica start-up, parked from the supply ramp until reset release
 * one inverter of minimum size, since park only moves twice a power-up
