@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel was read against its specification before design work, a second time
 after that, and once more with the first cuts of the bias, network, read-out and controller in
-hand, a fourth time on the whole channel on schematics (R19 to R25), and a fifth time on the steps beyond the specification (R26 to R32), of which R26, R29, R31 (the receptor's load) and R32 are built and R27, R28 and R30 are not yet. A sixth reading took the power-up sequence and the per-pixel start (R33 to R35), and a seventh the response map and the read-out core's layout (R36 to R39). Of those, R33, R34 and R35 are built with their covering runs, and R36 to R39 are not built yet. Each finding below is a failing case that was worked through by hand or shown in a short
+hand, a fourth time on the whole channel on schematics (R19 to R25), and a fifth time on the steps beyond the specification (R26 to R32), of which R26, R29, R31 (the receptor's load) and R32 are built and R27, R28 and R30 are not yet. A sixth reading took the power-up sequence and the per-pixel start (R33 to R35), and a seventh the response map and the read-out core's layout (R36 to R39). Of those, R33, R34 and R35 are built with their covering runs, and R36 to R39 are not built yet. An eighth reading took the power-up boost and the row's release (R40 to R42), of which R40 and R41 are built and R42 waits for the receptor's layout. Each finding below is a failing case that was worked through by hand or shown in a short
 run, with the fix that the plan now carries and the bench or row that keeps it covered. Rows named
 here are rows of ``signoff/ocore.toml`` and its locked limits. Where the covering bench is not
 built yet, the case stands in ``signoff/pending``. Rows marked P are the project's own findings.
@@ -324,6 +324,51 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - moderate
      - Not built yet: the read-out core's layout.
      - nothing yet
+   * - R40
+     - At ff, 1.98 V and 70 C the start inverter's minimum-length pull-up leaked about 21 nA
+       against the 6.8 nA that the starved sink can take, so the released start line sat at
+       0.6 V and every start switch stayed partly on between out and vsrc.
+     - serious
+     - The pull-up is l=0.5 (xstartp in start_driver), which leaks picoamps, and the slow
+       release on the starved sink stays. The start_line bench, an operating point of the
+       start driver with the bias, level loop and 16 receptors on their start switches, puts
+       the released line at 0.0022 to 0.0026 mV at tt, 0.0006 to 0.0008 mV at slow and 0.0070
+       to 0.0081 mV at fast over 30 mismatch samples (signoff sim on the schematic). With the
+       pull-up back at minimum length the same bench gives 436 to 819 mV at fast.
+     - start_line at tt, slow and fast over 30 samples (at most 50 mV), and the planted fault
+       start_pullup_min_length, which fails it at fast; startup_start_line at the end of the
+       startup run; start_line at fast_low and fast_rc_high in make crossings
+   * - R41
+     - startup measured its settling against each pixel's own final value and reset_release
+       both of its rows against the run's own end, so a row that never left park, or a run
+       line that never rose, passed every row.
+     - serious
+     - startup also judges the start line at the end of its run and the smaller of the step
+       pixels' final responses (pixels 7 and 8, at least 5 mV), and reset_release judges the
+       time at which run rises (18 us after the ramp: two synchroniser cycles and the 16-cycle
+       release from the first clock edge) and vref's rise between run and the first compare,
+       the replica's release step (at least 300 mV; 643 mV at tt, 749 mV at slow, 500 mV at
+       fast in signoff sim). Two probes on copies of the project, not kept: with the start
+       pull-up at w=1.68 l=0.15 (twice the width, minimum length) startup at fast gave
+       settle_us = 0, which its settling row still passes, but the start line at 897 mV and the
+       step lobes at 0.0018 mV, which fail startup_start_line and startup_lobes. With the
+       channel's run pin held low while the controller's run line rose, reset_release at tt
+       gave a release step of 2.7 mV, which fails replica_release_step, while reset_vref_first
+       (0.018 mV) and bias_settle (11.3 us) still passed. With the bench's run line itself held
+       low, the run-time measure finds no rise and every reset_release row fails as not
+       measured. startup with run held low still passed at tt, since the row's release does not
+       depend on run; reset_release is the bench that judges run.
+     - startup_start_line, startup_lobes, reset_run_time and replica_release_step at tt, slow
+       and fast
+   * - R42
+     - The kit's photodiode cell as drawn (441 um2, 84 um of perimeter) leaks 18 pA at ff,
+       0.4 V of reverse bias and 70 C, against the 10 pA background, so edge_spread at fast
+       would fail on the drawn pixel.
+     - serious
+     - Not built yet: it belongs to the receptor's layout, which keeps a small junction at the
+       least area that the kit's rules allow or cancels the dark current with a covered
+       reference junction, and states the dark current against temperature in the datasheet.
+     - nothing yet; pd_dark_pa and edge_spread at fast on the extracted receptor once it is drawn
    * - P4
      - At ff, 1.62 V and 70 C, 25 of 30 mismatch samples place the edge right, against the 28
        that the placement row asks at slow, and the least margin is -0.42 mV.

@@ -12,17 +12,17 @@ make test          # builds everything, runs the project's tests and signoff
 ```
 
 `make run LIGHT=FILE` takes another pattern: 16 photocurrents in amperes, one a line, pixel 0
-first, each from 10 pA to 10 nA (`#` starts a comment). It prints each pixel's photocurrent, edge
-response and decision, and writes `build/run/responses.png`. A bad file stops with the line that is
-wrong, before anything is simulated.
+first, each from 10 pA to 10 nA (`#` starts a comment). It runs the channel bench at tt with the
+pattern, so the channel powers up, trims its read-out and scans the row after the power-up hold.
+It prints each pixel's photocurrent, edge response and decision, and writes
+`build/run/responses.png`. A bad file stops with the line that is wrong, before anything is
+simulated.
 
-`signoff` is a tool that this project needs, and `make test` ends with its verdict. Only SIGNOFF
-PASS is signed off. On the circuit of commit 3eb5867 `make test` ends SIGNOFF PASS for the network,
-and the channel's rows end SIGNOFF OPEN: its placement margin row at slow stands in
-`signoff/pending` (commit 0296670 ended SIGNOFF PASS for both, on a draw whose operating points had
-not all converged). The
-project's own open items, runs outside CI that still miss a project row and an aim that is not a
-row, are listed in `signoff/pending`, which `make test` prints first.
+`signoff` is a tool that this project needs, and the last line of `make test` is its verdict.
+Only SIGNOFF PASS is signed off. At present the network configuration ends SIGNOFF PASS and the
+channel ends SIGNOFF OPEN, because its placement margin row at slow stands in `signoff/pending`
+(see Results). That file also lists the project's own open items, which are runs outside CI that
+still miss a project row and an aim that is not a row. `make test` prints it first.
 
 ## Block diagram
 
@@ -46,7 +46,7 @@ row, are listed in `signoff/pending`, which `make test` prints first.
 | File | Block |
 |---|---|
 | `spice/receptor.spice` | source-follower feedback photoreceptor with its photodiode junction and start-up switch |
-| `spice/level.spice` | vsrc held at a weak-inversion target; replica pixel whose follower output is vref |
+| `spice/level.spice` | vsrc held at a weak-inversion target, and a replica pixel whose follower output is vref |
 | `spice/network.spice` | followers, saturating elements, dummies (drawn by `layout/network.py`) |
 | `spice/mux16.spice` | 16:1 transmission-gate tree |
 | `spice/readout.spice` | degenerated pair, calibration switches |
@@ -59,32 +59,34 @@ row, are listed in `signoff/pending`, which `make test` prints first.
 
 `signoff/ocore.toml` holds every row of the specification and simulates the network from its
 extraction. `signoff/network.toml` signs off the drawn network alone (DRC, LVS, extraction and its
-flat-field offset), and `make test` runs both.
+flat-field offset). `make test` runs both.
 
 ## Operation
 
-Reset may be released at any time once the supply is up, at the end of its ramp included. The
+Reset may be released at any time once the supply is up, including at the end of its ramp. The
 controller synchronises it over two cycles, then raises cal, which ties the read-out inputs to
-vref, and holds run low for 16 cycles: the level block's replica receptor stays parked on vsrc and
-the bias boost brings the follower-load and element-sink lines down to their levels. run then
-releases the replica and turns the boost off. 40 cycles after the release the controller searches
-the trim code MSB first (calibration ends 53 to 55 cycles after release) and raises cal_done.
-cal_done releases the receptors, whose outputs are parked on vsrc through the supply ramp, and the
+vref, and holds run low for 16 cycles. Meanwhile the level block's replica receptor stays parked
+on vsrc, and the bias boost brings the follower-load and element-sink lines down to their levels.
+run then releases the replica and turns the boost off. 40 cycles after the release the controller
+searches the trim code MSB first, and it raises cal_done 53 to 55 cycles after reset release.
+
+cal_done releases the receptors, whose outputs are parked on vsrc through the supply ramp. The
 controller then holds valid and both edge flags low for 1100 cycles (1.1 ms at 1 MHz) while the
-row settles. From
-then on each pixel takes a pair of 10 cycles: six settling cycles after the address change, the
-compare at code + thr and the compare at code - thr, and a valid pulse. A scan of the row takes
-160 cycles. The address may change only in the cycle after valid. The default threshold is
-thr = 9 LSB (placement and the channel bench run at it; doc/attempts/placement_margin_6.md).
+row settles. From then on each pixel takes a pair of 10 cycles, made of six settling cycles after
+the address change, the compare at code + thr, the compare at code - thr, and a valid pulse. A scan
+of the row takes 160 cycles. The address may change only in the cycle after valid.
+
+The default threshold is thr = 9 LSB, and the placement and channel benches run at it
+(doc/attempts/placement_margin_6.md).
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of `signoff run signoff/ocore.toml` on
-the circuit of commit 3eb5867 (its commit b724970 on a work branch, whose spice comments and
-receptor fault patch 3eb5867 then corrected; every row as in the table, and its fault check failed
-only because that patch no longer applied), unless the text names another run. The network is simulated from its drawn layout's extraction
-(capacitance only) and every other block from its schematic. Corners are tt (1.8 V, 27 C), slow
-(ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
+Every figure below was printed by the clean-clone CI run of commit ac86d94, unless the text names
+another run. That run ended SIGNOFF PASS for the network configuration and SIGNOFF OPEN for the
+channel, with the placement margin row at slow as the only failing row, and it caught all three
+planted faults of `signoff/ocore.toml`. The network is simulated from its drawn layout's
+extraction (capacitance only) and every other block from its schematic. Corners are tt (1.8 V,
+27 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -118,26 +120,20 @@ only because that patch no longer applied), unless the text names another run. T
 | logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.206 ns | | |
 | logic_route (violations) | 0 | 0 | | |
 
-(a) Every operating point of the 30 samples converged, since the bias boost's isf units are
-clamped to VDD while off (design review P5, doc/failures/bias_boost_floating_unit_node.md). At
-0296670, 21 of the 30 samples had taken ngspice's transient op and the least margin was 1.86 mV;
-the clamp's two devices changed every sample's draw (each trim code moved), and the CI run of
-e9fa771 gave 0.56 mV. It stands in `signoff/pending`.
+(a) All 30 samples place the edge right, and every operating point converged because the bias
+boost's isf units are clamped to VDD while off (design review, finding P5, and
+doc/failures/bias_boost_floating_unit_node.md). The compare closest to its threshold is 0.92 mV
+away (sample 25). It is the only one of the 30 under the margin row's 1 mV, and the next is at
+1.52 mV. The row stands in `signoff/pending`.
 
 The trim offset's stretch row (2 mV at 3 sigma) is met at every corner. The search runs with half
 a DAC unit on outn, so the residual is centred on the trimmed zero.
 
-The placement row holds in the CI run: all 30 samples place the edge right. The compare closest to
-its threshold is 0.92 mV away (sample 25), the only one of the 30 under the margin row's 1 mV, the
-next at 1.52 mV. The margin row was met on the eighth attempt, which runs the receptor's load
-in strong inversion at W/L 1/8 for matching (doc/attempts/placement_margin_1 to 8), on a draw whose
-operating points had not all converged; the load is now W/L 2/8.
-
 ### Network layout
 
-The network is drawn by `layout/network.py` and is 1219.85 x 61.41 um (74917 um2). 
-`signoff run signoff/network.toml` ends SIGNOFF PASS with DRC and LVS clean, its flat-field offset
-on the extraction under 0.0002 mV at every corner, and the planted layout fault caught by LVS.
+The network is drawn by `layout/network.py` and is 1219.85 x 61.41 um (74917 um2).
+`signoff run signoff/network.toml` ends SIGNOFF PASS with DRC and LVS clean and a flat-field offset
+on the extraction under 0.0002 mV at every corner, and LVS catches the planted layout fault.
 doc/network_layout.md describes the floorplan.
 
 ![Network layout](doc/network_layout.png)
@@ -149,141 +145,137 @@ max over the corners, and the main curves, each figure with the run that made it
 
 ### Logic
 
-`logic_bench` (`python3 tools/logic_bench.py`, about 1 s) runs the self-checking bench in `tb/`
+`logic_bench` (`python3 tools/logic_bench.py`, about 1 s) runs the self-checking testbench in `tb/`
 around a behavioural read-out, over 421 calibrations and 4431 pairs, and the Icarus reset test
 that drives X on every input. Both report no failure. The controller is routed on sky130hd by the
-stock OpenROAD flow (`make flow`, about 2 minutes on 2 cores, doc/logic_flow.md). It has 3100.5
-um2 of standard cells in 364 cells, and draws 4.90 uW at slow and 4.64 uW at fast with the flow's
-default activity. The worst slack over slow and fast with a 5% derate is 199.80 ns for setup and
-0.206 ns for hold, with no detailed-route violation (CI's logic_flow bench, on the logic with the
-16-cycle release, the 40-cycle wait and the 1100-cycle hold). The die was 92.1 x 92.1 um in the
-run of commit 0795127 (1400-cycle hold).
+stock OpenROAD flow (`make flow`, about 2 minutes on 2 cores, doc/logic_flow.md). In CI's
+logic_flow bench it has 3100.5 um2 of standard cells in 364 cells and draws 4.90 uW at slow and
+4.64 uW at fast with the flow's default activity. The worst slack over slow and fast with a 5%
+derate is 199.80 ns for setup and 0.206 ns for hold, with no detailed-route violation.
 
 ### Model
 
-`model/` holds the Verilog-A blocks, compiled by OpenVAF (`make model`): the receptor's log law,
-the follower, the saturating element with its tanh law and the read-out. `model/row.spice` builds
-the row from them. The `model` bench fits them at each corner to block runs on the transistors
-(the network from its extraction), runs both rows on edge_light's three 10:1 steps, and prints
-the largest difference of the edge peaks, 2.56 % at tt, 2.86 % at slow and 4.54 % at fast in the CI
-run above. It takes about 25 s a corner. The element and the read-out are fitted about vref, which
-sits at the replica's 3 nA level, about 66 mV above the 300 pA level of the earlier fits (3.13, 3.51
-and 4.01 % in the clean-clone CI run of 9ee1aa6). The model's peak is the same on every background, since a pure log law turns a
-10:1 step into the same voltage step everywhere, while the transistors' peak grows by 2 to 8 % from
-10 pA to 1 nA. `make model-contrast` runs both rows on steps of 1.2:1 to 1000:1
-(doc/model_contrast.md).
+`model/` contains the Verilog-A blocks, compiled by OpenVAF (`make model`). They are the
+receptor's log law, the follower, the saturating element with its tanh law, and the read-out.
+`model/row.spice` builds the row from them. The `model` bench fits them at each corner to block
+runs on the transistors (the network from its extraction), runs both rows on edge_light's three
+10:1 steps, and prints the largest difference of the edge peaks (model_agreement in the table). It
+takes about 25 s a corner. The element and the read-out are fitted about vref, which sits at the
+replica's 3 nA level.
+
+Note that the model's peak is the same on every background, since a pure log law turns a 10:1 step
+into the same voltage step everywhere. The transistors' peak grows by 2 to 8 % from 10 pA to
+1 nA. `make model-contrast` runs both rows on steps of 1.2:1 to 1000:1 and writes
+doc/model_contrast.md.
 
 ### Planted faults
 
-Each is a patch that signoff applies to a copy of the project, and each must fail its row. The CI
-run of 0296670 caught all three of signoff/ocore.toml; the CI run of b724970 failed its fault check
-because the receptor fault's patch no longer applied to the resized capacitor, and 3eb5867 carries
-the regenerated patch, checked to apply (`git apply --check`) and to take the margin to 32.89 deg. The figures in brackets come from `signoff sim` at tt
-on a patched copy, with the receptor's schematic and the network's extraction:
+Each fault is a patch that signoff applies to a copy of the project, and each must fail its row.
+The figures in brackets come from `signoff sim` at tt on a patched copy, with the receptor's
+schematic and the network's extraction.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | the receptor's Miller capacitor wired to vsrc instead of pd | `tests/faults/receptor_miller_node.patch` | receptor_stability (33 deg at 10 nA, tt) |
+| the start driver's pull-up at minimum length | `tests/faults/start_pullup_min_length.patch` | start_line (436 to 819 mV at fast over 30 samples) |
 | MDM drawn as one copy, K = 1, in schematic and layout | `tests/faults/element_mdm_one_copy.patch` | element_k (0.96 at tt) |
 | the search keeping a bit on the wrong comparator sense | `tests/faults/logic_search_sense.patch` | logic_bench |
-| a missing contact at each element's M2 (signoff/network.toml) | `tests/faults/layout_element_contact.patch` | lvs |
+| a missing contact at each element's M2 (`signoff/network.toml`) | `tests/faults/layout_element_contact.patch` | lvs |
 
 ### Power-up and scan timing
 
 Each receptor's output is parked on vsrc until cal_done, and the level block's replica receptor
-until run rises 16 cycles after reset release, so the replica is released once vsrc has settled
-and the row comes up from below once released. The replica is lit by 3 nA, which brings it within
-0.2 mV of its level about 10 us after run (doc/attempts/crossing_vref_first_compare_3.md). While run
-is low, the bias boost drives the follower-load and element-sink lines from extra diode units, and
-the reset_release bench, which releases reset at the end of a 10 us supply ramp, has every bias
-line within 1 mV of its settled value 21.5 to 25.4 us after the ramp and vref at the first compare
-within 0.14 mV (see the results table). cal_done releases the row through a start line that falls
-on about 6 nA, so the receptors let go over about 30 us and their photodiode nodes do not
-overshoot. The controller then holds valid low for 1100 cycles after cal_done. The startup bench
-releases the row as the logic does, with a 10:1 step on 10 pA, and the row settles within 0.5 mV in
-385 us at tt, 402 us at slow and 409 us at fast, and on 100 pA in 79 to 106 us (`make power-up` on
-the circuit of commit 3eb5867, doc/power_up.md). The slowest settling over the corners and the
-crossings, 538 us at fast_rc_high (`make crossings`, doc/crossing_runs.md), sets the hold at about
-twice that, and startup_settle's project limit is the hold, so a slower row fails at once. The
-first valid flag comes 1178 us after the start of the supply ramp on both power-ups at every
-corner (`make power-up`), against the aim of about 1.1 ms (doc/attempts/first_valid_time_1 to 3).
-The channel bench runs a controller built with a 4-cycle hold and stops its clock for the other
-1096 cycles, so the row sees the product's timing while the
-co-simulation skips the idle cycles. The startup bench shows the settling that this skips.
+until run rises 16 cycles after reset release. The replica is therefore released once vsrc has
+settled, and the row comes up from below once released. The replica is lit by 3 nA, which brings
+it within 0.2 mV of its level about 10 us after run (doc/attempts/crossing_vref_first_compare_3.md).
+While run is low, the bias boost drives the follower-load and element-sink lines from extra diode
+units. The reset_release bench releases reset at the end of a 10 us supply ramp, and in it every
+bias line is within 1 mV of its settled value 21.5 to 25.4 us after the ramp, and vref at the
+first compare is within 0.14 mV (bias_settle and reset_vref_first in the table).
 
-After an address change the charge left on the buses and read-out gates pulls the new pixel's
+cal_done releases the row through a start line that falls on about 6 nA, so the receptors let go
+over about 30 us and their photodiode nodes do not overshoot. The start driver's pull-up is a
+pMOS at l=0.5, which leaks picoamps at fast, so the released line sits a few microvolts above
+ground. A minimum-length pull-up leaks about 21 nA there and would hold the line at about 0.6 V
+with every start switch partly on (design review, finding R40). The start_line bench holds the
+released line under 50 mV over 30 mismatch samples at every corner.
+
+The controller then holds valid low for 1100 cycles. The startup bench releases the row as the
+logic does, with a 10:1 step on 10 pA. In the power-up record (`make power-up`, doc/power_up.md)
+the row settles within 0.5 mV in 384 us at tt, 401 us at slow and 399 us at fast, and on 100 pA in
+80 to 94 us. The slowest settling is at fast_rc_high (ff, 1.98 V, 70 C, res and cap high), 534 us
+on 10 pA, and the hold is about twice that. The dim settling goes about as one over the
+photocurrent, and on 5 pA it takes 939 us at fast_rc_high, so the hold covers backgrounds down to
+about 5 pA. startup_settle's project limit is the hold itself, so a slower row fails at once.
+startup also judges the start line and the step pixels' final responses at the end of its run, so
+a row left parked fails there even though its settling time reads zero (design review, finding
+R41). In the power-up record the first valid flag comes 1178 us after the start of the supply
+ramp on both power-ups at every corner.
+
+The channel bench runs a controller built with a 4-cycle hold and stops its clock for the other
+1096 cycles. The row then sees the product's timing while the co-simulation skips the idle cycles.
+The startup bench shows the settling that this skips.
+
+After an address change, the charge left on the buses and read-out gates pulls the new pixel's
 followers, and through their gate capacitance its receptor output, for up to 5.2 us at fast
 (doc/failures/mux_address_settling.md). The controller therefore waits six cycles before the
 first compare of a pair.
 
-On the extracted network at tt, at commit 6deb8cc (before the receptor's load and capacitor
-changed; not rerun since), `make run LIGHT=tests/cases/light_step_10p.txt` (a 10:1 step on
-10 pA) decided pixel 7 negative at -11.91 mV and pixel 8 positive at 14.26 mV and nothing else, and
-`make run` (a 10:1 step on 100 pA) decided pixel 7 negative at -12.06 mV and pixel 8 positive at
-14.48 mV. edge_light's operating points give -11.91 and 14.29 mV, and -12.05 and 14.50 mV, so the
-scan after the power-up hold agrees within 0.03 mV. The second run drew `doc/channel_step_tt.png`.
+`make run` at tt on a 10:1 step on 100 pA decides pixel 7 negative at -11.93 mV and pixel 8
+positive at 14.31 mV and nothing else (schematic blocks, extracted network), and draws
+`doc/channel_step_tt.png`.
 
 ### Run time
 
-The clean-clone `.ci/run` of commit 0296670 took 1542 s (25.7 minutes) with an empty HOME on this
-8-core machine with nothing else running, and ended SIGNOFF PASS for both configurations. bash's
-`time` gave 166 core-minutes of user time and 1.3 of system time for the whole of `.ci/run`
-(pytest, `signoff run signoff/network.toml` and `signoff run signoff/ocore.toml`). From the run
-folders' file times the deck benches took about 156 core-minutes: placement's 30 samples 50,
-the three channel runs 50 (about 17 minutes each), cal_offset's 90 co-simulated transients 46,
-reset_release 7 and the rest under 3. That is still over the 100 core-minutes that a 2-core CI
-machine allows within its 120 minutes, so CI would not finish there; it stands in
-`signoff/pending` with three recorded attempts (doc/attempts/ci_core_minutes_1 to 3). By the same file times the clean-clone run of a875194 (hold of 7000
-cycles, trtol 1 in the co-simulated benches, other runs beside it) gave 73 core-minutes for the
-channel runs and 143 for cal_offset. The clean-clone run of e9fa771 (the clamped boost, whose
-placement operating points no longer step through true gmin) took 1702 s and 158.7 core-minutes
-of user time, with probe runs beside it on the same machine. The run of b724970, the circuit of the
-table, ran beside the crossing and power-up records and took 3207 s and 199 core-minutes of user
-time, so neither is a figure for a quiet machine. The clean-clone run of ac86d94 (the same circuit,
-its documents updated) on this machine with nothing else running took 1653 s and 154.6
-core-minutes of user time, and ended SIGNOFF PASS for the network and SIGNOFF OPEN for the
-channel, its one failing item the placement margin row in `signoff/pending`, with all three
-planted faults caught. The clean-clone run of d0d10cf (the same circuit, a failure note and a
-comment added) ended the same way in 2094 s with 195.7 core-minutes of user time, with nothing else
-started beside it, so the figure varies by about a quarter between runs.
+The clean-clone `.ci/run` of commit ac86d94 took 1653 s (27.6 minutes) of wall time on this 8-core
+machine with nothing else running, and 154.6 core-minutes of user time. That covers pytest,
+`signoff run signoff/network.toml` and `signoff run signoff/ocore.toml`. Most of it goes to the
+placement, channel and cal_offset benches. By the run folders' file times of an earlier
+clean-clone run on this machine, placement's 30 samples take about 50 core-minutes, the three
+channel runs about 50, cal_offset's 90 co-simulated transients about 46, reset_release about 7,
+and every other bench under 3.
+
+This is over the 100 core-minutes that a 2-core CI machine allows within CI's 120 minutes, so CI
+would not finish on such a machine. It stands in `signoff/pending` as ci_core_minutes, with three
+recorded attempts (doc/attempts/ci_core_minutes_1.md to ci_core_minutes_3.md). Of those, only
+xtrtol = 7 in the co-simulated benches is kept.
 
 ## Open items
 
 `signoff/pending` lists what is not met, each with its reason:
 
-- the photodiode node's dark current at fast (1.33 pA against an aim of 1 pA, three recorded
-  attempts);
-- the placement margin at slow_high (0.075 mV against 1 mV in `make crossings`, 4 samples of 30
-  under it, every operating point converged; fast_low meets it at 1.25 mV), four recorded attempts;
-- the placement margin at slow in CI (0.92 mV against 1 mV, one sample of 30);
-- CI's cost in core-minutes (see Run time), with three recorded attempts.
+- placement_margin: the least placement margin at slow in CI is 0.92 mV against 1 mV, in one
+  sample of 30. `make placement-yield` places 100 of 100 right at slow (doc/placement_yield.md),
+  and 2 of its 100 samples are under 1 mV (0.92 and 0.97 mV, as `signoff/pending` gives them,
+  since the record holds only the count). Eight recorded attempts are in doc/attempts/
+  (placement_margin_1.md to placement_margin_8.md).
+- receptor_dark_current: the photodiode node leaks 1.33 pA at fast with no light, against an aim
+  of 1 pA. The best of three recorded attempts is kept (doc/attempts/receptor_dark_current_1.md to
+  receptor_dark_current_3.md).
+- crossing_placement: in `make crossings` all 30 samples place the edge right at fast_low and at
+  slow_high. The least margin is 1.25 mV at fast_low, which meets the row, and 0.075 mV at
+  slow_high, where 4 samples are under 1 mV. Four recorded attempts are in doc/attempts/
+  (crossing_placement_1.md to crossing_placement_4.md).
+- ci_core_minutes: CI's cost in core-minutes (see Run time), with three recorded attempts.
 
-The first valid flag now comes 1178 us after the supply ramp, with a 1100-cycle hold, which is
-the aim of about 1.1 ms that the hold's sizing gives (doc/attempts/first_valid_time_1 to 3).
-
-The level reference case at slow with low resistors is mended (design review P3,
-doc/attempts/crossing_level_reference_1.md).
-
-Calibration with reset released at the end of the supply ramp (design review R34) is held by the
-reset_release bench and its rows reset_vref_first and bias_settle at tt, slow and fast, and run at
-fast_low and slow_high by `make crossings`.
+Calibration with reset released at the end of the supply ramp (design review, finding R34) is
+held by the reset_release bench and its rows reset_vref_first and bias_settle at tt, slow and
+fast, and `make crossings` runs it at fast_low and slow_high. The level reference at slow with low
+resistors (design review, finding P3) is checked at slow_rc_low by `make crossings`
+(doc/attempts/crossing_level_reference_1.md).
 
 ## Documents
 
-- `doc/design_review.rst`: the review's findings and the test or run that covers each.
+- `doc/design_review.rst`: the design review's findings and the test or run that covers each.
 - `doc/network_sizing.md`: how the followers were sized for the placement window.
 - `doc/crossings.md`: the short benches at the supply crossings of the corner ranges.
 - `doc/failures/`: design failures met on the way, each with its cause and fix.
-- `doc/attempts/`: the recorded attempts at limits that are still missed.
+- `doc/attempts/`: the recorded attempts at limits and aims, one file an attempt.
 - `doc/network_layout.md`: the network's floorplan.
-- `doc/placement_yield.md`: placement over 100 samples at slow, 100 of 100 right (`make
-  placement-yield` on the circuit of commit 3eb5867, every operating point converged); the least
-  placement margin is 0.92 mV (sample 25) and 2 of the 100 are under 1 mV (0.97 mV, sample 85). The
-  record before, at 0795127, gave 98 of 100 with both wrong samples on ngspice's transient op.
 - `doc/datasheet.md`: the channel's datasheet.
+- `doc/placement_yield.md`: placement over 100 samples at slow, written by `make placement-yield`.
 - `doc/receptor_light_sweep.md`, `doc/crossing_runs.md`, `doc/power_up.md`, `doc/model_contrast.md`:
   records outside CI, written by `make receptor-sweep`, `make crossings`, `make power-up` and
-  `make model-contrast` (`make records` runs all four), each rerun on the circuit of commit
-  3eb5867 (the receptor's W/L 2/8 load, its 4 x 4 um Miller capacitor and the slow start release).
+  `make model-contrast`. `make records` runs all four.
 - `doc/logic_flow.md`: the logic on the stock OpenROAD flow.
-- `tb/README.md`: the logic's self-checking bench and reset test.
+- `tb/README.md`: the logic's self-checking testbench and reset test.

@@ -13,7 +13,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_cycles | 53 |
 | code_shift | 0 |
 | early_valids | 0 |
-| idd_ua | 13.79 |
+| idd_ua | 13.78 |
 | lobe_min_mv | 13.48 |
 | nonedge_max_mv | 4.038 |
 | right | 1 |
@@ -33,7 +33,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_settle | met on the schematic: 53.0041 cycles (at most 100) at fast_low |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast_low |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at fast_low |
-| supply_current | met on the schematic: 13.7897 uA (at most 18) at fast_low |
+| supply_current | met on the schematic: 13.7829 uA (at most 18) at fast_low |
 | vref_first_compare | met on the schematic: 0.094 mV (at most 1) at fast_low |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at fast_low |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast_low |
@@ -59,7 +59,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | vref_first_mv | 0.08 |
 | vref_v | 1.421 |
 | vsrc_v | 0.1489 |
-| window_mv | 7.683 |
+| window_mv | 7.684 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
 
@@ -83,24 +83,28 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | bias_first_mv | 0.07638 |
 | bias_settle_us | 21.68 |
 | cal_cycles | 55 |
-| dbit | -3.9868e-12..1.62 |
-| doneerror | 9.3802e-10..4.8181e-05 |
+| dbit | -3.9874e-12..1.62 |
+| doneerror | 9.287e-10..4.8181e-05 |
 | first_compare_us | 42.98 |
-| lineerror | 2.3282e-11..7.6382e-05 |
+| lineerror | 9.6014e-12..7.6382e-05 |
 | run_us | 18 |
-| tband | 1.0453e-05..3.168e-05 |
+| tband | 1.0454e-05..3.168e-05 |
 | tcal | 1.3e-05 |
 | tdone | 6.4e-05 |
 | tmove | 5.4e-05 |
 | trim_code | 31 |
 | trun | 2.8e-05 |
-| vref_first_mv | 0.09167 |
+| vref_first_mv | 0.09166 |
+| vref_release_mv | 501.6 |
 | vreffirst | 0.8989 |
+| vrefparked | 0.3973 |
 
 | Row | Verdict |
 |---|---|
-| reset_vref_first | met on the schematic: 0.0916657 mV (at most 1) at fast_low |
+| reset_vref_first | met on the schematic: 0.0916655 mV (at most 1) at fast_low |
 | bias_settle | met on the schematic: 21.6801 us (at most 42) at fast_low |
+| reset_run_time | met on the schematic: 18.0041 us (at least 17.5, at most 18.5) at fast_low |
+| replica_release_step | met on the schematic: 501.634 mV (at least 300) at fast_low |
 
 ## reset_release at slow_high
 
@@ -112,23 +116,27 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | bias_settle_us | 21.38 |
 | cal_cycles | 55 |
 | dbit | 1.4702e-11..1.98 |
-| doneerror | 2.5309e-10..0.00012727 |
+| doneerror | 2.4989e-10..0.00012727 |
 | first_compare_us | 42.98 |
-| lineerror | 1.7384e-11..0.00021401 |
+| lineerror | 1.3021e-11..0.00021401 |
 | run_us | 18 |
-| tband | 1.0208e-05..3.1383e-05 |
+| tband | 1.0209e-05..3.1383e-05 |
 | tcal | 1.3e-05 |
 | tdone | 6.4e-05 |
 | tmove | 5.4e-05 |
 | trim_code | 31 |
 | trun | 2.8e-05 |
 | vref_first_mv | 0.07944 |
+| vref_release_mv | 749.5 |
 | vreffirst | 1.421 |
+| vrefparked | 0.6719 |
 
 | Row | Verdict |
 |---|---|
-| reset_vref_first | met on the schematic: 0.0794364 mV (at most 1) at slow_high |
+| reset_vref_first | met on the schematic: 0.0794365 mV (at most 1) at slow_high |
 | bias_settle | met on the schematic: 21.383 us (at most 42) at slow_high |
+| reset_run_time | met on the schematic: 18.004 us (at least 17.5, at most 18.5) at slow_high |
+| replica_release_step | met on the schematic: 749.537 mV (at least 300) at slow_high |
 
 ## cal_offset at fast_low
 
@@ -200,9 +208,9 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low mismatch |
 |---|---|
-| compare_gain | 3.7762..3.8867(sigma 0.0251) |
-| lobe_min_mv | 10.474..15.786(sigma 1.28) |
-| margin_mv | 1.2546..4.847(sigma 0.913) |
+| compare_gain | 3.7763..3.8867(sigma 0.0251) |
+| lobe_min_mv | 10.474..15.787(sigma 1.28) |
+| margin_mv | 1.2548..4.847(sigma 0.913) |
 | margin_negative_compare | 0..1(sigma 0.407) |
 | margin_pixel | 1..9(sigma 1.7) |
 | minushigh | 1.1468..1.2338(sigma 0.0128) |
@@ -216,13 +224,13 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | smoothhigh | 0.76257..0.87062(sigma 0.039) |
 | smoothlow | 0.76257..0.87063(sigma 0.039) |
 | trim_code | 27..37(sigma 2.97) |
-| window_mv | 5.8725..12.239(sigma 1.34) |
+| window_mv | 5.8726..12.239(sigma 1.34) |
 | wrong_decisions | 0 |
 
 | Row | Verdict |
 |---|---|
 | placement | met on the schematic: 1 (at least 0.9333) at fast_low, mean of 30 samples |
-| placement_margin | met on the schematic: 1.25456 mV (at least 1) at fast_low sample 15; 30 values from 1.2546 to 4.847 |
+| placement_margin | met on the schematic: 1.25481 mV (at least 1) at fast_low sample 15; 30 values from 1.2548 to 4.847 |
 
 ## placement at slow_high
 
@@ -262,31 +270,31 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 |---|---|
 | dark_100p_mv | -13.14 |
 | dark_10p_mv | -12.54 |
-| dark_1n_mv | -13.4 |
-| decade_10n_mv | 83.28 |
-| decade_10p_mv | 78.28 |
-| flat_offset_mv | 0.0002942 |
-| follower_headroom_v | 1.042 |
-| gate_min_v | 0.2906 |
+| dark_1n_mv | -13.41 |
+| decade_10n_mv | 83.3 |
+| decade_10p_mv | 78.29 |
+| flat_offset_mv | 0.0002934 |
+| follower_headroom_v | 1.041 |
+| gate_min_v | 0.2917 |
 | peak_100p_mv | 15.89 |
 | peak_100to1_mv | 27.52 |
-| peak_10p_mv | 15.03 |
+| peak_10p_mv | 15.04 |
 | peak_10to1_mv | 15.89 |
 | peak_1n_mv | 16.27 |
-| peak_3to1_mv | 7.59 |
-| peak_spread_pct | 4.441 |
-| tail_pct | 1.378 |
+| peak_3to1_mv | 7.592 |
+| peak_spread_pct | 4.439 |
+| tail_pct | 1.379 |
 | vref_v | 0.8957 |
 | vsrc_v | 0.1791 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 4.4411 % (at most 25) at fast_rc_high |
-| edge_falloff | met on the schematic: 1.37794 % (at most 10) at fast_rc_high |
-| gate_min | met on the schematic: 0.290609 V (at least 0.15) at fast_rc_high |
-| flat_offset | met on the schematic: 0.000294167 mV (at most 0.3) at fast_rc_high |
+| edge_spread | met on the schematic: 4.43905 % (at most 25) at fast_rc_high |
+| edge_falloff | met on the schematic: 1.37855 % (at most 10) at fast_rc_high |
+| gate_min | met on the schematic: 0.291726 V (at least 0.15) at fast_rc_high |
+| flat_offset | met on the schematic: 0.000293427 mV (at most 0.3) at fast_rc_high |
 | vsrc_headroom | met on the schematic: 0.179112 V (at least 0.1) at fast_rc_high |
-| follower_headroom | met on the schematic: 1.04208 V (at least 0.15) at fast_rc_high |
+| follower_headroom | met on the schematic: 1.04107 V (at least 0.15) at fast_rc_high |
 
 ## edge_light at slow_rc_low
 
@@ -299,7 +307,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | dark_1n_mv | -11.43 |
 | decade_10n_mv | 66.31 |
 | decade_10p_mv | 65.21 |
-| flat_offset_mv | 3.583e-05 |
+| flat_offset_mv | 4.687e-05 |
 | follower_headroom_v | 0.1654 |
 | gate_min_v | 0.7193 |
 | peak_100p_mv | 13.45 |
@@ -318,7 +326,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | edge_spread | met on the schematic: 1.85915 % (at most 25) at slow_rc_low |
 | edge_falloff | met on the schematic: 1.75778 % (at most 10) at slow_rc_low |
 | gate_min | met on the schematic: 0.719285 V (at least 0.15) at slow_rc_low |
-| flat_offset | met on the schematic: 3.58325e-05 mV (at most 0.3) at slow_rc_low |
+| flat_offset | met on the schematic: 4.68739e-05 mV (at most 0.3) at slow_rc_low |
 | vsrc_headroom | met on the schematic: 0.149659 V (at least 0.1) at slow_rc_low |
 | follower_headroom | met on the schematic: 0.165366 V (at least 0.15) at slow_rc_low |
 
@@ -342,17 +350,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | peak_10to1_mv | 16.36 |
 | peak_1n_mv | 16.76 |
 | peak_3to1_mv | 7.8 |
-| peak_spread_pct | 4.513 |
+| peak_spread_pct | 4.514 |
 | tail_pct | 1.533 |
 | vref_v | 0.899 |
 | vsrc_v | 0.1792 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 4.51346 % (at most 25) at fast_low |
+| edge_spread | met on the schematic: 4.51388 % (at most 25) at fast_low |
 | edge_falloff | met on the schematic: 1.53324 % (at most 10) at fast_low |
 | gate_min | met on the schematic: 0.356059 V (at least 0.15) at fast_low |
-| flat_offset | met on the schematic: 0.000306159 mV (at most 0.3) at fast_low |
+| flat_offset | met on the schematic: 0.000306199 mV (at most 0.3) at fast_low |
 | vsrc_headroom | met on the schematic: 0.179243 V (at least 0.1) at fast_low |
 | follower_headroom | met on the schematic: 0.679366 V (at least 0.15) at fast_low |
 
@@ -367,7 +375,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | dark_1n_mv | -11.07 |
 | decade_10n_mv | 66.26 |
 | decade_10p_mv | 65.21 |
-| flat_offset_mv | 2.1e-05 |
+| flat_offset_mv | 2.746e-05 |
 | follower_headroom_v | 0.5271 |
 | gate_min_v | 0.6433 |
 | peak_100p_mv | 12.96 |
@@ -386,7 +394,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | edge_spread | met on the schematic: 1.9152 % (at most 25) at slow_high |
 | edge_falloff | met on the schematic: 1.52923 % (at most 10) at slow_high |
 | gate_min | met on the schematic: 0.643265 V (at least 0.15) at slow_high |
-| flat_offset | met on the schematic: 2.09978e-05 mV (at most 0.3) at slow_high |
+| flat_offset | met on the schematic: 2.74555e-05 mV (at most 0.3) at slow_high |
 | vsrc_headroom | met on the schematic: 0.148919 V (at least 0.1) at slow_high |
 | follower_headroom | met on the schematic: 0.527117 V (at least 0.15) at slow_high |
 
@@ -552,20 +560,25 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| final | -0.012538..0.01503 |
-| final_drift_mv | 0.0006 |
-| last | 9.4952e-05..0.00060186 |
-| late | -0.012538..0.015029 |
-| pd_parked_v | 0.206 |
-| pdpark | 0.206 |
+| final | -0.012542..0.015035 |
+| final_drift_mv | 0.00058 |
+| last | 8.7506e-05..0.00059849 |
+| late | -0.012542..0.015034 |
+| pd_parked_v | 0.2063 |
+| pdpark | 0.2063 |
 | settle_pixel | 8 |
-| settle_us | 537.9 |
+| settle_us | 534.5 |
+| start_mv | 0.007563 |
+| startend | 7.563e-06 |
+| step_lobe_mv | 12.54 |
 | vsrc_parked_v | 0.1791 |
 | vsrcpark | 0.1791 |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 537.864 us (at most 1100) at fast_rc_high |
+| startup_settle | met on the schematic: 534.487 us (at most 1100) at fast_rc_high |
+| startup_start_line | met on the schematic: 0.00756336 mV (at most 50) at fast_rc_high |
+| startup_lobes | met on the schematic: 12.5421 mV (at least 5) at fast_rc_high |
 
 ## startup at slow_rc_low
 
@@ -574,16 +587,77 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | Figure | slow_rc_low |
 |---|---|
 | final | -0.011085..0.013252 |
-| final_drift_mv | 3.03e-06 |
-| last | 8.4828e-05..0.0002213 |
+| final_drift_mv | 1e-05 |
+| last | 8.5055e-05..0.00023449 |
 | late | -0.011085..0.013252 |
 | pd_parked_v | 0.183 |
 | pdpark | 0.183 |
 | settle_pixel | 7 |
-| settle_us | 157.3 |
+| settle_us | 170.5 |
+| start_mv | 0.002796 |
+| startend | 2.796e-06 |
+| step_lobe_mv | 11.09 |
 | vsrc_parked_v | 0.1497 |
 | vsrcpark | 0.1497 |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 157.303 us (at most 1100) at slow_rc_low |
+| startup_settle | met on the schematic: 170.495 us (at most 1100) at slow_rc_low |
+| startup_start_line | met on the schematic: 0.00279575 mV (at most 50) at slow_rc_low |
+| startup_lobes | met on the schematic: 11.0854 mV (at least 5) at slow_rc_low |
+
+## startup at fast_low
+
+`signoff sim records/crossings.toml startup --corner fast_low -j 1 --out build/records/crossings/startup-fast_low` exited with status 0.
+
+| Figure | fast_low |
+|---|---|
+| final | -0.012854..0.015464 |
+| final_drift_mv | 4e-05 |
+| last | 8.2429e-05..0.00045263 |
+| late | -0.012854..0.015464 |
+| pd_parked_v | 0.2195 |
+| pdpark | 0.2195 |
+| settle_pixel | 8 |
+| settle_us | 388.6 |
+| start_mv | 0.001144 |
+| startend | 1.145e-06 |
+| step_lobe_mv | 12.85 |
+| vsrc_parked_v | 0.1792 |
+| vsrcpark | 0.1792 |
+
+| Row | Verdict |
+|---|---|
+| startup_settle | met on the schematic: 388.632 us (at most 1100) at fast_low |
+| startup_start_line | met on the schematic: 0.0011445 mV (at most 50) at fast_low |
+| startup_lobes | met on the schematic: 12.8543 mV (at least 5) at fast_low |
+
+## start_line at fast_low
+
+`signoff sim records/crossings.toml start_line --corner fast_low --out build/records/crossings/start_line-fast_low --samples 30 -j 2` exited with status 0.
+
+| Figure | fast_low mismatch |
+|---|---|
+| isat_v | 0.44801..0.45178(sigma 0.000947) |
+| out_min_v | 0.46875..0.49751(sigma 0.00672) |
+| start_mv | 0.0010516..0.0012407(sigma 4.25e-05) |
+| vsrc_v | 0.17067..0.19009(sigma 0.00453) |
+
+| Row | Verdict |
+|---|---|
+| start_line | met on the schematic: 0.00124072 mV (at most 50) at fast_low sample 24; 30 values from 0.0010516 to 0.0012407 |
+
+## start_line at fast_rc_high
+
+`signoff sim records/crossings.toml start_line --corner fast_rc_high --out build/records/crossings/start_line-fast_rc_high --samples 30 -j 2` exited with status 0.
+
+| Figure | fast_rc_high mismatch |
+|---|---|
+| isat_v | 0.44801..0.45178(sigma 0.000947) |
+| out_min_v | 0.4654..0.49415(sigma 0.00672) |
+| start_mv | 0.0069665..0.0081481(sigma 0.000284) |
+| vsrc_v | 0.17053..0.18995(sigma 0.00453) |
+
+| Row | Verdict |
+|---|---|
+| start_line | met on the schematic: 0.00814811 mV (at most 50) at fast_rc_high sample 2; 30 values from 0.0069665 to 0.0081481 |

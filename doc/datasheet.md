@@ -76,21 +76,23 @@ the threshold scales with idac, since idac sets the trim LSB.
 ## Operation
 
 rst_n may be released at any time once the supply has reached its level, at the end of the ramp
-included; the logic synchronises it over two clock cycles. The benches ramp the supply and the
-bias currents from 0 in 10 us; the reset_release bench releases rst_n at the ramp's end and the
-channel bench 5 us after it. A release during the ramp, or a slower ramp, was not run. From the first cycle after that the
-logic raises cal, which ties the read-out inputs to vref, and holds run low for 16 cycles: the
-level block's replica receptor stays parked on vsrc and the bias boost brings the follower-load and
-element-sink lines down with extra diode units at many times their own current. run then rises, which releases the replica
-and turns the boost off, and the logic waits until 40 cycles after the release for the replica
-and the lines to settle before it searches the trim code MSB first, two cycles a bit. cal_done
-rises 53 to 55 cycles after reset release. It releases the receptors, whose outputs were parked
-on vsrc through the supply ramp, over about 30 us (the start line falls on about 6 nA), and the
-logic then holds valid and both edge flags low for 1100 cycles (1.1 ms at 1 MHz) while the row
-settles. From then on each pixel takes a pair of 10 cycles
-(six settling cycles after the address change, one compare at code + thr and one at code - thr,
-and valid), so a scan of the row takes 160 cycles. edge_pos is set when the pixel lies above
-code + thr and edge_neg when it lies below code - thr.
+included; the logic synchronises it over two clock cycles. The benches ramp the supply and the bias
+currents from 0 in 10 us; the reset_release bench releases rst_n at the ramp's end and the channel
+bench 5 us after it. A release during the ramp, or a slower ramp, was not run. From the first cycle
+after that the logic raises cal, which ties the read-out inputs to vref, and holds run low for 16
+cycles: the level block's replica receptor stays parked on vsrc and the bias boost brings the
+follower-load and element-sink lines down with extra diode units at many times their own current.
+run then rises, which releases the replica and turns the boost off, and the logic waits until 40
+cycles after the release for the replica and the lines to settle before it searches the trim code
+MSB first, two cycles a bit. cal_done rises 53 to 55 cycles after reset release. It releases the
+receptors, whose outputs were parked on vsrc through the supply ramp, over about 30 us. The start
+line falls on a starved sink of about 6 nA, and its pull-up is a long pMOS (l=0.5) that leaks only
+picoamps, so the released line sits a few microvolts above ground at every corner (the start_line
+row holds it under 50 mV over 30 mismatch samples). The logic then holds valid and both edge flags
+low for 1100 cycles (1.1 ms at 1 MHz) while the row settles. From then on each pixel takes a pair of
+10 cycles (six settling cycles after the address change, one compare at code + thr and one at
+code - thr, and valid), so a scan of the row takes 160 cycles. edge_pos is set when the pixel lies
+above code + thr and edge_neg when it lies below code - thr.
 
 ## Characteristics
 
@@ -98,18 +100,15 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast 
 res and cap low). Min, typ and max are the least, the tt and the greatest figure over the three
 corners unless a row says otherwise. Runs:
 
-- CI: the clean-clone `.ci/run` on the circuit of commit 3eb5867 (run at b724970, whose spice
-  comments and fault patch 3eb5867 corrected), `signoff run signoff/ocore.toml`, whose figures the
-  README's results table gives. Rows marked "CI a875194" come from the clean-clone run at commit
-  a875194, before the receptor's Miller capacitor, its load and the bias boost changed, and were not
-  read again from the later run; rows marked "CI e9fa771" from the run before the receptor change. The network is simulated from its drawn
-  layout's extraction (capacitance only) and every other block from its schematic.
+- CI: the clean-clone `.ci/run` of commit ac86d94, whose `signoff run signoff/ocore.toml` figures
+  the README's results table gives. The network is simulated from its drawn layout's extraction
+  (capacitance only) and every other block from its schematic.
 - Records: `make receptor-sweep` (doc/receptor_light_sweep.md), `make crossings`
   (doc/crossing_runs.md), `make power-up` (doc/power_up.md) and `make model-contrast`
   (doc/model_contrast.md), schematic and extracted network as in CI.
-- Flow: the logic routed by the stock OpenROAD flow, `signoff sim signoff/ocore.toml logic_flow`
-  (the `make flow` target in its own run folder) at commit 0795127, and CI's logic_flow bench on
-  the circuit of 3eb5867 (doc/logic_flow.md).
+- Flow: the logic routed by the stock OpenROAD flow in CI's logic_flow bench, which
+  `signoff sim signoff/ocore.toml logic_flow` also runs on its own (the `make flow` target in its
+  own run folder, doc/logic_flow.md).
 - Model: the `model` bench in CI fits the Verilog-A blocks (model/) at each corner and compares
   the model's edge peak with the extracted transistors; `make model-contrast` extends it to contrasts
   from 1.2:1 to 1000:1.
@@ -127,15 +126,16 @@ corners unless a row says otherwise. Runs:
 | Receptor slope at 10 nA | 66.3 | 72.8 | 83.2 | mV/decade | CI receptor_loop, schematic |
 | Photodiode node dark current | 0.001 | 0.009 | 1.33 | pA | CI receptor_loop, schematic |
 | Read-out gain | 3.88 | 4.25 | 4.45 | | CI readout_dc, schematic |
-| Trim LSB, input-referred | 0.830 | 0.863 | 0.906 | mV | CI a875194 readout_dc, schematic |
+| Trim LSB, input-referred | 0.830 | 0.863 | 0.906 | mV | earlier CI run (c), readout_dc, schematic |
 | Offset before trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -10.0 | | 11.2 | mV | CI cal_offset, schematic |
 | Offset after trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -1.04 | | 0.64 | mV | CI cal_offset, schematic |
 | Threshold at thr = N, input-referred | 0.830 N | 0.863 N | 0.906 N | mV | from the trim LSB |
 | Calibration, reset release to cal_done | 53 | 53 | 53 | cycles | make power-up channel, extracted |
 | Pair, address change to valid | 10 | 10 | 10 | cycles | logic |
 | Scan of the row | 160 | 160 | 160 | cycles | logic |
-| Row settling after cal_done, 10:1 step on 10 pA | 385 | 385 | 409 | us | make power-up startup, extracted |
-| Row settling after cal_done, 10:1 step on 100 pA | 79.4 | 90.5 | 105.6 | us | make power-up startup, extracted |
+| Row settling after cal_done, 10:1 step on 10 pA | 383.6 | 383.6 | 401.1 | us | make power-up startup, extracted |
+| Row settling after cal_done, 10:1 step on 5 pA, fast_rc_high | | 938.6 | | us | make power-up startup, extracted |
+| Row settling after cal_done, 10:1 step on 100 pA | 80.0 | 90.7 | 93.8 | us | make power-up startup, extracted |
 | Supply ramp to first valid | 1178 | 1178 | 1178 | us | make power-up channel, extracted |
 | Early valid pulses after power-up | 0 | 0 | 0 | | CI channel, extracted |
 | Receptor loop phase margin at 10 pA | 100.1 | 101.1 | 102.1 | deg | CI receptor_loop, schematic |
@@ -149,30 +149,35 @@ corners unless a row says otherwise. Runs:
 | Network area, 1219.85 x 61.41 um | | 74917 | | um2 | layout/network.py |
 | Model edge peak error against the transistors, 10:1 on three backgrounds | 2.56 | 2.56 | 4.54 | % | CI model, model and extracted |
 | Element K, fitted | 1.88 | 1.91 | 1.95 | | CI model, extracted |
-| Element Ibias, fitted | 25.9 | 26.4 | 26.9 | nA | CI a875194 model, extracted |
-| Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | CI a875194 model, extracted |
+| Element Ibias, fitted | 25.9 | 26.4 | 26.9 | nA | earlier CI run (c), model, extracted |
+| Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | earlier CI run (c), model, extracted |
 
 (b) Every operating point converged, since the bias boost's isf units are clamped while off
 (doc/failures/bias_boost_floating_unit_node.md). The least margin misses the placement margin
-row's 1 mV in one sample of 30 (sample 25) and stands in `signoff/pending`; at e9fa771 it was
-0.56 mV on another draw, and at 0296670, with 21 samples on ngspice's transient op, 1.86 mV.
+row's 1 mV in one sample of 30 (sample 25), and the row stands in `signoff/pending`.
 
-The supply ramp to the first valid is set by the logic: reset is released 15 us into the ramp in
-the channel bench, calibration takes 53 cycles and the power-up hold 1100, and the first pair 10
-more, so the first valid comes 1178 us after the ramp starts at every corner and on both lights
-(`make power-up` on the circuit of commit 3eb5867). The hold is about twice the slowest row
-settling at 10 pA met over the corners and the crossings, 538 us at fast_rc_high (`make
-crossings`, below). The Miller capacitor that holds the receptor loop's margin at slow_rc_low sets
-that settling; the receptor's larger load let it shrink to 4 x 4 um, and the slow start release
-keeps the photodiode nodes from overshooting (doc/attempts/first_valid_time_1 to 3).
+(c) From the clean-clone CI run of commit a875194, on the circuit before the receptor's load, its
+Miller capacitor and the bias boost changed. These figures were not read again from a later run.
+
+The supply ramp to the first valid is set by the logic. Reset is released 15 us into the ramp in
+the channel bench, calibration takes 53 cycles, the power-up hold 1100 and the first pair 10 more,
+so the first valid comes 1178 us after the ramp starts at every corner and on both lights
+(`make power-up`, doc/power_up.md). The hold is about twice the slowest row settling at 10 pA met
+over the corners and the crossings, 534 us at fast_rc_high (`make power-up` and `make
+crossings`). That settling is set by the receptor's 4 x 4 um Miller capacitor, which holds the
+loop's margin at slow_rc_low, and the slow start release keeps the photodiode nodes from
+overshooting (doc/attempts/first_valid_time_1 to 3). The dim settling goes about as one over the
+photocurrent. On a 10:1 step on 5 pA it takes 939 us at fast_rc_high, inside the 1100-cycle hold,
+so the hold covers backgrounds down to about 5 pA (`make power-up`, doc/power_up.md). Below
+that, the first scans after a power-up may decide on a row that has not settled.
 
 ## At the crossings of the ranges
 
 The signoff corners pair the slow process with the low supply and cold and the fast process with
-the high supply and hot. `make crossings` (doc/crossing_runs.md, on the circuit of commit 3eb5867,
-extracted network, schematic elsewhere) also ran fast_low (ff, 1.62 V, 70 C), slow_high (ss, 1.98 V, 0 C),
-and the resistors and capacitors at the other corner from the transistors: fast_rc_high (ff,
-1.98 V, 70 C, high) and slow_rc_low (ss, 1.62 V, 0 C, low).
+the high supply and hot. `make crossings` (doc/crossing_runs.md, extracted network, schematic
+elsewhere) also ran fast_low (ff, 1.62 V, 70 C), slow_high (ss, 1.98 V, 0 C), and the resistors
+and capacitors at the other corner from the transistors: fast_rc_high (ff, 1.98 V, 70 C, high) and
+slow_rc_low (ss, 1.62 V, 0 C, low).
 
 | Figure | fast_low | slow_high | fast_rc_high | slow_rc_low |
 |---|---|---|---|---|
@@ -192,13 +197,13 @@ and the resistors and capacitors at the other corner from the transistors: fast_
 | Read-out gain | 3.87 | | 4.36 | 4.02 |
 | Receptor phase margin at 10 nA, deg | | | 63.5 | 50.4 |
 | Level loop phase margin, deg | | | 73.6 | 69.3 |
-| Row settling at 10 pA, us | | | 538 | 157 |
+| Row settling at 10 pA, us | 389 | | 534 | 170 |
+| Start line after the release, mV (at most 50) | 0.0012 (30 samples) | | 0.0081 (30 samples) | |
+| Replica release step, vref from run to the first compare, mV (at least 300) | 502 | 750 | | |
 
 (a) Four of the 30 samples at slow_high are under the placement margin row's 1 mV, sample 25
-the least; every operating point of the record converged, and the item stands in
-`signoff/pending` (crossing_placement). The record before the boost's units were clamped gave
-0.60 mV and a 34% edge spread at slow_high from operating points that had not converged
-(doc/failures/bias_boost_floating_unit_node.md). vref at the first compare is within 0.1 mV of its
+the least. Every operating point of the record converged, and the item stands in
+`signoff/pending` (crossing_placement). vref at the first compare is within 0.1 mV of its
 settled value at both supply crossings, with reset released 5 us after the ramp (channel) and at
 its end (reset_release).
 
@@ -228,7 +233,6 @@ The drawn network (layout/network.py):
 
 ![network layout](network_layout.png)
 
-The plots are written by `python3 tools/datasheet_plots.py build/signoff/ocore/spec --run NAME`
-from the folders of a `signoff run signoff/ocore.toml`. The edge, offset and loop plots are from the
-clean-clone CI on the circuit of 3eb5867; the contrast plot is from `make model-contrast` on the
-same circuit.
+The plots are written by `python3 tools/datasheet_plots.py build/signoff/ocore/spec --run NAME` from
+the folders of a `signoff run signoff/ocore.toml`. The edge, offset and loop plots are from the CI
+run, and the contrast plot is from `make model-contrast`.

@@ -1,55 +1,78 @@
 # Power-up: row settling and the first valid flag
 
-startup releases the parked row on a 10:1 step on 10 pA and on 100 pA and gives the time after cal_done until every pixel stays within 0.5 mV of its final response. channel powers up on a 10:1 step on 100 pA and then, after a power cycle, on a 10:1 step on 10 pA. scan_start_us and scan_start_dim_us are the first valid flag of each, from the start of its supply ramp.
+startup releases the parked row on a 10:1 step on 10 pA and on 100 pA and gives the time after cal_done until every pixel stays within 0.5 mV of its final response. channel powers up on a 10:1 step on 100 pA and then, after a power cycle, on a 10:1 step on 10 pA. scan_start_us and scan_start_dim_us are the first valid flag of each, from the start of its supply ramp. startup also runs at fast_rc_high, the slowest settling of the crossings, on 5 pA and 10 pA, which gives the dimmest background that the 1100-cycle hold covers.
 
 Written by `tools/record.py` from the runs below (schematic blocks, network from its extraction).
 
 ## startup at tt
 
-`signoff sim signoff/ocore.toml startup --corner tt -j 1 --out build/records/power_up/startup-tt --at background=1e-11,1e-10` exited with status 0.
+`signoff sim records/crossings.toml startup --corner tt -j 1 --out build/records/power_up/startup-tt --at background=1e-11,1e-10` exited with status 0.
 
-| Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
-|---|---|---|---|---|---|---|---|
-| tt background=1e-11 | 384.7 | - | - | - | - | - | - |
-| tt background=1e-10 | 90.52 | - | - | - | - | - | - |
+| Run | settle_us | start_mv | step_lobe_mv | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
+|---|---|---|---|---|---|---|---|---|---|
+| tt background=1e-11 | 383.6 | 0.002554 | 11.78 | - | - | - | - | - | - |
+| tt background=1e-10 | 90.68 | 0.003649 | 11.93 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 384.677 us (at most 1100) at tt background=1e-11; 2 values from 90.523 to 384.68 |
+| startup_settle | met on the schematic: 383.545 us (at most 1100) at tt background=1e-11; 2 values from 90.678 to 383.55 |
+| startup_start_line | met on the schematic: 0.00364878 mV (at most 50) at tt background=1e-10; 2 values from 0.0025537 to 0.0036488 |
+| startup_lobes | met on the schematic: 11.7785 mV (at least 5) at tt background=1e-11; 2 values from 11.778 to 11.925 |
 
 ## startup at slow
 
-`signoff sim signoff/ocore.toml startup --corner slow -j 1 --out build/records/power_up/startup-slow --at background=1e-11,1e-10` exited with status 0.
+`signoff sim records/crossings.toml startup --corner slow -j 1 --out build/records/power_up/startup-slow --at background=1e-11,1e-10` exited with status 0.
 
-| Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
-|---|---|---|---|---|---|---|---|
-| slow background=1e-11 | 401.8 | - | - | - | - | - | - |
-| slow background=1e-10 | 79.42 | - | - | - | - | - | - |
+| Run | settle_us | start_mv | step_lobe_mv | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
+|---|---|---|---|---|---|---|---|---|---|
+| slow background=1e-11 | 401.1 | 0.003025 | 11.09 | - | - | - | - | - | - |
+| slow background=1e-10 | 79.96 | 0.001968 | 11.23 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 401.774 us (at most 1100) at slow background=1e-11; 2 values from 79.425 to 401.77 |
+| startup_settle | met on the schematic: 401.127 us (at most 1100) at slow background=1e-11; 2 values from 79.958 to 401.13 |
+| startup_start_line | met on the schematic: 0.00302501 mV (at most 50) at slow background=1e-11; 2 values from 0.0019676 to 0.003025 |
+| startup_lobes | met on the schematic: 11.0853 mV (at least 5) at slow background=1e-11; 2 values from 11.085 to 11.227 |
 
 ## startup at fast
 
-`signoff sim signoff/ocore.toml startup --corner fast -j 1 --out build/records/power_up/startup-fast --at background=1e-11,1e-10` exited with status 0.
+`signoff sim records/crossings.toml startup --corner fast -j 1 --out build/records/power_up/startup-fast --at background=1e-11,1e-10` exited with status 0.
 
-| Run | settle_us | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
-|---|---|---|---|---|---|---|---|
-| fast background=1e-11 | 409.3 | - | - | - | - | - | - |
-| fast background=1e-10 | 105.6 | - | - | - | - | - | - |
+| Run | settle_us | start_mv | step_lobe_mv | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
+|---|---|---|---|---|---|---|---|---|---|
+| fast background=1e-11 | 399.4 | 0.007547 | 12.54 | - | - | - | - | - | - |
+| fast background=1e-10 | 93.84 | 0.009337 | 13.14 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 409.318 us (at most 1100) at fast background=1e-11; 2 values from 105.6 to 409.32 |
+| startup_settle | met on the schematic: 399.345 us (at most 1100) at fast background=1e-11; 2 values from 93.843 to 399.35 |
+| startup_start_line | met on the schematic: 0.00933738 mV (at most 50) at fast background=1e-10; 2 values from 0.0075465 to 0.0093374 |
+| startup_lobes | met on the schematic: 12.5423 mV (at least 5) at fast background=1e-11; 2 values from 12.542 to 13.141 |
+
+## startup at fast_rc_high
+
+`signoff sim records/crossings.toml startup --corner fast_rc_high -j 1 --out build/records/power_up/startup-fast_rc_high --at background=5e-12,1e-11` exited with status 0.
+
+| Run | settle_us | start_mv | step_lobe_mv | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
+|---|---|---|---|---|---|---|---|---|---|
+| fast_rc_high background=5e-12 | 938.6 | 0.007545 | 12.04 | - | - | - | - | - | - |
+| fast_rc_high background=1e-11 | 534.5 | 0.007563 | 12.54 | - | - | - | - | - | - |
+
+| Row | Verdict |
+|---|---|
+| startup_settle | met on the schematic: 938.65 us (at most 1100) at fast_rc_high background=5e-12; 2 values from 534.49 to 938.65 |
+| startup_start_line | met on the schematic: 0.00756336 mV (at most 50) at fast_rc_high background=1e-11; 2 values from 0.0075448 to 0.0075634 |
+| startup_lobes | met on the schematic: 12.0378 mV (at least 5) at fast_rc_high background=5e-12; 2 values from 12.038 to 12.542 |
 
 ## channel at tt
 
-`signoff sim signoff/ocore.toml channel --corner tt -j 1 --out build/records/power_up/channel-tt` exited with status 0.
+`signoff sim records/crossings.toml channel --corner tt -j 1 --out build/records/power_up/channel-tt` exited with status 0.
 
 | Figure | tt |
 |---|---|
 | settle_us | - |
+| start_mv | - |
+| step_lobe_mv | - |
 | cal_cycles | 53 |
 | scan_start_us | 1178 |
 | scan_start_dim_us | 1178 |
@@ -62,7 +85,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_settle | met on the schematic: 53.004 cycles (at most 100) at tt |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at tt |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at tt |
-| supply_current | met on the schematic: 13.6827 uA (at most 18) at tt |
+| supply_current | met on the schematic: 13.6825 uA (at most 18) at tt |
 | vref_first_compare | met on the schematic: 0.09 mV (at most 1) at tt |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at tt |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at tt |
@@ -70,11 +93,13 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 ## channel at slow
 
-`signoff sim signoff/ocore.toml channel --corner slow -j 1 --out build/records/power_up/channel-slow` exited with status 0.
+`signoff sim records/crossings.toml channel --corner slow -j 1 --out build/records/power_up/channel-slow` exited with status 0.
 
 | Figure | slow |
 |---|---|
 | settle_us | - |
+| start_mv | - |
+| step_lobe_mv | - |
 | cal_cycles | 53 |
 | scan_start_us | 1178 |
 | scan_start_dim_us | 1178 |
@@ -95,11 +120,13 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 ## channel at fast
 
-`signoff sim signoff/ocore.toml channel --corner fast -j 1 --out build/records/power_up/channel-fast` exited with status 0.
+`signoff sim records/crossings.toml channel --corner fast -j 1 --out build/records/power_up/channel-fast` exited with status 0.
 
 | Figure | fast |
 |---|---|
 | settle_us | - |
+| start_mv | - |
+| step_lobe_mv | - |
 | cal_cycles | 53 |
 | scan_start_us | 1178 |
 | scan_start_dim_us | 1178 |
@@ -112,7 +139,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_settle | met on the schematic: 53.004 cycles (at most 100) at fast |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at fast |
-| supply_current | met on the schematic: 14.2747 uA (at most 18) at fast |
+| supply_current | met on the schematic: 14.2678 uA (at most 18) at fast |
 | vref_first_compare | met on the schematic: 0.138 mV (at most 1) at fast |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at fast |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast |
