@@ -101,10 +101,10 @@ foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let finalmv = 1000 * final
   echo "settle pixel $p us $&tp response_mv $&finalmv"
   if $p eq 7
-    let lobe7 = abs(finalmv)
+    let lobe7 = -finalmv
   end
   if $p eq 8
-    let lobe8 = abs(finalmv)
+    let lobe8 = finalmv
   end
   if tp gt settle
     let settle = tp
@@ -121,7 +121,8 @@ echo "final_drift_mv = $&drift"
 
 * the row released
 * A row left parked by its start line gives no step response and a settling time of zero, so the
-* step pixels' responses and the start line itself are judged at the end of the run.
+* step pixels' responses and the start line itself are judged at the end of the run. The dark
+* side's lobe counts negative, so a lobe of the wrong sign reads below zero.
 meas tran startend find v(xch.start) at=$&tend
 let startmv = 1000 * startend
 let lobe = lobe7
