@@ -81,9 +81,9 @@ The default threshold is thr = 9 LSB, and the placement and channel benches run 
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of commit ac86d94, unless the text names
+Every figure below was printed by the clean-clone CI run of commit 6a40932, unless the text names
 another run. That run ended SIGNOFF PASS for the network configuration and SIGNOFF OPEN for the
-channel, with the placement margin row at slow as the only failing row, and it caught all three
+channel, with the placement margin row at slow as the only failing row, and it caught all four
 planted faults of `signoff/ocore.toml`. The network is simulated from its drawn layout's
 extraction (capacitance only) and every other block from its schematic. Corners are tt (1.8 V,
 27 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
@@ -102,7 +102,7 @@ extraction (capacitance only) and every other block from its schematic. Corners 
 | level_stability | at least 45 deg | 72.2 | 74.7 | 67.9 |
 | readout_gain (project row) | 3.7 to 4.9 | 4.25 | 4.45 | 3.88 |
 | gate_min (project row) | at least 0.15 V | 0.522 V | 0.719 V | 0.291 V |
-| flat_offset (project row) | at most 0.3 mV | 0.00004 mV | 0.00006 mV | 0.0003 mV |
+| flat_offset (project row) | at most 0.3 mV | 0.00002 mV | 0.00002 mV | 0.0003 mV |
 | vsrc_headroom (project row) | at least 0.1 V | 0.160 V | 0.150 V | 0.179 V |
 | follower_headroom (project row) | at least 0.15 V | 0.576 V | 0.165 V | 1.042 V |
 | vref_first_compare (project row) | at most 1 mV | 0.09 mV | 0.06 mV | 0.138 mV |
@@ -111,9 +111,14 @@ extraction (capacitance only) and every other block from its schematic. Corners 
 | cal_code_dim (project row) | 0 codes | 0 | 0 | 0 |
 | edge_decisions_dim, 10:1 on 10 pA after a power-up (project row) | 0 | 0 | 0 | 0 |
 | early_valids (project row) | 0 | 0 | 0 | 0 |
-| startup_settle at 10 pA (project row) | at most 1100 us | 385 us | 402 us | 409 us |
+| startup_settle at 10 pA (project row) | at most 1100 us | 384 us | 401 us | 399 us |
+| startup_start_line, 2 ms after the release (project row) | at most 50 mV | 0.0026 mV | 0.0030 mV | 0.0075 mV |
+| startup_lobes, smaller step lobe after the release (project row) | at least 5 mV | 11.78 mV | 11.09 mV | 12.54 mV |
+| start_line, released start line, each of 30 samples (project row) | at most 50 mV | 0.0026 mV | 0.0008 mV | 0.0081 mV |
+| reset_run_time, run's rise after the ramp (project row) | 17.5 to 18.5 us | 18.0 us | 18.0 us | 18.0 us |
+| replica_release_step, vref from run to the first compare (project row) | at least 300 mV | 643 mV | 749 mV | 500 mV |
 | placement_margin, each of 30 samples (project row) | at least 1 mV | | 0.92 mV, missed (a) | |
-| model_agreement | at most 10 % | 2.56 % | 2.86 % | 4.54 % |
+| model_agreement | at most 10 % | 2.56 % | 2.86 % | 4.51 % |
 | element_k, fitted by the model bench (project row) | 1.5 to 2.5 | 1.91 | 1.88 | 1.95 |
 | logic_bench (failures) | 0 | 0 | | |
 | logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 199.80 ns | | |
@@ -227,13 +232,14 @@ positive at 14.31 mV and nothing else (schematic blocks, extracted network), and
 
 ### Run time
 
-The clean-clone `.ci/run` of commit ac86d94 took 1653 s (27.6 minutes) of wall time on this 8-core
-machine with nothing else running, and 154.6 core-minutes of user time. That covers pytest,
-`signoff run signoff/network.toml` and `signoff run signoff/ocore.toml`. Most of it goes to the
-placement, channel and cal_offset benches. By the run folders' file times of an earlier
-clean-clone run on this machine, placement's 30 samples take about 50 core-minutes, the three
-channel runs about 50, cal_offset's 90 co-simulated transients about 46, reset_release about 7,
-and every other bench under 3.
+The clean-clone `.ci/run` of commit 6a40932 took 1250 s (20.8 minutes) of wall time on this 8-core
+machine with nothing else running, and 118.8 core-minutes of user time and 2.5 of system time.
+That covers pytest, `signoff run signoff/network.toml` and `signoff run signoff/ocore.toml`. By
+the run folders' file times, the deck benches took 113.7 core-minutes. The three channel runs
+dominate at 43.2 core-minutes (about 14 minutes each), then cal_offset's 90 co-simulated
+transients at 32.0, placement's 30 samples at 28.4 and reset_release at 5.7. Every other bench
+takes under 1.5, the 90 start_line operating points 1.1 and the four planted faults 0.9. The user time
+of a whole run varies by up to about a quarter between quiet runs on this machine.
 
 This is over the 100 core-minutes that a 2-core CI machine allows within CI's 120 minutes, so CI
 would not finish on such a machine. It stands in `signoff/pending` as ci_core_minutes, with three

@@ -100,7 +100,7 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast 
 res and cap low). Min, typ and max are the least, the tt and the greatest figure over the three
 corners unless a row says otherwise. Runs:
 
-- CI: the clean-clone `.ci/run` of commit ac86d94, whose `signoff run signoff/ocore.toml` figures
+- CI: the clean-clone `.ci/run` of commit 6a40932, whose `signoff run signoff/ocore.toml` figures
   the README's results table gives. The network is simulated from its drawn layout's extraction
   (capacitance only) and every other block from its schematic.
 - Records: `make receptor-sweep` (doc/receptor_light_sweep.md), `make crossings`
@@ -136,6 +136,7 @@ corners unless a row says otherwise. Runs:
 | Row settling after cal_done, 10:1 step on 10 pA | 383.6 | 383.6 | 401.1 | us | make power-up startup, extracted |
 | Row settling after cal_done, 10:1 step on 5 pA, fast_rc_high | | 938.6 | | us | make power-up startup, extracted |
 | Row settling after cal_done, 10:1 step on 100 pA | 80.0 | 90.7 | 93.8 | us | make power-up startup, extracted |
+| Start line after the row's release, 30 samples a corner | 0.0006 | 0.0026 | 0.0081 | mV | CI start_line, schematic |
 | Supply ramp to first valid | 1178 | 1178 | 1178 | us | make power-up channel, extracted |
 | Early valid pulses after power-up | 0 | 0 | 0 | | CI channel, extracted |
 | Receptor loop phase margin at 10 pA | 100.1 | 101.1 | 102.1 | deg | CI receptor_loop, schematic |
@@ -147,7 +148,7 @@ corners unless a row says otherwise. Runs:
 | Logic power, flow default activity | 4.64 (fast) | | 4.90 (slow) | uW | Flow, CI logic_flow |
 | Logic area, standard cells | | 3100.5 | | um2 | Flow, CI logic_flow |
 | Network area, 1219.85 x 61.41 um | | 74917 | | um2 | layout/network.py |
-| Model edge peak error against the transistors, 10:1 on three backgrounds | 2.56 | 2.56 | 4.54 | % | CI model, model and extracted |
+| Model edge peak error against the transistors, 10:1 on three backgrounds | 2.56 | 2.56 | 4.51 | % | CI model, model and extracted |
 | Element K, fitted | 1.88 | 1.91 | 1.95 | | CI model, extracted |
 | Element Ibias, fitted | 25.9 | 26.4 | 26.9 | nA | earlier CI run (c), model, extracted |
 | Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | earlier CI run (c), model, extracted |
