@@ -56,7 +56,6 @@ xrec12 pd12 out12 vsrc ipr start vdd 0 receptor
 xrec13 pd13 out13 vsrc ipr start vdd 0 receptor
 xrec14 pd14 out14 vsrc ipr start vdd 0 receptor
 xrec15 pd15 out15 vsrc ipr start vdd 0 receptor
-cstart start 0 64f
 
 .options klu
 
