@@ -5,22 +5,29 @@ LIGHT ?= tests/cases/light_step_100p.txt
 
 all: rtl model gmid layout
 
+# The comparator's clock gate is the kit's own cell, so every build takes its functional model
+# from the PDK.
+CELL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_SOURCES = $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+RTL_SOURCES = rtl/ocore_ctrl.sv rtl/ocore_cosim.sv
+IVERILOG = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ocore_cosim
+
 rtl: build/rtl/ocore_ctrl.vvp build/rtl/ocore_ctrl_bench.vvp build/rtl/ocore_ctrl_trim.vvp
 
-build/rtl/ocore_ctrl.vvp: rtl/ocore_ctrl.sv rtl/ocore_cosim.sv
+build/rtl/ocore_ctrl.vvp: $(RTL_SOURCES) $(CELL_SOURCES)
 	mkdir -p build/rtl
-	iverilog -g2012 -s ocore_cosim -o $@ $^
+	$(IVERILOG) -o $@ $^
 
 # The channel bench's controller: a 4-cycle power-up hold, the rest of it spent with the clock stopped
-build/rtl/ocore_ctrl_bench.vvp: rtl/ocore_ctrl.sv rtl/ocore_cosim.sv
+build/rtl/ocore_ctrl_bench.vvp: $(RTL_SOURCES) $(CELL_SOURCES)
 	mkdir -p build/rtl
-	iverilog -g2012 -s ocore_cosim -P ocore_cosim.HOLD_CYCLES=4 -o $@ $^
+	$(IVERILOG) -P ocore_cosim.HOLD_CYCLES=4 -o $@ $^
 
 # The trim bench's controller: a 2-cycle wait and no boost, since that bench starts from its
 # operating point
-build/rtl/ocore_ctrl_trim.vvp: rtl/ocore_ctrl.sv rtl/ocore_cosim.sv
+build/rtl/ocore_ctrl_trim.vvp: $(RTL_SOURCES) $(CELL_SOURCES)
 	mkdir -p build/rtl
-	iverilog -g2012 -s ocore_cosim -P ocore_cosim.RELEASE_CYCLES=1 -P ocore_cosim.WAIT_CYCLES=2 -o $@ $^
+	$(IVERILOG) -P ocore_cosim.RELEASE_CYCLES=1 -P ocore_cosim.WAIT_CYCLES=2 -o $@ $^
 
 MODEL = $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 

@@ -64,8 +64,11 @@ cqf qf 0 100f
 
 * clock and reset
 * Reset is released at 18.2 us, off the clock edge, and the controller's synchroniser aligns it.
-vclk clk 0 pulse(0 {vdd} 1u 2n 2n 498n 1u)
-xbufclk clk clkin vdd 0 channel_buffer
+vclk clksrc 0 pulse(0 {vdd} 1u 2n 2n 498n 1u)
+rclk clksrc clk 1k
+* The wiring capacitance keeps every clock edge a resolved point of the transient, also the
+* edges at which the comparator does not fire.
+cclk clk 0 20f
 vrst rst 0 pwl(0 0 18.2u 0 18.202u {vdd})
 vthr thr 0 0
 
@@ -77,8 +80,24 @@ vthr thr 0 0
 * into the channel's buffers, which then drive the kit gates.
 aadc [clk rst q thr] [dclk drst dcmp dthr] tologic
 * run stays digital: the level's park is tied low, since the bench starts from its operating point.
-actrl [dthr dthr dthr dthr dcmp drst dclk] [drun dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
+actrl [dthr dthr dthr dthr dcmp drst dclk] [dcmpclk drun dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
 adac [dd0 dd1 dd2 dd3 dd4 dd5 dcal ddone] [d0 d1 d2 d3 d4 d5 cal done] toanalog
+
+* comparator clock
+* The search fires the comparator from the controller's gated clock, as in the channel. The two
+* ramps run while the controller fires nothing (in reset, and in the power-up hold after
+* cal_done), so the bench clocks the comparator itself there, on every edge, and each trip is
+* bracketed by two fires 1 us apart. The strongarm_idle bench shows that the trip point does not
+* depend on the idle time between fires.
+ainv drst drstn inverter
+aramps [drstn ddone] dramps either
+abench [dclk dramps] dbenchclk both
+afire [dcmpclk dbenchclk] dfire either
+aclk [dfire] [clkcmp] toanalog
+xbufclk clkcmp clkin vdd 0 channel_buffer
+.model inverter d_inverter rise_delay=100p fall_delay=100p
+.model either d_or rise_delay=100p fall_delay=100p
+.model both d_and rise_delay=100p fall_delay=100p
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ocore_ctrl_trim.vvp"]

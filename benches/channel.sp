@@ -72,11 +72,15 @@ vclk1 clksrc clk12 pulse(0 {vdd} 12u 2n 2n {period/2-2n} {period} {floor(0.5+(st
 vclk2 clk12 clk23 pulse(0 {vdd} {start2} 2n 2n {period/2-2n} {period} {floor(0.5+(stop2-start2)/period)})
 vclk3 clk23 0 pulse(0 {vdd} {start3} 2n 2n {period/2-2n} {period})
 rclk clksrc clk 1k
+* The clock's wiring capacitance keeps every clock edge a resolved point of the transient. Without
+* it the solver stepped over edges at which the comparator did not fire, and the logic saw them up
+* to 23 ns late.
+cclk clk 0 20f
 vrst rstsrc 0 pwl(0 0 15u 0 15.002u {vdd} {down} {vdd} {down+2n} 0 {release2} 0 {release2+2n} {vdd})
 rrst rstsrc rst 1k
 
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal caldone run d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal caldone run d0 d1 d2 d3 d4 d5 clkcmp q ipr isf isat ird idac ilvl vdd 0 channel
 
 * controller, co-simulated
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2}
@@ -87,11 +91,13 @@ vthr2 thr2 0 {vdd*(floor(thr/4)-2*floor(thr/8))}
 vthr1 thr1 0 {vdd*(floor(thr/2)-2*floor(thr/4))}
 vthr0 thr0 0 {vdd*(thr-2*floor(thr/2))}
 ain [thr3 thr2 thr1 thr0 q rst clk] [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk] tologic
-actrl [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk] [drun dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
-aout [drun ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] [runsrc donesrc calsrc d5src d4src d3src d2src d1src d0src] toanalog
+actrl [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk] [dclkcmp drun dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
+aout [dclkcmp drun ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] [clkcmpsrc runsrc donesrc calsrc d5src d4src d3src d2src d1src d0src] toanalog
 aflags [dvalid dneg dpos] [valid edgeneg edgepos] toanalog
 
 * logic lines into the channel, 1 kOhm and 20 fF of wiring each
+* The channel's clk pin takes the controller's gated comparator clock.
+rclkcmp clkcmpsrc clkcmp 1k
 rrun runsrc run 1k
 rdone donesrc caldone 1k
 rcal calsrc cal 1k
@@ -101,6 +107,7 @@ rd2 d2src d2 1k
 rd3 d3src d3 1k
 rd4 d4src d4 1k
 rd5 d5src d5 1k
+cclkcmp clkcmp 0 20f
 crun run 0 20f
 cdone caldone 0 20f
 ccal cal 0 20f
@@ -133,7 +140,7 @@ ra3 a3src a3 10k
 .options klu
 
 .control
-save v(vdd) v(cal) v(run) v(caldone) v(valid) v(edgepos) v(edgeneg) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd)
+save v(vdd) v(clkcmp) v(cal) v(run) v(caldone) v(valid) v(edgepos) v(edgeneg) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd)
 + v(a0) v(a1) v(a2) v(a3) v(xch.rawbus) v(xch.smbus) v(xch.vsrc) v(xch.vref)
 tran 20n $&tstop 0 1u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
@@ -206,12 +213,31 @@ foreach run 1 2
     echo "$label pixel $pixel pos $&posbit neg $&negbit response_mv $&respmv"
   end
 
+  * comparator fires against the controller's decisions, from the release to the 16th valid
+  * Each fire is one high phase of clkcmp. The controller decides on each of the search's six
+  * trials and on both compares of a pair, one pair a valid.
   if $run = 1
+    let release = 15u
+  else
+    let release = down + 26u
+  end
+  let tcount = tvalid + 1u
+  meas tran clockarea integ v(clkcmp) from=$&release to=$&tcount
+  let fires = floor(0.5 + clockarea / (2 * half * 0.5u))
+  meas tran validcount integ v(valid) from=$&release to=$&tcount
+  let decisions = 6 + 2 * floor(0.5 + validcount / (2 * half * 1u))
+  echo "comparator_fires power_up $run fires $&fires decisions $&decisions"
+
+  if $run = 1
+    let fires1 = fires
+    let decisions1 = decisions
     let cycles = (tdone - 15u) / 1u
     let code = (high + low) / 2
     let early1 = early
     let tscan = tfirst
   else
+    let fires2 = fires
+    let decisions2 = decisions
     let code2 = (high + low) / 2
     let early2 = early
     let tscan2 = tfirst
@@ -226,6 +252,9 @@ echo "trim_code = $&code"
 let shift = abs(code2 - code)
 echo "trim_code_dim = $&code2"
 echo "code_shift = $&shift"
+
+let firesoff = abs(fires1 - decisions1) + abs(fires2 - decisions2)
+echo "fires_off_decisions = $&firesoff"
 
 let earlyvalids = early1 + early2
 echo "early_valids = $&earlyvalids"

@@ -47,6 +47,10 @@ ipd15 pd15 0 {iph15}
 * The clock gives 55 rising edges from 11 us, two past cal_done.
 vclk clksrc 0 pulse(0 {vdd} 11u 2n 2n 498n 1u 55)
 rclk clksrc clk 1k
+* The clock's wiring capacitance keeps every clock edge a resolved point of the transient. Without
+* it the solver stepped over edges at which the comparator did not fire, and the logic saw them up
+* to 23 ns late.
+cclk clk 0 20f
 vrst rstsrc 0 pwl(0 0 {ramp} 0 {ramp+2n} {vdd})
 rrst rstsrc rst 1k
 
@@ -58,17 +62,19 @@ va3 a3 0 0
 vthr thr 0 0
 
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal parked run d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal parked run d0 d1 d2 d3 d4 d5 clkcmp q ipr isf isat ird idac ilvl vdd 0 channel
 
 * controller, co-simulated, the product build
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ocore_ctrl.vvp"]
 ain [thr thr thr thr q rst clk] [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk] tologic
-actrl [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk] [drun dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
-aout [drun ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] [runsrc donesrc calsrc d5src d4src d3src d2src d1src d0src] toanalog
+actrl [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk] [dclkcmp drun dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
+aout [dclkcmp drun ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] [clkcmpsrc runsrc donesrc calsrc d5src d4src d3src d2src d1src d0src] toanalog
 
 * logic lines into the channel, 1 kOhm and 20 fF of wiring each
+* The channel's clk pin takes the controller's gated comparator clock.
+rclkcmp clkcmpsrc clkcmp 1k
 rrun runsrc run 1k
 rdone donesrc caldone 1k
 rcal calsrc cal 1k
@@ -78,6 +84,7 @@ rd2 d2src d2 1k
 rd3 d3src d3 1k
 rd4 d4src d4 1k
 rd5 d5src d5 1k
+cclkcmp clkcmp 0 20f
 crun run 0 20f
 cdone caldone 0 20f
 vparked parked 0 0

@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel was read against its specification before design work, a second time
 after that, and once more with the first cuts of the bias, network, read-out and controller in
-hand, a fourth time on the whole channel on schematics (R19 to R25), and a fifth time on the steps beyond the specification (R26 to R32), of which R26, R29, R31 (the receptor's load) and R32 are built and R27, R28 and R30 are not yet. A sixth reading took the power-up sequence and the per-pixel start (R33 to R35), and a seventh the response map and the read-out core's layout (R36 to R39). Of those, R33, R34 and R35 are built with their covering runs, and R36 to R39 are not built yet. An eighth reading took the power-up boost and the row's release (R40 to R42), of which R40 and R41 are built and R42 waits for the receptor's layout. A ninth took the comparator's clock fired only on the compares (R43, R44), not built yet. Each finding below is a failing case that was worked through by hand or shown in a short
+hand, a fourth time on the whole channel on schematics (R19 to R25), and a fifth time on the steps beyond the specification (R26 to R32), of which R26, R29, R31 (the receptor's load) and R32 are built and R27, R28 and R30 are not yet. A sixth reading took the power-up sequence and the per-pixel start (R33 to R35), and a seventh the response map and the read-out core's layout (R36 to R39). Of those, R33, R34 and R35 are built with their covering runs, and R36 to R39 are not built yet. An eighth reading took the power-up boost and the row's release (R40 to R42), of which R40 and R41 are built and R42 waits for the receptor's layout. A ninth took the comparator's clock fired only on the compares (R43, R44), and both are built. Each finding below is a failing case that was worked through by hand or shown in a short
 run, with the fix that the plan now carries and the bench or row that keeps it covered. Rows named
 here are rows of ``signoff/ocore.toml`` and its locked limits. Where the covering bench is not
 built yet, the case stands in ``signoff/pending``. Rows marked P are the project's own findings.
@@ -374,17 +374,25 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
        every whole microsecond, would find no trip during reset and none inside the hold, and
        read in the scan its trip arithmetic would be biased by up to 1.9 mV.
      - serious
-     - Not built yet: the gated clock, with cal_offset stepping once per fire or keeping a
-       free-running bench clock backed by an idle-time comparator bench.
-     - nothing yet; trim_offset and offset_before_trim at tt, slow and fast on the gated
-       comparator once it is built
+     - The search in cal_offset fires the comparator from the controller's gated clock. The two
+       ramps, which run in reset and in the hold where the controller fires nothing, get a bench
+       clock on the comparator at every edge, as the deck says beside it. The strongarm_idle
+       bench finds the comparator's trip point by bisection after idle times of 1 us, 8 us and
+       1.1 ms, and the project row comparator_idle holds the shift at 0.1 mV or less over 10
+       mismatch samples at each corner.
+     - trim_offset, trim_offset_stretch, offset_before_trim and comparator_idle at tt, slow and
+       fast (CI)
    * - R44
      - The logic's behavioural comparator fires on every rising edge, so an enable one cycle late
        would pass logic_bench, and the reset test samples only on falling edges.
      - serious
-     - Not built yet: the behavioural comparator clocked from the gated clock alone, a check on
-       every decision read without a fire, and the reset test looking at the high phase.
-     - nothing yet; logic_bench with a planted late enable once the gate is built
+     - The behavioural comparator fires on the gated clock alone and holds its output between
+       fires, and the self-checking bench fails any decision read without a fire since the last
+       DAC change. The reset test samples the gated clock in every high phase of clk and fails a
+       fire outside the sampled cycles, in reset, or cut short. The channel bench counts the
+       StrongARM's fires against the controller's decisions (project row comparator_fires).
+     - logic_bench, with the planted fault logic_late_enable failing it; comparator_fires at tt,
+       slow and fast (CI)
    * - P4
      - At ff, 1.62 V and 70 C, 25 of 30 mismatch samples place the edge right, against the 28
        that the placement row asks at slow, and the least margin is -0.42 mV.

@@ -8,7 +8,7 @@ module ocore_cosim #(
     parameter int HOLD_CYCLES = 1100
 ) (
     input  wire [6:0]  inputs,
-    output wire [11:0] outputs
+    output wire [12:0] outputs
 );
 
   ocore_ctrl #(
@@ -27,7 +27,8 @@ module ocore_cosim #(
       .edge_pos(outputs[8]),
       .edge_neg(outputs[9]),
       .valid(outputs[10]),
-      .run(outputs[11])
+      .run(outputs[11]),
+      .clk_cmp(outputs[12])
   );
 
 endmodule

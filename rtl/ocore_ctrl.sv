@@ -4,7 +4,8 @@
 // It then raises run, waits for the lines and the replica to settle, and finds the 6-bit trim code
 // MSB first. After cal_done it holds valid low while the row settles from power-up, then compares the
 // addressed pixel at code + thr and at code - thr, pair after pair, with a valid pulse once both
-// flags of a pair are fresh.
+// flags of a pair are fresh. The StrongARM's clock (clk_cmp) is clk gated down to the rising edges
+// whose decision the logic reads, the search's trials and the two compares of each pair.
 `timescale 1ns / 1ps
 
 module ocore_ctrl #(
@@ -27,7 +28,8 @@ module ocore_ctrl #(
     output logic       cal_done,
     output logic       edge_pos,
     output logic       edge_neg,
-    output logic       valid
+    output logic       valid,
+    output logic       clk_cmp
 );
 
   localparam logic [5:0] MID_CODE = 6'b100000;
@@ -50,6 +52,7 @@ module ocore_ctrl #(
   logic [2:0] bit_index;
   logic [PHASE_BITS-1:0] phase;
   logic cmp_sampled;
+  logic cmp_enable;
 
   // reset: asserted at once, released on the clock
   always_ff @(posedge clk or negedge rst_n) begin
@@ -65,6 +68,24 @@ module ocore_ctrl #(
     if (!reset_n) cmp_sampled <= 1'b0;
     else cmp_sampled <= cmp;
   end
+
+  // comparator clock gate
+  // The enable is set on the falling edge for the rising edge whose decision the next rising
+  // edge reads. The kit cell is instantiated by name, since the flow's own clock-gate wrapper is
+  // a plain wire unless the flow defines it. Its latch holds the enable through the high phase,
+  // so a reset asserted during a fire leaves that pulse whole.
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) cmp_enable <= 1'b0;
+    else
+      cmp_enable <= (state == SEARCH && phase == '0) ||
+                    (state == SCAN && (phase == PHASE_BITS'(SETTLE_CYCLES) || phase == PHASE_BITS'(PAIR_CYCLES - 2)));
+  end
+
+  sky130_fd_sc_hd__dlclkp_1 cmp_clock_gate (
+      .CLK (clk),
+      .GATE(cmp_enable),
+      .GCLK(clk_cmp)
+  );
 
   function automatic logic [5:0] offset_code(input logic [5:0] base, input logic [3:0] step, input logic up);
     logic [6:0] sum;

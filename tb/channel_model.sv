@@ -7,6 +7,7 @@ module channel_model #(
     parameter int SEED = 1
 ) (
     input  logic       clk,
+    input  logic       clk_cmp,
     output logic       rst_n,
     output logic       cmp,
     output logic [3:0] thr,
@@ -38,6 +39,8 @@ module channel_model #(
   int failures = 0;
   int calibrations = 0;
   int pairs = 0;
+  int fires = 0;
+  int reads = 0;
   int longest_calibration = 0;
 
   real offset_mv = 0.0;
@@ -59,6 +62,15 @@ module channel_model #(
   bit reported_reset = 0, reported_release = 0, reported_hold_flags = 0, reported_dac = 0;
   bit reported_run = 0;
   int run_cycle = -1;
+
+  // fire and DAC times, for the decisions that the controller reads
+  realtime fire_time = -1.0;
+  realtime dac_time = 0.0;
+  realtime sampled_fire_time = -1.0;
+  realtime sampled_dac_time = 0.0;
+  realtime read_fire_time = -1.0;
+  logic [5:0] dac_before;
+  logic cal_before = 1'b0, done_before = 1'b0;
 
   initial begin
     rst_n = 1'b0;
@@ -120,14 +132,20 @@ module channel_model #(
     return saturate(32 + int'($ceil(offset / LSB_MV - 0.5)));
   endfunction
 
-  // StrongARM, fired on every rising edge
-  always @(posedge clk) begin
+  always @(posedge clk) cycle++;
+
+  // StrongARM, fired by the gated clock alone
+  // The SR latch holds cmp between fires, so a decision read without a fresh fire is the old one.
+  always @(posedge clk_cmp) begin
     bit decision;
-    cycle++;
+    fires++;
+    fire_time = $realtime;
     decision = decide(response_mv[address], dac, cal === 1'b1);
     if (cal !== 1'b1 && $realtime - address_time < BUS_SETTLE_NS) decision = !decision;
     cmp <= #(LATCH_DELAY_NS) decision;
   end
+
+  always @(dac) dac_time = $realtime;
 
   // address side: the user's register steps the address in the cycle after valid
   always @(posedge clk) begin
@@ -234,8 +252,16 @@ module channel_model #(
       check_calibration();
       check_pair();
       check_scan_levels();
+      check_fire();
       valid_before = valid === 1'b1;
     end
+
+    // what the controller samples on this edge, for its read on the next rising edge
+    sampled_fire_time = fire_time;
+    sampled_dac_time = dac_time;
+    dac_before = dac;
+    cal_before = cal === 1'b1;
+    done_before = cal_done === 1'b1;
   end
 
   // cal rises within three cycles of the release, the synchroniser's two and one more, and stays
@@ -340,6 +366,25 @@ module channel_model #(
                                  dac, cycle - done_cycle, expected, expected_code, thr));
       reported_dac = 1;
     end
+  endfunction
+
+  // The controller reads a decision on the rising edge after the falling edge that sampled it.
+  // Reads are known from the ports: in the search each one moves the DAC or raises cal_done, and
+  // in the scan they are the edge_pos capture (SETTLE_CYCLES + 2 edges into the pair) and valid.
+  // Each read needs its own fire, taken after the DAC last moved.
+  function automatic void check_fire();
+    bit search_read, scan_read;
+    int since;
+    search_read = cal_before && (dac !== dac_before || (cal_done === 1'b1 && !done_before));
+    since = cycle - (last_valid >= 0 ? last_valid : done_cycle + HOLD_CYCLES);
+    scan_read = done_cycle >= 0 && cycle - done_cycle > HOLD_CYCLES && (valid === 1'b1 || since == SETTLE_CYCLES + 2);
+    if (!search_read && !scan_read) return;
+
+    reads++;
+    if (sampled_fire_time <= sampled_dac_time || sampled_fire_time <= read_fire_time)
+      fail("read_without_fire", $sformatf("%s decision read in cycle %0d: last fire at %0.0f ns, DAC moved at %0.0f ns",
+                                          search_read ? "search" : "scan", cycle, sampled_fire_time, sampled_dac_time));
+    read_fire_time = sampled_fire_time;
   endfunction
 
 endmodule

@@ -11,35 +11,36 @@ module ocore_ctrl_tb;
   always #500 clk = ~clk;
 
   // short hold
-  logic short_rst_n, short_cmp, short_run, short_cal, short_done, short_pos, short_neg, short_valid;
+  logic short_rst_n, short_cmp, short_run, short_cal, short_done, short_pos, short_neg, short_valid, short_clk_cmp;
   logic [3:0] short_thr;
   logic [5:0] short_dac;
 
   ocore_ctrl #(.HOLD_CYCLES(SHORT_HOLD)) short_ctrl (
       .clk(clk), .rst_n(short_rst_n), .cmp(short_cmp), .thr(short_thr), .dac(short_dac), .run(short_run), .cal(short_cal),
-      .cal_done(short_done), .edge_pos(short_pos), .edge_neg(short_neg), .valid(short_valid)
+      .cal_done(short_done), .edge_pos(short_pos), .edge_neg(short_neg), .valid(short_valid), .clk_cmp(short_clk_cmp)
   );
 
   channel_model #(.HOLD_CYCLES(SHORT_HOLD), .NAME("short_hold"), .SEED(1)) short_hold (
       .clk(clk), .rst_n(short_rst_n), .cmp(short_cmp), .thr(short_thr), .dac(short_dac), .run(short_run), .cal(short_cal),
-      .cal_done(short_done), .edge_pos(short_pos), .edge_neg(short_neg), .valid(short_valid)
+      .cal_done(short_done), .edge_pos(short_pos), .edge_neg(short_neg), .valid(short_valid), .clk_cmp(short_clk_cmp)
   );
 
   // product hold
   logic product_rst_n, product_cmp, product_run, product_cal, product_done, product_pos, product_neg, product_valid;
+  logic product_clk_cmp;
   logic [3:0] product_thr;
   logic [5:0] product_dac;
 
   ocore_ctrl product_ctrl (
       .clk(clk), .rst_n(product_rst_n), .cmp(product_cmp), .thr(product_thr), .dac(product_dac), .run(product_run),
       .cal(product_cal), .cal_done(product_done), .edge_pos(product_pos), .edge_neg(product_neg),
-      .valid(product_valid)
+      .valid(product_valid), .clk_cmp(product_clk_cmp)
   );
 
   channel_model #(.HOLD_CYCLES(PRODUCT_HOLD), .NAME("product"), .SEED(2)) product (
       .clk(clk), .rst_n(product_rst_n), .cmp(product_cmp), .thr(product_thr), .dac(product_dac), .run(product_run),
       .cal(product_cal), .cal_done(product_done), .edge_pos(product_pos), .edge_neg(product_neg),
-      .valid(product_valid)
+      .valid(product_valid), .clk_cmp(product_clk_cmp)
   );
 
   int seed = 3;
@@ -119,6 +120,8 @@ module ocore_ctrl_tb;
     product.summary();
     $display("calibrations = %0d", short_hold.calibrations + product.calibrations);
     $display("pairs = %0d", short_hold.pairs + product.pairs);
+    $display("fires = %0d", short_hold.fires + product.fires);
+    $display("reads = %0d", short_hold.reads + product.reads);
     $display("cal_cycles = %0d", short_hold.longest_calibration > product.longest_calibration ?
              short_hold.longest_calibration : product.longest_calibration);
     $display("failures = %0d", short_hold.failures + product.failures);

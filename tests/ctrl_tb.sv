@@ -9,11 +9,11 @@ module ctrl_tb;
   logic clk = 0, rst_n = 0, cmp = 0;
   logic [3:0] thr = 4'd7;
   logic [5:0] dac;
-  logic run, cal, cal_done, edge_pos, edge_neg, valid;
+  logic run, cal, cal_done, edge_pos, edge_neg, valid, clk_cmp;
   real response = 0.0;
   real glitch = 0.0;
   int cycles = 0, released = 0, failures = 0;
-  int since_valid = 1000;
+  realtime valid_time = -1.0e9;
   int done_cycle = -1, first_valid = -1, last_valid = -1, pair_cycles = -1, early_valids = 0;
   int pos_step = -1;
   int SETTLE, HOLD;
@@ -29,12 +29,15 @@ module ctrl_tb;
 
   always #500 clk = ~clk;
 
-  // bus model: off by glitch for BUS_SETTLE edges after each valid
-  always @(posedge clk) begin
+  always @(posedge clk) cycles++;
+  always @(posedge valid) valid_time = $realtime;
+
+  // bus model: off by glitch for BUS_SETTLE edges after the one that ends valid
+  // The comparator fires on the gated clock alone and holds its output between fires.
+  always @(posedge clk_cmp) begin
     real level;
-    cycles++;
-    if (valid) since_valid = 0;
-    else since_valid++;
+    int since_valid;
+    since_valid = int'(($realtime - valid_time) / 1000.0) - 1;
     level = 20.3 - dac + response + (since_valid < BUS_SETTLE ? glitch : 0.0);
     #20 cmp <= level > 0;
   end

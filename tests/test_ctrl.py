@@ -1,13 +1,16 @@
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import logic_bench  # noqa: E402
 
 
 def run_bench(tmp_path, source=ROOT / "rtl/ocore_ctrl.sv"):
     binary = tmp_path / "ctrl_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "ctrl_tb", "-o", str(binary),
+    subprocess.run(["iverilog", "-g2012", "-s", "ctrl_tb", "-o", str(binary), *logic_bench.cell_models(),
                     str(source), str(ROOT / "tests/ctrl_tb.sv")], check=True)
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
     return done.stdout, dict((name, int(value)) for name, value in re.findall(r"(?m)^(\w+) = (-?\d+)$", done.stdout))

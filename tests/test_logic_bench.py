@@ -17,6 +17,10 @@ def bench_output(failures):
     return f"calibrations = 419\npairs = 3800\nfailures = {failures}\nbench.sv:119: $finish called\n"
 
 
+def figure(text, name):
+    return int(re.search(rf"(?m)^{name} = (\d+)$", text).group(1))
+
+
 def run_tool(tmp_path, rtl=RTL):
     return subprocess.run([sys.executable, str(TOOL), "--rtl", str(rtl), "--out", str(tmp_path / "run")],
                           capture_output=True, text=True)
@@ -58,6 +62,34 @@ def test_second_failures_line_fails():
         logic_bench.read_failures(bench_output(0) + "failures = 0\n", "bench")
 
 
+# kit cell models
+def fake_kit(tmp_path, files=logic_bench.CELL_FILES):
+    folder = tmp_path / "pdk" / logic_bench.CELL_FOLDER
+    folder.mkdir(parents=True)
+    for name in files:
+        (folder / name).write_text("")
+    return tmp_path / "pdk"
+
+
+def test_cell_models_come_from_the_kit(tmp_path):
+    root = fake_kit(tmp_path)
+    folder = root / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    assert logic_bench.cell_models(str(root)) == [
+        "-DFUNCTIONAL", "-DUNIT_DELAY=", str(folder / "primitives.v"), str(folder / "sky130_fd_sc_hd.v")]
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(logic_bench.BenchError, match="PDK_ROOT is not set"):
+        logic_bench.cell_models()
+
+
+def test_missing_cell_model_fails(tmp_path):
+    root = fake_kit(tmp_path, files=["primitives.v"])
+    with pytest.raises(logic_bench.BenchError, match="no kit cell model at .*sky130_fd_sc_hd.v"):
+        logic_bench.cell_models(str(root))
+
+
 def test_compile_error_stops_the_tool(tmp_path):
     broken = slipped_copy(tmp_path, "endmodule", "endmodul")
     done = run_tool(tmp_path, broken)
@@ -73,6 +105,13 @@ def test_controller_passes(tmp_path):
     log = (tmp_path / "run/ocore_ctrl_tb.log").read_text()
     assert re.search(r"(?m)^cal_cycles = 54$", log)
 
+    # Six trials a search and two compares a pair, each read once. Two power-ups are cut short by
+    # a reset, and a reset may fall between a fire and its read.
+    calibrations, pairs = figure(log, "calibrations"), figure(log, "pairs")
+    reads, fires = figure(log, "reads"), figure(log, "fires")
+    assert 6 * (calibrations - 2) + 2 * pairs <= reads <= 6 * calibrations + 2 * pairs
+    assert reads <= fires <= reads + 4
+
 
 def test_search_on_the_wrong_comparator_sense_fails(tmp_path):
     (tmp_path / "rtl").mkdir()
@@ -83,6 +122,35 @@ def test_search_on_the_wrong_comparator_sense_fails(tmp_path):
     assert done.returncode == 0, done.stderr
     assert int(re.fullmatch(r"failures = (\d+)\s*", done.stdout).group(1)) > 0
     assert "search_code" in done.stderr
+
+
+def test_late_enable_fails(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl/ocore_ctrl.sv").write_text(RTL.read_text())
+    patch = ROOT / "tests/faults/logic_late_enable.patch"
+    subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(patch)], check=True)
+    done = run_tool(tmp_path, tmp_path / "rtl/ocore_ctrl.sv")
+    assert done.returncode == 0, done.stderr
+    assert int(re.fullmatch(r"failures = (\d+)\s*", done.stdout).group(1)) > 0
+    assert "read_without_fire" in done.stderr
+    assert "unfired_read" in done.stderr
+
+
+def test_fire_on_every_edge_is_caught_by_the_reset_test(tmp_path):
+    free = slipped_copy(tmp_path, "cmp_enable <= (state == SEARCH", "cmp_enable <= 1'b1 || (state == SEARCH")
+    output = logic_bench.run_bench("ocore_ctrl_reset_tb", tmp_path / "run", free)
+    assert logic_bench.read_failures(output, "ocore_ctrl_reset_tb") > 0
+    assert "stray_fire" in output
+
+
+def test_gate_without_a_latch_is_caught_by_the_reset_test(tmp_path):
+    # A reset in a fire's high phase clears the enable, which cuts the pulse of a plain AND.
+    text = RTL.read_text()
+    gate = re.search(r"(?s)  sky130_fd_sc_hd__dlclkp_1 cmp_clock_gate \(.*?\);\n", text).group(0)
+    plain = slipped_copy(tmp_path, gate, "  assign clk_cmp = clk & cmp_enable;\n")
+    output = logic_bench.run_bench("ocore_ctrl_reset_tb", tmp_path / "run", plain)
+    assert logic_bench.read_failures(output, "ocore_ctrl_reset_tb") > 0
+    assert "fire_width" in output
 
 
 def test_one_settling_cycle_short_is_caught(tmp_path):

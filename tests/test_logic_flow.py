@@ -163,3 +163,23 @@ def test_garbled_power_total(tmp_path):
     text = path.read_text().replace("5.12e-06 100.0%", "5.12e-06 -nan%")
     path.write_text(text)
     fails(work, "unreadable power total", "slow")
+
+
+# the comparator's generated clock
+def test_case_clocks():
+    path = CASE / "reports" / DESIGN / "6_finish.rpt"
+    assert logic_flow.report_clocks(path) == ["clk", "clk_cmp"]
+
+
+def test_missing_generated_clock(tmp_path):
+    work = copy_case(tmp_path)
+    path = work / "reports" / DESIGN / "6_finish.rpt"
+    path.write_text(path.read_text().replace("clk_cmp period_min = 0.00 fmax = inf\n", ""))
+    fails(work, "no clock clk_cmp")
+
+
+def test_missing_clock_table(tmp_path):
+    work = copy_case(tmp_path)
+    path = work / "reports" / DESIGN / "6_finish.rpt"
+    path.write_text(path.read_text().replace("finish report_clock_min_period", "finish report_clock_skew"))
+    fails(work, "no finish report_clock_min_period section")

@@ -13,12 +13,27 @@ BENCHES = {
     "ocore_ctrl_tb": ["tb/channel_model.sv", "tb/ocore_ctrl_tb.sv"],
     "ocore_ctrl_reset_tb": ["tb/ocore_ctrl_reset_tb.sv"],
 }
+CELL_FOLDER = Path("sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+CELL_FILES = ("primitives.v", "sky130_fd_sc_hd.v")
+CELL_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=")
 FAILURES_LINE = re.compile(r"^failures\b.*$", re.M)
 FAILURES_VALUE = re.compile(r"^failures = (\d+)\s*$")
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def cell_models(pdk_root=None):
+    """Icarus arguments for the kit's functional cell models, which hold the comparator's clock gate."""
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    files = [Path(root, CELL_FOLDER, name) for name in CELL_FILES]
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"no kit cell model at {path}")
+    return list(CELL_DEFINES) + [str(path) for path in files]
 
 
 def read_failures(text, bench):
@@ -44,7 +59,7 @@ def run_bench(bench, folder, rtl=RTL):
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / f"{bench}.vvp"
     sources = [str(rtl)] + [str(ROOT / source) for source in BENCHES[bench]]
-    command = ["iverilog", "-g2012", "-s", bench, "-o", str(binary)] + sources
+    command = ["iverilog", "-g2012", "-s", bench, "-o", str(binary)] + cell_models() + sources
     try:
         compiled = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:

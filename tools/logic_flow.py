@@ -16,6 +16,9 @@ FLOW_CORES = 2
 
 NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
 CORNER_LINE = re.compile(r"^Corner: (\S+)\s*$")
+CLOCKS = ("clk", "clk_cmp")
+CLOCK_SECTION = "finish report_clock_min_period"
+CLOCK_LINE = re.compile(r"^(\S+) period_min = ")
 TOTAL_LINE = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%\s*$")
 
 
@@ -110,6 +113,28 @@ def corner_power(path):
     return power
 
 
+def report_clocks(path):
+    """Clock names in the final report's clock table, which must hold clk and the comparator's gated clock."""
+    if not path.is_file():
+        raise FlowReportError(f"no final report at {path}")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines()]
+    if CLOCK_SECTION not in lines:
+        raise FlowReportError(f"{path} has no {CLOCK_SECTION} section")
+    names = []
+    for line in lines[lines.index(CLOCK_SECTION) + 1:]:
+        if line.startswith("===="):
+            break
+        match = CLOCK_LINE.match(line)
+        if match:
+            names.append(match.group(1))
+    missing = [name for name in CLOCKS if name not in names]
+    if missing:
+        raise FlowReportError(
+            f"{path}: no clock {', '.join(missing)} in the final timing, so the constraints did not take"
+        )
+    return names
+
+
 def run_flow(work):
     log = work.parent / f"{work.name}.log"
     work.parent.mkdir(parents=True, exist_ok=True)
@@ -141,6 +166,7 @@ def main(argv=None):
         violations = route_violations(logs / "5_2_route.json")
         area, cells = cell_area(logs / "6_report.json")
         power = corner_power(reports / "6_finish.rpt")
+        report_clocks(reports / "6_finish.rpt")
     except FlowReportError as error:
         raise SystemExit(f"logic_flow: {error}") from None
 

@@ -7,11 +7,17 @@ power-up hold for the channel bench, which stops its clock for the rest of the h
 `build/rtl/ocore_ctrl_trim.vvp` with no boost and a 2-cycle wait for the trim bench, which starts
 from its operating point.
 
+The comparator's clock gate is the PDK's own cell, so every Icarus build also reads the kit's
+functional models from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog` (`primitives.v` and
+`sky130_fd_sc_hd.v`, with `FUNCTIONAL` defined and `UNIT_DELAY` empty). Nothing of the kit is
+copied into the repository. The whole cell file is compiled each time, which takes about 0.07 s a
+build.
+
 ## Ports
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
-| clk | in | 1 | bench clock, 1 MHz, also the StrongARM clock |
+| clk | in | 1 | bench clock, 1 MHz |
 | rst_n | in | 1 | power-up reset, active low, asserted at once and released on the clock |
 | cmp | in | 1 | SR latch output, 1 when outp > outn, sampled on the falling clock edge |
 | thr | in | 4 | edge threshold in trim LSBs |
@@ -21,6 +27,7 @@ from its operating point.
 | edge_pos, edge_neg | out | 1 each | decisions for the addressed pixel |
 | valid | out | 1 | one-cycle pulse once both decisions of a pair are fresh |
 | run | out | 1 | low in reset and for RELEASE_CYCLES after it, while the channel boosts its bias lines and parks its level replica |
+| clk_cmp | out | 1 | the StrongARM's clock, clk passed by the clock gate in the compare cycles only, low otherwise |
 
 ## Sequence
 
@@ -57,12 +64,39 @@ The flags are read on valid, and the address may change only in the cycle after 
 the 16 pixels takes 160 cycles (160 us at 1 MHz), and the first valid comes 7010 cycles after
 cal_done. Codes saturate at 0 and 63.
 
+## Comparator clock
+
+The StrongARM fires only on the rising edges whose decision the logic reads on the edge after:
+the edge after each trial code is set, and E7 and E9 of each pair. That is 6 fires a search and 2 in
+each pair of 10 cycles, and none in reset, in the wait or in the hold. In terms of the registered
+state at the firing edge:
+
+| State | Phase | Fire | Decision read |
+|---|---|---|---|
+| SEARCH | 0 | trial code | next edge, bit kept when cmp is 1 |
+| SCAN | SETTLE_CYCLES | code + thr | next edge, into edge_pos |
+| SCAN | PAIR_CYCLES - 2 | code - thr | next edge, into edge_neg |
+
+A register on the falling edge of clk (`cmp_enable`) decodes these from the state and the phase,
+and the kit's latch-based clock gate `sky130_fd_sc_hd__dlclkp_1` (instance `cmp_clock_gate`)
+passes the next high phase of clk to `clk_cmp`. The cell is instantiated by name, because the
+stock flow's own clock-gate wrapper is a plain wire unless the flow defines it. The enable only
+changes while clk is low, so the gate cannot make a runt pulse. Reset clears the enable at once,
+through the synchroniser's asynchronous clear, which keeps `clk_cmp` low while rst_n is low. A
+reset asserted in the high phase of a fire leaves that pulse whole, since the gate's latch is
+closed then.
+
+The SR latch holds q between fires, so the logic still samples cmp on the falling edge after a
+fire and reads it on the next rising edge, as before. In the flow's constraints `clk_cmp` is a
+generated clock on the gate's GCLK pin, and cmp's input delay is referred to it, so the gate's
+delay is part of the timed path into `cmp_sampled`.
+
 ## Co-simulation
 
 d_cosim lists vector bits MSB first, so the node lists run from the top bit down:
 
 ```
-actrl [thr3 thr2 thr1 thr0 dcmp drst dclk] [dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
+actrl [thr3 thr2 thr1 thr0 dcmp drst dclk] [dclkcmp drun dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ocore_ctrl.vvp"]
 ```
 

@@ -2,7 +2,9 @@
 
 Two Icarus benches check the controller at its ports. `ocore_ctrl_tb` runs it against a model of
 the read-out and of the user's side, and `ocore_ctrl_reset_tb` checks that no output is unknown
-after reset. `tools/logic_bench.py` compiles and runs both in the run folder (`$SIGNOFF_DIR`, or
+after reset and that the comparator's gated clock fires only when it should. Both are compiled
+with the PDK's functional cell models, which hold the clock gate (see the controller's README).
+`tools/logic_bench.py` compiles and runs both in the run folder (`$SIGNOFF_DIR`, or
 `build/logic_bench` by hand) and prints the sum of their failures, which the row logic_bench holds
 at 0:
 
@@ -16,7 +18,8 @@ line stops the script with a non-zero exit.
 ## Read-out model
 
 `channel_model.sv` drives rst_n, thr and cmp and reads every output. The comparator fires on each
-rising edge, with the DAC code of the cycle before, and its output settles 20 ns later. In LSBs of
+rising edge of `clk_cmp` alone, with the DAC code of the cycle before, and its output settles
+20 ns later and then holds until the next fire, as the SR latch does. In LSBs of
 0.8 mV it sees
 
     level = offset - (dac - 32) + response        with cal low
@@ -63,23 +66,56 @@ instance is built without an override and is checked against 1100 cycles.
 | run_early, run_release, cal_lead, run_wait | run rises less than RELEASE_CYCLES (16) after the release, is not high from RELEASE_CYCLES + 3 cycles after it until the next reset, cal is not high from three cycles after the release until cal_done, or the search's first compare (the cycle before the code first leaves the mid code) comes less than WAIT_CYCLES - RELEASE_CYCLES (24) cycles after run rose |
 | address_step, pixel_coverage | the bench's address moves outside the cycle after valid, or 16 pairs do not cover every pixel |
 | no_valid | fewer valid pulses come than the run waits for |
+| read_without_fire | the controller reads a decision with no fire since the DAC last moved, or reuses the fire of an earlier read |
 
-Each check prints its first ten failures with a `FAIL` line that names it. The bench ends with (run of the circuit of commit 3eb5867)
+A decision is read on the rising edge after the falling edge that sampled cmp. The model finds
+the reads from the ports alone: in the search each read moves the DAC or raises cal_done, and in
+the scan they are the edge_pos capture, SETTLE_CYCLES + 2 edges into a pair, and valid. The fire
+that the controller sampled must come after the DAC's last move, so a fire on the edge that moves
+the DAC (the old code) does not count.
+
+Each check prints its first ten failures with a `FAIL` line that names it. The bench ends with
 
 ```
 calibrations = 421
 pairs = 4431
+fires = 11380
+reads = 11379
 cal_cycles = 54
 failures = 0
 ```
 
-where cal_cycles is the longest time from release to cal_done.
+where cal_cycles is the longest time from release to cal_done. A search takes 6 reads and a pair
+2, and a reset between a fire and its read leaves one fire unread.
 
 ## Reset test
 
 rst_n, thr, cmp and the clock are X at first. Reset is asserted, the clock starts, and thr and cmp
 stay X through the reset. Once it is released they are known, and every output is checked on each
-falling edge for 300 cycles (hold of 20). A reset in the middle of a scan then sets thr and cmp to X
-again, and the check carries on through it and 300 more cycles. Each output that is X or Z in any
-checked cycle counts one failure. The test prints `checked_cycles = 603` and its own `failures`
-line.
+falling edge for 300 cycles (hold of 20). Three more resets in the scan then set thr and cmp to X
+again, each followed by 300 checked cycles:
+
+| Reset | Asserted |
+|---|---|
+| second | 137 ns after a rising edge |
+| third | 200 ns into the high phase of a fire |
+| fourth | in the low phase before a pair's second compare, after its enable was set |
+
+Each output that is X or Z in any checked cycle counts one failure. The comparator in this test
+also fires on `clk_cmp` alone.
+
+`clk_cmp` is also checked in the high phase of clk, a quarter period after each rising edge, from
+the moment the clock starts. A fire is wanted only in a cycle whose decision the next rising edge
+reads. With thr above 0 and the trip code (21) far from both ends of the DAC, those reads are
+exactly the rising edges that move the DAC or raise cal_done outside reset. Each of these counts
+one failure:
+
+| Check | Fails when |
+|---|---|
+| stray_fire | clk_cmp is high with rst_n low at the rising edge, or a fire's decision is read by no edge and no reset came in between |
+| unfired_read | the DAC moves or cal_done rises with no fire in the cycle before |
+| fire_width | a pulse of clk_cmp does not rise and fall with clk (500 ns high), which a reset in its high phase must not change |
+| reset_in_fire, reset_before_fire | the third or fourth reset finds no fire or pair to fall on, or no pulse ended with rst_n low |
+
+The first 20 of these print a `FAIL` line. The test prints `checked_cycles = 1222`, `fires = 204`
+and its own `failures` line.
