@@ -31,20 +31,18 @@ ipd15 pd15 0 1n
 * Each pixel takes 4 + settle clock periods of 1 us, counted from the rising edge E0 after which
 * the address changes. The DAC sits at code + thr from E0 and at code - thr from E(2 + settle).
 * Lines switch 5 ns after their edge with 2 ns ramps, as the controller's registers would.
-.param code=32 thr=9 search=1 settle=6
+.param thr=9 settle=6
 .param period=1u skew=5n edge=2n
 .param slot={(4 + settle) * period}
-.param high={search > 0.5 ? code : min(code + thr, 63)}
-.param low={search > 0.5 ? code : max(code - thr, 0)}
-.csparam settle={settle} period={period}
-.func bit(value, index) {floor(value / 2^index) - 2 * floor(value / 2^(index + 1))}
-vcal cal 0 {vdd * search}
-vd0 d0 0 pulse({vdd * bit(high, 0)} {vdd * bit(low, 0)} {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
-vd1 d1 0 pulse({vdd * bit(high, 1)} {vdd * bit(low, 1)} {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
-vd2 d2 0 pulse({vdd * bit(high, 2)} {vdd * bit(low, 2)} {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
-vd3 d3 0 pulse({vdd * bit(high, 3)} {vdd * bit(low, 3)} {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
-vd4 d4 0 pulse({vdd * bit(high, 4)} {vdd * bit(low, 4)} {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
-vd5 d5 0 pulse({vdd * bit(high, 5)} {vdd * bit(low, 5)} {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
+.csparam supply={vdd} thr={thr} settle={settle} period={period}
+* The control script sets the DAC lines' levels and takes cal low for the compares.
+vcal cal 0 {vdd}
+vd0 d0 0 pulse(0 0 {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
+vd1 d1 0 pulse(0 0 {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
+vd2 d2 0 pulse(0 0 {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
+vd3 d3 0 pulse(0 0 {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
+vd4 d4 0 pulse(0 0 {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
+vd5 d5 0 pulse(0 0 {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
 va0 a0 0 pulse(0 {vdd} {slot + skew} {edge} {edge} {slot - edge} {2 * slot})
 va1 a1 0 pulse(0 {vdd} {2 * slot + skew} {edge} {edge} {2 * slot - edge} {4 * slot})
 va2 a2 0 pulse(0 {vdd} {4 * slot + skew} {edge} {edge} {4 * slot - edge} {8 * slot})
@@ -59,15 +57,23 @@ xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 * in the channel, so leaving it out of both steps changes the residual only by its common-mode
 * shift.
 .control
+set num_threads=1
 save v(xch.outp) v(xch.outn) v(xch.rawbus) v(xch.smbus)
+
+* DAC line levels
+* Each step alters only the two levels of the line pulses, so the extracted network is parsed once.
+let levels = @vd0[pulse]
 
 * trim search, MSB first, read-out inputs on vref
 set code = 0
 foreach weight 32 16 8 4 2 1
   let trialv = $code + $weight
   set trial = $&trialv
-  alterparam code = $trial
-  reset
+  foreach index 0 1 2 3 4 5
+    let levels[0] = supply * (floor($trial / 2^$index) - 2 * floor($trial / 2^($index + 1)))
+    let levels[1] = levels[0]
+    alter vd$index pulse = levels
+  end
   op
   if v(xch.outp) gt v(xch.outn)
     set code = $trial
@@ -77,11 +83,25 @@ echo "trim_code = $code"
 
 * compares at the controller's instants
 * The bench reads outp - outn in place of the StrongARM at E(1 + settle) and E(3 + settle).
-alterparam code = $code
-alterparam search = 0
-reset
+let high = $code + thr
+if high gt 63
+  let high = 63
+end
+let low = $code - thr
+if low lt 0
+  let low = 0
+end
+foreach index 0 1 2 3 4 5
+  let levels[0] = supply * (floor(high / 2^$index) - 2 * floor(high / 2^($index + 1)))
+  let levels[1] = supply * (floor(low / 2^$index) - 2 * floor(low / 2^($index + 1)))
+  alter vd$index pulse = levels
+end
+alter vcal dc = 0
+* The address and DAC edges are breakpoints, so a 1 us step limit still resolves them. Against a
+* 50 ns limit it moved margin_mv by at most 0.004 mV and each compare by at most 0.01 mV at the
+* read-out input over 30 samples at slow, and took a third less time.
 let stop = 16 * (4 + settle) * period
-tran 50n $&stop
+tran 50n $&stop 0 1u
 let slot = (4 + settle) * period
 foreach pixel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let tpos = slot * $pixel + (1 + settle) * period

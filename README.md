@@ -38,9 +38,10 @@ still miss a project row and an aim that is not a row. `make test` prints it fir
      |                        |
  readout: degenerated nMOS pair, res_high_po loads  <--  trimdac (6 bit, half unit during cal)
      | outp, outn                                          (inputs on vref in cal)
- strongarm + SR latch  <-- clk
+ strongarm + SR latch  <-- clk_cmp (clk passed by the logic's clock gate on the compares)
      | q
- ocore_ctrl (SystemVerilog, co-simulated) --> dac[5:0], run, cal, cal_done, edge_pos, edge_neg, valid
+ ocore_ctrl (SystemVerilog, co-simulated) --> dac[5:0], run, cal, cal_done, edge_pos, edge_neg, valid,
+                                              clk_cmp
 ```
 
 | File | Block |
@@ -54,7 +55,7 @@ still miss a project row and an aim that is not a row. `make test` prints it fir
 | `spice/strongarm.spice` | StrongARM latch with SR latch |
 | `spice/bias.spice` | the bench currents' reference diodes |
 | `spice/channel.spice` | the channel top and its logic input buffers |
-| `rtl/ocore_ctrl.sv` | power-up wait, trim search, power-up hold, edge compares |
+| `rtl/ocore_ctrl.sv` | power-up wait, trim search, power-up hold, edge compares, comparator clock gate |
 | `layout/network.py` | the network's layout, written to `build/gds/network.gds` |
 
 `signoff/ocore.toml` holds every row of the specification and simulates the network from its
@@ -75,6 +76,15 @@ controller then holds valid and both edge flags low for 1100 cycles (1.1 ms at 1
 row settles. From then on each pixel takes a pair of 10 cycles, made of six settling cycles after
 the address change, the compare at code + thr, the compare at code - thr, and a valid pulse. A scan
 of the row takes 160 cycles. The address may change only in the cycle after valid.
+
+The StrongARM fires only in the cycles whose decision the controller reads: the six trials of the
+search and the two compares of each pair. The controller sets an enable on the falling edge of clk
+and passes the next high phase through the kit's latch-based clock gate
+(sky130_fd_sc_hd__dlclkp_1) to its clk_cmp output, which drives the channel's clk pin. In the
+reset, the wait, the hold and the six settling cycles of a pair the comparator stays in precharge,
+so it puts no kickback on the read-out and the buses, and the co-simulated benches skip the time
+steps that every fire costs. The SR latch holds q between fires, and the controller samples it on
+the falling edge after a fire as before.
 
 The default threshold is thr = 9 LSB, and the placement and channel benches run at it
 (doc/attempts/placement_margin_6.md).

@@ -22,17 +22,17 @@ trims its own offset at every power-up.
      |                        |
  read-out: degenerated nMOS pair, res_high_po loads  <--  trim DAC (6 bit)
      | outp, outn
- StrongARM + SR latch  <-- clk
+ StrongARM + SR latch  <-- clk_cmp from the logic (clk, gated to the compares)
      | q
- ocore_ctrl (logic) --> d[5:0], run, cal, caldone, edge_pos, edge_neg, valid
+ ocore_ctrl (logic) --> d[5:0], run, cal, caldone, edge_pos, edge_neg, valid, clk_cmp
 ```
 
 ## Pins
 
 The analog channel is the subcircuit `channel` (spice/channel.spice) and the logic is the module
 `ocore_ctrl` (rtl/ocore_ctrl.sv). In the product they are joined as in the channel bench: the
-logic's dac, run, cal and cal_done drive the channel's d0..d5, run, cal and caldone, and the channel's q
-drives the logic's cmp.
+logic's dac, run, cal, cal_done and clk_cmp drive the channel's d0..d5, run, cal, caldone and clk,
+and the channel's q drives the logic's cmp.
 
 | Pin | Block | Dir | Range | Meaning |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ drives the logic's cmp.
 | caldone | channel | in | logic | releases the receptors' start-up switches (from the logic) |
 | run | channel | in | logic | releases the level block's replica receptor, parked on vsrc while low (from the logic) |
 | d0..d5 | channel | in | logic | trim DAC code (from the logic) |
-| clk | channel, logic | in | 1 MHz | clock of the StrongARM and the logic |
+| clk | channel | in | logic | clock of the StrongARM, from the logic's clk_cmp; low between fires, with the StrongARM in precharge |
 | q | channel | out | logic | comparator decision, 1 when the read-out's outp is above outn |
 | ipr | channel | bias | 200 nA out of the pin | receptor load reference; each receptor's load carries about 280 nA at tt (W/L 2/8 against 1/8) |
 | isf | channel | bias | 125 nA out of the pin | follower load reference |
@@ -51,6 +51,7 @@ drives the logic's cmp.
 | idac | channel | bias | 60 nA into the pin | trim DAC reference; the DAC's chain scales it to 384 nA over 96 units, 4 nA a unit by design |
 | ilvl | channel | bias | 3 nA out of the pin | level block's replica photocurrent; vref is the replica pixel's level at this light |
 | VDD, VSS | channel | supply | 1.62 to 1.98 V | analog supply and ground |
+| clk | logic | in | 1 MHz | clock of the logic |
 | rst_n | logic | in | logic | power-up reset, active low |
 | cmp | logic | in | logic | the channel's q |
 | thr[3:0] | logic | in | 0 to 15 | edge threshold in trim LSBs (default 9) |
@@ -59,6 +60,7 @@ drives the logic's cmp.
 | cal, cal_done | logic | out | logic | calibration in progress, trim code settled |
 | edge_pos, edge_neg | logic | out | logic | decision for the addressed pixel, read on valid |
 | valid | logic | out | logic | one-cycle pulse once both flags of a pair are fresh |
+| clk_cmp | logic | out | logic | clk passed by the kit's clock gate in the cycles whose decision is read (six a search, two a pair), low otherwise |
 
 ## Operating conditions
 
@@ -93,6 +95,17 @@ low for 1100 cycles (1.1 ms at 1 MHz) while the row settles. From then on each p
 10 cycles (six settling cycles after the address change, one compare at code + thr and one at
 code - thr, and valid), so a scan of the row takes 160 cycles. edge_pos is set when the pixel lies
 above code + thr and edge_neg when it lies below code - thr.
+
+The StrongARM fires only on the rising edges whose decision the logic reads at the next rising
+edge: each of the search's six trials and the two compares of a pair. The logic sets an enable on
+the falling edge before and passes clk through the kit's clock gate (sky130_fd_sc_hd__dlclkp_1) to
+clk_cmp. Between fires the comparator sits in precharge and the SR latch holds q. Its trip point
+does not depend on how long it idled: over 10 mismatch samples at each corner it moved by at most
+0.1 mV at its inputs between idle times of 1 us, 8 us and 1.1 ms (the comparator_idle row). The
+offset rows come from the cal_offset bench, whose search fires the comparator from the logic's
+gated clock as in the channel. Its two ramps, before the search (in reset) and after it (in the
+power-up hold), run while the logic fires nothing, so the bench clocks the comparator itself there,
+at every edge.
 
 ## Characteristics
 
