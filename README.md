@@ -195,6 +195,7 @@ schematic and the network's extraction.
 | the start driver's pull-up at minimum length | `tests/faults/start_pullup_min_length.patch` | start_line (436 to 819 mV at fast over 30 samples) |
 | MDM drawn as one copy, K = 1, in schematic and layout | `tests/faults/element_mdm_one_copy.patch` | element_k (0.96 at tt) |
 | the search keeping a bit on the wrong comparator sense | `tests/faults/logic_search_sense.patch` | logic_bench |
+| the comparator's clock enable one cycle late, so each read takes the fire before | `tests/faults/logic_late_enable.patch` | logic_bench (15676 failures) |
 | a missing contact at each element's M2 (`signoff/network.toml`) | `tests/faults/layout_element_contact.patch` | lvs |
 
 ### Power-up and scan timing

@@ -13,31 +13,33 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_cycles | 53 |
 | code_shift | 0 |
 | early_valids | 0 |
-| idd_ua | 13.78 |
+| fires_off_decisions | 0 |
+| idd_ua | 13.71 |
 | lobe_min_mv | 13.48 |
-| nonedge_max_mv | 4.038 |
+| nonedge_max_mv | 4.04 |
 | right | 1 |
 | scan_start_dim_us | 1178 |
 | scan_start_us | 1178 |
 | trim_code | 31 |
 | trim_code_dim | 31 |
-| vref_first_mv | 0.094 |
+| vref_first_mv | 0.001 |
 | vref_v | 0.899 |
 | vsrc_v | 0.1792 |
-| window_mv | 9.439 |
+| window_mv | 9.436 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
 
 | Row | Verdict |
 |---|---|
-| cal_settle | met on the schematic: 53.0041 cycles (at most 100) at fast_low |
+| cal_settle | met on the schematic: 53.0044 cycles (at most 100) at fast_low |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast_low |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at fast_low |
-| supply_current | met on the schematic: 13.7829 uA (at most 18) at fast_low |
-| vref_first_compare | met on the schematic: 0.094 mV (at most 1) at fast_low |
+| supply_current | met on the schematic: 13.7122 uA (at most 18) at fast_low |
+| vref_first_compare | met on the schematic: 0.001 mV (at most 1) at fast_low |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at fast_low |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast_low |
 | early_valids | met on the schematic: 0 pulses (at most 0) at fast_low |
+| comparator_fires | met on the schematic: 0 fires (at most 0) at fast_low |
 
 ## channel at slow_high
 
@@ -48,31 +50,33 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_cycles | 53 |
 | code_shift | 0 |
 | early_valids | 0 |
-| idd_ua | 13.89 |
+| fires_off_decisions | 0 |
+| idd_ua | 13.79 |
 | lobe_min_mv | 10.87 |
-| nonedge_max_mv | 3.186 |
+| nonedge_max_mv | 3.188 |
 | right | 1 |
 | scan_start_dim_us | 1178 |
 | scan_start_us | 1178 |
 | trim_code | 31 |
 | trim_code_dim | 31 |
-| vref_first_mv | 0.08 |
+| vref_first_mv | 0.01 |
 | vref_v | 1.421 |
 | vsrc_v | 0.1489 |
-| window_mv | 7.684 |
+| window_mv | 7.68 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
 
 | Row | Verdict |
 |---|---|
-| cal_settle | met on the schematic: 53.004 cycles (at most 100) at slow_high |
+| cal_settle | met on the schematic: 53.0044 cycles (at most 100) at slow_high |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at slow_high |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at slow_high |
-| supply_current | met on the schematic: 13.8938 uA (at most 18) at slow_high |
-| vref_first_compare | met on the schematic: 0.08 mV (at most 1) at slow_high |
+| supply_current | met on the schematic: 13.7937 uA (at most 18) at slow_high |
+| vref_first_compare | met on the schematic: 0.01 mV (at most 1) at slow_high |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at slow_high |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at slow_high |
 | early_valids | met on the schematic: 0 pulses (at most 0) at slow_high |
+| comparator_fires | met on the schematic: 0 fires (at most 0) at slow_high |
 
 ## reset_release at fast_low
 
@@ -80,13 +84,13 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low |
 |---|---|
-| bias_first_mv | 0.07638 |
+| bias_first_mv | 0.1262 |
 | bias_settle_us | 21.68 |
 | cal_cycles | 55 |
-| dbit | -3.9874e-12..1.62 |
-| doneerror | 9.287e-10..4.8181e-05 |
+| dbit | 3.8049e-13..1.62 |
+| doneerror | 2.0419e-11..7.952e-05 |
 | first_compare_us | 42.98 |
-| lineerror | 9.6014e-12..7.6382e-05 |
+| lineerror | 4.6778e-12..0.00012618 |
 | run_us | 18 |
 | tband | 1.0454e-05..3.168e-05 |
 | tcal | 1.3e-05 |
@@ -94,17 +98,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | tmove | 5.4e-05 |
 | trim_code | 31 |
 | trun | 2.8e-05 |
-| vref_first_mv | 0.09166 |
-| vref_release_mv | 501.6 |
-| vreffirst | 0.8989 |
-| vrefparked | 0.3973 |
+| vref_first_mv | 0.0008342 |
+| vref_release_mv | 498.9 |
+| vreffirst | 0.899 |
+| vrefparked | 0.4001 |
 
 | Row | Verdict |
 |---|---|
-| reset_vref_first | met on the schematic: 0.0916655 mV (at most 1) at fast_low |
-| bias_settle | met on the schematic: 21.6801 us (at most 42) at fast_low |
-| reset_run_time | met on the schematic: 18.0041 us (at least 17.5, at most 18.5) at fast_low |
-| replica_release_step | met on the schematic: 501.634 mV (at least 300) at fast_low |
+| reset_vref_first | met on the schematic: 0.000834187 mV (at most 1) at fast_low |
+| bias_settle | met on the schematic: 21.6802 us (at most 42) at fast_low |
+| reset_run_time | met on the schematic: 18.0044 us (at least 17.5, at most 18.5) at fast_low |
+| replica_release_step | met on the schematic: 498.897 mV (at least 300) at fast_low |
 
 ## reset_release at slow_high
 
@@ -112,31 +116,31 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high |
 |---|---|
-| bias_first_mv | 0.214 |
+| bias_first_mv | 0.1709 |
 | bias_settle_us | 21.38 |
 | cal_cycles | 55 |
-| dbit | 1.4702e-11..1.98 |
-| doneerror | 2.4989e-10..0.00012727 |
+| dbit | -1.3955e-14..1.98 |
+| doneerror | 1.3921e-12..0.0001016 |
 | first_compare_us | 42.98 |
-| lineerror | 1.3021e-11..0.00021401 |
+| lineerror | 8.7889e-12..0.00017087 |
 | run_us | 18 |
-| tband | 1.0209e-05..3.1383e-05 |
+| tband | 1.0209e-05..3.1381e-05 |
 | tcal | 1.3e-05 |
 | tdone | 6.4e-05 |
 | tmove | 5.4e-05 |
 | trim_code | 31 |
 | trun | 2.8e-05 |
-| vref_first_mv | 0.07944 |
-| vref_release_mv | 749.5 |
+| vref_first_mv | 0.0005637 |
+| vref_release_mv | 746.8 |
 | vreffirst | 1.421 |
-| vrefparked | 0.6719 |
+| vrefparked | 0.6747 |
 
 | Row | Verdict |
 |---|---|
-| reset_vref_first | met on the schematic: 0.0794365 mV (at most 1) at slow_high |
-| bias_settle | met on the schematic: 21.383 us (at most 42) at slow_high |
-| reset_run_time | met on the schematic: 18.004 us (at least 17.5, at most 18.5) at slow_high |
-| replica_release_step | met on the schematic: 749.537 mV (at least 300) at slow_high |
+| reset_vref_first | met on the schematic: 0.000563697 mV (at most 1) at slow_high |
+| bias_settle | met on the schematic: 21.3807 us (at most 42) at slow_high |
+| reset_run_time | met on the schematic: 18.0041 us (at least 17.5, at most 18.5) at slow_high |
+| replica_release_step | met on the schematic: 746.814 mV (at least 300) at slow_high |
 
 ## cal_offset at fast_low
 
@@ -144,30 +148,30 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low mismatch |
 |---|---|
-| above_after_v | -0.0005..0.00025(sigma 0.000258) |
+| above_after_v | -0.00075..0.00025(sigma 0.000281) |
 | above_before_v | -0.003..0.009(sigma 0.00304) |
-| below_after_v | -0.00075..3.3881e-18(sigma 0.000258) |
+| below_after_v | -0.001..3.3881e-18(sigma 0.000281) |
 | below_before_v | -0.006..0.006(sigma 0.00304) |
-| bit0_v | 1.9422e-05..1.62(sigma 0.822) |
-| bit1_v | 1.895e-05..1.62(sigma 0.824) |
-| bit2_v | 1.8434e-05..1.62(sigma 0.824) |
-| bit3_v | 2.0088e-05..1.62(sigma 0.816) |
-| bit4_v | 2.1664e-05..1.62(sigma 0.816) |
-| bit5_v | 1.9095e-05..1.62(sigma 0.816) |
+| bit0_v | 1.9217e-05..1.62(sigma 0.822) |
+| bit1_v | 1.8278e-05..1.62(sigma 0.824) |
+| bit2_v | 1.7886e-05..1.62(sigma 0.824) |
+| bit3_v | 2.0008e-05..1.62(sigma 0.816) |
+| bit4_v | 2.1412e-05..1.62(sigma 0.816) |
+| bit5_v | 1.8216e-05..1.62(sigma 0.816) |
 | cal_cycles | 16 |
 | code | 24..38(sigma 3.51) |
-| done_s | 3.4003e-05..3.4003e-05(sigma 2.81e-11) |
-| offset_after_mv | -0.625..0.125(sigma 0.258) |
+| done_s | 3.4003e-05..3.4003e-05(sigma 1.42e-10) |
+| offset_after_mv | -0.875..0.125(sigma 0.281) |
 | offset_before_mv | -4.5..7.5(sigma 3.04) |
 | release_s | 1.82e-05 |
-| trip_after_s | 4.7072e-05..5.0072e-05(sigma 1.03e-06) |
-| trip_before_s | 8.0719e-06..1.2072e-05(sigma 1.01e-06) |
-| vref_v | 0.88496..0.9099(sigma 0.00716) |
+| trip_after_s | 4.6074e-05..5.0074e-05(sigma 1.12e-06) |
+| trip_before_s | 8.073e-06..1.2073e-05(sigma 1.01e-06) |
+| vref_v | 0.88509..0.91007(sigma 0.0071) |
 
 | Row | Verdict |
 |---|---|
-| trim_offset | met on the schematic: -0.9083472 mV (at least -6, at most 6) at fast_low, 3sigma of 30 samples; 2 values from -0.90835 to 0.64168 |
-| trim_offset_stretch | met on the schematic: -0.9083472 mV (at least -2, at most 2) at fast_low, 3sigma of 30 samples; 2 values from -0.90835 to 0.64168 |
+| trim_offset | met on the schematic: -0.9937141 mV (at least -6, at most 6) at fast_low, 3sigma of 30 samples; 2 values from -0.99371 to 0.69371 |
+| trim_offset_stretch | met on the schematic: -0.9937141 mV (at least -2, at most 2) at fast_low, 3sigma of 30 samples; 2 values from -0.99371 to 0.69371 |
 | offset_before_trim | measured on the schematic: -8.433493 mV (no limit) at fast_low, 3sigma of 30 samples; 2 values from -8.4335 to 9.8335 |
 
 ## cal_offset at slow_high
@@ -176,30 +180,30 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high mismatch |
 |---|---|
-| above_after_v | -0.0005..0.00025(sigma 0.000267) |
+| above_after_v | -0.0005..0.00025(sigma 0.000279) |
 | above_before_v | -0.003..0.009(sigma 0.00322) |
-| below_after_v | -0.00075..3.3881e-18(sigma 0.000267) |
+| below_after_v | -0.00075..3.3881e-18(sigma 0.000279) |
 | below_before_v | -0.006..0.006(sigma 0.00322) |
-| bit0_v | -2.8978e-07..1.98(sigma 0.987) |
-| bit1_v | -5.0689e-07..1.98(sigma 0.987) |
-| bit2_v | -7.99e-07..1.98(sigma 1.01) |
-| bit3_v | -1.2058e-06..1.98(sigma 1) |
-| bit4_v | -9.8726e-07..1.98(sigma 1.01) |
-| bit5_v | -8.9176e-07..1.98(sigma 1.01) |
+| bit0_v | -6.3193e-07..1.98(sigma 0.987) |
+| bit1_v | -1.1962e-06..1.98(sigma 0.987) |
+| bit2_v | -1.3908e-06..1.98(sigma 1.01) |
+| bit3_v | -1.8143e-06..1.98(sigma 1) |
+| bit4_v | -1.9793e-06..1.98(sigma 1.01) |
+| bit5_v | -1.2278e-06..1.98(sigma 1.01) |
 | cal_cycles | 16 |
 | code | 23..38(sigma 3.57) |
-| done_s | 3.4003e-05..3.4003e-05(sigma 2.34e-11) |
-| offset_after_mv | -0.625..0.125(sigma 0.267) |
+| done_s | 3.4003e-05..3.4003e-05(sigma 1.79e-10) |
+| offset_after_mv | -0.625..0.125(sigma 0.279) |
 | offset_before_mv | -4.5..7.5(sigma 3.22) |
 | release_s | 1.82e-05 |
-| trip_after_s | 4.7071e-05..5.0072e-05(sigma 1.07e-06) |
-| trip_before_s | 8.0716e-06..1.2071e-05(sigma 1.07e-06) |
-| vref_v | 1.4071..1.4327(sigma 0.00731) |
+| trip_after_s | 4.7073e-05..5.0073e-05(sigma 1.11e-06) |
+| trip_before_s | 8.0722e-06..1.2073e-05(sigma 1.07e-06) |
+| vref_v | 1.4073..1.4327(sigma 0.0073) |
 
 | Row | Verdict |
 |---|---|
-| trim_offset | met on the schematic: -0.9163164 mV (at least -6, at most 6) at slow_high, 3sigma of 30 samples; 2 values from -0.91632 to 0.68298 |
-| trim_offset_stretch | met on the schematic: -0.9163164 mV (at least -2, at most 2) at slow_high, 3sigma of 30 samples; 2 values from -0.91632 to 0.68298 |
+| trim_offset | met on the schematic: -0.960629 mV (at least -6, at most 6) at slow_high, 3sigma of 30 samples; 2 values from -0.96063 to 0.71063 |
+| trim_offset_stretch | met on the schematic: -0.960629 mV (at least -2, at most 2) at slow_high, 3sigma of 30 samples; 2 values from -0.96063 to 0.71063 |
 | offset_before_trim | measured on the schematic: -8.853836 mV (no limit) at slow_high, 3sigma of 30 samples; 2 values from -8.8538 to 10.454 |
 
 ## placement at fast_low
@@ -208,29 +212,29 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low mismatch |
 |---|---|
-| compare_gain | 3.7763..3.8867(sigma 0.0251) |
-| lobe_min_mv | 10.474..15.787(sigma 1.28) |
-| margin_mv | 1.2548..4.847(sigma 0.913) |
-| margin_negative_compare | 0..1(sigma 0.407) |
-| margin_pixel | 1..9(sigma 1.7) |
-| minushigh | 1.1468..1.2338(sigma 0.0128) |
-| minuslow | 1.1178..1.2035(sigma 0.0128) |
-| nonedge_max_mv | 2.9033..5.835(sigma 0.796) |
-| plushigh | 1.1226..1.2083(sigma 0.0123) |
-| pluslow | 1.1522..1.2382(sigma 0.0123) |
-| rawhigh | 0.76155..0.87091(sigma 0.0411) |
-| rawlow | 0.76153..0.87091(sigma 0.0411) |
+| compare_gain | 3.7731..3.8967(sigma 0.0296) |
+| lobe_min_mv | 11.163..14.773(sigma 0.861) |
+| margin_mv | 1.8817..5.6171(sigma 0.849) |
+| margin_negative_compare | 0..1(sigma 0.466) |
+| margin_pixel | 6..10(sigma 1.38) |
+| minushigh | 1.1468..1.2313(sigma 0.0128) |
+| minuslow | 1.1168..1.2021(sigma 0.0128) |
+| nonedge_max_mv | 2.7541..5.7834(sigma 0.816) |
+| plushigh | 1.1231..1.2058(sigma 0.0123) |
+| pluslow | 1.1532..1.235(sigma 0.0123) |
+| rawhigh | 0.76212..0.86786(sigma 0.041) |
+| rawlow | 0.76211..0.86788(sigma 0.041) |
 | right | 1 |
-| smoothhigh | 0.76257..0.87062(sigma 0.039) |
-| smoothlow | 0.76257..0.87063(sigma 0.039) |
-| trim_code | 27..37(sigma 2.97) |
-| window_mv | 5.8726..12.239(sigma 1.34) |
+| smoothhigh | 0.76186..0.86681(sigma 0.0389) |
+| smoothlow | 0.76187..0.86681(sigma 0.0389) |
+| trim_code | 23..35(sigma 3.54) |
+| window_mv | 5.86..11.316(sigma 1.27) |
 | wrong_decisions | 0 |
 
 | Row | Verdict |
 |---|---|
 | placement | met on the schematic: 1 (at least 0.9333) at fast_low, mean of 30 samples |
-| placement_margin | met on the schematic: 1.25481 mV (at least 1) at fast_low sample 15; 30 values from 1.2548 to 4.847 |
+| placement_margin | met on the schematic: 1.88169 mV (at least 1) at fast_low sample 19; 30 values from 1.8817 to 5.6171 |
 
 ## placement at slow_high
 
@@ -238,29 +242,29 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high mismatch |
 |---|---|
-| compare_gain | 4.4405..4.555(sigma 0.0263) |
-| lobe_min_mv | 7.802..13.061(sigma 1.26) |
-| margin_mv | 0.074949..4.8633(sigma 1.1) |
-| margin_negative_compare | 0..1(sigma 0.379) |
-| margin_pixel | 7..9(sigma 0.758) |
-| minushigh | 1.4044..1.5023(sigma 0.0141) |
-| minuslow | 1.3688..1.4647(sigma 0.0141) |
-| nonedge_max_mv | 2.27..5.025(sigma 0.726) |
-| plushigh | 1.3747..1.4658(sigma 0.0135) |
-| pluslow | 1.4091..1.5026(sigma 0.0135) |
-| rawhigh | 1.3068..1.4011(sigma 0.033) |
-| rawlow | 1.3067..1.4011(sigma 0.033) |
+| compare_gain | 4.438..4.5683(sigma 0.0315) |
+| lobe_min_mv | 8.559..12.204(sigma 0.838) |
+| margin_mv | 0.5034..4.5367(sigma 0.859) |
+| margin_negative_compare | 0..1(sigma 0.254) |
+| margin_pixel | 7..9(sigma 0.403) |
+| minushigh | 1.4048..1.4982(sigma 0.0141) |
+| minuslow | 1.3678..1.4625(sigma 0.0141) |
+| nonedge_max_mv | 1.878..4.844(sigma 0.774) |
+| plushigh | 1.3743..1.4647(sigma 0.0136) |
+| pluslow | 1.4114..1.5005(sigma 0.0136) |
+| rawhigh | 1.3073..1.3976(sigma 0.0328) |
+| rawlow | 1.3073..1.3976(sigma 0.0328) |
 | right | 1 |
-| smoothhigh | 1.3077..1.4008(sigma 0.0313) |
-| smoothlow | 1.3077..1.4009(sigma 0.0313) |
-| trim_code | 27..37(sigma 2.93) |
-| window_mv | 3.818..10.369(sigma 1.31) |
+| smoothhigh | 1.3069..1.3967(sigma 0.0311) |
+| smoothlow | 1.3069..1.3968(sigma 0.0311) |
+| trim_code | 23..35(sigma 3.46) |
+| window_mv | 3.993..9.346(sigma 1.25) |
 | wrong_decisions | 0 |
 
 | Row | Verdict |
 |---|---|
 | placement | met on the schematic: 1 (at least 0.9333) at slow_high, mean of 30 samples |
-| placement_margin | missed on the schematic: 0.0749493 mV (at least 1) at slow_high sample 25; 30 values from 0.074949 to 4.8633, 4 outside |
+| placement_margin | missed on the schematic: 0.503402 mV (at least 1) at slow_high sample 27; 30 values from 0.5034 to 4.5367, 3 outside |
 
 ## edge_light at fast_rc_high
 
@@ -273,7 +277,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | dark_1n_mv | -13.41 |
 | decade_10n_mv | 83.3 |
 | decade_10p_mv | 78.29 |
-| flat_offset_mv | 0.0002934 |
+| flat_offset_mv | 0.0002995 |
 | follower_headroom_v | 1.041 |
 | gate_min_v | 0.2917 |
 | peak_100p_mv | 15.89 |
@@ -292,7 +296,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | edge_spread | met on the schematic: 4.43905 % (at most 25) at fast_rc_high |
 | edge_falloff | met on the schematic: 1.37855 % (at most 10) at fast_rc_high |
 | gate_min | met on the schematic: 0.291726 V (at least 0.15) at fast_rc_high |
-| flat_offset | met on the schematic: 0.000293427 mV (at most 0.3) at fast_rc_high |
+| flat_offset | met on the schematic: 0.000299497 mV (at most 0.3) at fast_rc_high |
 | vsrc_headroom | met on the schematic: 0.179112 V (at least 0.1) at fast_rc_high |
 | follower_headroom | met on the schematic: 1.04107 V (at least 0.15) at fast_rc_high |
 
@@ -307,7 +311,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | dark_1n_mv | -11.43 |
 | decade_10n_mv | 66.31 |
 | decade_10p_mv | 65.21 |
-| flat_offset_mv | 4.687e-05 |
+| flat_offset_mv | 5.628e-05 |
 | follower_headroom_v | 0.1654 |
 | gate_min_v | 0.7193 |
 | peak_100p_mv | 13.45 |
@@ -326,7 +330,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | edge_spread | met on the schematic: 1.85915 % (at most 25) at slow_rc_low |
 | edge_falloff | met on the schematic: 1.75778 % (at most 10) at slow_rc_low |
 | gate_min | met on the schematic: 0.719285 V (at least 0.15) at slow_rc_low |
-| flat_offset | met on the schematic: 4.68739e-05 mV (at most 0.3) at slow_rc_low |
+| flat_offset | met on the schematic: 5.62769e-05 mV (at most 0.3) at slow_rc_low |
 | vsrc_headroom | met on the schematic: 0.149659 V (at least 0.1) at slow_rc_low |
 | follower_headroom | met on the schematic: 0.165366 V (at least 0.15) at slow_rc_low |
 
@@ -341,7 +345,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | dark_1n_mv | -13.76 |
 | decade_10n_mv | 83.34 |
 | decade_10p_mv | 78.3 |
-| flat_offset_mv | 0.0003062 |
+| flat_offset_mv | 0.0003175 |
 | follower_headroom_v | 0.6794 |
 | gate_min_v | 0.3561 |
 | peak_100p_mv | 16.36 |
@@ -360,7 +364,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | edge_spread | met on the schematic: 4.51388 % (at most 25) at fast_low |
 | edge_falloff | met on the schematic: 1.53324 % (at most 10) at fast_low |
 | gate_min | met on the schematic: 0.356059 V (at least 0.15) at fast_low |
-| flat_offset | met on the schematic: 0.000306199 mV (at most 0.3) at fast_low |
+| flat_offset | met on the schematic: 0.000317509 mV (at most 0.3) at fast_low |
 | vsrc_headroom | met on the schematic: 0.179243 V (at least 0.1) at fast_low |
 | follower_headroom | met on the schematic: 0.679366 V (at least 0.15) at fast_low |
 
@@ -375,7 +379,7 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | dark_1n_mv | -11.07 |
 | decade_10n_mv | 66.26 |
 | decade_10p_mv | 65.21 |
-| flat_offset_mv | 2.746e-05 |
+| flat_offset_mv | 3.671e-05 |
 | follower_headroom_v | 0.5271 |
 | gate_min_v | 0.6433 |
 | peak_100p_mv | 12.96 |
@@ -391,10 +395,10 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 1.9152 % (at most 25) at slow_high |
+| edge_spread | met on the schematic: 1.91494 % (at most 25) at slow_high |
 | edge_falloff | met on the schematic: 1.52923 % (at most 10) at slow_high |
 | gate_min | met on the schematic: 0.643265 V (at least 0.15) at slow_high |
-| flat_offset | met on the schematic: 2.74555e-05 mV (at most 0.3) at slow_high |
+| flat_offset | met on the schematic: 3.67118e-05 mV (at most 0.3) at slow_high |
 | vsrc_headroom | met on the schematic: 0.148919 V (at least 0.1) at slow_high |
 | follower_headroom | met on the schematic: 0.527117 V (at least 0.15) at slow_high |
 
@@ -562,22 +566,22 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 |---|---|
 | final | -0.012542..0.015035 |
 | final_drift_mv | 0.00058 |
-| last | 8.7506e-05..0.00059849 |
+| last | 8.7508e-05..0.00059848 |
 | late | -0.012542..0.015034 |
-| pd_parked_v | 0.2063 |
-| pdpark | 0.2063 |
+| pd_parked_v | 0.2064 |
+| pdpark | 0.2064 |
 | settle_pixel | 8 |
 | settle_us | 534.5 |
-| start_mv | 0.007563 |
-| startend | 7.563e-06 |
+| start_mv | 0.007564 |
+| startend | 7.564e-06 |
 | step_lobe_mv | 12.54 |
 | vsrc_parked_v | 0.1791 |
 | vsrcpark | 0.1791 |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 534.487 us (at most 1100) at fast_rc_high |
-| startup_start_line | met on the schematic: 0.00756336 mV (at most 50) at fast_rc_high |
+| startup_settle | met on the schematic: 534.485 us (at most 1100) at fast_rc_high |
+| startup_start_line | met on the schematic: 0.00756428 mV (at most 50) at fast_rc_high |
 | startup_lobes | met on the schematic: 12.5421 mV (at least 5) at fast_rc_high |
 
 ## startup at slow_rc_low
@@ -587,23 +591,23 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | Figure | slow_rc_low |
 |---|---|
 | final | -0.011085..0.013252 |
-| final_drift_mv | 1e-05 |
-| last | 8.5055e-05..0.00023449 |
+| final_drift_mv | 5.02e-06 |
+| last | 8.5053e-05..0.00023515 |
 | late | -0.011085..0.013252 |
-| pd_parked_v | 0.183 |
-| pdpark | 0.183 |
+| pd_parked_v | 0.1831 |
+| pdpark | 0.1831 |
 | settle_pixel | 7 |
-| settle_us | 170.5 |
-| start_mv | 0.002796 |
-| startend | 2.796e-06 |
+| settle_us | 171.2 |
+| start_mv | 0.002839 |
+| startend | 2.839e-06 |
 | step_lobe_mv | 11.09 |
 | vsrc_parked_v | 0.1497 |
 | vsrcpark | 0.1497 |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 170.495 us (at most 1100) at slow_rc_low |
-| startup_start_line | met on the schematic: 0.00279575 mV (at most 50) at slow_rc_low |
+| startup_settle | met on the schematic: 171.148 us (at most 1100) at slow_rc_low |
+| startup_start_line | met on the schematic: 0.00283911 mV (at most 50) at slow_rc_low |
 | startup_lobes | met on the schematic: 11.0854 mV (at least 5) at slow_rc_low |
 
 ## startup at fast_low
@@ -614,13 +618,13 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 |---|---|
 | final | -0.012854..0.015464 |
 | final_drift_mv | 4e-05 |
-| last | 8.2429e-05..0.00045263 |
+| last | 8.2443e-05..0.00045309 |
 | late | -0.012854..0.015464 |
-| pd_parked_v | 0.2195 |
-| pdpark | 0.2195 |
+| pd_parked_v | 0.2196 |
+| pdpark | 0.2196 |
 | settle_pixel | 8 |
-| settle_us | 388.6 |
-| start_mv | 0.001144 |
+| settle_us | 389.1 |
+| start_mv | 0.001145 |
 | startend | 1.145e-06 |
 | step_lobe_mv | 12.85 |
 | vsrc_parked_v | 0.1792 |
@@ -628,8 +632,8 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 388.632 us (at most 1100) at fast_low |
-| startup_start_line | met on the schematic: 0.0011445 mV (at most 50) at fast_low |
+| startup_settle | met on the schematic: 389.094 us (at most 1100) at fast_low |
+| startup_start_line | met on the schematic: 0.00114501 mV (at most 50) at fast_low |
 | startup_lobes | met on the schematic: 12.8543 mV (at least 5) at fast_low |
 
 ## start_line at fast_low
@@ -638,14 +642,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low mismatch |
 |---|---|
-| isat_v | 0.44801..0.45178(sigma 0.000947) |
-| out_min_v | 0.46875..0.49751(sigma 0.00672) |
-| start_mv | 0.0010516..0.0012407(sigma 4.25e-05) |
-| vsrc_v | 0.17067..0.19009(sigma 0.00453) |
+| isat_v | 0.44801..0.45178(sigma 0.000948) |
+| out_min_v | 0.46158..0.49148(sigma 0.00682) |
+| start_mv | 0.0010459..0.0012636(sigma 5.17e-05) |
+| vsrc_v | 0.16556..0.18599(sigma 0.00491) |
 
 | Row | Verdict |
 |---|---|
-| start_line | met on the schematic: 0.00124072 mV (at most 50) at fast_low sample 24; 30 values from 0.0010516 to 0.0012407 |
+| start_line | met on the schematic: 0.00126355 mV (at most 50) at fast_low sample 5; 30 values from 0.0010459 to 0.0012636 |
 
 ## start_line at fast_rc_high
 
@@ -653,11 +657,11 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high mismatch |
 |---|---|
-| isat_v | 0.44801..0.45178(sigma 0.000947) |
-| out_min_v | 0.4654..0.49415(sigma 0.00672) |
-| start_mv | 0.0069665..0.0081481(sigma 0.000284) |
-| vsrc_v | 0.17053..0.18995(sigma 0.00453) |
+| isat_v | 0.44801..0.45178(sigma 0.000948) |
+| out_min_v | 0.45827..0.48814(sigma 0.00682) |
+| start_mv | 0.0069444..0.0082404(sigma 0.000331) |
+| vsrc_v | 0.16545..0.18585(sigma 0.00491) |
 
 | Row | Verdict |
 |---|---|
-| start_line | met on the schematic: 0.00814811 mV (at most 50) at fast_rc_high sample 2; 30 values from 0.0069665 to 0.0081481 |
+| start_line | met on the schematic: 0.00824041 mV (at most 50) at fast_rc_high sample 30; 30 values from 0.0069444 to 0.0082404 |

@@ -30,14 +30,18 @@ The flow times two corners in one session, each with a 5% derate (0.95 early, 1.
 | slow | ss, 1.60 V, 100 C | ss, 1.62 V, 0 C |
 | fast | ff, 1.95 V, -40 C | ff, 1.98 V, 70 C |
 
-The clock is 1 MHz (period 1000 ns) on `clk`. Port budgets are set against its rising edge:
+The clock is 1 MHz (period 1000 ns) on `clk`. The comparator's clock `clk_cmp` is clk passed by
+the kit's clock gate (`cmp_clock_gate`, sky130_fd_sc_hd__dlclkp_1) and is declared as a clock
+generated on the gate's GCLK pin, so the gate's delay lies in the path from a fire to the capture
+of cmp. Port budgets are set against the rising edges:
 
 | Port | Direction | Budget | Reason |
 |---|---|---|---|
-| `cmp` | in | arrives 0 to 300 ns after the rising edge | the StrongARM fires on the rising edge and the logic samples its latch on the falling edge |
+| `cmp` | in | arrives 0 to 300 ns after the rising edge of `clk_cmp` | the StrongARM fires on the rising edge of `clk_cmp` and the logic samples its latch on the falling edge of clk |
 | `thr[3:0]` | in | arrives 0 to 300 ns after the rising edge | a static threshold setting (9 LSB by default), given the same budget as `cmp` |
 | `rst_n` | in | not timed | the two-stage reset synchroniser takes its release |
 | `dac[5:0]`, `run`, `cal`, `cal_done`, `edge_pos`, `edge_neg`, `valid` | out | settled 500 ns before the next rising edge, 10 fF load | each drives small analog inverters |
+| `clk_cmp` | out | a clock, 10 fF load, no output delay | it drives the channel's clock buffer |
 
 Inputs are driven by an `inv_1`. The reset synchroniser's output is timed as usual, so its
 recovery and removal checks are part of the slack.

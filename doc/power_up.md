@@ -10,13 +10,13 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | start_mv | step_lobe_mv | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|---|---|
-| tt background=1e-11 | 383.6 | 0.002554 | 11.78 | - | - | - | - | - | - |
-| tt background=1e-10 | 90.68 | 0.003649 | 11.93 | - | - | - | - | - | - |
+| tt background=1e-11 | 383.5 | 0.002567 | 11.78 | - | - | - | - | - | - |
+| tt background=1e-10 | 90.68 | 0.00365 | 11.93 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 383.545 us (at most 1100) at tt background=1e-11; 2 values from 90.678 to 383.55 |
-| startup_start_line | met on the schematic: 0.00364878 mV (at most 50) at tt background=1e-10; 2 values from 0.0025537 to 0.0036488 |
+| startup_settle | met on the schematic: 383.542 us (at most 1100) at tt background=1e-11; 2 values from 90.678 to 383.54 |
+| startup_start_line | met on the schematic: 0.0036498 mV (at most 50) at tt background=1e-10; 2 values from 0.0025674 to 0.0036498 |
 | startup_lobes | met on the schematic: 11.7785 mV (at least 5) at tt background=1e-11; 2 values from 11.778 to 11.925 |
 
 ## startup at slow
@@ -25,13 +25,13 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | start_mv | step_lobe_mv | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|---|---|
-| slow background=1e-11 | 401.1 | 0.003025 | 11.09 | - | - | - | - | - | - |
-| slow background=1e-10 | 79.96 | 0.001968 | 11.23 | - | - | - | - | - | - |
+| slow background=1e-11 | 401.2 | 0.002616 | 11.09 | - | - | - | - | - | - |
+| slow background=1e-10 | 79.96 | 0.002016 | 11.23 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 401.127 us (at most 1100) at slow background=1e-11; 2 values from 79.958 to 401.13 |
-| startup_start_line | met on the schematic: 0.00302501 mV (at most 50) at slow background=1e-11; 2 values from 0.0019676 to 0.003025 |
+| startup_settle | met on the schematic: 401.209 us (at most 1100) at slow background=1e-11; 2 values from 79.964 to 401.21 |
+| startup_start_line | met on the schematic: 0.00261649 mV (at most 50) at slow background=1e-11; 2 values from 0.0020157 to 0.0026165 |
 | startup_lobes | met on the schematic: 11.0853 mV (at least 5) at slow background=1e-11; 2 values from 11.085 to 11.227 |
 
 ## startup at fast
@@ -40,13 +40,13 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | start_mv | step_lobe_mv | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|---|---|
-| fast background=1e-11 | 399.4 | 0.007547 | 12.54 | - | - | - | - | - | - |
-| fast background=1e-10 | 93.84 | 0.009337 | 13.14 | - | - | - | - | - | - |
+| fast background=1e-11 | 399.1 | 0.007547 | 12.54 | - | - | - | - | - | - |
+| fast background=1e-10 | 93.85 | 0.009254 | 13.14 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 399.345 us (at most 1100) at fast background=1e-11; 2 values from 93.843 to 399.35 |
-| startup_start_line | met on the schematic: 0.00933738 mV (at most 50) at fast background=1e-10; 2 values from 0.0075465 to 0.0093374 |
+| startup_settle | met on the schematic: 399.133 us (at most 1100) at fast background=1e-11; 2 values from 93.85 to 399.13 |
+| startup_start_line | met on the schematic: 0.00925365 mV (at most 50) at fast background=1e-10; 2 values from 0.0075472 to 0.0092537 |
 | startup_lobes | met on the schematic: 12.5423 mV (at least 5) at fast background=1e-11; 2 values from 12.542 to 13.141 |
 
 ## startup at fast_rc_high
@@ -56,12 +56,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | Run | settle_us | start_mv | step_lobe_mv | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|---|---|
 | fast_rc_high background=5e-12 | 938.6 | 0.007545 | 12.04 | - | - | - | - | - | - |
-| fast_rc_high background=1e-11 | 534.5 | 0.007563 | 12.54 | - | - | - | - | - | - |
+| fast_rc_high background=1e-11 | 534.5 | 0.007564 | 12.54 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 938.65 us (at most 1100) at fast_rc_high background=5e-12; 2 values from 534.49 to 938.65 |
-| startup_start_line | met on the schematic: 0.00756336 mV (at most 50) at fast_rc_high background=1e-11; 2 values from 0.0075448 to 0.0075634 |
+| startup_settle | met on the schematic: 938.647 us (at most 1100) at fast_rc_high background=5e-12; 2 values from 534.49 to 938.65 |
+| startup_start_line | met on the schematic: 0.00756428 mV (at most 50) at fast_rc_high background=1e-11; 2 values from 0.007545 to 0.0075643 |
 | startup_lobes | met on the schematic: 12.0378 mV (at least 5) at fast_rc_high background=5e-12; 2 values from 12.038 to 12.542 |
 
 ## channel at tt
@@ -82,14 +82,15 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Row | Verdict |
 |---|---|
-| cal_settle | met on the schematic: 53.004 cycles (at most 100) at tt |
+| cal_settle | met on the schematic: 53.0044 cycles (at most 100) at tt |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at tt |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at tt |
-| supply_current | met on the schematic: 13.6825 uA (at most 18) at tt |
-| vref_first_compare | met on the schematic: 0.09 mV (at most 1) at tt |
+| supply_current | met on the schematic: 13.5831 uA (at most 18) at tt |
+| vref_first_compare | met on the schematic: 0 mV (at most 1) at tt |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at tt |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at tt |
 | early_valids | met on the schematic: 0 pulses (at most 0) at tt |
+| comparator_fires | met on the schematic: 0 fires (at most 0) at tt |
 
 ## channel at slow
 
@@ -109,14 +110,15 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Row | Verdict |
 |---|---|
-| cal_settle | met on the schematic: 53.0041 cycles (at most 100) at slow |
+| cal_settle | met on the schematic: 53.0044 cycles (at most 100) at slow |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at slow |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at slow |
-| supply_current | met on the schematic: 13.6884 uA (at most 18) at slow |
-| vref_first_compare | met on the schematic: 0.06 mV (at most 1) at slow |
+| supply_current | met on the schematic: 13.6156 uA (at most 18) at slow |
+| vref_first_compare | met on the schematic: 0 mV (at most 1) at slow |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at slow |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at slow |
 | early_valids | met on the schematic: 0 pulses (at most 0) at slow |
+| comparator_fires | met on the schematic: 0 fires (at most 0) at slow |
 
 ## channel at fast
 
@@ -136,11 +138,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Row | Verdict |
 |---|---|
-| cal_settle | met on the schematic: 53.004 cycles (at most 100) at fast |
+| cal_settle | met on the schematic: 53.0043 cycles (at most 100) at fast |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at fast |
-| supply_current | met on the schematic: 14.2678 uA (at most 18) at fast |
-| vref_first_compare | met on the schematic: 0.138 mV (at most 1) at fast |
+| supply_current | met on the schematic: 14.1627 uA (at most 18) at fast |
+| vref_first_compare | met on the schematic: 0.001 mV (at most 1) at fast |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at fast |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast |
 | early_valids | met on the schematic: 0 pulses (at most 0) at fast |
+| comparator_fires | met on the schematic: 0 fires (at most 0) at fast |
