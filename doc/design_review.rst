@@ -381,7 +381,8 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
        1.1 ms, and the project row comparator_idle holds the shift at 0.1 mV or less over 10
        mismatch samples at each corner.
      - trim_offset, trim_offset_stretch, offset_before_trim and comparator_idle at tt, slow and
-       fast (CI)
+       fast (clean-clone CI of 859cc5e: -1.04 to 0.64 mV after trim at worst, idle shift at most
+       0.055 mV)
    * - R44
      - The logic's behavioural comparator fires on every rising edge, so an enable one cycle late
        would pass logic_bench, and the reset test samples only on falling edges.
@@ -391,8 +392,9 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
        DAC change. The reset test samples the gated clock in every high phase of clk and fails a
        fire outside the sampled cycles, in reset, or cut short. The channel bench counts the
        StrongARM's fires against the controller's decisions (project row comparator_fires).
-     - logic_bench, with the planted fault logic_late_enable failing it; comparator_fires at tt,
-       slow and fast (CI)
+     - logic_bench, with the planted fault logic_late_enable failing it (15676 failures);
+       comparator_fires at tt, slow and fast, 38 fires for 38 decisions in each power-up
+       (clean-clone CI of 859cc5e)
    * - P4
      - At ff, 1.62 V and 70 C, 25 of 30 mismatch samples place the edge right, against the 28
        that the placement row asks at slow, and the least margin is -0.42 mV.

@@ -19,10 +19,10 @@ It prints each pixel's photocurrent, edge response and decision, and writes
 simulated.
 
 `signoff` is a tool that this project needs, and the last line of `make test` is its verdict.
-Only SIGNOFF PASS is signed off. At present the network configuration ends SIGNOFF PASS and the
-channel ends SIGNOFF OPEN, because its placement margin row at slow stands in `signoff/pending`
-(see Results). That file also lists the project's own open items, which are runs outside CI that
-still miss a project row and an aim that is not a row. `make test` prints it first.
+Only SIGNOFF PASS is signed off. At present both the network configuration and the channel end
+SIGNOFF PASS (see Results). `signoff/pending` lists the project's own open items, which are runs
+outside CI that still miss a project row and an aim that is not a row. `make test` prints it
+first.
 
 ## Block diagram
 
@@ -91,10 +91,9 @@ The default threshold is thr = 9 LSB, and the placement and channel benches run 
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of commit 6a40932, unless the text names
-another run. That run ended SIGNOFF PASS for the network configuration and SIGNOFF OPEN for the
-channel, with the placement margin row at slow as the only failing row, and it caught all four
-planted faults of `signoff/ocore.toml`. The network is simulated from its drawn layout's
+Every figure below was printed by the clean-clone CI run of commit 859cc5e, unless the text names
+another run. That run ended SIGNOFF PASS for the network configuration and for the channel, with
+all 36 rows met, and it caught all five planted faults of `signoff/ocore.toml`. The network is simulated from its drawn layout's
 extraction (capacitance only) and every other block from its schematic. Corners are tt (1.8 V,
 27 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
 
@@ -102,12 +101,12 @@ extraction (capacitance only) and every other block from its schematic. Corners 
 |---|---|---|---|---|
 | edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 1.86 % | 1.86 % | 4.44 % |
 | edge_falloff | at most 10 % | 1.54 % | 1.76 % | 1.38 % |
-| trim_offset, 3 sigma of 30 samples | within 6 mV | -0.90 to 0.60 mV | -1.04 to 0.64 mV | -0.94 to 0.57 mV |
+| trim_offset, 3 sigma of 30 samples | within 6 mV | -0.83 to 0.56 mV | -1.04 to 0.64 mV | -1.03 to 0.58 mV |
 | offset_before_trim, 3 sigma of 30 samples | reported | -8.3 to 9.9 mV | -9.2 to 11.0 mV | -10.0 to 11.2 mV |
 | cal_settle | at most 100 cycles | 53 | 53 | 53 |
 | edge_decisions (wrong pixels) | 0 | 0 | 0 | 0 |
 | placement, 30 samples | at least 28 of 30 | | 30 of 30 | |
-| supply_current | at most 18 uA | 13.7 uA | | |
+| supply_current | at most 18 uA | 13.6 uA | | |
 | receptor_stability, 10 pA / 10 nA | at least 45 deg | 101.1 / 59.4 | 100.1 / 56.2 | 102.1 / 56.9 |
 | level_stability | at least 45 deg | 72.2 | 74.7 | 67.9 |
 | readout_gain (project row) | 3.7 to 4.9 | 4.25 | 4.45 | 3.88 |
@@ -115,33 +114,40 @@ extraction (capacitance only) and every other block from its schematic. Corners 
 | flat_offset (project row) | at most 0.3 mV | 0.00002 mV | 0.00002 mV | 0.0003 mV |
 | vsrc_headroom (project row) | at least 0.1 V | 0.160 V | 0.150 V | 0.179 V |
 | follower_headroom (project row) | at least 0.15 V | 0.576 V | 0.165 V | 1.042 V |
-| vref_first_compare (project row) | at most 1 mV | 0.09 mV | 0.06 mV | 0.138 mV |
-| reset_vref_first, reset released at the ramp's end (project row) | at most 1 mV | 0.088 mV | 0.051 mV | 0.135 mV |
-| bias_settle, latest bias line within 1 mV after the ramp (project row) | at most 42 us | 21.5 us | 21.5 us | 25.4 us |
+| vref_first_compare (project row) | at most 1 mV | 0.000 mV | 0.000 mV | 0.001 mV |
+| reset_vref_first, reset released at the ramp's end (project row) | at most 1 mV | 0.0017 mV | 0.0003 mV | 0.0009 mV |
+| bias_settle, latest bias line within 1 mV after the ramp (project row) | at most 42 us | 21.5 us | 21.5 us | 27.7 us |
 | cal_code_dim (project row) | 0 codes | 0 | 0 | 0 |
 | edge_decisions_dim, 10:1 on 10 pA after a power-up (project row) | 0 | 0 | 0 | 0 |
 | early_valids (project row) | 0 | 0 | 0 | 0 |
 | startup_settle at 10 pA (project row) | at most 1100 us | 384 us | 401 us | 399 us |
 | startup_start_line, 2 ms after the release (project row) | at most 50 mV | 0.0026 mV | 0.0030 mV | 0.0075 mV |
 | startup_lobes, smaller step lobe after the release (project row) | at least 5 mV | 11.78 mV | 11.09 mV | 12.54 mV |
-| start_line, released start line, each of 30 samples (project row) | at most 50 mV | 0.0026 mV | 0.0008 mV | 0.0081 mV |
+| start_line, released start line, each of 30 samples (project row) | at most 50 mV | 0.0026 mV | 0.0008 mV | 0.0082 mV |
 | reset_run_time, run's rise after the ramp (project row) | 17.5 to 18.5 us | 18.0 us | 18.0 us | 18.0 us |
-| replica_release_step, vref from run to the first compare (project row) | at least 300 mV | 643 mV | 749 mV | 500 mV |
-| placement_margin, each of 30 samples (project row) | at least 1 mV | | 0.92 mV, missed (a) | |
+| replica_release_step, vref from run to the first compare (project row) | at least 300 mV | 641 mV | 747 mV | 497 mV |
+| comparator_fires, fires less decisions, both power-ups (project row) | 0 | 0 | 0 | 0 |
+| comparator_idle, trip point shift after 8 us or 1.1 ms idle, each of 10 samples (project row) | at most 0.1 mV | 0.039 mV | 0.039 mV | 0.055 mV |
+| placement_margin, each of 30 samples (project row) | at least 1 mV | | 1.58 mV (a) | |
 | model_agreement | at most 10 % | 2.56 % | 2.86 % | 4.51 % |
 | element_k, fitted by the model bench (project row) | 1.5 to 2.5 | 1.91 | 1.88 | 1.95 |
 | logic_bench (failures) | 0 | 0 | | |
-| logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 199.80 ns | | |
-| logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.206 ns | | |
+| logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 199.40 ns | | |
+| logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.119 ns | | |
 | logic_route (violations) | 0 | 0 | | |
 
-(a) All 30 samples place the edge right, and every operating point converged because the bias
-boost's isf units are clamped to VDD while off (design review, finding P5, and
-doc/failures/bias_boost_floating_unit_node.md). The compare closest to its threshold is 0.92 mV
-away (sample 25). It is the only one of the 30 under the margin row's 1 mV, and the next is at
-1.52 mV. The row stands in `signoff/pending`.
+(a) All 30 samples place the edge right. The compare closest to its threshold is 1.58 mV away
+(sample 29). The bias boost's units are now eight devices, so ngspice draws the mismatch of every
+device after them in another order and these 30 samples are a new draw. On the draw before, one
+sample of 30 was at 0.92 mV. `make placement-yield` on the present circuit places 100 of 100 right
+and has 2 of its 100 samples under 1 mV (0.24 and 0.94 mV, doc/placement_yield.md), so the row
+can still miss on another draw. That stands in `signoff/pending` as placement_yield_margin.
 
-The trim offset's stretch row (2 mV at 3 sigma) is met at every corner. The search runs with half
+The trim offset's stretch row (2 mV at 3 sigma) is met at every corner. cal_offset fires its
+search from the controller's gated clock. Its two ramps run in reset and in the power-up hold, where
+the controller fires nothing, so the bench clocks the comparator there itself, at every edge. The
+strongarm_idle bench backs this: it finds the comparator's trip point by bisection after idle
+times of 1 us, 8 us and 1.1 ms (comparator_idle in the table). The search runs with half
 a DAC unit on outn, so the residual is centred on the trimmed zero.
 
 ### Network layout
@@ -162,11 +168,15 @@ max over the corners, and the main curves, each figure with the run that made it
 
 `logic_bench` (`python3 tools/logic_bench.py`, about 1 s) runs the self-checking testbench in `tb/`
 around a behavioural read-out, over 421 calibrations and 4431 pairs, and the Icarus reset test
-that drives X on every input. Both report no failure. The controller is routed on sky130hd by the
-stock OpenROAD flow (`make flow`, about 2 minutes on 2 cores, doc/logic_flow.md). In CI's
-logic_flow bench it has 3100.5 um2 of standard cells in 364 cells and draws 4.90 uW at slow and
-4.64 uW at fast with the flow's default activity. The worst slack over slow and fast with a 5%
-derate is 199.80 ns for setup and 0.206 ns for hold, with no detailed-route violation.
+that drives X on every input. Both report no failure. The behavioural comparator fires on clk_cmp
+alone, and the bench fails any decision read without a fire since the DAC last moved. The reset
+test samples clk_cmp in every high phase of clk and fails a fire outside the read cycles. Every
+Icarus build takes the clock gate's functional model from the PDK's own Verilog. The controller is
+routed on sky130hd by the stock OpenROAD flow (`make flow`, about 2 minutes on 2 cores,
+doc/logic_flow.md), where clk_cmp is a clock generated at the gate's output. In CI's logic_flow
+bench it has 3450.8 um2 of standard cells in 422 cells and draws 5.51 uW at slow and 5.22 uW at
+fast with the flow's default activity. The worst slack over slow and fast with a 5% derate is
+199.40 ns for setup and 0.119 ns for hold, with no detailed-route violation.
 
 ### Model
 
@@ -206,8 +216,9 @@ settled, and the row comes up from below once released. The replica is lit by 3 
 it within 0.2 mV of its level about 10 us after run (doc/attempts/crossing_vref_first_compare_3.md).
 While run is low, the bias boost drives the follower-load and element-sink lines from extra diode
 units. The reset_release bench releases reset at the end of a 10 us supply ramp, and in it every
-bias line is within 1 mV of its settled value 21.5 to 25.4 us after the ramp, and vref at the
-first compare is within 0.14 mV (bias_settle and reset_vref_first in the table).
+bias line is within 1 mV of its settled value 21.5 to 27.7 us after the ramp, and vref at the
+first compare is within 0.002 mV (bias_settle and reset_vref_first in the table). With the
+comparator idle through the wait, no kickback reaches vref before the search's first compare.
 
 cal_done releases the row through a start line that falls on about 6 nA, so the receptors let go
 over about 30 us and their photodiode nodes do not overshoot. The start driver's pull-up is a
@@ -243,37 +254,57 @@ positive at 14.31 mV and nothing else (schematic blocks, extracted network), and
 
 ### Run time
 
-The clean-clone `.ci/run` of commit 6a40932 took 1250 s (20.8 minutes) of wall time on this 8-core
-machine with nothing else running, and 118.8 core-minutes of user time and 2.5 of system time.
-That covers pytest, `signoff run signoff/network.toml` and `signoff run signoff/ocore.toml`. By
-the run folders' file times, the deck benches took 113.7 core-minutes. The three channel runs
-dominate at 43.2 core-minutes (about 14 minutes each), then cal_offset's 90 co-simulated
-transients at 32.0, placement's 30 samples at 28.4 and reset_release at 5.7. Every other bench
-takes under 1.5, the 90 start_line operating points 1.1 and the four planted faults 0.9. The user time
-of a whole run varies by up to about a quarter between quiet runs on this machine.
+The clean-clone `.ci/run` of commit 859cc5e took 745 s (12.4 minutes) of wall time on this 8-core
+machine with nothing else running, and 78.6 core-minutes of user time and 2.2 of system time (GNU
+time). That covers pytest, `signoff run signoff/network.toml` and `signoff run
+signoff/ocore.toml`, and it is under the 100 core-minutes that a 2-core CI machine allows within
+CI's 120 minutes. The table gives each bench's core-minutes by its run folders' file times, before
+the comparator's clock was gated (the same kind of run at commit c24dbcf) and now. The user time of
+a whole run varies by up to about a quarter between quiet runs on this machine.
 
-This is over the 100 core-minutes that a 2-core CI machine allows within CI's 120 minutes, so CI
-would not finish on such a machine. It stands in `signoff/pending` as ci_core_minutes, with three
-recorded attempts (doc/attempts/ci_core_minutes_1.md to ci_core_minutes_3.md). Of those, only
-xtrtol = 7 in the co-simulated benches is kept.
+| Bench | Runs | c24dbcf | 859cc5e |
+|---|---|---|---|
+| channel | 3 | 45.1 | 19.0 |
+| cal_offset | 90 | 31.6 | 23.4 |
+| placement | 30 | 30.8 | 20.7 |
+| strongarm_idle | 30 | | 2.7 |
+| reset_release | 3 | 4.8 | 1.7 |
+| edge_light | 3 | 1.3 | 1.4 |
+| start_line | 90 | 1.1 | 0.8 |
+| startup | 3 | 0.7 | 0.6 |
+| level_loop, readout_dc, receptor_loop | 3 each | 0.3 | 0.3 |
+| all deck benches | | 115.6 | 70.5 |
+| planted faults | | 1.0 | 1.2 |
+| `.ci/run`, user time | | 121.0 | 78.6 |
+
+Most of the saving comes from the comparator's fires. About 145 time points follow each fire, and
+the comparator now fires on 2 of each pair's 10 cycles and on the search's 6 trials, instead of on
+every edge. placement re-parses its deck no more and steps its transient up to 1 us (it moved
+margin_mv by at most 0.004 mV over the 30 samples), and the bias boost's 96 units are now eight
+devices. A DC sweep of the placement search over the 64 codes was slower than its six operating
+points (doc/failures/placement_search_dc_sweep.md). The figures moved by no more than the rows'
+noise. The trim codes of cal_offset are unchanged at tt and slow and one of 30 moved by a code at
+fast, and the offset after trim moved by at most one ramp step (0.25 mV) in a sample, which leaves
+its 3 sigma figures within 0.09 mV of the run before. cal_settle stays 53 cycles, and every channel
+decision is unchanged with its response within 0.004 mV at each corner. placement's samples are a new draw (note (a) above). The attempts are in
+doc/attempts/ci_core_minutes_1.md to ci_core_minutes_4.md.
 
 ## Open items
 
 `signoff/pending` lists what is not met, each with its reason:
 
-- placement_margin: the least placement margin at slow in CI is 0.92 mV against 1 mV, in one
-  sample of 30. `make placement-yield` places 100 of 100 right at slow (doc/placement_yield.md),
-  and 2 of its 100 samples are under 1 mV (0.92 and 0.97 mV, as `signoff/pending` gives them,
-  since the record holds only the count). Eight recorded attempts are in doc/attempts/
-  (placement_margin_1.md to placement_margin_8.md).
+- placement_yield_margin: `make placement-yield` places 100 of 100 right at slow
+  (doc/placement_yield.md), and 2 of its 100 samples are under the placement margin row's 1 mV
+  (0.24 mV in sample 54 and 0.94 mV in sample 49, as `signoff/pending` gives them, since the record
+  holds only the count). CI's 30 samples meet the row. Eight recorded attempts on the row are in
+  doc/attempts/ (placement_margin_1.md to placement_margin_8.md).
 - receptor_dark_current: the photodiode node leaks 1.33 pA at fast with no light, against an aim
   of 1 pA. The best of three recorded attempts is kept (doc/attempts/receptor_dark_current_1.md to
   receptor_dark_current_3.md).
 - crossing_placement: in `make crossings` all 30 samples place the edge right at fast_low and at
-  slow_high. The least margin is 1.25 mV at fast_low, which meets the row, and 0.075 mV at
-  slow_high, where 4 samples are under 1 mV. Four recorded attempts are in doc/attempts/
+  slow_high. The least margin is 1.88 mV at fast_low, which meets the row, and 0.50 mV at
+  slow_high, where 3 samples are under 1 mV. Four recorded attempts are in doc/attempts/
   (crossing_placement_1.md to crossing_placement_4.md).
-- ci_core_minutes: CI's cost in core-minutes (see Run time), with three recorded attempts.
 
 Calibration with reset released at the end of the supply ramp (design review, finding R34) is
 held by the reset_release bench and its rows reset_vref_first and bias_settle at tt, slow and

@@ -101,7 +101,7 @@ edge: each of the search's six trials and the two compares of a pair. The logic 
 the falling edge before and passes clk through the kit's clock gate (sky130_fd_sc_hd__dlclkp_1) to
 clk_cmp. Between fires the comparator sits in precharge and the SR latch holds q. Its trip point
 does not depend on how long it idled: over 10 mismatch samples at each corner it moved by at most
-0.1 mV at its inputs between idle times of 1 us, 8 us and 1.1 ms (the comparator_idle row). The
+0.055 mV at its inputs between idle times of 1 us, 8 us and 1.1 ms (CI strongarm_idle, against the comparator_idle row's 0.1 mV). The
 offset rows come from the cal_offset bench, whose search fires the comparator from the logic's
 gated clock as in the channel. Its two ramps, before the search (in reset) and after it (in the
 power-up hold), run while the logic fires nothing, so the bench clocks the comparator itself there,
@@ -113,7 +113,7 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast 
 res and cap low). Min, typ and max are the least, the tt and the greatest figure over the three
 corners unless a row says otherwise. Runs:
 
-- CI: the clean-clone `.ci/run` of commit 6a40932, whose `signoff run signoff/ocore.toml` figures
+- CI: the clean-clone `.ci/run` of commit 859cc5e, whose `signoff run signoff/ocore.toml` figures
   the README's results table gives. The network is simulated from its drawn layout's extraction
   (capacitance only) and every other block from its schematic.
 - Records: `make receptor-sweep` (doc/receptor_light_sweep.md), `make crossings`
@@ -142,6 +142,7 @@ corners unless a row says otherwise. Runs:
 | Trim LSB, input-referred | 0.830 | 0.863 | 0.906 | mV | earlier CI run (c), readout_dc, schematic |
 | Offset before trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -10.0 | | 11.2 | mV | CI cal_offset, schematic |
 | Offset after trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -1.04 | | 0.64 | mV | CI cal_offset, schematic |
+| Comparator trip point shift after 8 us or 1.1 ms idle, against 1 us, 10 samples a corner | 0 | | 0.055 | mV at its inputs | CI strongarm_idle, schematic |
 | Threshold at thr = N, input-referred | 0.830 N | 0.863 N | 0.906 N | mV | from the trim LSB |
 | Calibration, reset release to cal_done | 53 | 53 | 53 | cycles | make power-up channel, extracted |
 | Pair, address change to valid | 10 | 10 | 10 | cycles | logic |
@@ -149,26 +150,26 @@ corners unless a row says otherwise. Runs:
 | Row settling after cal_done, 10:1 step on 10 pA | 383.6 | 383.6 | 401.1 | us | make power-up startup, extracted |
 | Row settling after cal_done, 10:1 step on 5 pA, fast_rc_high | | 938.6 | | us | make power-up startup, extracted |
 | Row settling after cal_done, 10:1 step on 100 pA | 80.0 | 90.7 | 93.8 | us | make power-up startup, extracted |
-| Start line after the row's release, 30 samples a corner | 0.0006 | 0.0026 | 0.0081 | mV | CI start_line, schematic |
+| Start line after the row's release, 30 samples a corner | 0.0006 | 0.0026 | 0.0082 | mV | CI start_line, schematic |
 | Supply ramp to first valid | 1178 | 1178 | 1178 | us | make power-up channel, extracted |
 | Early valid pulses after power-up | 0 | 0 | 0 | | CI channel, extracted |
 | Receptor loop phase margin at 10 pA | 100.1 | 101.1 | 102.1 | deg | CI receptor_loop, schematic |
 | Receptor loop phase margin at 10 nA | 56.2 | 59.4 | 59.4 | deg | CI receptor_loop, schematic |
 | Level loop phase margin | 67.9 | 72.2 | 74.7 | deg | CI level_loop, schematic |
-| Supply current of the analog channel | 13.68 | 13.68 | 14.27 | uA | CI channel (tt), make power-up channel at slow and fast, extracted |
+| Supply current of the analog channel | 13.58 | 13.58 | 14.16 | uA | CI channel (tt), make power-up channel at slow and fast, extracted |
 | Placement, seeds right at slow | | 30 of 30 (b) | | | CI placement, extracted |
-| Least placement margin of 30 samples at slow | | 0.92 (b) | | mV | CI placement, extracted |
-| Logic power, flow default activity | 4.64 (fast) | | 4.90 (slow) | uW | Flow, CI logic_flow |
-| Logic area, standard cells | | 3100.5 | | um2 | Flow, CI logic_flow |
+| Least placement margin of 30 samples at slow | | 1.58 (b) | | mV | CI placement, extracted |
+| Logic power, flow default activity | 5.22 (fast) | | 5.51 (slow) | uW | Flow, CI logic_flow |
+| Logic area, standard cells | | 3450.8 | | um2 | Flow, CI logic_flow |
 | Network area, 1219.85 x 61.41 um | | 74917 | | um2 | layout/network.py |
 | Model edge peak error against the transistors, 10:1 on three backgrounds | 2.56 | 2.56 | 4.51 | % | CI model, model and extracted |
 | Element K, fitted | 1.88 | 1.91 | 1.95 | | CI model, extracted |
 | Element Ibias, fitted | 25.9 | 26.4 | 26.9 | nA | earlier CI run (c), model, extracted |
 | Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | earlier CI run (c), model, extracted |
 
-(b) Every operating point converged, since the bias boost's isf units are clamped while off
-(doc/failures/bias_boost_floating_unit_node.md). The least margin misses the placement margin
-row's 1 mV in one sample of 30 (sample 25), and the row stands in `signoff/pending`.
+(b) All 30 samples place the edge right and meet the placement margin row's 1 mV. Over 100
+samples (`make placement-yield`, doc/placement_yield.md) all place it right, and 2 are under 1 mV
+(0.24 and 0.94 mV), so the margin can miss on another draw of 30.
 
 (c) From the clean-clone CI run of commit a875194, on the circuit before the receptor's load, its
 Miller capacitor and the bias boost changed. These figures were not read again from a later run.
@@ -197,13 +198,13 @@ slow_rc_low (ss, 1.62 V, 0 C, low).
 |---|---|---|---|---|
 | Wrong decisions, both power-ups | 0 | 0 | | |
 | Calibration, cycles | 53 | 53 | | |
-| vref at the search's first compare less settled, mV (at most 1) | 0.094 | 0.080 | | |
-| Same, reset released at the ramp's end (reset_release), mV (at most 1) | 0.092 | 0.079 | | |
+| vref at the search's first compare less settled, mV (at most 1) | 0.001 | 0.010 | | |
+| Same, reset released at the ramp's end (reset_release), mV (at most 1) | 0.0008 | 0.0006 | | |
 | Latest bias line within 1 mV, us after the ramp (at most 42) | 21.7 | 21.4 | | |
-| Supply current, uA | 13.79 | 13.89 | | |
-| Offset after trim, 3 sigma of 30 samples, mV | -0.91 to 0.64 | -0.92 to 0.68 | | |
+| Supply current, uA | 13.71 | 13.79 | | |
+| Offset after trim, 3 sigma of 30 samples, mV | -0.99 to 0.69 | -0.96 to 0.71 | | |
 | Placement, seeds right of 30 | 30 | 30 | | |
-| Least placement margin of 30 samples, mV (at least 1) | 1.25 | 0.075, missed (a) | | |
+| Least placement margin of 30 samples, mV (at least 1) | 1.88 | 0.50, missed (a) | | |
 | Edge peak spread, % (at most 25) | 4.51 | 1.92 | 4.44 | 1.86 |
 | Edge response 3 pixels out, % of peak | 1.53 | 1.53 | 1.38 | 1.76 |
 | vsrc, V | 0.179 | 0.149 | 0.179 | 0.150 |
@@ -211,13 +212,13 @@ slow_rc_low (ss, 1.62 V, 0 C, low).
 | Read-out gain | 3.87 | | 4.36 | 4.02 |
 | Receptor phase margin at 10 nA, deg | | | 63.5 | 50.4 |
 | Level loop phase margin, deg | | | 73.6 | 69.3 |
-| Row settling at 10 pA, us | 389 | | 534 | 170 |
-| Start line after the release, mV (at most 50) | 0.0012 (30 samples) | | 0.0081 (30 samples) | |
-| Replica release step, vref from run to the first compare, mV (at least 300) | 502 | 750 | | |
+| Row settling at 10 pA, us | 389 | | 534 | 171 |
+| Start line after the release, mV (at most 50) | 0.0013 (30 samples) | | 0.0082 (30 samples) | |
+| Replica release step, vref from run to the first compare, mV (at least 300) | 499 | 747 | | |
 
-(a) Four of the 30 samples at slow_high are under the placement margin row's 1 mV, sample 25
-the least. Every operating point of the record converged, and the item stands in
-`signoff/pending` (crossing_placement). vref at the first compare is within 0.1 mV of its
+(a) Three of the 30 samples at slow_high are under the placement margin row's 1 mV, sample 27
+the least, and the item stands in `signoff/pending` (crossing_placement). vref at the first
+compare is within 0.01 mV of its
 settled value at both supply crossings, with reset released 5 us after the ramp (channel) and at
 its end (reset_release).
 

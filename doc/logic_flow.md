@@ -48,25 +48,25 @@ recovery and removal checks are part of the slack.
 
 ## Results
 
-From the logic_flow bench of the clean-clone CI run on the circuit of commit 3eb5867, on the logic
-that holds run low for 16 cycles after reset release, waits 40 cycles before the search and holds
-valid low for 1100 cycles after cal_done, and, for the die and the tap cells, from `signoff sim
-signoff/ocore.toml logic_flow --corner tt --out build/sim-flow` at commit 0795127 (1400-cycle
-hold), whose figures are in the second column:
+From the logic_flow bench of the clean-clone CI run of commit 859cc5e, on the logic that gates the
+comparator's clock, and, for the die and the tap cells, from `signoff sim signoff/ocore.toml
+logic_flow --corner tt --out build/sim-flow` at commit 0795127, before the gate (1400-cycle hold),
+whose figures are in the second column:
 
-| Figure | Hold 1100 (CI) | Hold 1400 (0795127) | Limit |
+| Figure | CI, 859cc5e | 0795127 | Limit |
 |---|---|---|---|
-| Worst setup slack, both corners | 199.80 ns | 199.81 ns | at least 0 |
-| Worst hold slack, both corners | 0.206 ns | 0.209 ns | at least 0 |
+| Worst setup slack, both corners | 199.40 ns | 199.81 ns | at least 0 |
+| Worst hold slack, both corners | 0.119 ns | 0.209 ns | at least 0 |
 | Detailed-route violations | 0 | 0 | at most 0 |
-| Standard-cell area | 3100.5 um2 | 3119 um2 | |
-| Standard cells | 364 | 381 (80 of them tap cells) | |
+| Standard-cell area | 3450.8 um2 | 3119 um2 | |
+| Standard cells | 422 | 381 (80 of them tap cells) | |
 | Die | not printed by the bench | 92.1 um x 92.1 um, 47% of the core used | |
-| Power at slow | 4.90 uW | 4.63 uW | |
-| Power at fast | 4.64 uW | 4.22 uW | |
+| Power at slow | 5.51 uW | 4.63 uW | |
+| Power at fast | 5.22 uW | 4.22 uW | |
 
 The setup figure is the `cmp` budget: 300 ns before the falling edge leaves 200 ns, of which the
-path uses under 0.4 ns. In an earlier run, before run was added (0.138 ns), the worst hold was the removal check of the synchronised reset on `phase[0]` at the fast corner; the worst hold path of this run was not read. Power is the flow's own estimate with OpenSTA's default switching
+path uses under 1 ns, the clock gate and its buffer included (clk_cmp arrives 0.62 ns after clk at
+slow in a run of the flow on its own). In an earlier run, before run was added (0.138 ns), the worst hold was the removal check of the synchronised reset on `phase[0]` at the fast corner; the worst hold path of this run was not read. Power is the flow's own estimate with OpenSTA's default switching
 activity, since no activity file is given. The core sits 5 um inside the die, because with the
 flow's default margin of 1 um detailed routing kept four met3 spacing violations between VDD and
 two edge pins.
