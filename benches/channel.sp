@@ -32,6 +32,7 @@ OCORE channel from a supply ramp: calibration, the power-up hold, then one scan 
 .csparam pair={pair}
 .csparam done1={done1}
 .csparam down={down}
+.csparam release2={release2}
 .csparam done2={done2}
 .csparam tstop={tstop}
 
@@ -149,10 +150,12 @@ foreach run 1 2
   if $run = 1
     let from = done1 - 5u
     let calfrom = 0
+    let release = 15u
     set label = decision
   else
     let from = done2 - 5u
     let calfrom = down
+    let release = release2
     set label = decision_dim
   end
 
@@ -216,11 +219,6 @@ foreach run 1 2
   * comparator fires against the controller's decisions, from the release to the 16th valid
   * Each fire is one high phase of clkcmp. The controller decides on each of the search's six
   * trials and on both compares of a pair, one pair a valid.
-  if $run = 1
-    let release = 15u
-  else
-    let release = down + 26u
-  end
   let tcount = tvalid + 1u
   meas tran clockarea integ v(clkcmp) from=$&release to=$&tcount
   let fires = floor(0.5 + clockarea / (2 * half * 0.5u))

@@ -110,6 +110,14 @@ module ocore_ctrl_reset_tb;
     end
   end
 
+  // reset asserted, thr and cmp unknown again while it is low
+  task automatic assert_reset();
+    rst_n = 1'b0;
+    inputs_known = 0;
+    cmp = 1'bx;
+    thr = 4'bxxxx;
+  endtask
+
   task automatic run_released(input logic [3:0] threshold);
     #300;
     thr = threshold;
@@ -146,10 +154,7 @@ module ocore_ctrl_reset_tb;
 
     // reset in the middle of a scan, inputs unknown again while it is low
     #137;
-    rst_n = 1'b0;
-    inputs_known = 0;
-    cmp = 1'bx;
-    thr = 4'bxxxx;
+    assert_reset();
     repeat (3) @(posedge clk);
     run_released(4'd3);
 
@@ -158,10 +163,7 @@ module ocore_ctrl_reset_tb;
       begin
         @(posedge clk_cmp);
         #200;
-        rst_n = 1'b0;
-        inputs_known = 0;
-        cmp = 1'bx;
-        thr = 4'bxxxx;
+        assert_reset();
       end
       begin
         repeat (2 * PAIR_CYCLES) @(posedge clk);
@@ -187,10 +189,7 @@ module ocore_ctrl_reset_tb;
         @(posedge clk_cmp);
         repeat (2) @(negedge clk);
         #200;
-        rst_n = 1'b0;
-        inputs_known = 0;
-        cmp = 1'bx;
-        thr = 4'bxxxx;
+        assert_reset();
       end
       begin
         repeat (2 * PAIR_CYCLES) @(posedge clk);

@@ -34,6 +34,15 @@ def slipped_copy(tmp_path, old, new):
     return copy
 
 
+def patched_copy(tmp_path, fault):
+    """The controller's RTL in tmp_path with the planted fault's patch applied."""
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl/ocore_ctrl.sv").write_text(RTL.read_text())
+    patch = ROOT / f"tests/faults/{fault}.patch"
+    subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(patch)], check=True)
+    return tmp_path / "rtl/ocore_ctrl.sv"
+
+
 def test_reader_sums_both_benches():
     outputs = {"ocore_ctrl_tb": bench_output(2), "ocore_ctrl_reset_tb": bench_output(3)}
     assert logic_bench.total_failures(outputs) == 5
@@ -114,22 +123,14 @@ def test_controller_passes(tmp_path):
 
 
 def test_search_on_the_wrong_comparator_sense_fails(tmp_path):
-    (tmp_path / "rtl").mkdir()
-    (tmp_path / "rtl/ocore_ctrl.sv").write_text(RTL.read_text())
-    patch = ROOT / "tests/faults/logic_search_sense.patch"
-    subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(patch)], check=True)
-    done = run_tool(tmp_path, tmp_path / "rtl/ocore_ctrl.sv")
+    done = run_tool(tmp_path, patched_copy(tmp_path, "logic_search_sense"))
     assert done.returncode == 0, done.stderr
     assert int(re.fullmatch(r"failures = (\d+)\s*", done.stdout).group(1)) > 0
     assert "search_code" in done.stderr
 
 
 def test_late_enable_fails(tmp_path):
-    (tmp_path / "rtl").mkdir()
-    (tmp_path / "rtl/ocore_ctrl.sv").write_text(RTL.read_text())
-    patch = ROOT / "tests/faults/logic_late_enable.patch"
-    subprocess.run(["patch", "-p1", "-s", "-d", str(tmp_path), "-i", str(patch)], check=True)
-    done = run_tool(tmp_path, tmp_path / "rtl/ocore_ctrl.sv")
+    done = run_tool(tmp_path, patched_copy(tmp_path, "logic_late_enable"))
     assert done.returncode == 0, done.stderr
     assert int(re.fullmatch(r"failures = (\d+)\s*", done.stdout).group(1)) > 0
     assert "read_without_fire" in done.stderr
