@@ -28,6 +28,7 @@ ipd15 pd15 0 100p
 
 * logic lines held: mid code, read-out in use, clock low, pixel 0 addressed
 vcal cal 0 0
+* The search line rides on cal, low as in the scan.
 vd0 d0 0 0
 vd1 d1 0 0
 vd2 d2 0 0
@@ -41,7 +42,7 @@ va2 a2 0 0
 va3 a3 0 0
 
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal vdd vdd d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal cal vdd vdd d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
 
 .control
 set gatemin = 10

@@ -9,23 +9,27 @@ iird vdd ird 1u
 iidac vdd idac 60n
 iilvl ilvl 0 3n
 
-* 10:1 step on 100 pA between pixels 7 and 8
-ipd0 pd0 0 100p
-ipd1 pd1 0 100p
-ipd2 pd2 0 100p
-ipd3 pd3 0 100p
-ipd4 pd4 0 100p
-ipd5 pd5 0 100p
-ipd6 pd6 0 100p
-ipd7 pd7 0 100p
-ipd8 pd8 0 1n
-ipd9 pd9 0 1n
-ipd10 pd10 0 1n
-ipd11 pd11 0 1n
-ipd12 pd12 0 1n
-ipd13 pd13 0 1n
-ipd14 pd14 0 1n
-ipd15 pd15 0 1n
+* light pattern, a 10:1 step on 100 pA between pixels 7 and 8
+* Records set other patterns with signoff's --at on iph0 to iph15, or through tools/light.py.
+.param iph0=100p iph1=100p iph2=100p iph3=100p iph4=100p iph5=100p iph6=100p iph7=100p
+.param iph8=1n iph9=1n iph10=1n iph11=1n iph12=1n iph13=1n iph14=1n iph15=1n
+* end of light pattern
+ipd0 pd0 0 {iph0}
+ipd1 pd1 0 {iph1}
+ipd2 pd2 0 {iph2}
+ipd3 pd3 0 {iph3}
+ipd4 pd4 0 {iph4}
+ipd5 pd5 0 {iph5}
+ipd6 pd6 0 {iph6}
+ipd7 pd7 0 {iph7}
+ipd8 pd8 0 {iph8}
+ipd9 pd9 0 {iph9}
+ipd10 pd10 0 {iph10}
+ipd11 pd11 0 {iph11}
+ipd12 pd12 0 {iph12}
+ipd13 pd13 0 {iph13}
+ipd14 pd14 0 {iph14}
+ipd15 pd15 0 {iph15}
 
 * logic lines
 * Each pixel takes 4 + settle clock periods of 1 us, counted from the rising edge E0 after which
@@ -35,7 +39,9 @@ ipd15 pd15 0 1n
 .param period=1u skew=5n edge=2n
 .param slot={(4 + settle) * period}
 .csparam supply={vdd} thr={thr} settle={settle} period={period}
-* The control script sets the DAC lines' levels and takes cal low for the compares.
+* The control script sets the DAC lines' levels and takes cal low for the compares. The channel's
+* search line, which switches the DAC's half unit, rides on cal here, as the logic's search line
+* does in the specification's calibration.
 vcal cal 0 {vdd}
 vd0 d0 0 pulse(0 0 {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
 vd1 d1 0 pulse(0 0 {(2 + settle) * period + skew} {edge} {edge} {2 * period - edge} {slot})
@@ -50,7 +56,7 @@ va3 a3 0 pulse(0 {vdd} {8 * slot + skew} {edge} {edge} {8 * slot - edge} {16 * s
 vclk clk 0 0
 
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal vdd vdd d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal cal vdd vdd d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
 
 * The controller's search and compares are repeated on the analog channel alone, with the sign
 * of outp - outn standing in for the StrongARM. Its own offset is trimmed out by the same search

@@ -61,8 +61,10 @@ va2 a2 0 0
 va3 a3 0 0
 vthr thr 0 0
 
+* The channel's search line is driven by the logic's cal, which has the search line's timing in
+* the specification's calibration.
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal parked run d0 d1 d2 d3 d4 d5 clkcmp q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal cal parked run d0 d1 d2 d3 d4 d5 clkcmp q ipr isf isat ird idac ilvl vdd 0 channel
 
 * controller, co-simulated, the product build
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2}

@@ -28,7 +28,7 @@ xstartp start donein VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436
 .ends
 
 .subckt channel pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal caldone run d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl VDD VSS
++ a0 a1 a2 a3 cal search caldone run d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl VDD VSS
 
 * bias reference
 xbias ipr isf isat ird idac VDD VSS bias
@@ -63,12 +63,19 @@ xnet out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 o
 
 * multiplexers
 xmuxraw raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 raw9 raw10 raw11 raw12 raw13 raw14 raw15
-+ rawbus a0 a1 a2 a3 VDD VSS mux16
++ rawbus ain0 ain1 ain2 ain3 VDD VSS mux16
 xmuxsm sm0 sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sm9 sm10 sm11 sm12 sm13 sm14 sm15
-+ smbus a0 a1 a2 a3 VDD VSS mux16
++ smbus ain0 ain1 ain2 ain3 VDD VSS mux16
 
 * logic inputs
 xbufcal cal calin VDD VSS channel_buffer
+xbufsearch search searchin VDD VSS channel_buffer
+* The address lines each drive the two multiplexers' first inverters, so the bus kick when the
+* address moves comes from kit edges, not from the logic's bridge.
+xbufa0 a0 ain0 VDD VSS channel_buffer
+xbufa1 a1 ain1 VDD VSS channel_buffer
+xbufa2 a2 ain2 VDD VSS channel_buffer
+xbufa3 a3 ain3 VDD VSS channel_buffer
 xbufd0 d0 din0 VDD VSS channel_buffer
 xbufd1 d1 din1 VDD VSS channel_buffer
 xbufd2 d2 din2 VDD VSS channel_buffer
@@ -89,7 +96,7 @@ xparkp park runin VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 a
 
 * read-out, trim and comparator
 xread rawbus smbus vref calin outp outn ird VDD VSS readout
-xtrim din0 din1 din2 din3 din4 din5 calin outp outn idac VDD VSS trimdac
+xtrim din0 din1 din2 din3 din4 din5 searchin outp outn idac VDD VSS trimdac
 xcmp outp outn clkin q VDD VSS strongarm
 
 * row wiring, at 0.1 fF/um
@@ -101,4 +108,9 @@ cstart start VSS 64f
 cpark park VSS 20f
 crawbus rawbus VSS 10f
 csmbus smbus VSS 10f
+* the buffered address lines run about 100 um to the two multiplexers beside the read-out
+cain0 ain0 VSS 10f
+cain1 ain1 VSS 10f
+cain2 ain2 VSS 10f
+cain3 ain3 VSS 10f
 .ends

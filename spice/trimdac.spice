@@ -1,5 +1,5 @@
 * OCORE 6-bit trim DAC, binary-weighted current steering
-.subckt trimdac d0 d1 d2 d3 d4 d5 cal outp outn vdacb VDD VSS
+.subckt trimdac d0 d1 d2 d3 d4 d5 search outp outn vdacb VDD VSS
 
 * bit inverters
 xinvn0 d0b d0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -230,12 +230,14 @@ xu5_29 bit5 vunit VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 p
 xu5_30 bit5 vunit VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xu5_31 bit5 vunit VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* search offset, half a unit on outn while cal is high
+* search offset, half a unit on outn while the logic's search line is high
 * The search keeps the highest code that leaves outp above outn, so without it the residual lies
-* between 0 and one LSB. Half an LSB during the search only moves it to -0.5 to +0.5 LSB once cal
-* falls, and code + thr and code - thr then sit symmetrically about the trimmed zero. Two unit
-* devices in series make the half unit, so it tracks the unit over corners.
-xswh outn cal half VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* between 0 and one LSB. Half an LSB during the search only moves it to -0.5 to +0.5 LSB once the
+* search line falls, and code + thr and code - thr then sit symmetrically about the trimmed zero.
+* The line is the logic's own, not cal, so that a search with the read-out on the multiplexers
+* (cal low) keeps the half unit too. Two unit devices in series make the half unit, so it tracks
+* the unit over corners.
+xswh outn search half VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xuha half vunit halfmid VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xuhb halfmid vunit VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
