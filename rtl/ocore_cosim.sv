@@ -1,4 +1,7 @@
-// Co-simulation wrapper: one input and one output vector for ngspice's d_cosim.
+// Co-simulation wrapper: the controller in vectors for ngspice's d_cosim.
+// The Icarus shim of d_cosim holds each port in one 32-bit word and garbles the bits above it, so
+// the output vector is split. The maps' port is declared first, which lets a bench list the
+// nodes of both ports as one vector from bit 50 down to bit 0.
 `timescale 1ns / 1ps
 
 module ocore_cosim #(
@@ -7,8 +10,9 @@ module ocore_cosim #(
     parameter int SETTLE_CYCLES = 6,
     parameter int HOLD_CYCLES = 1100
 ) (
-    input  wire [6:0]  inputs,
-    output wire [12:0] outputs
+    input  wire [6:0]   inputs,
+    output wire [50:19] map_outputs,
+    output wire [18:0]  outputs
 );
 
   ocore_ctrl #(
@@ -28,7 +32,12 @@ module ocore_cosim #(
       .edge_neg(outputs[9]),
       .valid(outputs[10]),
       .run(outputs[11]),
-      .clk_cmp(outputs[12])
+      .clk_cmp(outputs[12]),
+      .search(outputs[13]),
+      .addr(outputs[17:14]),
+      .frame(outputs[18]),
+      .edge_pos_map(map_outputs[34:19]),
+      .edge_neg_map(map_outputs[50:35])
   );
 
 endmodule

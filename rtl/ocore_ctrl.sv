@@ -4,8 +4,10 @@
 // It then raises run, waits for the lines and the replica to settle, and finds the 6-bit trim code
 // MSB first. After cal_done it holds valid low while the row settles from power-up, then compares the
 // addressed pixel at code + thr and at code - thr, pair after pair, with a valid pulse once both
-// flags of a pair are fresh. The StrongARM's clock (clk_cmp) is clk gated down to the rising edges
-// whose decision the logic reads, the search's trials and the two compares of each pair.
+// flags of a pair are fresh. The address steps through the row at each valid, the flags of the whole
+// row are kept in two maps, and frame comes with the last pixel's valid. The StrongARM's clock
+// (clk_cmp) is clk gated down to the rising edges whose decision the logic reads, the search's
+// trials and the two compares of each pair.
 `timescale 1ns / 1ps
 
 module ocore_ctrl #(
@@ -18,18 +20,23 @@ module ocore_ctrl #(
     parameter int SETTLE_CYCLES = 6,
     parameter int HOLD_CYCLES = 1100
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       cmp,
-    input  logic [3:0] thr,
-    output logic [5:0] dac,
-    output logic       run,
-    output logic       cal,
-    output logic       cal_done,
-    output logic       edge_pos,
-    output logic       edge_neg,
-    output logic       valid,
-    output logic       clk_cmp
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cmp,
+    input  logic [3:0]  thr,
+    output logic [5:0]  dac,
+    output logic        run,
+    output logic        cal,
+    output logic        search,
+    output logic        cal_done,
+    output logic        edge_pos,
+    output logic        edge_neg,
+    output logic        valid,
+    output logic [3:0]  addr,
+    output logic        frame,
+    output logic [15:0] edge_pos_map,
+    output logic [15:0] edge_neg_map,
+    output logic        clk_cmp
 );
 
   localparam logic [5:0] MID_CODE = 6'b100000;
@@ -106,21 +113,30 @@ module ocore_ctrl #(
       dac       <= MID_CODE;
       run       <= 1'b0;
       cal       <= 1'b0;
+      search    <= 1'b0;
       cal_done  <= 1'b0;
       edge_pos  <= 1'b0;
       edge_neg  <= 1'b0;
       valid     <= 1'b0;
+      addr      <= '0;
+      frame     <= 1'b0;
+      edge_pos_map <= '0;
+      edge_neg_map <= '0;
     end else begin
       valid <= 1'b0;
+      frame <= 1'b0;
       case (state)
 
         // bias boost, then settling, with the read-out inputs already on vref
         // The pair's gates come from the parked row's level, about 0.9 V below vref, and the
         // charge that they take from vref upsets the replica for about 10 us. cal rises at the
         // start of the wait, so the replica has made it up by the first compare.
+        // search switches the trim DAC's half unit. It follows cal here but stays a register of its
+        // own, because a per-pixel search will run with cal low.
         WAIT: begin
-          count <= count + 1'b1;
-          cal   <= 1'b1;
+          count  <= count + 1'b1;
+          cal    <= 1'b1;
+          search <= 1'b1;
           if (count == COUNT_BITS'(RELEASE_CYCLES - 1)) run <= 1'b1;
           if (count == COUNT_BITS'(WAIT_CYCLES - 1)) begin
             state     <= SEARCH;
@@ -143,6 +159,7 @@ module ocore_ctrl #(
               state    <= HOLD;
               count    <= '0;
               cal      <= 1'b0;
+              search   <= 1'b0;
               cal_done <= 1'b1;
               dac      <= offset_code(kept, thr, 1'b1);
             end else begin
@@ -163,6 +180,8 @@ module ocore_ctrl #(
         end
 
         // edge compares: settling, code + thr, then code - thr
+        // The address moves on the edge that raises valid, so the next pixel settles from there
+        // and the flags on valid belong to the pixel addressed before it.
         SCAN: begin
           phase <= phase + 1'b1;
           if (phase == PHASE_BITS'(SETTLE_CYCLES + 1)) begin
@@ -174,6 +193,10 @@ module ocore_ctrl #(
             valid    <= 1'b1;
             dac      <= offset_code(code, thr, 1'b1);
             phase    <= '0;
+            edge_pos_map[addr] <= edge_pos;
+            edge_neg_map[addr] <= !cmp_sampled;
+            frame    <= addr == 4'd15;
+            addr     <= addr + 1'b1;
           end
         end
 

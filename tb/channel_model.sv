@@ -1,4 +1,4 @@
-// Read-out, trim DAC and address side of one controller, with the checks on its ports.
+// Read-out, trim DAC and multiplexers of one controller, with the checks on its ports.
 `timescale 1ns / 1ps
 
 module channel_model #(
@@ -14,10 +14,15 @@ module channel_model #(
     input  logic [5:0] dac,
     input  logic       run,
     input  logic       cal,
+    input  logic       search,
     input  logic       cal_done,
     input  logic       edge_pos,
     input  logic       edge_neg,
-    input  logic       valid
+    input  logic       valid,
+    input  logic [3:0] addr,
+    input  logic       frame,
+    input  logic [15:0] edge_pos_map,
+    input  logic [15:0] edge_neg_map
 );
 
   // product figures
@@ -34,7 +39,6 @@ module channel_model #(
   // (fast corner). Before that the model gives the opposite decision, the worst case, so that
   // any compare taken on an unsettled bus shows in the flags.
   localparam real BUS_SETTLE_NS = 5200.0;
-  localparam real ADDRESS_DELAY_NS = 10.0;
 
   int failures = 0;
   int calibrations = 0;
@@ -42,14 +46,26 @@ module channel_model #(
   int fires = 0;
   int reads = 0;
   int longest_calibration = 0;
+  int frames = 0;
 
   real offset_mv = 0.0;
   real response_mv[16];
-  logic [3:0] address = 4'd0;
-  real address_time = -1.0e9;
+  realtime address_time = -1.0e9;
+  realtime clock_time = 0.0;
+  realtime clock_period = 1000.0;
   int seed = SEED;
   int expected_code = 32;
   logic [15:0] pixels_judged = '0;
+
+  // light pattern: responses drawn again at each frame, or one edge moved on by a pixel
+  bit moving_edge = 0;
+  int edge_pixel = 0;
+
+  // maps as the flags on each valid leave them, cleared by reset
+  logic [15:0] expected_pos_map = '0;
+  logic [15:0] expected_neg_map = '0;
+  bit map_wrong = 0;
+  logic [3:0] address_before = '0;
 
   int cycle = 0;
   int release_cycle = 0;
@@ -60,7 +76,7 @@ module channel_model #(
   logic [5:0] search_start;
   bit search_moved = 0;
   bit reported_reset = 0, reported_release = 0, reported_hold_flags = 0, reported_dac = 0;
-  bit reported_run = 0;
+  bit reported_run = 0, reported_search = 0, reported_address = 0;
   int run_cycle = -1;
 
   // fire and DAC times, for the decisions that the controller reads
@@ -118,12 +134,13 @@ module channel_model #(
   endfunction
 
   // comparator and trim DAC
-  // While cal is high the read-out inputs are shorted and half a DAC unit is added, so the
-  // search ends on the code nearest the offset.
-  function automatic bit decide(input real response, input int code, input bit calibrating);
+  // cal shorts the read-out inputs, and search adds half a DAC unit, so the search ends on the
+  // code nearest the offset.
+  function automatic bit decide(input real response, input int code, input bit shorted, input bit half_unit);
     real level;
     level = offset_mv - LSB_MV * (code - 32);
-    level += calibrating ? 0.5 * LSB_MV : response;
+    if (!shorted) level += response;
+    if (half_unit) level += 0.5 * LSB_MV;
     return level > 0.0;
   endfunction
 
@@ -132,53 +149,60 @@ module channel_model #(
     return saturate(32 + int'($ceil(offset / LSB_MV - 0.5)));
   endfunction
 
-  always @(posedge clk) cycle++;
+  always @(posedge clk) begin
+    cycle++;
+    clock_period = $realtime - clock_time;
+    clock_time = $realtime;
+  end
 
   // StrongARM, fired by the gated clock alone
   // The SR latch holds cmp between fires, so a decision read without a fresh fire is the old one.
+  // The multiplexers pass the pixel on addr, and a compare on the buses within BUS_SETTLE_NS of
+  // an address move gives the opposite decision.
   always @(posedge clk_cmp) begin
     bit decision;
+    int settled;
     fires++;
     fire_time = $realtime;
-    decision = decide(response_mv[address], dac, cal === 1'b1);
+    decision = decide(response_mv[addr], dac, cal === 1'b1, search === 1'b1);
     if (cal !== 1'b1 && $realtime - address_time < BUS_SETTLE_NS) decision = !decision;
     cmp <= #(LATCH_DELAY_NS) decision;
+
+    settled = int'(($realtime - address_time) / clock_period);
+    if (cal_done === 1'b1 && settled < SETTLE_CYCLES + 1)
+      fail("address_settle", $sformatf("compare %0d clock periods after addr moved to %0d in cycle %0d", settled,
+                                       addr, cycle));
   end
 
   always @(dac) dac_time = $realtime;
-
-  // address side: the user's register steps the address in the cycle after valid
-  always @(posedge clk) begin
-    if (valid === 1'b1) begin
-      #(ADDRESS_DELAY_NS);
-      address = address + 1'b1;
-      address_time = $realtime;
-    end
-  end
-
-  always @(address) begin
-    if (last_valid < 0 || cycle != last_valid + 1)
-      fail("address_step", $sformatf("address moved to %0d in cycle %0d, last valid in cycle %0d",
-                                     address, cycle, last_valid));
-  end
+  always @(addr) address_time = $realtime;
 
   // Responses straddle both compare levels, four pixels on each side of each level, each 0.05
-  // to 0.95 LSB away from it.
+  // to 0.95 LSB away from it. With a moving edge, edge_pixel lies above code + thr and the pixel
+  // after it below code - thr, and every other pixel sits midway between the two levels.
   task automatic set_responses();
     real high_level, low_level, level, distance;
     high_level = LSB_MV * (saturate(expected_code + thr) - 32) - offset_mv;
     low_level = LSB_MV * (saturate(expected_code - thr) - 32) - offset_mv;
     for (int pixel = 0; pixel < 16; pixel++) begin
-      level = pixel % 2 == 0 ? high_level : low_level;
       distance = LSB_MV * (0.05 + 0.9 * uniform());
-      response_mv[pixel] = (pixel / 2) % 2 == 0 ? level + distance : level - distance;
+      if (moving_edge) begin
+        if (pixel == edge_pixel) response_mv[pixel] = high_level + distance;
+        else if (pixel == edge_pixel + 1) response_mv[pixel] = low_level - distance;
+        else response_mv[pixel] = 0.5 * (high_level + low_level);
+      end else begin
+        level = pixel % 2 == 0 ? high_level : low_level;
+        response_mv[pixel] = (pixel / 2) % 2 == 0 ? level + distance : level - distance;
+      end
     end
   endtask
 
   function automatic void check_reset_state(input string when);
-    if (dac !== MID_CODE || run !== 1'b0 || cal !== 1'b0 || cal_done !== 1'b0 || valid !== 1'b0) begin
-      fail("reset_state", $sformatf("%s: dac %b run %b cal %b cal_done %b valid %b", when, dac, run, cal, cal_done,
-                                    valid));
+    if (dac !== MID_CODE || run !== 1'b0 || cal !== 1'b0 || search !== 1'b0 || cal_done !== 1'b0 || valid !== 1'b0 ||
+        addr !== 4'd0 || frame !== 1'b0 || edge_pos_map !== '0 || edge_neg_map !== '0) begin
+      fail("reset_state", $sformatf("%s: dac %b run %b cal %b search %b cal_done %b valid %b addr %b frame %b maps %h %h",
+                                    when, dac, run, cal, search, cal_done, valid, addr, frame, edge_pos_map,
+                                    edge_neg_map));
       reported_reset = 1;
     end
   endfunction
@@ -189,6 +213,8 @@ module channel_model #(
     @(posedge clk);
     #(assert_ns);
     rst_n = 1'b0;
+    expected_pos_map = '0;
+    expected_neg_map = '0;
     #1;
     reported_reset = 0;
     check_reset_state("at the assertion");
@@ -196,6 +222,7 @@ module channel_model #(
     offset_mv = offset_lsb * LSB_MV;
     thr = threshold;
     expected_code = nearest_code(offset_mv);
+    edge_pixel = 0;
     set_responses();
     repeat (3) @(posedge clk);
 
@@ -210,6 +237,8 @@ module channel_model #(
     reported_hold_flags = 0;
     reported_dac = 0;
     reported_run = 0;
+    reported_search = 0;
+    reported_address = 0;
     run_cycle = -1;
     calibrations++;
   endtask
@@ -250,11 +279,22 @@ module channel_model #(
     end else begin
       check_run();
       check_calibration();
+      check_address();
       check_pair();
       check_scan_levels();
       check_fire();
       valid_before = valid === 1'b1;
     end
+    check_maps();
+
+    // The next frame's light arrives after the last pixel's valid, six cycles before pixel 0's
+    // first compare.
+    if (rst_n === 1'b1 && frame === 1'b1) begin
+      frames++;
+      if (moving_edge) edge_pixel = (edge_pixel + 1) % 15;
+      set_responses();
+    end
+    address_before = addr;
 
     // what the controller samples on this edge, for its read on the next rising edge
     sampled_fire_time = fire_time;
@@ -292,6 +332,10 @@ module channel_model #(
   endfunction
 
   function automatic void check_calibration();
+    if (search !== (cal === 1'b1 && cal_done !== 1'b1) && !reported_search) begin
+      fail("search_line", $sformatf("search %b with cal %b and cal_done %b in cycle %0d", search, cal, cal_done, cycle));
+      reported_search = 1;
+    end
     if (cal === 1'b1 && !search_seen) begin
       search_seen = 1;
       search_start = dac;
@@ -318,8 +362,36 @@ module channel_model #(
                                     offset_mv / LSB_MV, thr, dac, saturate(expected_code + thr), expected_code));
   endfunction
 
+  // addr stays 0 until the first valid, then steps by one on each valid and on no other edge
+  function automatic void check_address();
+    if (last_valid < 0 && valid !== 1'b1 && addr !== 4'd0 && !reported_address) begin
+      fail("address_idle", $sformatf("addr %b in cycle %0d, %0d cycles after the release", addr, cycle,
+                                     cycle - release_cycle));
+      reported_address = 1;
+    end
+    if (valid === 1'b1 ? addr !== address_before + 4'd1 : addr !== address_before)
+      fail("address_step", $sformatf("addr from %0d to %0d in cycle %0d, valid %b", address_before, addr, cycle,
+                                     valid));
+  endfunction
+
+  // The maps must match the flags of every pixel's last valid, and may change only on a valid.
+  // A wrong map counts once when it goes wrong and again on each valid that leaves it wrong.
+  function automatic void check_maps();
+    bit wrong;
+    wrong = edge_pos_map !== expected_pos_map || edge_neg_map !== expected_neg_map;
+    if (wrong && (!map_wrong || valid === 1'b1))
+      fail("edge_map", $sformatf("maps %b %b in cycle %0d, %b %b expected", edge_pos_map, edge_neg_map, cycle,
+                                 expected_pos_map, expected_neg_map));
+    map_wrong = wrong;
+  endfunction
+
+  // the flags on valid belong to the pixel addressed in the cycle before
   function automatic void check_pair();
     bit high, low;
+    int pixel;
+    pixel = address_before;
+    if (frame !== (valid === 1'b1 && pixel == 15))
+      fail("frame_pulse", $sformatf("frame %b with valid %b after pixel %0d in cycle %0d", frame, valid, pixel, cycle));
     if (valid !== 1'b1) return;
 
     if (valid_before) fail("valid_pulse", $sformatf("valid high for a second cycle in cycle %0d", cycle));
@@ -335,14 +407,15 @@ module channel_model #(
     end
     last_valid = cycle;
 
-    // the pixel addressed since the last step, at both compare levels
-    high = decide(response_mv[address], saturate(expected_code + thr), 0);
-    low = decide(response_mv[address], saturate(expected_code - thr), 0);
+    high = decide(response_mv[pixel], saturate(expected_code + thr), 0, 0);
+    low = decide(response_mv[pixel], saturate(expected_code - thr), 0, 0);
     if (edge_pos !== high || edge_neg !== !low)
       fail("edge_flags", $sformatf("thr %0d, code %0d, pixel %0d, response %0.2f LSB: pos %b neg %b, %b %b expected",
-                                   thr, expected_code, address, response_mv[address] / LSB_MV,
+                                   thr, expected_code, pixel, response_mv[pixel] / LSB_MV,
                                    edge_pos, edge_neg, high, !low));
-    pixels_judged[address] = 1'b1;
+    expected_pos_map[pixel] = high;
+    expected_neg_map[pixel] = !low;
+    pixels_judged[pixel] = 1'b1;
     pairs++;
   endfunction
 

@@ -1,5 +1,5 @@
-// Reset test: unknown inputs before and during reset, known outputs from then on, and the
-// comparator's gated clock.
+// Reset test: unknown inputs before and during reset, reset values at once, known outputs from then
+// on, and the comparator's gated clock.
 `timescale 1ns / 1ps
 
 module ocore_ctrl_reset_tb;
@@ -8,31 +8,44 @@ module ocore_ctrl_reset_tb;
   localparam int RUN_CYCLES = 300;
   localparam logic [5:0] TRIP_CODE = 6'd21;
   localparam int PAIR_CYCLES = 10;
+  localparam int OUTPUTS = 13;
 
   logic clk = 1'bx, rst_n = 1'bx, cmp = 1'bx;
   logic [3:0] thr = 4'bxxxx;
   logic [5:0] dac;
-  logic run, cal, cal_done, edge_pos, edge_neg, valid, clk_cmp;
+  logic run, cal, search, cal_done, edge_pos, edge_neg, valid, frame, clk_cmp;
+  logic [3:0] addr;
+  logic [15:0] edge_pos_map, edge_neg_map;
 
   ocore_ctrl #(.HOLD_CYCLES(HOLD)) dut (.*);
 
   int failures = 0;
   bit inputs_known = 0;
   bit checking = 0;
-  int unknown_cycles[8];
-  int first_unknown[8];
-  int checked_cycles = 0, done_seen = 0, valids_seen = 0;
-  string names[8] = '{"dac", "cal", "cal_done", "edge_pos", "edge_neg", "valid", "run", "clk_cmp"};
+  int unknown_cycles[OUTPUTS];
+  int first_unknown[OUTPUTS];
+  int checked_cycles = 0, done_seen = 0, valids_seen = 0, frames_seen = 0;
+  string names[OUTPUTS] = '{"dac", "cal", "cal_done", "edge_pos", "edge_neg", "valid", "run", "clk_cmp", "search",
+                            "addr", "frame", "edge_pos_map", "edge_neg_map"};
 
-  // comparator: outp above outn below the trip code, fired by the gated clock alone
-  always @(posedge clk_cmp) if (inputs_known) cmp <= #20 dac < TRIP_CODE;
+  // comparator, fired by the gated clock alone
+  // outp is above outn below the trip code. In the scan the trip code moves with the pixel, 12
+  // codes up on pixels 1, 5, 9 and 13 and down on pixels 3, 7, 11 and 15, so those pixels set
+  // the maps' bits. Pixel 0 keeps the trip code of the search.
+  function automatic int trip_code(input logic [3:0] pixel);
+    return TRIP_CODE + (pixel[0] ? (pixel[1] ? -12 : 12) : 0);
+  endfunction
+
+  always @(posedge clk_cmp) if (inputs_known) cmp <= #20 dac < trip_code(addr);
 
   always @(negedge clk) begin
-    logic unknown[8];
+    logic unknown[OUTPUTS];
     if (checking) begin
       unknown = '{$isunknown(dac), $isunknown(cal), $isunknown(cal_done), $isunknown(edge_pos),
-                  $isunknown(edge_neg), $isunknown(valid), $isunknown(run), $isunknown(clk_cmp)};
-      for (int output_index = 0; output_index < 8; output_index++) begin
+                  $isunknown(edge_neg), $isunknown(valid), $isunknown(run), $isunknown(clk_cmp),
+                  $isunknown(search), $isunknown(addr), $isunknown(frame), $isunknown(edge_pos_map),
+                  $isunknown(edge_neg_map)};
+      for (int output_index = 0; output_index < OUTPUTS; output_index++) begin
         if (unknown[output_index]) begin
           if (unknown_cycles[output_index] == 0) first_unknown[output_index] = checked_cycles;
           unknown_cycles[output_index]++;
@@ -41,8 +54,33 @@ module ocore_ctrl_reset_tb;
       checked_cycles++;
       if (cal_done === 1'b1) done_seen++;
       if (valid === 1'b1) valids_seen++;
+      if (frame === 1'b1) frames_seen++;
     end
   end
+
+  // reset values, 1 ns after every assertion of reset and on each falling edge while it is low
+  // clk_cmp is left out, since a fire under way must finish.
+  int reset_checks = 0, reset_failures = 0;
+
+  function automatic void check_reset_values(input string when);
+    reset_checks++;
+    if (dac !== 6'd32 || {run, cal, search, cal_done, edge_pos, edge_neg, valid, frame} !== '0 || addr !== '0 ||
+        edge_pos_map !== '0 || edge_neg_map !== '0) begin
+      if (reset_failures < 20)
+        $display("FAIL reset_value: %s, dac %b run %b cal %b search %b cal_done %b flags %b%b valid %b addr %b frame %b maps %h %h",
+                 when, dac, run, cal, search, cal_done, edge_pos, edge_neg, valid, addr, frame, edge_pos_map,
+                 edge_neg_map);
+      reset_failures++;
+      failures++;
+    end
+  endfunction
+
+  always @(negedge rst_n) begin
+    #1;
+    if (rst_n === 1'b0) check_reset_values($sformatf("%0.0f ns, 1 ns after the assertion", $realtime));
+  end
+
+  always @(negedge clk) if (rst_n === 1'b0) check_reset_values($sformatf("falling edge at %0.0f ns in reset", $realtime));
 
   // gated clock in the high phase
   // clk_cmp is sampled a quarter period after each rising edge of clk. A fire is wanted only in a
@@ -126,6 +164,7 @@ module ocore_ctrl_reset_tb;
     checking = 1;
     done_seen = 0;
     valids_seen = 0;
+    frames_seen = 0;
     repeat (RUN_CYCLES) @(posedge clk);
     if (done_seen == 0) begin
       $display("FAIL reset_run: no cal_done within %0d cycles of the release", RUN_CYCLES);
@@ -133,6 +172,34 @@ module ocore_ctrl_reset_tb;
     end
     if (valids_seen < 4) begin
       $display("FAIL reset_run: %0d valid pulses within %0d cycles of the release", valids_seen, RUN_CYCLES);
+      failures++;
+    end
+    if (frames_seen == 0) begin
+      $display("FAIL reset_run: no frame within %0d cycles of the release", RUN_CYCLES);
+      failures++;
+    end
+  endtask
+
+  // Reset asserted once in each cycle from the release to the end of the second frame, at a point
+  // in the cycle that moves by 137 ns each time. The maps are full from the first frame on.
+  localparam int SWEEP_CYCLES = 400;
+  int sweep_resets = 0, resets_on_maps = 0;
+
+  task automatic reset_sweep(input logic [3:0] threshold);
+    for (int cycle = 0; cycle < SWEEP_CYCLES; cycle++) begin
+      #300;
+      thr = threshold;
+      inputs_known = 1;
+      rst_n = 1'b1;
+      repeat (cycle + 1) @(posedge clk);
+      #((137 * cycle) % 1000);
+      if (edge_pos_map !== '0 && edge_neg_map !== '0) resets_on_maps++;
+      assert_reset();
+      sweep_resets++;
+      repeat (3) @(posedge clk);
+    end
+    if (resets_on_maps == 0) begin
+      $display("FAIL reset_sweep: no reset found both maps set");
       failures++;
     end
   endtask
@@ -203,7 +270,12 @@ module ocore_ctrl_reset_tb;
     repeat (3) @(posedge clk);
     run_released(4'd3);
 
-    for (int output_index = 0; output_index < 8; output_index++) begin
+    assert_reset();
+    repeat (3) @(posedge clk);
+    reset_sweep(4'd6);
+    run_released(4'd6);
+
+    for (int output_index = 0; output_index < OUTPUTS; output_index++) begin
       if (unknown_cycles[output_index] > 0) begin
         $display("FAIL unknown_output %s: X or Z on %0d checked cycles, first at cycle %0d", names[output_index],
                  unknown_cycles[output_index], first_unknown[output_index]);
@@ -212,6 +284,9 @@ module ocore_ctrl_reset_tb;
     end
     $display("checked_cycles = %0d", checked_cycles);
     $display("fires = %0d", fires);
+    $display("sweep_resets = %0d", sweep_resets);
+    $display("resets_on_maps = %0d", resets_on_maps);
+    $display("reset_checks = %0d", reset_checks);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -1,4 +1,4 @@
-// Self-checking controller bench: trim search, edge flags, pair timing, power-up hold, resets.
+// Self-checking controller bench: trim search, edge flags and maps, scan timing, power-up hold, resets.
 `timescale 1ns / 1ps
 
 module ocore_ctrl_tb;
@@ -11,36 +11,45 @@ module ocore_ctrl_tb;
   always #500 clk = ~clk;
 
   // short hold
-  logic short_rst_n, short_cmp, short_run, short_cal, short_done, short_pos, short_neg, short_valid, short_clk_cmp;
-  logic [3:0] short_thr;
+  logic short_rst_n, short_cmp, short_run, short_cal, short_search, short_done, short_pos, short_neg, short_valid;
+  logic short_frame, short_clk_cmp;
+  logic [3:0] short_thr, short_addr;
   logic [5:0] short_dac;
+  logic [15:0] short_pos_map, short_neg_map;
 
   ocore_ctrl #(.HOLD_CYCLES(SHORT_HOLD)) short_ctrl (
       .clk(clk), .rst_n(short_rst_n), .cmp(short_cmp), .thr(short_thr), .dac(short_dac), .run(short_run), .cal(short_cal),
-      .cal_done(short_done), .edge_pos(short_pos), .edge_neg(short_neg), .valid(short_valid), .clk_cmp(short_clk_cmp)
+      .search(short_search), .cal_done(short_done), .edge_pos(short_pos), .edge_neg(short_neg), .valid(short_valid),
+      .addr(short_addr), .frame(short_frame), .edge_pos_map(short_pos_map), .edge_neg_map(short_neg_map),
+      .clk_cmp(short_clk_cmp)
   );
 
   channel_model #(.HOLD_CYCLES(SHORT_HOLD), .NAME("short_hold"), .SEED(1)) short_hold (
       .clk(clk), .rst_n(short_rst_n), .cmp(short_cmp), .thr(short_thr), .dac(short_dac), .run(short_run), .cal(short_cal),
-      .cal_done(short_done), .edge_pos(short_pos), .edge_neg(short_neg), .valid(short_valid), .clk_cmp(short_clk_cmp)
+      .search(short_search), .cal_done(short_done), .edge_pos(short_pos), .edge_neg(short_neg), .valid(short_valid),
+      .addr(short_addr), .frame(short_frame), .edge_pos_map(short_pos_map), .edge_neg_map(short_neg_map),
+      .clk_cmp(short_clk_cmp)
   );
 
   // product hold
-  logic product_rst_n, product_cmp, product_run, product_cal, product_done, product_pos, product_neg, product_valid;
-  logic product_clk_cmp;
-  logic [3:0] product_thr;
+  logic product_rst_n, product_cmp, product_run, product_cal, product_search, product_done, product_pos, product_neg;
+  logic product_valid, product_frame, product_clk_cmp;
+  logic [3:0] product_thr, product_addr;
   logic [5:0] product_dac;
+  logic [15:0] product_pos_map, product_neg_map;
 
   ocore_ctrl product_ctrl (
       .clk(clk), .rst_n(product_rst_n), .cmp(product_cmp), .thr(product_thr), .dac(product_dac), .run(product_run),
-      .cal(product_cal), .cal_done(product_done), .edge_pos(product_pos), .edge_neg(product_neg),
-      .valid(product_valid), .clk_cmp(product_clk_cmp)
+      .cal(product_cal), .search(product_search), .cal_done(product_done), .edge_pos(product_pos),
+      .edge_neg(product_neg), .valid(product_valid), .addr(product_addr), .frame(product_frame),
+      .edge_pos_map(product_pos_map), .edge_neg_map(product_neg_map), .clk_cmp(product_clk_cmp)
   );
 
   channel_model #(.HOLD_CYCLES(PRODUCT_HOLD), .NAME("product"), .SEED(2)) product (
       .clk(clk), .rst_n(product_rst_n), .cmp(product_cmp), .thr(product_thr), .dac(product_dac), .run(product_run),
-      .cal(product_cal), .cal_done(product_done), .edge_pos(product_pos), .edge_neg(product_neg),
-      .valid(product_valid), .clk_cmp(product_clk_cmp)
+      .cal(product_cal), .search(product_search), .cal_done(product_done), .edge_pos(product_pos),
+      .edge_neg(product_neg), .valid(product_valid), .addr(product_addr), .frame(product_frame),
+      .edge_pos_map(product_pos_map), .edge_neg_map(product_neg_map), .clk_cmp(product_clk_cmp)
   );
 
   int seed = 3;
@@ -58,20 +67,29 @@ module ocore_ctrl_tb;
     for (int trial = 0; trial < 64; trial++) short_hold.calibrate(-36.0 + 72.0 * uniform(), 4'd0);
   endtask
 
-  // mid range, then near each end so that code + thr and code - thr saturate
+  // mid range, then near each end so that code + thr and code - thr saturate, two frames each
   task automatic threshold_sweep();
     for (int threshold = 0; threshold < 16; threshold++) begin
       short_hold.calibrate(-24.0 + 48.0 * uniform(), threshold);
-      short_hold.run_pairs(16);
+      short_hold.run_pairs(32);
       short_hold.calibrate(-31.4 + 2.0 * uniform(), threshold);
-      short_hold.run_pairs(16);
+      short_hold.run_pairs(32);
       short_hold.calibrate(29.4 + 2.0 * uniform(), threshold);
-      short_hold.run_pairs(16);
+      short_hold.run_pairs(32);
     end
   endtask
 
+  // one edge, a pixel further on in each of 16 frames
+  task automatic moving_edge();
+    short_hold.moving_edge = 1;
+    short_hold.calibrate(-6.8, 4'd4);
+    short_hold.run_pairs(16 * 16);
+    short_hold.moving_edge = 0;
+  endtask
+
   // Each new offset lies at least 20 LSB from the old one, so a search that does not start afresh
-  // ends on the wrong code.
+  // ends on the wrong code. Each reset comes 1 to 15 pairs into the second frame, with both maps
+  // filled by the first.
   task automatic reset_trials();
     real first, second, swap;
     for (int trial = 0; trial < 8; trial++) begin
@@ -83,7 +101,7 @@ module ocore_ctrl_tb;
         second = swap;
       end
       short_hold.calibrate(first, 4'(2 * trial + 1));
-      short_hold.run_pairs(1 + 2 * trial);
+      short_hold.run_pairs(17 + 2 * trial);
       short_hold.calibrate(second, 4'(2 * trial + 1));
       short_hold.run_pairs(16);
     end
@@ -111,6 +129,7 @@ module ocore_ctrl_tb;
       begin
         search_sweep();
         threshold_sweep();
+        moving_edge();
         reset_trials();
       end
       product_power_up();
@@ -120,6 +139,7 @@ module ocore_ctrl_tb;
     product.summary();
     $display("calibrations = %0d", short_hold.calibrations + product.calibrations);
     $display("pairs = %0d", short_hold.pairs + product.pairs);
+    $display("frames = %0d", short_hold.frames + product.frames);
     $display("fires = %0d", short_hold.fires + product.fires);
     $display("reads = %0d", short_hold.reads + product.reads);
     $display("cal_cycles = %0d", short_hold.longest_calibration > product.longest_calibration ?

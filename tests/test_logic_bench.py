@@ -121,6 +121,15 @@ def test_controller_passes(tmp_path):
     assert 6 * (calibrations - 2) + 2 * pairs <= reads <= 6 * calibrations + 2 * pairs
     assert reads <= fires <= reads + 4
 
+    # Every scan starts at pixel 0, and a reset may cut a frame short.
+    frames = figure(log, "frames")
+    assert pairs - 15 * calibrations <= 16 * frames <= pairs
+
+    # one reset in each cycle of the sweep, most of them on set map bits
+    reset_log = (tmp_path / "run/ocore_ctrl_reset_tb.log").read_text()
+    assert figure(reset_log, "sweep_resets") == 400
+    assert figure(reset_log, "resets_on_maps") > 200
+
 
 def test_search_on_the_wrong_comparator_sense_fails(tmp_path):
     done = run_tool(tmp_path, patched_copy(tmp_path, "logic_search_sense"))
@@ -158,7 +167,39 @@ def test_one_settling_cycle_short_is_caught(tmp_path):
     short = slipped_copy(tmp_path, "SETTLE_CYCLES = 6,", "SETTLE_CYCLES = 5,")
     output = logic_bench.run_bench("ocore_ctrl_tb", tmp_path / "run", short)
     assert logic_bench.read_failures(output, "ocore_ctrl_tb") > 0
-    assert "edge_flags" in output
+    assert "address_settle" in output
+
+
+def test_address_moving_after_valid_is_caught(tmp_path):
+    late = slipped_copy(tmp_path, "          phase <= phase + 1'b1;\n          if (phase == PHASE_BITS'(SETTLE_CYCLES + 1))",
+                        "          phase <= phase + 1'b1;\n          if (phase == '0 && valid) addr <= addr + 1'b1;\n"
+                        "          if (phase == PHASE_BITS'(SETTLE_CYCLES + 1))")
+    text = late.read_text()
+    late.write_text(text.replace("            addr     <= addr + 1'b1;\n", ""))
+    output = logic_bench.run_bench("ocore_ctrl_tb", tmp_path / "run", late)
+    assert logic_bench.read_failures(output, "ocore_ctrl_tb") > 0
+    assert "address_step" in output
+
+
+def test_frame_on_the_wrong_pixel_is_caught(tmp_path):
+    early = slipped_copy(tmp_path, "frame    <= addr == 4'd15;", "frame    <= addr == 4'd14;")
+    output = logic_bench.run_bench("ocore_ctrl_tb", tmp_path / "run", early)
+    assert logic_bench.read_failures(output, "ocore_ctrl_tb") > 0
+    assert "frame_pulse" in output
+
+
+def test_map_bit_of_the_next_pixel_is_caught(tmp_path):
+    shifted = slipped_copy(tmp_path, "edge_neg_map[addr] <=", "edge_neg_map[addr + 1'b1] <=")
+    output = logic_bench.run_bench("ocore_ctrl_tb", tmp_path / "run", shifted)
+    assert logic_bench.read_failures(output, "ocore_ctrl_tb") > 0
+    assert "edge_map" in output
+
+
+def test_search_line_held_past_cal_done_is_caught(tmp_path):
+    held = slipped_copy(tmp_path, "              search   <= 1'b0;\n", "")
+    output = logic_bench.run_bench("ocore_ctrl_tb", tmp_path / "run", held)
+    assert logic_bench.read_failures(output, "ocore_ctrl_tb") > 0
+    assert "search_line" in output
 
 
 def test_flag_left_out_of_reset_is_caught_by_the_reset_test(tmp_path):
@@ -166,3 +207,11 @@ def test_flag_left_out_of_reset_is_caught_by_the_reset_test(tmp_path):
     output = logic_bench.run_bench("ocore_ctrl_reset_tb", tmp_path / "run", loose)
     assert logic_bench.read_failures(output, "ocore_ctrl_reset_tb") > 0
     assert "unknown_output edge_pos" in output
+
+
+def test_map_left_out_of_reset_is_caught_by_the_reset_test(tmp_path):
+    kept = slipped_copy(tmp_path, "      edge_neg_map <= '0;\n    end else", "    end else")
+    output = logic_bench.run_bench("ocore_ctrl_reset_tb", tmp_path / "run", kept)
+    assert logic_bench.read_failures(output, "ocore_ctrl_reset_tb") > 0
+    assert "reset_value" in output
+    assert "unknown_output edge_neg_map" in output
