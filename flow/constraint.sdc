@@ -26,9 +26,9 @@ set_input_delay -clock clk -max 300 [get_ports {thr[*]}]
 set_input_delay -clock clk -min 0 [get_ports {thr[*]}]
 
 # outputs
-# Every output drives small analog inverters over a short wire, taken as 10 fF. The trim DAC
-# and the other analog inputs get the second half of the period.
-set outputs [get_ports {dac[*] run cal cal_done edge_pos edge_neg valid}]
+# Every output drives a short wire into small analog inverters or the chip's logic, taken as
+# 10 fF, and gets the second half of the period.
+set outputs [get_ports {dac[*] run cal search cal_done edge_pos edge_neg valid addr[*] frame edge_pos_map[*] edge_neg_map[*]}]
 set_load 0.01 $outputs
 set_output_delay -clock clk -max 500 $outputs
 set_output_delay -clock clk -min 0 $outputs
