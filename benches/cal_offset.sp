@@ -51,7 +51,7 @@ csmbus smbus 0 10f
 
 * read-out, trim and comparator
 xread rawbus smbus vref calin outp outn ird vdd 0 readout
-xtrim din0 din1 din2 din3 din4 din5 calin outp outn idac vdd 0 trimdac
+xtrim din0 din1 din2 din3 din4 din5 searchin outp outn idac vdd 0 trimdac
 xcmp outp outn clkin q vdd 0 strongarm
 
 * trip detector
@@ -80,8 +80,11 @@ vthr thr 0 0
 * into the channel's buffers, which then drive the kit gates.
 aadc [clk rst q thr] [dclk drst dcmp dthr] tologic
 * run stays digital: the level's park is tied low, since the bench starts from its operating point.
-actrl [dthr dthr dthr dthr dcmp drst dclk] [dcmpclk drun dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
-adac [dd0 dd1 dd2 dd3 dd4 dd5 dcal ddone] [d0 d1 d2 d3 d4 d5 cal done] toanalog
+* The address and the edge maps stay digital: the bench holds pixel 8 on the multiplexers.
+actrl [dthr dthr dthr dthr dcmp drst dclk]
++ [dneg15 dneg14 dneg13 dneg12 dneg11 dneg10 dneg9 dneg8 dneg7 dneg6 dneg5 dneg4 dneg3 dneg2 dneg1 dneg0 dpos15 dpos14 dpos13 dpos12 dpos11 dpos10 dpos9 dpos8 dpos7 dpos6 dpos5 dpos4 dpos3 dpos2 dpos1 dpos0
++ dframe da3 da2 da1 da0 dsearch dcmpclk drun dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
+adac [dd0 dd1 dd2 dd3 dd4 dd5 dcal dsearch ddone] [d0 d1 d2 d3 d4 d5 cal search done] toanalog
 
 * comparator clock
 * The search fires the comparator from the controller's gated clock, as in the channel. The two
@@ -103,6 +106,7 @@ xbufclk clkcmp clkin vdd 0 channel_buffer
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ocore_ctrl_trim.vvp"]
 
 xbufcal cal calin vdd 0 channel_buffer
+xbufsearch search searchin vdd 0 channel_buffer
 xbufd0 d0 din0 vdd 0 channel_buffer
 xbufd1 d1 din1 vdd 0 channel_buffer
 xbufd2 d2 din2 vdd 0 channel_buffer

@@ -26,7 +26,10 @@ OCORE channel from a supply ramp: calibration, the power-up hold, then one scan 
 .param release2={down+26u}
 .param done2={release2+53u}
 .param stop2={done2+1.75u}
-.param tstop={done2+hold*period+(16*pair+5)*period}
+* make run sets powerups=1 and ends the run after the first scan, since the user's pattern needs no
+* dimmed second power-up.
+.param powerups=2
+.param tstop={powerups > 1 ? done2+hold*period+(16*pair+5)*period : done1+hold*period+(16*pair+5)*period}
 .csparam hold={hold}
 .csparam period={period}
 .csparam pair={pair}
@@ -35,6 +38,7 @@ OCORE channel from a supply ramp: calibration, the power-up hold, then one scan 
 .csparam release2={release2}
 .csparam done2={done2}
 .csparam tstop={tstop}
+.csparam powerups={powerups}
 
 * supply and bias currents: power-up, then a power cycle at down
 * The bias currents ramp with the supply, so no bench source forces an unpowered node.
@@ -80,10 +84,8 @@ cclk clk 0 20f
 vrst rstsrc 0 pwl(0 0 15u 0 15.002u {vdd} {down} {vdd} {down+2n} 0 {release2} 0 {release2+2n} {vdd})
 rrst rstsrc rst 1k
 
-* The channel's search line is driven by the logic's cal, which has the search line's timing in
-* the specification's calibration.
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal cal caldone run d0 d1 d2 d3 d4 d5 clkcmp q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal search caldone run d0 d1 d2 d3 d4 d5 clkcmp q ipr isf isat ird idac ilvl vdd 0 channel
 
 * controller, co-simulated
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2}
@@ -94,9 +96,18 @@ vthr2 thr2 0 {vdd*(floor(thr/4)-2*floor(thr/8))}
 vthr1 thr1 0 {vdd*(floor(thr/2)-2*floor(thr/4))}
 vthr0 thr0 0 {vdd*(thr-2*floor(thr/2))}
 ain [thr3 thr2 thr1 thr0 q rst clk] [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk] tologic
-actrl [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk] [dclkcmp drun dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
-aout [dclkcmp drun ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] [clkcmpsrc runsrc donesrc calsrc d5src d4src d3src d2src d1src d0src] toanalog
-aflags [dvalid dneg dpos] [valid edgeneg edgepos] toanalog
+actrl [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk]
++ [dneg15 dneg14 dneg13 dneg12 dneg11 dneg10 dneg9 dneg8 dneg7 dneg6 dneg5 dneg4 dneg3 dneg2 dneg1 dneg0
++ dpos15 dpos14 dpos13 dpos12 dpos11 dpos10 dpos9 dpos8 dpos7 dpos6 dpos5 dpos4 dpos3 dpos2 dpos1 dpos0
++ dframe da3 da2 da1 da0 dsearch dclkcmp drun dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
+aout [da3 da2 da1 da0 dsearch dclkcmp drun ddone dcal dd5 dd4 dd3 dd2 dd1 dd0]
++ [a3src a2src a1src a0src searchsrc clkcmpsrc runsrc donesrc calsrc d5src d4src d3src d2src d1src d0src] toanalog
+aflags [dframe dvalid dneg dpos] [frame valid edgeneg edgepos] toanalog
+amaps [dneg15 dneg14 dneg13 dneg12 dneg11 dneg10 dneg9 dneg8 dneg7 dneg6 dneg5 dneg4 dneg3 dneg2 dneg1 dneg0
++ dpos15 dpos14 dpos13 dpos12 dpos11 dpos10 dpos9 dpos8 dpos7 dpos6 dpos5 dpos4 dpos3 dpos2 dpos1 dpos0]
++ [mapneg15 mapneg14 mapneg13 mapneg12 mapneg11 mapneg10 mapneg9 mapneg8 mapneg7 mapneg6 mapneg5 mapneg4
++ mapneg3 mapneg2 mapneg1 mapneg0 mappos15 mappos14 mappos13 mappos12 mappos11 mappos10 mappos9 mappos8
++ mappos7 mappos6 mappos5 mappos4 mappos3 mappos2 mappos1 mappos0] toanalog
 
 * logic lines into the channel, 1 kOhm and 20 fF of wiring each
 * The channel's clk pin takes the controller's gated comparator clock.
@@ -104,37 +115,32 @@ rclkcmp clkcmpsrc clkcmp 1k
 rrun runsrc run 1k
 rdone donesrc caldone 1k
 rcal calsrc cal 1k
+rsearch searchsrc search 1k
 rd0 d0src d0 1k
 rd1 d1src d1 1k
 rd2 d2src d2 1k
 rd3 d3src d3 1k
 rd4 d4src d4 1k
 rd5 d5src d5 1k
+ra0 a0src a0 1k
+ra1 a1src a1 1k
+ra2 a2src a2 1k
+ra3 a3src a3 1k
 cclkcmp clkcmp 0 20f
 crun run 0 20f
 cdone caldone 0 20f
 ccal cal 0 20f
+csearch search 0 20f
 cd0 d0 0 20f
 cd1 d1 0 20f
 cd2 d2 0 20f
 cd3 d3 0 20f
 cd4 d4 0 20f
 cd5 d5 0 20f
-
-* address counter, stepped by valid
-* The user's side of the port: the address moves in the cycle after each valid pulse.
-aone one pullup
-.model pullup d_pullup
-aadr0 one dvalid null null dadr0 nadr0 toggle
-aadr1 one nadr0 null null dadr1 nadr1 toggle
-aadr2 one nadr1 null null dadr2 nadr2 toggle
-aadr3 one nadr2 null null dadr3 nadr3 toggle
-.model toggle d_tff clk_delay=5n set_delay=5n reset_delay=5n ic=0 rise_delay=5n fall_delay=5n
-aadr [dadr0 dadr1 dadr2 dadr3] [a0src a1src a2src a3src] toanalog
-ra0 a0src a0 10k
-ra1 a1src a1 10k
-ra2 a2src a2 10k
-ra3 a3src a3 10k
+ca0 a0 0 20f
+ca1 a1 0 20f
+ca2 a2 0 20f
+ca3 a3 0 20f
 
 * KLU takes about a third off the run time here. The 1 us step limit keeps the 14 ms run short,
 * since ngspice would otherwise cap every step at the 20 ns print step. The clock and logic edges
@@ -144,21 +150,31 @@ ra3 a3src a3 10k
 
 .control
 save v(vdd) v(clkcmp) v(cal) v(run) v(caldone) v(valid) v(edgepos) v(edgeneg) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdd)
-+ v(a0) v(a1) v(a2) v(a3) v(xch.rawbus) v(xch.smbus) v(xch.vsrc) v(xch.vref)
++ v(a0) v(a1) v(a2) v(a3) v(search) v(frame) v(xch.rawbus) v(xch.smbus) v(xch.vsrc) v(xch.vref)
++ v(mappos0) v(mappos1) v(mappos2) v(mappos3) v(mappos4) v(mappos5) v(mappos6) v(mappos7)
++ v(mappos8) v(mappos9) v(mappos10) v(mappos11) v(mappos12) v(mappos13) v(mappos14) v(mappos15)
++ v(mapneg0) v(mapneg1) v(mapneg2) v(mapneg3) v(mapneg4) v(mapneg5) v(mapneg6) v(mapneg7)
++ v(mapneg8) v(mapneg9) v(mapneg10) v(mapneg11) v(mapneg12) v(mapneg13) v(mapneg14) v(mapneg15)
 tran 20n $&tstop 0 1u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 
 foreach run 1 2
+  let over = $run gt powerups
+  if over
+    break
+  end
   if $run = 1
     let from = done1 - 5u
     let calfrom = 0
     let release = 15u
     set label = decision
+    set maplabel = map
   else
     let from = done2 - 5u
     let calfrom = down
     let release = release2
     set label = decision_dim
+    set maplabel = map_dim
   end
 
   * trim code, from code + thr on the hold and code - thr before the first valid
@@ -218,6 +234,20 @@ foreach run 1 2
     echo "$label pixel $pixel pos $&posbit neg $&negbit response_mv $&respmv"
   end
 
+  * edge maps at the frame pulse after the first scan
+  * The frame pulse should rise with the 16th valid, and the maps then hold every pixel's pair.
+  meas tran tframe when v(frame)=$&half rise=1 td=$&tholdend
+  let gapns = 1e9 * (tframe - tvalid)
+  echo "frame power_up $run valid_gap_ns $&gapns"
+  let tmap = tframe + 100n
+  foreach pixel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran pos find v(mappos{$pixel}) at=$&tmap
+    meas tran neg find v(mapneg{$pixel}) at=$&tmap
+    let posbit = pos gt half
+    let negbit = neg gt half
+    echo "$maplabel pixel $pixel pos $&posbit neg $&negbit"
+  end
+
   * comparator fires against the controller's decisions, from the release to the 16th valid
   * Each fire is one high phase of clkcmp. The controller decides on each of the search's six
   * trials and on both compares of a pair, one pair a valid.
@@ -246,24 +276,26 @@ end
 
 echo "cal_cycles = $&cycles"
 echo "trim_code = $&code"
-
-* second power-up on the dim row
-* Calibration runs on vref, so the dim row must not move the trim code.
-let shift = abs(code2 - code)
-echo "trim_code_dim = $&code2"
-echo "code_shift = $&shift"
-
-let firesoff = abs(fires1 - decisions1) + abs(fires2 - decisions2)
-echo "fires_off_decisions = $&firesoff"
-
-let earlyvalids = early1 + early2
-echo "early_valids = $&earlyvalids"
 let scanus = tscan * 1e6
 echo "scan_start_us = $&scanus"
 
-* first valid of the second power-up, counted from the start of its supply ramp
-let scandimus = (tscan2 - down - 11u) * 1e6
-echo "scan_start_dim_us = $&scandimus"
+* second power-up on the dim row
+* Calibration runs on vref, so the dim row must not move the trim code.
+if powerups gt 1
+  let shift = abs(code2 - code)
+  echo "trim_code_dim = $&code2"
+  echo "code_shift = $&shift"
+
+  let firesoff = abs(fires1 - decisions1) + abs(fires2 - decisions2)
+  echo "fires_off_decisions = $&firesoff"
+
+  let earlyvalids = early1 + early2
+  echo "early_valids = $&earlyvalids"
+
+  * first valid of the second power-up, counted from the start of its supply ramp
+  let scandimus = (tscan2 - down - 11u) * 1e6
+  echo "scan_start_dim_us = $&scandimus"
+end
 
 * supply current over ten cycles of the first scan
 let tfrom = tscan

@@ -54,25 +54,22 @@ cclk clk 0 20f
 vrst rstsrc 0 pwl(0 0 {ramp} 0 {ramp+2n} {vdd})
 rrst rstsrc rst 1k
 
-* address 0 and thr 0, so the trim lines carry the code itself after cal_done
-va0 a0 0 0
-va1 a1 0 0
-va2 a2 0 0
-va3 a3 0 0
+* thr 0, so the trim lines carry the code itself after cal_done
 vthr thr 0 0
 
-* The channel's search line is driven by the logic's cal, which has the search line's timing in
-* the specification's calibration.
 xch pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ a0 a1 a2 a3 cal cal parked run d0 d1 d2 d3 d4 d5 clkcmp q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal search parked run d0 d1 d2 d3 d4 d5 clkcmp q ipr isf isat ird idac ilvl vdd 0 channel
 
 * controller, co-simulated, the product build
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ocore_ctrl.vvp"]
 ain [thr thr thr thr q rst clk] [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk] tologic
-actrl [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk] [dclkcmp drun dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
-aout [dclkcmp drun ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] [clkcmpsrc runsrc donesrc calsrc d5src d4src d3src d2src d1src d0src] toanalog
+actrl [dthr3 dthr2 dthr1 dthr0 dcmp drst dclk]
++ [dneg15 dneg14 dneg13 dneg12 dneg11 dneg10 dneg9 dneg8 dneg7 dneg6 dneg5 dneg4 dneg3 dneg2 dneg1 dneg0 dpos15 dpos14 dpos13 dpos12 dpos11 dpos10 dpos9 dpos8 dpos7 dpos6 dpos5 dpos4 dpos3 dpos2 dpos1 dpos0
++ dframe da3 da2 da1 da0 dsearch dclkcmp drun dvalid dneg dpos ddone dcal dd5 dd4 dd3 dd2 dd1 dd0] ctrl
+aout [da3 da2 da1 da0 dsearch dclkcmp drun ddone dcal dd5 dd4 dd3 dd2 dd1 dd0]
++ [a3src a2src a1src a0src searchsrc clkcmpsrc runsrc donesrc calsrc d5src d4src d3src d2src d1src d0src] toanalog
 
 * logic lines into the channel, 1 kOhm and 20 fF of wiring each
 * The channel's clk pin takes the controller's gated comparator clock.
@@ -80,6 +77,11 @@ rclkcmp clkcmpsrc clkcmp 1k
 rrun runsrc run 1k
 rdone donesrc caldone 1k
 rcal calsrc cal 1k
+rsearch searchsrc search 1k
+ra0 a0src a0 1k
+ra1 a1src a1 1k
+ra2 a2src a2 1k
+ra3 a3src a3 1k
 rd0 d0src d0 1k
 rd1 d1src d1 1k
 rd2 d2src d2 1k
@@ -91,6 +93,11 @@ crun run 0 20f
 cdone caldone 0 20f
 vparked parked 0 0
 ccal cal 0 20f
+csearch search 0 20f
+ca0 a0 0 20f
+ca1 a1 0 20f
+ca2 a2 0 20f
+ca3 a3 0 20f
 cd0 d0 0 20f
 cd1 d1 0 20f
 cd2 d2 0 20f

@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel was read against its specification before design work, a second time
 after that, and once more with the first cuts of the bias, network, read-out and controller in
-hand, a fourth time on the whole channel on schematics (R19 to R25), and a fifth time on the steps beyond the specification (R26 to R32), of which R26, R29, R31 (the receptor's load) and R32 are built and R27, R28 and R30 are not yet. A sixth reading took the power-up sequence and the per-pixel start (R33 to R35), and a seventh the response map and the read-out core's layout (R36 to R39). Of those, R33, R34 and R35 are built with their covering runs, and R36 to R39 are not built yet. An eighth reading took the power-up boost and the row's release (R40 to R42), of which R40 and R41 are built and R42 waits for the receptor's layout. A ninth took the comparator's clock fired only on the compares (R43, R44), and both are built. Each finding below is a failing case that was worked through by hand or shown in a short
+hand, a fourth time on the whole channel on schematics (R19 to R25), and a fifth time on the steps beyond the specification (R26 to R32), of which R26, R28, R29, R30, R31 (the receptor's load) and R32 are built and R27 is not yet. A sixth reading took the power-up sequence and the per-pixel start (R33 to R35), and a seventh the response map and the read-out core's layout (R36 to R39). Of those, R33, R34 and R35 are built with their covering runs, and R36 to R39 are not built yet. An eighth reading took the power-up boost and the row's release (R40 to R42), of which R40 and R41 are built and R42 waits for the receptor's layout. A ninth took the comparator's clock fired only on the compares (R43, R44), and both are built. Each finding below is a failing case that was worked through by hand or shown in a short
 run, with the fix that the plan now carries and the bench or row that keeps it covered. Rows named
 here are rows of ``signoff/ocore.toml`` and its locked limits. Where the covering bench is not
 built yet, the case stands in ``signoff/pending``. Rows marked P are the project's own findings.
@@ -235,8 +235,12 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
    * - R28
      - The DAC's half unit is switched by cal, so a per-pixel search with cal low would lose it.
      - serious
-     - Not built yet: a search line of its own for the half unit.
-     - nothing yet
+     - The half unit is switched by the logic's own search line, a register beside cal that is
+       high from the start of the wait to cal_done in the specification's calibration and reaches
+       the DAC through the channel's buffer.
+     - cal_offset, whose DAC takes the logic's search line (offsets before and after trim equal to
+       those of the build with the half unit on cal in the samples compared at tt); search_line in
+       logic_bench; the reset test on search
    * - R29
      - The threshold's half-width spread comes from the whole ratio chain, not the pMOS mirror
        alone.
@@ -249,8 +253,10 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - With the logic driving the address, a0..a3 would meet the pass gates straight from a
        bridge.
      - moderate
-     - Not built yet: the logic does not drive the address yet.
-     - nothing yet
+     - The logic drives addr[3:0], and a0..a3 each pass through the channel's two kit inverters
+       before the two multiplexers' decoders, like every other logic line.
+     - channel (address from the co-simulated logic through 1 kOhm and 20 fF, wrong_decisions and
+       edge_map at every corner); address_idle, address_step and address_settle in logic_bench
    * - R31
      - The receptors put about 0.85 mV sigma into raw minus smoothed at slow, shared by the
        receptor's load and feedback device.

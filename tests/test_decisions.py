@@ -187,3 +187,88 @@ def test_main_prints_vref_first(tmp_path, capsys):
     log.write_text(log_text(step_flags()) + vref_lines(1.1002, 1.1, 1.1, 1.1))
     decisions.main(["--log", str(log), "--positive", "8", "--negative", "7", "--vref"])
     assert "vref_first_mv = 0.2" in capsys.readouterr().out
+
+
+def map_text(flags, label="map", gap_ns=3.0, power_up=1):
+    lines = [f"frame power_up {power_up} valid_gap_ns {gap_ns}"]
+    lines += [f"{label} pixel {pixel} pos {pos} neg {neg}" for pixel, (pos, neg) in enumerate(flags)]
+    return "\n".join(lines) + "\n"
+
+
+def test_maps_that_match_the_flags_have_no_error():
+    text = log_text(step_flags()) + map_text(step_flags())
+    rows = decisions.read_decisions(text)
+    maps = decisions.read_maps(text)
+    gaps = decisions.read_frame_gaps(text)
+    assert decisions.map_errors(maps, rows, gaps[1]) == 0
+
+
+def test_each_differing_map_bit_counts():
+    flags = step_flags()
+    wrong = list(flags)
+    wrong[7], wrong[8] = wrong[8], wrong[7]
+    rows = decisions.read_decisions(log_text(flags))
+    maps = decisions.read_maps(map_text(wrong))
+    assert decisions.map_errors(maps, rows, 0.0) == 4
+    # the same swap read the other way round
+    rows = decisions.read_decisions(log_text(wrong))
+    maps = decisions.read_maps(map_text(flags))
+    assert decisions.map_errors(maps, rows, 0.0) == 4
+
+
+def test_an_empty_map_against_a_step_misses_both_edges():
+    rows = decisions.read_decisions(log_text(step_flags()))
+    maps = decisions.read_maps(map_text([(0, 0)] * 16))
+    assert decisions.map_errors(maps, rows, 0.0) == 2
+
+
+def test_a_late_frame_pulse_counts_once():
+    rows = decisions.read_decisions(log_text(step_flags()))
+    maps = decisions.read_maps(map_text(step_flags()))
+    assert decisions.map_errors(maps, rows, 1000.0) == 1
+    assert decisions.map_errors(maps, rows, -1000.0) == 1
+
+
+def test_map_lines_of_the_second_power_up_are_kept_apart():
+    text = map_text(step_flags()) + map_text([(0, 0)] * 16, label="map_dim", power_up=2)
+    assert decisions.read_maps(text)[8] == (1, 0)
+    assert decisions.read_maps(text, "map_dim")[8] == (0, 0)
+    assert decisions.read_frame_gaps(text) == {1: 3.0, 2: 3.0}
+
+
+def test_missing_map_pixel_fails():
+    text = map_text(step_flags()).replace("map pixel 5 ", "map pixel 50 ")
+    with pytest.raises(decisions.DecisionError):
+        decisions.read_maps(text)
+
+
+def test_garbled_map_bit_fails():
+    text = map_text(step_flags()).replace("map pixel 3 pos 0", "map pixel 3 pos 0.5")
+    with pytest.raises(decisions.DecisionError):
+        decisions.read_maps(text)
+
+
+def test_the_frame_node_in_the_operating_point_listing_is_not_a_frame_line():
+    text = "frame                                        0\n" + map_text(step_flags())
+    assert decisions.read_frame_gaps(text) == {1: 3.0}
+
+
+def test_garbled_frame_line_fails():
+    text = map_text(step_flags()).replace("valid_gap_ns 3.0", "valid_gap_ns late")
+    with pytest.raises(decisions.DecisionError):
+        decisions.read_frame_gaps(text)
+
+
+def test_missing_frame_line_fails():
+    with pytest.raises(decisions.DecisionError):
+        decisions.read_frame_gaps(log_text(step_flags()))
+
+
+def test_main_prints_map_errors_and_fails_without_maps(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(log_text(step_flags()) + map_text(step_flags()))
+    decisions.main(["--positive", "8", "--negative", "7", "--maps", "--log", str(log)])
+    assert "map_errors = 0" in capsys.readouterr().out
+    log.write_text(log_text(step_flags()))
+    with pytest.raises(SystemExit, match="frame"):
+        decisions.main(["--positive", "8", "--negative", "7", "--maps", "--log", str(log)])

@@ -8,6 +8,11 @@ from benchlog import pixel_gaps, read_log
 
 FIRST = "decision"
 DIM = "decision_dim"
+MAP = "map"
+MAP_DIM = "map_dim"
+# The frame pulse and the 16th valid rise on the same clock edge, so they are apart by no more
+# than the bridges' own edges.
+FRAME_SLACK_NS = 100
 
 
 class DecisionError(ValueError):
@@ -42,6 +47,70 @@ def read_decisions(text, label=FIRST):
     if extra:
         raise DecisionError(f"decisions for pixels outside the row: {extra}")
     return rows
+
+
+def read_maps(text, label=MAP):
+    """Each pixel's (pos, neg) bits of the edge maps, from the lines that start with label."""
+    line_format = re.compile(rf"^{re.escape(label)} pixel (\d+) pos (\S+) neg (\S+)\s*$")
+    rows = {}
+    for line in text.splitlines():
+        if not line.startswith(label + " "):
+            continue
+        match = line_format.match(line.strip())
+        if not match:
+            raise DecisionError(f"unreadable map line: {line!r}")
+        try:
+            bits = tuple(float(match.group(i)) for i in (2, 3))
+        except ValueError:
+            raise DecisionError(f"unreadable map line: {line!r}") from None
+        if any(bit not in (0, 1) for bit in bits):
+            raise DecisionError(f"map bits must be 0 or 1: {line!r}")
+        pixel = int(match.group(1))
+        if pixel in rows:
+            raise DecisionError(f"pixel {pixel} has two {label} lines")
+        rows[pixel] = tuple(int(bit) for bit in bits)
+    if not rows:
+        raise DecisionError(f"no '{label}' lines")
+    missing, extra = pixel_gaps(rows)
+    if missing:
+        raise DecisionError(f"no {label} for pixels {missing}")
+    if extra:
+        raise DecisionError(f"map bits for pixels outside the row: {extra}")
+    return rows
+
+
+def read_frame_gaps(text):
+    """Each power-up's time from the 16th valid to the frame pulse, in ns."""
+    line_format = re.compile(r"^frame power_up (\d+) valid_gap_ns (\S+)\s*$")
+    gaps = {}
+    for line in text.splitlines():
+        # ngspice's operating point listing also names the frame node
+        if not line.startswith("frame power_up"):
+            continue
+        match = line_format.match(line.strip())
+        if not match:
+            raise DecisionError(f"unreadable frame line: {line!r}")
+        try:
+            gap = float(match.group(2))
+        except ValueError:
+            raise DecisionError(f"unreadable frame line: {line!r}") from None
+        power_up = int(match.group(1))
+        if power_up in gaps:
+            raise DecisionError(f"power-up {power_up} has two frame lines")
+        gaps[power_up] = gap
+    if not gaps:
+        raise DecisionError("no 'frame' lines")
+    return gaps
+
+
+def map_errors(maps, rows, gap_ns):
+    """Map bits that differ from the flags read on valid, plus one if the frame pulse missed the last valid."""
+    errors = 0
+    for pixel, bits in maps.items():
+        errors += sum(bit != flag for bit, flag in zip(bits, rows[pixel][:2]))
+    if abs(gap_ns) > FRAME_SLACK_NS:
+        errors += 1
+    return errors
 
 
 def read_vref_settling(text):
@@ -92,6 +161,7 @@ def main(argv=None):
     parser.add_argument("--positive", type=int, nargs="*", default=[], help="pixels that must be positive edges")
     parser.add_argument("--negative", type=int, nargs="*", default=[], help="pixels that must be negative edges")
     parser.add_argument("--dim", action="store_true", help="also judge the second power-up's set (decision_dim lines)")
+    parser.add_argument("--maps", action="store_true", help="also print map_errors from the map and frame lines")
     parser.add_argument("--vref", action="store_true", help="also print vref_first_mv from the vref_settling lines")
     parser.add_argument("--log", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
     options = parser.parse_args(argv)
@@ -100,6 +170,16 @@ def main(argv=None):
         rows = read_decisions(text)
         dim_rows = read_decisions(text, DIM) if options.dim else None
         vref_rows = read_vref_settling(text) if options.vref else None
+        errors = None
+        if options.maps:
+            gaps = read_frame_gaps(text)
+            sets = [(1, read_maps(text, MAP), rows)]
+            if dim_rows is not None:
+                sets.append((2, read_maps(text, MAP_DIM), dim_rows))
+            missing = sorted({power_up for power_up, _, _ in sets} - set(gaps))
+            if missing:
+                raise DecisionError(f"no frame line for power-up {missing}")
+            errors = sum(map_errors(maps, flags, gaps[power_up]) for power_up, maps, flags in sets)
     except DecisionError as error:
         raise SystemExit(f"decisions: {log}: {error}")
     positive, negative = set(options.positive), set(options.negative)
@@ -108,6 +188,8 @@ def main(argv=None):
     print(f"right = {int(wrong == 0)}")
     if dim_rows is not None:
         print(f"wrong_decisions_dim = {wrong_decisions(dim_rows, positive, negative)}")
+    if errors is not None:
+        print(f"map_errors = {errors}")
     if vref_rows is not None:
         print(f"vref_first_mv = {vref_first_error_mv(vref_rows):.6g}")
     lobe, other = margins(rows, positive, negative)

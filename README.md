@@ -14,8 +14,9 @@ make test          # builds everything, runs the project's tests and signoff
 `make run LIGHT=FILE` takes another pattern: 16 photocurrents in amperes, one a line, pixel 0
 first, each from 10 pA to 10 nA (`#` starts a comment). It runs the channel bench at tt with the
 pattern, so the channel powers up, trims its read-out and scans the row after the power-up hold.
-It prints each pixel's photocurrent, edge response and decision, and writes
-`build/run/responses.png`. A bad file stops with the line that is wrong, before anything is
+It runs one power-up, without the bench's second, dimmed one. It prints each pixel's photocurrent,
+edge response and decision, the two edge maps of the first frame and the run's length (2.8
+minutes on this machine), and writes `build/run/responses.png`. A bad file stops with the line that is wrong, before anything is
 simulated.
 
 `signoff` is a tool that this project needs, and the last line of `make test` is its verdict.
@@ -36,12 +37,12 @@ first.
      | raw0..15               | sm0..15
  mux16 (raw)  <-- a[3:0] -->  mux16 (smooth)
      |                        |
- readout: degenerated nMOS pair, res_high_po loads  <--  trimdac (6 bit, half unit during cal)
+ readout: degenerated nMOS pair, res_high_po loads  <--  trimdac (6 bit, half unit while search)
      | outp, outn                                          (inputs on vref in cal)
  strongarm + SR latch  <-- clk_cmp (clk passed by the logic's clock gate on the compares)
      | q
- ocore_ctrl (SystemVerilog, co-simulated) --> dac[5:0], run, cal, cal_done, edge_pos, edge_neg, valid,
-                                              clk_cmp
+ ocore_ctrl (SystemVerilog, co-simulated) --> dac[5:0], run, cal, search, cal_done, addr[3:0], clk_cmp
+                                          --> edge_pos, edge_neg, valid, frame, edge_pos_map, edge_neg_map
 ```
 
 | File | Block |
@@ -75,7 +76,20 @@ cal_done releases the receptors, whose outputs are parked on vsrc through the su
 controller then holds valid and both edge flags low for 1100 cycles (1.1 ms at 1 MHz) while the
 row settles. From then on each pixel takes a pair of 10 cycles, made of six settling cycles after
 the address change, the compare at code + thr, the compare at code - thr, and a valid pulse. A scan
-of the row takes 160 cycles. The address may change only in the cycle after valid.
+of the row takes 160 cycles.
+
+The controller drives the address itself and scans the row continuously, pixel 0 first. addr moves
+on the clock edge that raises valid, so the flags read on valid belong to the pixel addressed in the
+cycle before, and the next pixel gets its six settling cycles from there. Each pair also writes its
+two flags into bit i of edge_pos_map and edge_neg_map, and frame pulses for one cycle together with
+pixel 15's valid, when both maps hold the whole row. A stimulator can therefore read the maps once
+a frame (every 160 us at 1 MHz) instead of following valid. A reset clears both maps and starts
+over at pixel 0 after the calibration and the hold. The address lines, like every other logic line,
+pass through two kit inverters inside the channel before they reach the multiplexers.
+
+The DAC's half unit, which centres the trim residual, is switched by the controller's search line.
+In this calibration it rises and falls with cal, but it is a line of its own so that a search with
+the read-out on the multiplexers (cal low) keeps it.
 
 The StrongARM fires only in the cycles whose decision the controller reads: the six trials of the
 search and the two compares of each pair. The controller sets an enable on the falling edge of clk
@@ -166,17 +180,22 @@ max over the corners, and the main curves, each figure with the run that made it
 
 ### Logic
 
-`logic_bench` (`python3 tools/logic_bench.py`, about 1 s) runs the self-checking testbench in `tb/`
-around a behavioural read-out, over 421 calibrations and 4431 pairs, and the Icarus reset test
-that drives X on every input. Both report no failure. The behavioural comparator fires on clk_cmp
-alone, and the bench fails any decision read without a fire since the DAC last moved. The reset
-test samples clk_cmp in every high phase of clk and fails a fire outside the read cycles. Every
-Icarus build takes the clock gate's functional model from the PDK's own Verilog. The controller is
-routed on sky130hd by the stock OpenROAD flow (`make flow`, about 2 minutes on 2 cores,
-doc/logic_flow.md), where clk_cmp is a clock generated at the gate's output. In CI's logic_flow
-bench it has 3450.8 um2 of standard cells in 422 cells and draws 5.51 uW at slow and 5.22 uW at
-fast with the flow's default activity. The worst slack over slow and fast with a 5% derate is
-199.40 ns for setup and 0.119 ns for hold, with no detailed-route violation.
+`logic_bench` (`python3 tools/logic_bench.py`, about 4 s) runs the self-checking testbench in `tb/`
+around a behavioural read-out, over 422 calibrations, 6742 pairs and 417 frames, and the Icarus
+reset test that drives X on every input and asserts reset in every cycle up to the end of the
+second frame. Both report no failure. The bench checks each pair's flags and the maps against its
+behavioural channel, with an edge that moves between frames, thr from 0 to 15 and resets in the
+middle of a frame, and it checks that the address moves only on valid and that frame comes once a
+frame with pixel 15. The behavioural comparator fires on clk_cmp alone, and the bench fails any
+decision read without a fire since the DAC last moved. The reset test samples clk_cmp in every high
+phase of clk and fails a fire outside the read cycles. Every Icarus build takes the clock gate's
+functional model from the PDK's own Verilog. The controller is routed on sky130hd by the stock
+OpenROAD flow (`make flow`, about 2 minutes on 2 cores, doc/logic_flow.md), where clk_cmp is a
+clock generated at the gate's output. In the logic_flow bench at 9fadcc3 it has 5257.5 um2 of
+standard cells in 603 cells (81 flip-flops, 32 of them the maps) and draws 9.13 uW at slow and
+8.64 uW at fast with the flow's default activity. The worst slack over slow and fast with a 5%
+derate is 199.43 ns for setup and 0.145 ns for hold, with no detailed-route violation. Yosys merges
+cal and search into one flip-flop, since the two are equal in this calibration.
 
 ### Model
 
@@ -205,7 +224,7 @@ schematic and the network's extraction.
 | the start driver's pull-up at minimum length | `tests/faults/start_pullup_min_length.patch` | start_line (436 to 819 mV at fast over 30 samples) |
 | MDM drawn as one copy, K = 1, in schematic and layout | `tests/faults/element_mdm_one_copy.patch` | element_k (0.96 at tt) |
 | the search keeping a bit on the wrong comparator sense | `tests/faults/logic_search_sense.patch` | logic_bench |
-| the comparator's clock enable one cycle late, so each read takes the fire before | `tests/faults/logic_late_enable.patch` | logic_bench (15676 failures) |
+| the comparator's clock enable one cycle late, so each read takes the fire before | `tests/faults/logic_late_enable.patch` | logic_bench (43419 failures) |
 | a missing contact at each element's M2 (`signoff/network.toml`) | `tests/faults/layout_element_contact.patch` | lvs |
 
 ### Power-up and scan timing
@@ -249,8 +268,9 @@ followers, and through their gate capacitance its receptor output, for up to 5.2
 first compare of a pair.
 
 `make run` at tt on a 10:1 step on 100 pA decides pixel 7 negative at -11.93 mV and pixel 8
-positive at 14.31 mV and nothing else (schematic blocks, extracted network), and draws
-`doc/channel_step_tt.png`.
+positive at 14.32 mV and nothing else (schematic blocks, extracted network, commit 450e350 with the
+channel bench's logic address), prints edge_pos_map 0000000100000000 and edge_neg_map
+0000000010000000 (pixel 15 first), and draws `doc/channel_step_tt.png`.
 
 ### Run time
 

@@ -24,21 +24,24 @@ trims its own offset at every power-up.
      | outp, outn
  StrongARM + SR latch  <-- clk_cmp from the logic (clk, gated to the compares)
      | q
- ocore_ctrl (logic) --> d[5:0], run, cal, caldone, edge_pos, edge_neg, valid, clk_cmp
+ ocore_ctrl (logic) --> d[5:0], run, cal, search, caldone, addr[3:0], clk_cmp
+                    --> edge_pos, edge_neg, valid, frame, edge_pos_map[15:0], edge_neg_map[15:0]
 ```
 
 ## Pins
 
 The analog channel is the subcircuit `channel` (spice/channel.spice) and the logic is the module
 `ocore_ctrl` (rtl/ocore_ctrl.sv). In the product they are joined as in the channel bench: the
-logic's dac, run, cal, cal_done and clk_cmp drive the channel's d0..d5, run, cal, caldone and clk,
-and the channel's q drives the logic's cmp.
+logic's dac, run, cal, search, cal_done, addr and clk_cmp drive the channel's d0..d5, run, cal,
+search, caldone, a0..a3 and clk, and the channel's q drives the logic's cmp. Every logic line meets
+two kit inverters inside the channel before any analog gate.
 
 | Pin | Block | Dir | Range | Meaning |
 |---|---|---|---|---|
 | pd0..pd15 | channel | in | 10 pA to 10 nA | photodiode nodes; the bench's photocurrent is drawn out of each |
-| a0..a3 | channel | in | logic | pixel address, a0 the LSB; may change only in the cycle after valid |
+| a0..a3 | channel | in | logic | pixel address, a0 the LSB (from the logic's addr) |
 | cal | channel | in | logic | read-out inputs on vref while high (from the logic) |
+| search | channel | in | logic | switches the trim DAC's half unit onto outn while high (from the logic) |
 | caldone | channel | in | logic | releases the receptors' start-up switches (from the logic) |
 | run | channel | in | logic | releases the level block's replica receptor, parked on vsrc while low (from the logic) |
 | d0..d5 | channel | in | logic | trim DAC code (from the logic) |
@@ -58,8 +61,12 @@ and the channel's q drives the logic's cmp.
 | dac[5:0] | logic | out | 0 to 63 | trim code |
 | run | logic | out | logic | low for 16 cycles after reset release, then high until the next reset |
 | cal, cal_done | logic | out | logic | calibration in progress, trim code settled |
-| edge_pos, edge_neg | logic | out | logic | decision for the addressed pixel, read on valid |
+| search | logic | out | logic | high while the trim code is searched (the wait and the search), low otherwise |
+| addr[3:0] | logic | out | 0 to 15 | pixel under compare; 0 until the scan, then moves on the edge that raises valid |
+| edge_pos, edge_neg | logic | out | logic | decision for the pixel addressed in the cycle before valid, read on valid |
 | valid | logic | out | logic | one-cycle pulse once both flags of a pair are fresh |
+| edge_pos_map[15:0], edge_neg_map[15:0] | logic | out | logic | every pixel's last flags, bit i for pixel i, written with pixel i's valid; cleared by reset |
+| frame | logic | out | logic | one-cycle pulse with pixel 15's valid, when both maps hold the whole scan |
 | clk_cmp | logic | out | logic | clk passed by the kit's clock gate in the cycles whose decision is read (six a search, two a pair), low otherwise |
 
 ## Operating conditions
@@ -95,6 +102,14 @@ low for 1100 cycles (1.1 ms at 1 MHz) while the row settles. From then on each p
 10 cycles (six settling cycles after the address change, one compare at code + thr and one at
 code - thr, and valid), so a scan of the row takes 160 cycles. edge_pos is set when the pixel lies
 above code + thr and edge_neg when it lies below code - thr.
+
+The logic addresses the pixels itself, 0 to 15 and round again, so no address comes from outside.
+addr moves on the clock edge that raises valid, which starts the next pixel's six settling cycles,
+so edge_pos and edge_neg on valid belong to the pixel addressed in the cycle before. The same edge
+writes both flags into bit i of edge_pos_map and edge_neg_map. frame rises with pixel 15's valid,
+160 cycles after the previous frame, and the maps then hold one complete scan. The first frame comes
+at the 16th valid after the hold. A reset clears both maps. The trim DAC's half unit is switched
+by the logic's search line, which in this calibration has cal's timing.
 
 The StrongARM fires only on the rising edges whose decision the logic reads at the next rising
 edge: each of the search's six trials and the two compares of a pair. The logic sets an enable on
