@@ -211,7 +211,7 @@ foreach run 1 2
   let early = floor(0.5 + validarea / (2 * half * 1u))
 
   * the first full scan after the hold, read on each valid
-  * The pixel is the address on the lines just before valid, since the address moves after it.
+  * The pixel is the address on the lines just before valid, since the address moves with it.
   foreach pulse 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     meas tran tvalid when v(valid)=$&half rise=$pulse td=$&tdone
     let tread = tvalid + 100n
