@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIGHT ?= tests/cases/light_step_100p.txt
 
-.PHONY: all rtl model gmid layout run test placement-yield flow records receptor-sweep crossings power-up model-contrast clean
+.PHONY: all rtl model gmid layout run test placement-yield threshold-window flow records receptor-sweep crossings power-up model-contrast clean
 
 all: rtl model gmid layout
 
@@ -63,6 +63,28 @@ placement-yield:
 	-$(YIELD_RUN)
 	$(PYTHON) tools/placement_yield.py build/placement-yield/spec/placement --expect 100 \
 		--command "$(YIELD_RUN)" --out doc/placement_yield.md
+
+# Threshold window at slow, 30 samples a pattern, too long for CI
+# Only the step's runs take the DAC ladder, which the bright pixel's runs share sample by sample.
+# Each run's status is ignored, since the bright pixel misses the placement rows by design. The
+# script fails unless every sample left its logs.
+WINDOW_SAMPLES ?= 30
+WINDOW_SIM = signoff sim signoff/ocore.toml placement --corner slow --samples $(WINDOW_SAMPLES) -j 2
+WINDOW_STEP = $(WINDOW_SIM) --at ladder=1 --out build/threshold-window/step
+WINDOW_BRIGHT = $(WINDOW_SIM) $(foreach pixel,0 1 2 3 4 5 6 7 9 10 11 12 13 14 15,--at iph$(pixel)=1e-11) \
+	--at iph8=1e-10 --out build/threshold-window/bright
+WINDOW_DIRECT = $(WINDOW_SIM) --at thr=6,12 --out build/threshold-window/direct
+
+threshold-window: rtl layout
+	-$(WINDOW_STEP)
+	-$(WINDOW_BRIGHT)
+	-$(WINDOW_DIRECT)
+	$(PYTHON) tools/threshold_window.py --expect $(WINDOW_SAMPLES) \
+		--step build/threshold-window/step/spec/placement \
+		--bright build/threshold-window/bright/spec/placement \
+		--direct build/threshold-window/direct/spec/placement \
+		--command "$(WINDOW_STEP)" --command "$(WINDOW_BRIGHT)" --command "$(WINDOW_DIRECT)" \
+		--out doc/threshold_window.md
 
 # logic on the stock flow, from a clean folder
 FLOW_CORES ?= 2

@@ -35,10 +35,10 @@ ipd15 pd15 0 {iph15}
 * Each pixel takes 4 + settle clock periods of 1 us, counted from the rising edge E0 after which
 * the address changes. The DAC sits at code + thr from E0 and at code - thr from E(2 + settle).
 * Lines switch 5 ns after their edge with 2 ns ramps, as the controller's registers would.
-.param thr=9 settle=6
+.param thr=9 settle=6 ladder=0
 .param period=1u skew=5n edge=2n
 .param slot={(4 + settle) * period}
-.csparam supply={vdd} thr={thr} settle={settle} period={period}
+.csparam supply={vdd} thr={thr} settle={settle} period={period} ladder={ladder}
 * The control script sets the DAC lines' levels and takes cal low for the compares. The channel's
 * search line, which switches the DAC's half unit, rides on cal here, as the logic's search line
 * does in the specification's calibration.
@@ -128,6 +128,31 @@ foreach pixel 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let inlow = 1000 * (rawlow - smoothlow)
   echo "decision pixel $pixel pos $&pos neg $&neg response_mv $&resp"
   echo "compare pixel $pixel positive_out_mv $&outhigh positive_in_mv $&resp negative_out_mv $&outlow negative_in_mv $&inlow"
+end
+
+* DAC output ladder, only for the threshold window record (ladder=1)
+* The read-out inputs go back on vref and outp - outn is read at every code within 15 of the trim
+* code, so the record can move each compare to any thr from this run's own. The loop keeps its
+* counters in shell variables because each op opens a new plot.
+if ladder gt 0
+  alter vcal dc = $&supply
+  echo "ladder thr $&thr"
+  foreach step -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let rungv = $code + $step
+    set rung = $&rungv
+    if $rung ge 0
+      if $rung le 63
+        foreach index 0 1 2 3 4 5
+          let levels[0] = supply * (floor($rung / 2^$index) - 2 * floor($rung / 2^($index + 1)))
+          let levels[1] = levels[0]
+          alter vd$index pulse = levels
+        end
+        op
+        let rungout = 1000 * (v(xch.outp) - v(xch.outn))
+        echo "ladder code $rung out_mv $&rungout"
+      end
+    end
+  end
 end
 .endc
 .end
