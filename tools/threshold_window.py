@@ -177,8 +177,8 @@ def read_ladder_runs(folder, expect, shared=None):
         if shared is None:
             bench_thr, ladder = read_ladder(run_text, path)
         else:
-            if "ladder " in run_text:
-                raise WindowError(f"{path}: printed its own ladder, where the shared one is used")
+            if "ladder " in run_text or "_thr_" in path.name:
+                raise WindowError(f"{path}: made with its own ladder or thr, where the step's are used")
             if index not in shared:
                 raise WindowError(f"{path}: no ladder run of sample {index}")
             shared_code, _, _, bench_thr, ladder = shared[index]
@@ -270,7 +270,7 @@ def spans(codes):
     return ", ".join(parts)
 
 
-def page(tables, totals, checks, commands):
+def page(tables, totals, checks, commands, bench_thr):
     lines = [
         "# Threshold window",
         "",
@@ -281,7 +281,7 @@ def page(tables, totals, checks, commands):
         "sample at slow (ss, 1.62 V, 0 C) places each pattern right, and their overlap, which is "
         "the channel's threshold window.",
         "",
-        "Every placement run is made at the bench's thr (9). The step's runs then, with "
+        f"Every placement run is made at the bench's thr ({bench_thr}). The step's runs then, with "
         "`ladder=1`, read outp - outn with the read-out inputs on vref at every code within 15 "
         "of the trim code. A compare at another thr is its measured output moved by the ladder's "
         "step between the two codes, and taken to the read-out input by the compare gain that "
@@ -355,13 +355,16 @@ def main(argv=None):
         runs = {"step": step, "bright": read_ladder_runs(options.bright, options.expect, shared=step)}
         if sorted(runs["step"]) != sorted(runs["bright"]):
             raise WindowError("the two patterns ran different samples")
+        bench_thrs = {run[3] for run in step.values()}
+        if len(bench_thrs) != 1:
+            raise WindowError(f"the ladder runs were made at thr {sorted(bench_thrs)}, not at one code")
         tables = {key: window(found, PATTERNS[key]) for key, found in runs.items()}
         checks = {thr: check_direct(step, direct, thr, PATTERNS["step"])
                   for thr, direct in sorted(read_direct_runs(options.direct, options.expect).items())}
     except WindowError as error:
         raise SystemExit(f"threshold_window: {error}")
     totals = {key: len(found) for key, found in runs.items()}
-    Path(options.out).write_text(page(tables, totals, checks, options.command))
+    Path(options.out).write_text(page(tables, totals, checks, options.command, *bench_thrs))
     for key, table in tables.items():
         codes = [thr for thr, row in table.items() if row[0] == totals[key]]
         print(f"{key}_codes = {spans(codes)}")
