@@ -112,6 +112,20 @@ loop's, by Tian's method, and the overshoot is that of a small light step in tra
 		--names out_v,pd_v,pd_dark_pa,phase_margin_deg,crossover_hz,step_overshoot_pct \
 		"receptor_loop:tt:$(SWEEP)" "receptor_loop:slow:$(SWEEP)" "receptor_loop:fast:$(SWEEP)"
 
+# Figures that the crossings page tabulates, a list a bench; every row verdict is kept
+CROSSING_NAMES = \
+	--names channel=cal_cycles,trim_code,trim_code_dim,code_shift,wrong_decisions,wrong_decisions_dim,right,lobe_min_mv,nonedge_max_mv,window_mv,early_valids,fires_off_decisions,vref_first_mv,vref_v,vsrc_v,idd_ua,scan_start_us,scan_start_dim_us \
+	--names reset_release=cal_cycles,trim_code,run_us,first_compare_us,vref_first_mv,vref_release_mv,bias_first_mv,bias_settle_us \
+	--names cal_offset=code,cal_cycles,offset_before_mv,offset_after_mv,vref_v \
+	--names placement=trim_code,right,wrong_decisions,margin_mv,margin_pixel,margin_negative_compare,compare_gain,lobe_min_mv,nonedge_max_mv,window_mv \
+	--names edge_light=peak_10p_mv,peak_100p_mv,peak_1n_mv,peak_spread_pct,tail_pct,peak_3to1_mv,peak_10to1_mv,peak_100to1_mv,dark_10p_mv,dark_100p_mv,dark_1n_mv,decade_10p_mv,decade_10n_mv,flat_offset_mv,gate_min_v,follower_headroom_v,vsrc_v,vref_v \
+	--names readout_dc=gain,lsb_mv,trim_range_mv,offset_mid_mv,cm_v,out_cm_v,pair_vds_v \
+	--names receptor_loop=out_v,pd_v,sm_v,vsrc_v,pd_dark_pa,decade_10p_mv,decade_10n_mv,phase_margin_deg,crossover_hz,step_mv,step_overshoot_pct \
+	--names level_loop=vref_v,vsrc_v,level_10p_v,level_10n_v,vsrc_10p_v,vsrc_10n_v,sm8_10p_v,sm8_10n_v,phase_margin_deg,crossover_hz \
+	--names trimdac_settle=settle_us,unit_na \
+	--names startup=settle_us,settle_pixel,final_drift_mv,step_lobe_mv,start_mv,pd_parked_v,vsrc_parked_v \
+	--names start_line=start_mv,out_min_v,isat_v,vsrc_v
+
 crossings: rtl layout
 	$(RECORD) $(CROSSINGS) --title "Runs at the crossings of the corner ranges" --out doc/crossing_runs.md \
 		--intro "The signoff corners pair the slow process with the low supply and cold, and the fast \
@@ -119,7 +133,7 @@ process with the high supply and hot. These runs take the supply to the other en
 1.62 V, 70 C; slow_high: ss, 1.98 V, 0 C) and the resistors and capacitors to the other corner \
 from the transistors (fast_rc_high: ff, 1.98 V, 70 C, res and cap high; slow_rc_low: ss, 1.62 V, \
 0 C, res and cap low), with the corners of records/crossings.toml. Rows are judged as in CI." \
-		--folder build/records/crossings --jobs 3 \
+		--folder build/records/crossings --jobs 3 $(CROSSING_NAMES) \
 		channel:fast_low channel:slow_high reset_release:fast_low reset_release:slow_high \
 		"cal_offset:fast_low:$(SAMPLES)" "cal_offset:slow_high:$(SAMPLES)" \
 		"placement:fast_low:$(SAMPLES)" "placement:slow_high:$(SAMPLES)" \

@@ -106,3 +106,49 @@ def test_mismatch_summary_keeps_ranges_and_sigma():
 def test_reread_without_a_finished_run_fails(tmp_path):
     with pytest.raises(SystemExit, match="no finished run"):
         record.reread((tmp_path, ["signoff"]))
+
+
+EDGE_PRINTOUT = """\
+edge_light slow_rc_low: peak_10p_mv=13.25, follower_headroom_v=0.1654, tdone=6.4e-05, vsrc_v=0.1497
+row follower_headroom, met on the schematic: 0.165366 V (at least 0.15) at slow_rc_low
+row vsrc_headroom, met on the schematic: 0.149659 V (at least 0.1) at slow_rc_low
+"""
+
+
+def test_bench_names_keep_only_their_figures_and_every_row():
+    names = record.parse_names(["edge_light=follower_headroom_v,vsrc_v", "right"], {"edge_light", "channel"})
+    assert names == {"edge_light": ["follower_headroom_v", "vsrc_v"], None: ["right"]}
+    lines, good = record.section("x", ["signoff"], 0, EDGE_PRINTOUT, "edge_light", names["edge_light"], strict=True)
+    page = "\n".join(lines)
+    assert good
+    assert "| follower_headroom_v | 0.1654 |" in page and "| vsrc_v | 0.1497 |" in page
+    assert "tdone" not in page and "peak_10p_mv" not in page
+    assert "| follower_headroom | met on the schematic" in page
+    assert "| vsrc_headroom | met on the schematic" in page
+
+
+def test_bench_name_that_was_not_printed_fails_its_section():
+    lines, good = record.section("x", ["signoff"], 0, EDGE_PRINTOUT, "edge_light", ["vsrc_v", "gate_min_v"], strict=True)
+    assert not good
+    assert "did not print: gate_min_v" in "\n".join(lines)
+
+
+def test_shared_names_leave_a_gap_where_a_bench_has_no_such_figure():
+    lines, good = record.section("x", ["signoff"], 0, EDGE_PRINTOUT, "edge_light", ["vsrc_v", "cal_cycles"])
+    assert good
+    assert "| cal_cycles | - |" in "\n".join(lines)
+
+
+def test_names_for_a_bench_that_does_not_run_fail():
+    with pytest.raises(record.RecordError, match="no run names"):
+        record.parse_names(["edge_lite=vsrc_v"], {"edge_light"})
+
+
+def test_names_given_twice_for_a_bench_fail():
+    with pytest.raises(record.RecordError, match="given twice"):
+        record.parse_names(["edge_light=vsrc_v", "edge_light=gate_min_v"], {"edge_light"})
+
+
+def test_empty_names_fail():
+    with pytest.raises(record.RecordError, match="names no figure"):
+        record.parse_names(["edge_light="], {"edge_light"})

@@ -95,7 +95,30 @@ def reread(job):
         raise SystemExit(f"record: no finished run in {folder} ({error})")
 
 
-def section(title, command, status, text, bench, names, folder=None):
+def parse_names(options, benches):
+    """Figures to tabulate, as {bench: [names]} with None for the list that every other bench takes.
+
+    Each option is FIGURE,... or BENCH=FIGURE,...
+    """
+    chosen = {}
+    for option in options:
+        bench, equals, names = option.rpartition("=")
+        key = bench if equals else None
+        if equals and bench not in benches:
+            raise RecordError(f"--names for {bench!r}, which no run names")
+        if key in chosen:
+            raise RecordError(f"--names given twice for {bench or 'every bench'}")
+        chosen[key] = [name for name in names.split(",") if name]
+        if not chosen[key]:
+            raise RecordError(f"--names {option!r} names no figure")
+    return chosen
+
+
+def section(title, command, status, text, bench, names, folder=None, strict=False):
+    """The page's lines for one run, and whether it printed every figure asked for.
+
+    With strict names, each of them must be printed by every run of the section.
+    """
     lines = [f"## {title}", "", f"`{shlex.join(command)}` exited with status {status}.", ""]
     try:
         runs = read_figures(text, bench)
@@ -109,6 +132,7 @@ def section(title, command, status, text, bench, names, folder=None):
         lines += ["It printed no figures. The end of its printout:", "", "```", tail, "```", ""]
         return lines, False
     chosen = names or sorted({name for figures in runs.values() for name in figures})
+    unprinted = [name for name in chosen if strict and any(name not in figures for figures in runs.values())]
 
     def cell(figures, name):
         value = figures.get(name, "-")
@@ -123,12 +147,14 @@ def section(title, command, status, text, bench, names, folder=None):
         for (corner, at), figures in runs.items():
             lines.append(f"| {corner} {at}".rstrip() + " | " + " | ".join(cell(figures, name) for name in chosen) + " |")
     lines.append("")
+    if unprinted:
+        lines += [f"Named figures that the run did not print: {', '.join(unprinted)}.", ""]
     rows = read_rows(text)
     if rows:
         lines += ["| Row | Verdict |", "|---|---|"]
         lines += [f"| {name} | {verdict} |" for name, verdict in rows.items()]
         lines.append("")
-    return lines, True
+    return lines, not unprinted
 
 
 def main(argv=None):
@@ -139,7 +165,8 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="the doc page to write")
     parser.add_argument("--folder", required=True, help="where the runs go, under build/")
     parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--names", default="", help="comma-separated figures to tabulate (default: all)")
+    parser.add_argument("--names", action="append", default=[],
+                        help="FIGURE,... to tabulate for every bench, or BENCH=FIGURE,... for one (default: all)")
     parser.add_argument("--reread", action="store_true", help="write the page from the runs already in --folder")
     parser.add_argument("run", nargs="+", help="BENCH:CORNER[:--extra signoff sim options]")
     options = parser.parse_args(argv)
@@ -158,17 +185,22 @@ def main(argv=None):
         jobs.append((folder, command))
         labels.append((bench, corner))
 
+    try:
+        names = parse_names(options.names, {bench for bench, _ in labels})
+    except RecordError as error:
+        raise SystemExit(f"record: {error}")
+
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         results = list(pool.map(reread if options.reread else run, jobs))
 
-    names = [name for name in options.names.split(",") if name]
     page = [f"# {options.title}", ""]
     if options.intro:
         page += [options.intro, ""]
     page += ["Written by `tools/record.py` from the runs below (schematic blocks, network from its extraction).", ""]
     failed = 0
     for (bench, corner), (folder, command), (status, text) in zip(labels, jobs, results):
-        lines, good = section(f"{bench} at {corner}", command, status, text, bench, names, folder)
+        lines, good = section(f"{bench} at {corner}", command, status, text, bench,
+                              names.get(bench, names.get(None)), folder, strict=bench in names)
         page += lines
         failed += not good
     Path(options.out).write_text("\n".join(page).rstrip() + "\n")
