@@ -84,7 +84,7 @@ def plot(spec, out, run):
     styles = {"tt": "-", "slow": "--", "fast": ":"}
 
     rows = edge_rows(spec)
-    figure, axis = plt.subplots(figsize=(6, 3.4))
+    figure, axis = plt.subplots(figsize=(7.2, 3.4))
     for background, colour in zip(BACKGROUNDS, ("tab:blue", "tab:orange", "tab:green")):
         for corner in CORNERS:
             axis.plot(range(edge.PIXELS), rows[corner][background], styles[corner], marker="o", markersize=3,
@@ -93,7 +93,8 @@ def plot(spec, out, run):
     axis.set_xlabel("pixel (10:1 step between 7 and 8)")
     axis.set_ylabel("raw - smoothed (mV)")
     axis.set_xticks(range(edge.PIXELS))
-    axis.legend(fontsize=6, ncol=3)
+    # The legend stands right of the axes, since every corner of them holds a curve.
+    axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.02, 1), borderaxespad=0)
     axis.set_title(f"Edge response, extracted network ({run})", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "datasheet_edge.png", dpi=90)
