@@ -286,9 +286,10 @@ def page(tables, totals, checks, commands, bench_thr):
         "of the trim code. A compare at another thr is its measured output moved by the ladder's "
         "step between the two codes, and taken to the read-out input by the compare gain that "
         "tools/margin.py prints. The bright pixel's runs of the same samples use the step's "
-        "ladder, since it is read with the pixels switched away, and each must find the same trim "
-        "code. The method assumes that the DAC's output step does not depend on the read-out's "
-        "input common mode. Direct runs of the step at other codes check it below.",
+        "ladder, since it is read with the read-out inputs on vref, away from the pixels, and "
+        "each must find the same trim code. The method assumes that the DAC's output step does "
+        "not depend on the read-out's input common mode. Direct runs of the step at other codes "
+        "check it below.",
         "",
         "Margins are input-referred and positive on the right side. The thresholds are the mean "
         "over the row and the samples of each compare's input less its output over the gain.",

@@ -322,6 +322,8 @@ resistors (design review, finding P3) is checked at slow_rc_low by `make crossin
 - `doc/network_layout.md`: the network's floorplan.
 - `doc/datasheet.md`: the channel's datasheet.
 - `doc/placement_yield.md`: placement over 100 samples at slow, written by `make placement-yield`.
+- `doc/threshold_window.md`: the thr codes at which every one of 30 samples at slow places a 10:1
+  step and a single bright pixel right, and their overlap, written by `make threshold-window`.
 - `doc/receptor_light_sweep.md`, `doc/crossing_runs.md`, `doc/power_up.md`, `doc/model_contrast.md`:
   records outside CI, written by `make receptor-sweep`, `make crossings`, `make power-up` and
   `make model-contrast`. `make records` runs all four.
