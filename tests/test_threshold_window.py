@@ -214,3 +214,15 @@ def test_main_fails_clearly_without_runs(tmp_path):
     with pytest.raises(SystemExit, match="threshold_window: no run folder"):
         window.main(["--step", str(tmp_path / "a"), "--bright", str(tmp_path / "b"),
                      "--direct", str(tmp_path / "c"), "--out", str(tmp_path / "page.md")])
+
+
+def test_window_note_flags_a_margin_within_the_ladder_error():
+    tables = {"step": {7: (30, (0.48, 11, 9, "positive"), 5.6, -5.9)},
+              "bright": {7: (30, (0.02, 29, 7, "negative"), 5.7, -6.0)}}
+    checks = {6: ((0.0294, (11, 7, "negative")), 30, 30), 12: ((-0.0345, (7, 3, "positive")), 30, 30)}
+    text = " ".join(window.window_notes(tables, {7}, checks))
+    assert "0.48 mV for the step and 0.02 mV for the single bright pixel." in text
+    assert "For the single bright pixel that is within" in text
+    assert "(0.035 mV)" in text
+    tables["bright"][7] = (30, (0.5, 29, 7, "negative"), 5.7, -6.0)
+    assert "within" not in " ".join(window.window_notes(tables, {7}, checks))

@@ -23,12 +23,14 @@ SAMPLE = re.compile(r"_sample_(\d+)$")
 PATTERNS = {
     "step": {
         "title": "10:1 step on 100 pA",
+        "name": "step",
         "light": [1e-10] * 8 + [1e-9] * 8,
         "positive": {8},
         "negative": {7},
     },
     "bright": {
-        "title": "single bright pixel, 100 pA on 10 pA",
+        "title": "Single bright pixel, 100 pA on 10 pA",
+        "name": "single bright pixel",
         "light": [1e-11] * 8 + [1e-10] + [1e-11] * 7,
         "positive": {8},
         "negative": {7, 9},
@@ -270,6 +272,24 @@ def spans(codes):
     return ", ".join(parts)
 
 
+def window_notes(tables, overlap, checks):
+    """Sentences on the least margins inside the window, against the ladder's largest difference."""
+    error = max((abs(difference) for (difference, _), _, _ in checks.values()), default=None)
+    lines = []
+    for thr in sorted(overlap):
+        least = {key: table[thr][1][0] for key, table in tables.items()}
+        margins = " and ".join(f"{margin:.2f} mV for the {PATTERNS[key]['name']}"
+                               for key, margin in least.items())
+        lines.append(f"At thr {thr} the least margin is {margins}.")
+        close = [key for key, margin in least.items() if error is not None and margin <= error]
+        if close:
+            names = " and ".join(PATTERNS[key]["name"] for key in close)
+            lines.append(f"For the {names} that is within the ladder's largest difference from the "
+                         f"direct runs ({error:.3f} mV), so the derived placement at this code is not "
+                         "certain and a direct run must decide it.")
+    return [" ".join(lines), ""] if lines else []
+
+
 def page(tables, totals, checks, commands, bench_thr):
     lines = [
         "# Threshold window",
@@ -318,6 +338,7 @@ def page(tables, totals, checks, commands, bench_thr):
     lines += [f"| both | {spans(overlap)} |", ""]
     if not overlap:
         lines += ["No thr code places both patterns right on every sample.", ""]
+    lines += window_notes(tables, overlap, checks)
     lines += [
         "## Check of the ladder",
         "",
