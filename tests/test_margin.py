@@ -116,3 +116,49 @@ def test_main_prints_the_margin(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "margin_mv = 0.5" in printed
     assert "compare_gain = 4" in printed
+
+
+def threshold_log(positive_threshold, negative_threshold, gain=GAIN):
+    """Compares whose input-referred thresholds are known, on a row with some spread of inputs."""
+    lines = ["trim_code = 30"]
+    for pixel, value in enumerate(step_inputs()):
+        positive = gain * (value - positive_threshold)
+        negative = gain * (value - negative_threshold)
+        lines.append(
+            f"compare pixel {pixel} positive_out_mv {positive:.6g} positive_in_mv {value:.6g}"
+            f" negative_out_mv {negative:.6g} negative_in_mv {value:.6g}"
+        )
+    return "\n".join(lines) + "\n"
+
+
+def test_half_widths_of_known_thresholds():
+    # asymmetric on purpose, so a swapped pair or a lost sign shows
+    rows = margin.read_compares(threshold_log(7.2, -6.4))
+    gain = margin.readout_gain(rows)
+    positive, negative = margin.half_widths(rows, gain)
+    assert positive == pytest.approx(7.2, abs=1e-3)
+    assert negative == pytest.approx(6.4, abs=1e-3)
+
+
+def test_half_widths_follow_the_fitted_gain():
+    # a threshold taken at the output, or with the gain twice over, would be off by the gain
+    rows = margin.read_compares(threshold_log(7.0, -7.0, gain=2.0))
+    positive, negative = margin.half_widths(rows, margin.readout_gain(rows))
+    assert positive == pytest.approx(7.0, abs=1e-3)
+    assert negative == pytest.approx(7.0, abs=1e-3)
+
+
+def test_main_prints_the_half_widths(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(threshold_log(7.5, -6.5))
+    margin.main(["--log", str(log)])
+    printed = capsys.readouterr().out
+    assert "half_width_positive_mv = 7.5\n" in printed
+    assert "half_width_negative_mv = 6.5\n" in printed
+
+
+def test_garbled_log_stops_with_its_line(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(threshold_log(7.5, -6.5).replace("positive_out_mv", "positive_out_mv nan", 1))
+    with pytest.raises(SystemExit, match="unreadable compare line"):
+        margin.main(["--log", str(log)])

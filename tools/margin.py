@@ -72,6 +72,17 @@ def compare_margins(rows, gain, positive, negative):
     return margins
 
 
+def half_widths(rows, gain):
+    """Mean input-referred thresholds of the code + thr and code - thr compares, both as positive widths.
+
+    Each compare's threshold is its input less its output over the gain. The negative compare's
+    threshold lies below zero, so its width is the negated mean.
+    """
+    positive = [positive_in - positive_out / gain for positive_out, positive_in, _, _ in rows.values()]
+    negative = [negative_in - negative_out / gain for _, _, negative_out, negative_in in rows.values()]
+    return sum(positive) / len(positive), -sum(negative) / len(negative)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--positive", type=int, nargs="*", default=[8], help="pixels that must be positive edges")
@@ -86,7 +97,10 @@ def main(argv=None):
         raise SystemExit(f"margin: {log}: {error}")
     margins = compare_margins(rows, gain, set(options.positive), set(options.negative))
     (pixel, compare), worst = min(margins.items(), key=lambda item: item[1])
+    positive_width, negative_width = half_widths(rows, gain)
     print(f"compare_gain = {gain:.6g}")
+    print(f"half_width_positive_mv = {positive_width:.6g}")
+    print(f"half_width_negative_mv = {negative_width:.6g}")
     print(f"margin_mv = {worst:.6g}")
     print(f"margin_pixel = {pixel}")
     print(f"margin_negative_compare = {int(compare == 'negative')}")
