@@ -1,7 +1,7 @@
 PYTHON ?= python3
 LIGHT ?= tests/cases/light_step_100p.txt
 
-.PHONY: all rtl model gmid layout run test placement-yield flow records receptor-sweep crossings power-up model-contrast clean
+.PHONY: all rtl model gmid layout run test placement-yield flat-field flow records receptor-sweep crossings power-up model-contrast clean
 
 all: rtl model gmid layout
 
@@ -63,6 +63,21 @@ placement-yield:
 	-$(YIELD_RUN)
 	$(PYTHON) tools/placement_yield.py build/placement-yield/spec/placement --expect 100 \
 		--command "$(YIELD_RUN)" --out doc/placement_yield.md
+
+# flat fields of 100 pA and 1 nA at slow, over CI's 30 samples
+# The runs' status is ignored, since the placement rows expect an edge that a flat field lacks.
+# The script fails unless every sample of both runs left its log.
+PIXELS = 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+FLAT_RUN = signoff sim signoff/ocore.toml placement --corner slow --samples 30 -j 3 \
+	$(foreach pixel,$(PIXELS),--at iph$(pixel)=$(1)) --out build/flat-field/$(2)
+
+flat-field: layout
+	rm -rf build/flat-field
+	-$(call FLAT_RUN,1e-10,100p)
+	-$(call FLAT_RUN,1e-9,1n)
+	$(PYTHON) tools/flat_field.py --expect 30 --out doc/flat_field.md \
+		--level "100 pA" build/flat-field/100p/spec/placement --level "1 nA" build/flat-field/1n/spec/placement \
+		--command "$(call FLAT_RUN,1e-10,100p)" --command "$(call FLAT_RUN,1e-9,1n)"
 
 # logic on the stock flow, from a clean folder
 FLOW_CORES ?= 2
