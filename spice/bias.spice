@@ -15,10 +15,9 @@ xsatb isat isat VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=
 * read-out tail reference, 1 uA, mirrored 1:1
 xrdb ird ird VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* trim unit reference, 60 nA into ten unit copies, so each DAC unit mirrors 6 nA
-* The 63 unit gates load this line with about 1.5 pF. At 6 nA it took about 145 us after the
-* supply ramp to settle, far past the 40-cycle wait. Ten times the current settles it ten times
-* sooner for the same unit.
+* trim chain reference, 60 nA into 20 units, 3 nA each
+* The DAC copies this diode at the same density, and the area of both banks sets the copy's share of
+* the threshold's spread (doc/attempts/threshold_half_width_2.md).
 xdacb0 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdacb1 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdacb2 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,6 +28,16 @@ xdacb6 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd
 xdacb7 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdacb8 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdacb9 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdacb10 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdacb11 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdacb12 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdacb13 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdacb14 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdacb15 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdacb16 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdacb17 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdacb18 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdacb19 idac idac VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias line wiring, about 200 um each at 0.1 fF/um
 cpr ipr VSS 20f

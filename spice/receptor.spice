@@ -7,8 +7,11 @@
 * Kept small because its perimeter leaks about 0.17 pA/um at 70 C, and 10 x 10 um leaked 8 pA.
 xpd VSS pd sky130_fd_pr__photodiode area=1 perim=4
 
-* amplifier, W/L 20 for stack headroom; gm/ID 27, weak inversion at 280 nA; 80 um2 for 0.6 mV sigma
-xmn out pd vsrc VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* amplifier, W/L 40, weak inversion; two fingers around one drain strip on out
+* Twice the width of w=40 gives back to the follower loads about 20 mV of the feedback device's
+* higher gate-source voltage. Four times the width slowed the dim row past the hold, since the gate
+* sits on pd (doc/failures/receptor_amplifier_width_settling.md).
+xmn out pd vsrc VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=2 ad=11.6 as=23.2 pd=80.58 ps=161.16
 
 * load, W/L 2/8 against the xprb diode's 1/8: 281 nA at tt, 293 nA at slow and 271 nA at fast,
 * since the kit's models bin w=1 and w=2 apart, so the ratio is about 1.4 and not 2 (an op of one
@@ -18,13 +21,17 @@ xmn out pd vsrc VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd
 * of 16 um2 in place of 25 keeps the loop's margin at the low capacitor corner, and the dim row's
 * settling at fast_rc_high fell from 681 to 481 us. The channel's supply current at tt rose from
 * 12.3 to 13.7 uA. The vprb line's gate area doubles with it and still settles within 22 us of the
-* ramp at slow; four times the area at 1:1 delayed that line past the replica's release.
+* ramp at slow; four times the area at 1:1 delayed that line past the replica's release, and twice
+* the length at w=2 l=16 slowed the dim row to 1114 us at tt (doc/attempts/receptor_share_3.md).
 xload out vprb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* feedback, W/L 20 for stack headroom; gm/ID above 30 from 10 pA to 10 nA; 20 um2 for 1.2 mV sigma
-* Two fingers around one shared source on pd. The source junction's gate-edge perimeter is what
-* leaks at 70 C, and sharing it cuts the pd node's dark current from 2.85 to 1.33 pA at fast.
-xfb VDD fbg pd VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58
+* feedback, W/L 5, weak inversion from 10 pA to 10 nA; two fingers around one shared source on pd
+* The source junction's gate-edge perimeter is what leaks at 70 C, and sharing it cuts the pd node's
+* dark current from 2.85 to 1.33 pA at fast. Its threshold goes straight into the output, so the
+* gate is four times longer than at l=1 for half the offset sigma, which keeps the source's width
+* and its leakage. l=8 gained no more than the draws resolve and slowed the dim row to 953 us at
+* fast (doc/attempts/receptor_share_2.md).
+xfb VDD fbg pd VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=2.9 pd=41.16 ps=20.58
 
 * start-up switch, out to vsrc while start is high
 * Parking out on vsrc keeps the feedback device off through the supply ramp, so pd never charges

@@ -33,13 +33,12 @@ xswn5 outn d5b bit5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 
 * unit line
 * The chain runs at 384 nA into a local diode of 96 units, so each unit carries 4 nA (an LSB near
-* 0.8 mV) and the ratio is taken down at the units, where the devices are many and matched. Eight
-* copies of the xdacb diode put 48 nA into a pMOS mirror of W/L 1 devices, 16 um2 each, whose
-* eight outputs make the 384 nA. The current over the gate area it charges sets how soon the line
-* settles after power-up: about 3 um2/nA on pref and 3.6 um2/nA on vunit.
-* Every device of the chain scales the LSB, and with it both compare thresholds. Eight copies
-* (64 um2) and 16 um2 pMOS devices hold the chain's spread to about 4 % of the LSB, where a single
-* copy and 2 um2 pMOS devices gave about 10 % (0.63 mV sigma of the threshold's half-width at slow).
+* 0.8 mV) and the ratio is taken down at the units, where the devices are many and matched. Every
+* device of the chain scales the LSB, and with it both compare thresholds, so the chain is sized for
+* the threshold's spread. The gate area per nA of each line's current sets how soon it settles
+* after power-up (about 7 um2/nA on idac, 3.3 on pref and 3.4 on vunit), and the DAC settles in
+* 35 us at slow (trimdac_settle), inside the 40-cycle wait.
+* copies of the idac diode, 32 at 3 nA (256 um2) against its 20 units (160 um2)
 xcopy0 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy1 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy2 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,16 +47,39 @@ xcopy4 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 p
 xcopy5 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy6 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy7 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pMOS mirror, 48 nA each, weak to moderate inversion
-xpref pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsrc0 vunit pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsrc1 vunit pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsrc2 vunit pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsrc3 vunit pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsrc4 vunit pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsrc5 vunit pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsrc6 vunit pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsrc7 vunit pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcopy8 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy9 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy10 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy11 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy12 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy13 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy14 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy15 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy16 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy17 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy18 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy19 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy20 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy21 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy22 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy23 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy24 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy25 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy26 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy27 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy28 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy29 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy30 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy31 pref vdacb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pMOS mirror, 96 nA each, W/L 1/4 in strong inversion, 64 um2
+* The same gate area at W/L 1 ran near weak inversion, and W/L 1/4 takes about an eighth off the
+* chain's spread with the pref line's gate area unchanged. w=12 l=12 at W/L 1 did a little better
+* but took 57 us to settle at slow (doc/attempts/threshold_half_width_3.md).
+xpref pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpsrc0 vunit pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpsrc1 vunit pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpsrc2 vunit pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpsrc3 vunit pref VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * local diode, 96 units
 xref0 vunit vunit VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xref1 vunit vunit VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
