@@ -241,10 +241,13 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - The threshold's half-width spread comes from the whole ratio chain, not the pMOS mirror
        alone.
      - moderate
-     - The chain is sized as a whole: eight xdacb copies, 16 um2 pMOS devices, a 96-unit local
-       diode; 0.33 mV sigma of the half-width at slow (from 0.67), trimdac_settle 26 us at slow.
-     - placement at slow (doc/attempts/placement_margin_5 to 7); the half-widths are not yet
-       printed by the placement bench itself
+     - The chain is sized as a whole: 20 idac diode units and 32 copies at 3 nA, a pMOS mirror of
+       64 um2 devices at W/L 1/4 and 96 nA, a 96-unit local diode; the mean of the two
+       half-widths spreads by 0.176 mV sigma at slow (from 0.238), trimdac_settle 35 us at slow.
+       Each one-sided half-width still spreads by about 0.4 mV, mostly the read-out's trim
+       residual and its offset between the calibration's and the scan's common mode.
+     - placement at slow, whose margin script prints half_width_positive_mv and
+       half_width_negative_mv (doc/attempts/threshold_half_width_1 to 3)
    * - R30
      - With the logic driving the address, a0..a3 would meet the pass gates straight from a
        bridge.
@@ -255,13 +258,14 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - The receptors put about 0.85 mV sigma into raw minus smoothed at slow, shared by the
        receptor's load and feedback device.
      - serious
-     - The receptor's load runs in strong inversion at W/L 1/8 (w=1 l=8, gm/ID 8 against 14),
-       which takes about 40% off its current mismatch for the same gate area, so the vprb line
-       still settles within the supply ramp. The load at four times the area did as well for
-       placement but delayed that line past the replica's release, and was not kept. The
-       feedback device is unchanged.
-     - placement_margin at slow, 1.06 mV (doc/attempts/placement_margin_8.md); placement in
-       make crossings; the larger load in doc/attempts/crossing_placement_3.md
+     - The receptor's load runs in strong inversion (w=2 l=8 on the w=1 l=8 xprb diode), so the
+       vprb line still settles within the supply ramp. The feedback device is four times longer
+       (w=20 l=4), which leaves its source junction on pd as it was, and the amplifier twice
+       wider (w=80 l=2) gives the follower loads their headroom back. The flat-field sigma of raw
+       minus smoothed at 100 pA and slow fell from 1.08 to 0.93 mV on one draw. A longer load
+       (w=2 l=16) slowed the dim row past the hold at tt, and was not kept.
+     - make flat-field (doc/flat_field.md) and doc/attempts/receptor_share_1 to 3;
+       placement_margin at slow; the larger load in doc/attempts/crossing_placement_3.md
    * - R32
      - A vsrc target of about 0.25 V made as a current into res_high_po puts the slow level near
        1.45 to 1.50 V, which leaves the 10 nA pixels' follower loads 0.07 V or less to VDD at

@@ -322,6 +322,8 @@ resistors (design review, finding P3) is checked at slow_rc_low by `make crossin
 - `doc/network_layout.md`: the network's floorplan.
 - `doc/datasheet.md`: the channel's datasheet.
 - `doc/placement_yield.md`: placement over 100 samples at slow, written by `make placement-yield`.
+- `doc/flat_field.md`: the spread of raw minus smoothed in a flat field of 100 pA and of 1 nA at
+  slow over CI's 30 samples, written by `make flat-field`.
 - `doc/receptor_light_sweep.md`, `doc/crossing_runs.md`, `doc/power_up.md`, `doc/model_contrast.md`:
   records outside CI, written by `make receptor-sweep`, `make crossings`, `make power-up` and
   `make model-contrast`. `make records` runs all four.
