@@ -243,7 +243,7 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - moderate
      - The chain is sized as a whole: 20 idac diode units and 32 copies at 3 nA, a pMOS mirror of
        64 um2 devices at W/L 1/4 and 96 nA, a 96-unit local diode; the mean of the two
-       half-widths spreads by 0.176 mV sigma at slow (from 0.238), trimdac_settle 35 us at slow.
+       half-widths spreads by 0.175 mV sigma at slow (from 0.238), trimdac_settle 35 us at slow.
        Each one-sided half-width still spreads by about 0.4 mV, mostly the read-out's trim
        residual and its offset between the calibration's and the scan's common mode.
      - placement at slow, whose margin script prints half_width_positive_mv and

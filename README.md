@@ -305,6 +305,12 @@ doc/attempts/ci_core_minutes_1.md to ci_core_minutes_4.md.
   slow_high. The least margin is 1.88 mV at fast_low, which meets the row, and 0.50 mV at
   slow_high, where 3 samples are under 1 mV. Four recorded attempts are in doc/attempts/
   (crossing_placement_1.md to crossing_placement_4.md).
+- threshold_half_width: the compare thresholds' one-sided half-widths spread by 0.37 mV (code +
+  thr) and 0.41 mV (code - thr) sigma over CI's 30 samples at slow, against an aim of 0.2 mV. The
+  trim DAC's ratio chain sets their mean, which now spreads by 0.175 mV. The rest comes from the
+  read-out: its trim residual and its offset between the calibration's common mode and the
+  scan's. Three recorded attempts are in doc/attempts/ (threshold_half_width_1.md to
+  threshold_half_width_3.md).
 
 Calibration with reset released at the end of the supply ramp (design review, finding R34) is
 held by the reset_release bench and its rows reset_vref_first and bias_settle at tt, slow and
