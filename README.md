@@ -325,6 +325,12 @@ doc/attempts/ci_core_minutes_1.md to ci_core_minutes_4.md.
   slow_high. The least margin is 1.88 mV at fast_low, which meets the row, and 0.50 mV at
   slow_high, where 3 samples are under 1 mV. Four recorded attempts are in doc/attempts/
   (crossing_placement_1.md to crossing_placement_4.md).
+- threshold_half_width: the compare thresholds' one-sided half-widths spread by 0.37 mV (code +
+  thr) and 0.41 mV (code - thr) sigma over CI's 30 samples at slow, against an aim of 0.2 mV. The
+  trim DAC's ratio chain sets their mean, which now spreads by 0.175 mV. The rest comes from the
+  read-out: its trim residual and its offset between the calibration's common mode and the
+  scan's. Three recorded attempts are in doc/attempts/ (threshold_half_width_1.md to
+  threshold_half_width_3.md).
 
 Calibration with reset released at the end of the supply ramp (design review, finding R34) is
 held by the reset_release bench and its rows reset_vref_first and bias_settle at tt, slow and
@@ -344,6 +350,8 @@ resistors (design review, finding P3) is checked at slow_rc_low by `make crossin
 - `doc/placement_yield.md`: placement over 100 samples at slow, written by `make placement-yield`.
 - `doc/threshold_window.md`: the thr codes at which every one of 30 samples at slow places a 10:1
   step and a single bright pixel right, and their overlap, written by `make threshold-window`.
+- `doc/flat_field.md`: the spread of raw minus smoothed in a flat field of 100 pA and of 1 nA at
+  slow over CI's 30 samples, written by `make flat-field`.
 - `doc/receptor_light_sweep.md`, `doc/crossing_runs.md`, `doc/power_up.md`, `doc/model_contrast.md`:
   records outside CI, written by `make receptor-sweep`, `make crossings`, `make power-up` and
   `make model-contrast`. `make records` runs all four.
