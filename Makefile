@@ -69,7 +69,8 @@ placement-yield:
 # Each run's status is ignored, since the bright pixel misses the placement rows by design. The
 # script fails unless every sample left its logs.
 WINDOW_SAMPLES ?= 30
-WINDOW_SIM = signoff sim signoff/ocore.toml placement --corner slow --samples $(WINDOW_SAMPLES) -j 2
+WINDOW_JOBS ?= 2
+WINDOW_SIM = signoff sim signoff/ocore.toml placement --corner slow --samples $(WINDOW_SAMPLES) -j $(WINDOW_JOBS)
 WINDOW_STEP = $(WINDOW_SIM) --at ladder=1 --out build/threshold-window/step
 WINDOW_BRIGHT = $(WINDOW_SIM) $(foreach pixel,0 1 2 3 4 5 6 7 9 10 11 12 13 14 15,--at iph$(pixel)=1e-11) \
 	--at iph8=1e-10 --out build/threshold-window/bright
@@ -90,7 +91,8 @@ threshold-window: rtl layout
 # The runs' status is ignored, since the placement rows expect an edge that a flat field lacks.
 # The script fails unless every sample of both runs left its log.
 PIXELS = 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-FLAT_RUN = signoff sim signoff/ocore.toml placement --corner slow --samples 30 -j 3 \
+FLAT_JOBS ?= 3
+FLAT_RUN = signoff sim signoff/ocore.toml placement --corner slow --samples 30 -j $(FLAT_JOBS) \
 	$(foreach pixel,$(PIXELS),--at iph$(pixel)=$(1)) --out build/flat-field/$(2)
 
 flat-field: layout
