@@ -268,7 +268,8 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
        vprb line still settles within the supply ramp. The feedback device is four times longer
        (w=20 l=4), which leaves its source junction on pd as it was, and the amplifier twice
        wider (w=80 l=2) gives the follower loads their headroom back. The flat-field sigma of raw
-       minus smoothed at 100 pA and slow fell from 1.08 to 0.93 mV on one draw. A longer load
+       minus smoothed at slow over CI's 30 samples is 0.947 mV at 100 pA and 0.948 mV at 1 nA
+       (make flat-field, doc/flat_field.md), where the review's probe had 1.17 mV. A longer load
        (w=2 l=16) slowed the dim row past the hold at tt, and was not kept.
      - make flat-field (doc/flat_field.md) and doc/attempts/receptor_share_1 to 3;
        placement_margin at slow; the larger load in doc/attempts/crossing_placement_3.md

@@ -10,14 +10,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | out_v | pd_v | pd_dark_pa | phase_margin_deg | crossover_hz | step_overshoot_pct |
 |---|---|---|---|---|---|---|
-| tt iph=1e-11 | 0.6427 | 0.5361 | 0.008965 | 101.1 | 1054 | 0 |
-| tt iph=1e-10 | 0.7144 | 0.5353 | 0.008965 | 103.7 | 1.067e+04 | 2.088e-05 |
-| tt iph=1e-09 | 0.7865 | 0.5346 | 0.008937 | 102.5 | 1.083e+05 | 1.637e-07 |
-| tt iph=1e-08 | 0.8593 | 0.5339 | 0.008937 | 59.44 | 7.198e+05 | 12.64 |
+| tt iph=1e-11 | 0.6479 | 0.5117 | 0.00891 | 118.1 | 981.3 | 5.203e-05 |
+| tt iph=1e-10 | 0.7151 | 0.511 | 0.00891 | 134.7 | 1.247e+04 | 3.004e-05 |
+| tt iph=1e-09 | 0.783 | 0.5104 | 0.00891 | 125.5 | 2.316e+05 | 6.615e-07 |
+| tt iph=1e-08 | 0.8529 | 0.5097 | 0.008882 | 71.09 | 5.353e+05 | 3.509 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 59.44 deg (at least 45) at tt iph=1e-08; 4 values from 59.44 to 103.72 |
+| receptor_stability | met on the schematic: 71.09 deg (at least 45) at tt iph=1e-08; 4 values from 71.09 to 134.74 |
 
 ## receptor_loop at slow
 
@@ -25,14 +25,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | out_v | pd_v | pd_dark_pa | phase_margin_deg | crossover_hz | step_overshoot_pct |
 |---|---|---|---|---|---|---|
-| slow iph=1e-11 | 0.754 | 0.5651 | 0.001305 | 100.1 | 1046 | 4.218e-05 |
-| slow iph=1e-10 | 0.8192 | 0.5645 | 0.001277 | 102.6 | 1.056e+04 | 3.375e-05 |
-| slow iph=1e-09 | 0.8847 | 0.5638 | 0.001305 | 101.3 | 1.072e+05 | 3.592e-06 |
-| slow iph=1e-08 | 0.9509 | 0.5632 | 0.001277 | 56.2 | 6.425e+05 | 15.37 |
+| slow iph=1e-11 | 0.7508 | 0.5425 | 0.001277 | 117.1 | 995.4 | 0.0001544 |
+| slow iph=1e-10 | 0.812 | 0.5419 | 0.001277 | 133.1 | 1.233e+04 | 1.867e-05 |
+| slow iph=1e-09 | 0.8739 | 0.5413 | 0.001277 | 126.5 | 2.288e+05 | 1.646e-06 |
+| slow iph=1e-08 | 0.938 | 0.5407 | 0.001277 | 69.33 | 5.1e+05 | 5.227 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 56.2 deg (at least 45) at slow iph=1e-08; 4 values from 56.2 to 102.61 |
+| receptor_stability | met on the schematic: 69.33 deg (at least 45) at slow iph=1e-08; 4 values from 69.33 to 133.09 |
 
 ## receptor_loop at fast
 
@@ -40,11 +40,11 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | out_v | pd_v | pd_dark_pa | phase_margin_deg | crossover_hz | step_overshoot_pct |
 |---|---|---|---|---|---|---|
-| fast iph=1e-11 | 0.4992 | 0.5037 | 1.327 | 102.1 | 1128 | 2.602e-05 |
-| fast iph=1e-10 | 0.5774 | 0.5028 | 1.327 | 104.8 | 1.038e+04 | 2.01e-05 |
-| fast iph=1e-09 | 0.6594 | 0.5019 | 1.327 | 103 | 1.052e+05 | 5.6e-06 |
-| fast iph=1e-08 | 0.7426 | 0.501 | 1.327 | 56.89 | 6.656e+05 | 14.61 |
+| fast iph=1e-11 | 0.5155 | 0.4764 | 1.327 | 118.8 | 1023 | 4.307e-05 |
+| fast iph=1e-10 | 0.5886 | 0.4755 | 1.327 | 135.3 | 1.187e+04 | 1.432e-05 |
+| fast iph=1e-09 | 0.6657 | 0.4747 | 1.327 | 123.4 | 2.101e+05 | 4.405e-06 |
+| fast iph=1e-08 | 0.745 | 0.4739 | 1.327 | 69.1 | 4.805e+05 | 4.539 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 56.89 deg (at least 45) at fast iph=1e-08; 4 values from 56.89 to 104.77 |
+| receptor_stability | met on the schematic: 69.1 deg (at least 45) at fast iph=1e-08; 4 values from 69.1 to 135.27 |
