@@ -12,22 +12,22 @@ Right means positive 8, negative 7 and nothing else.
 
 | thr | Positive threshold (mV) | Negative threshold (mV) | Samples right | Least margin (mV) | Where |
 |---|---|---|---|---|---|
-| 0 | -0.06 | -0.13 | 0 of 30 | -5.37 | sample 10, pixel 9, positive compare |
-| 1 | 0.76 | -0.99 | 0 of 30 | -4.50 | sample 10, pixel 9, positive compare |
-| 2 | 1.53 | -1.80 | 0 of 30 | -3.97 | sample 11, pixel 9, positive compare |
-| 3 | 2.34 | -2.63 | 1 of 30 | -3.05 | sample 11, pixel 9, positive compare |
-| 4 | 3.18 | -3.45 | 7 of 30 | -2.21 | sample 11, pixel 9, positive compare |
-| 5 | 4.00 | -4.27 | 18 of 30 | -1.28 | sample 11, pixel 9, positive compare |
-| 6 | 4.83 | -5.10 | 27 of 30 | -0.45 | sample 11, pixel 9, positive compare |
-| 7 | 5.63 | -5.93 | 30 of 30 | 0.48 | sample 11, pixel 9, positive compare |
-| 8 | 6.47 | -6.76 | 30 of 30 | 1.32 | sample 11, pixel 9, positive compare |
-| 9 | 7.30 | -7.59 | 30 of 30 | 1.16 | sample 19, pixel 7, negative compare |
-| 10 | 8.12 | -8.41 | 30 of 30 | 0.41 | sample 19, pixel 7, negative compare |
-| 11 | 8.95 | -9.23 | 27 of 30 | -0.43 | sample 19, pixel 7, negative compare |
-| 12 | 9.79 | -10.05 | 24 of 30 | -1.30 | sample 19, pixel 7, negative compare |
-| 13 | 10.61 | -10.90 | 14 of 30 | -2.14 | sample 19, pixel 7, negative compare |
-| 14 | 11.43 | -11.74 | 3 of 30 | -2.89 | sample 19, pixel 7, negative compare |
-| 15 | 12.25 | -12.54 | 3 of 30 | -3.73 | sample 19, pixel 7, negative compare |
+| 0 | -0.16 | -0.22 | 0 of 30 | -4.76 | sample 27, pixel 9, positive compare |
+| 1 | 0.68 | -1.06 | 0 of 30 | -3.84 | sample 25, pixel 9, positive compare |
+| 2 | 1.46 | -1.89 | 0 of 30 | -3.10 | sample 8, pixel 9, positive compare |
+| 3 | 2.26 | -2.67 | 1 of 30 | -2.65 | sample 25, pixel 9, positive compare |
+| 4 | 3.09 | -3.49 | 12 of 30 | -1.77 | sample 25, pixel 9, positive compare |
+| 5 | 3.92 | -4.30 | 22 of 30 | -0.91 | sample 25, pixel 9, positive compare |
+| 6 | 4.73 | -5.10 | 29 of 30 | -0.03 | sample 25, pixel 9, positive compare |
+| 7 | 5.55 | -5.92 | 30 of 30 | 0.77 | sample 25, pixel 9, positive compare |
+| 8 | 6.35 | -6.74 | 30 of 30 | 1.03 | sample 15, pixel 7, negative compare |
+| 9 | 7.18 | -7.57 | 30 of 30 | 0.20 | sample 15, pixel 7, negative compare |
+| 10 | 8.00 | -8.40 | 29 of 30 | -0.64 | sample 15, pixel 7, negative compare |
+| 11 | 8.81 | -9.21 | 25 of 30 | -1.56 | sample 15, pixel 7, negative compare |
+| 12 | 9.64 | -10.04 | 22 of 30 | -2.41 | sample 15, pixel 7, negative compare |
+| 13 | 10.47 | -10.87 | 11 of 30 | -3.23 | sample 15, pixel 7, negative compare |
+| 14 | 11.26 | -11.68 | 3 of 30 | -4.08 | sample 15, pixel 7, negative compare |
+| 15 | 12.09 | -12.48 | 0 of 30 | -4.94 | sample 15, pixel 7, negative compare |
 
 ## Single bright pixel, 100 pA on 10 pA
 
@@ -35,32 +35,32 @@ Right means positive 8, negative 7, 9 and nothing else.
 
 | thr | Positive threshold (mV) | Negative threshold (mV) | Samples right | Least margin (mV) | Where |
 |---|---|---|---|---|---|
-| 0 | -0.03 | -0.17 | 0 of 30 | -3.82 | sample 19, pixel 6, negative compare |
-| 1 | 0.79 | -1.02 | 0 of 30 | -2.98 | sample 19, pixel 6, negative compare |
-| 2 | 1.56 | -1.84 | 1 of 30 | -2.23 | sample 19, pixel 6, negative compare |
-| 3 | 2.37 | -2.67 | 11 of 30 | -1.39 | sample 19, pixel 6, negative compare |
-| 4 | 3.22 | -3.48 | 25 of 30 | -0.51 | sample 19, pixel 6, negative compare |
-| 5 | 4.04 | -4.31 | 30 of 30 | 0.33 | sample 19, pixel 6, negative compare |
-| 6 | 4.87 | -5.14 | 30 of 30 | 0.86 | sample 29, pixel 7, negative compare |
-| 7 | 5.67 | -5.97 | 30 of 30 | 0.02 | sample 29, pixel 7, negative compare |
-| 8 | 6.51 | -6.80 | 21 of 30 | -0.87 | sample 19, pixel 7, negative compare |
-| 9 | 7.34 | -7.64 | 10 of 30 | -1.72 | sample 19, pixel 7, negative compare |
-| 10 | 8.17 | -8.45 | 2 of 30 | -2.46 | sample 19, pixel 7, negative compare |
-| 11 | 9.00 | -9.28 | 1 of 30 | -3.31 | sample 19, pixel 7, negative compare |
-| 12 | 9.84 | -10.10 | 0 of 30 | -4.18 | sample 19, pixel 7, negative compare |
-| 13 | 10.66 | -10.94 | 0 of 30 | -5.02 | sample 19, pixel 7, negative compare |
-| 14 | 11.48 | -11.79 | 0 of 30 | -5.81 | sample 11, pixel 7, negative compare |
-| 15 | 12.30 | -12.59 | 0 of 30 | -6.62 | sample 15, pixel 7, negative compare |
+| 0 | -0.13 | -0.25 | 0 of 30 | -4.22 | sample 25, pixel 10, negative compare |
+| 1 | 0.71 | -1.09 | 0 of 30 | -3.34 | sample 25, pixel 10, negative compare |
+| 2 | 1.49 | -1.92 | 4 of 30 | -2.54 | sample 25, pixel 10, negative compare |
+| 3 | 2.30 | -2.70 | 19 of 30 | -1.66 | sample 25, pixel 10, negative compare |
+| 4 | 3.12 | -3.52 | 27 of 30 | -0.80 | sample 25, pixel 10, negative compare |
+| 5 | 3.95 | -4.33 | 30 of 30 | 0.08 | sample 25, pixel 10, negative compare |
+| 6 | 4.77 | -5.14 | 29 of 30 | -0.07 | sample 15, pixel 7, negative compare |
+| 7 | 5.58 | -5.96 | 28 of 30 | -1.06 | sample 15, pixel 7, negative compare |
+| 8 | 6.39 | -6.78 | 17 of 30 | -1.90 | sample 15, pixel 7, negative compare |
+| 9 | 7.23 | -7.61 | 6 of 30 | -2.73 | sample 15, pixel 7, negative compare |
+| 10 | 8.05 | -8.44 | 0 of 30 | -3.58 | sample 15, pixel 7, negative compare |
+| 11 | 8.86 | -9.26 | 0 of 30 | -4.50 | sample 15, pixel 7, negative compare |
+| 12 | 9.69 | -10.08 | 0 of 30 | -5.34 | sample 15, pixel 7, negative compare |
+| 13 | 10.51 | -10.91 | 0 of 30 | -6.17 | sample 15, pixel 7, negative compare |
+| 14 | 11.31 | -11.73 | 0 of 30 | -7.02 | sample 15, pixel 7, negative compare |
+| 15 | 12.14 | -12.53 | 0 of 30 | -7.88 | sample 15, pixel 7, negative compare |
 
 ## Window
 
 | Pattern | thr codes with every sample right |
 |---|---|
-| 10:1 step on 100 pA | 7 to 10 |
-| Single bright pixel, 100 pA on 10 pA | 5 to 7 |
-| both | 7 |
+| 10:1 step on 100 pA | 7 to 9 |
+| Single bright pixel, 100 pA on 10 pA | 5 |
+| both | none |
 
-At thr 7 the least margin is 0.48 mV for the step and 0.02 mV for the single bright pixel. For the single bright pixel that is within the ladder's largest difference from the direct runs (0.035 mV), so the derived placement at this code is not certain and a direct run must decide it.
+No thr code places both patterns right on every sample.
 
 ## Check of the ladder
 
@@ -68,13 +68,13 @@ The step was also run directly at the codes below, each sample with its own trim
 
 | thr | Samples | Same verdict | Largest difference (mV) | Where |
 |---|---|---|---|---|
-| 6 | 30 | 30 | 0.0294 | sample 11, pixel 7, negative compare |
-| 12 | 30 | 30 | 0.0345 | sample 7, pixel 3, positive compare |
+| 6 | 30 | 30 | -0.0228 | sample 16, pixel 2, positive compare |
+| 12 | 30 | 30 | 0.0198 | sample 13, pixel 5, positive compare |
 
 Written by `tools/threshold_window.py` (`make threshold-window`) from these runs:
 
 ```
-signoff sim signoff/ocore.toml placement --corner slow --samples 30 -j 2 --at ladder=1 --out build/threshold-window/step
-signoff sim signoff/ocore.toml placement --corner slow --samples 30 -j 2 --at iph0=1e-11 --at iph1=1e-11 --at iph2=1e-11 --at iph3=1e-11 --at iph4=1e-11 --at iph5=1e-11 --at iph6=1e-11 --at iph7=1e-11 --at iph9=1e-11 --at iph10=1e-11 --at iph11=1e-11 --at iph12=1e-11 --at iph13=1e-11 --at iph14=1e-11 --at iph15=1e-11 --at iph8=1e-10 --out build/threshold-window/bright
-signoff sim signoff/ocore.toml placement --corner slow --samples 30 -j 2 --at thr=6,12 --out build/threshold-window/direct
+signoff sim signoff/ocore.toml placement --corner slow --samples 30 -j 7 --at ladder=1 --out build/threshold-window/step
+signoff sim signoff/ocore.toml placement --corner slow --samples 30 -j 7 --at iph0=1e-11 --at iph1=1e-11 --at iph2=1e-11 --at iph3=1e-11 --at iph4=1e-11 --at iph5=1e-11 --at iph6=1e-11 --at iph7=1e-11 --at iph9=1e-11 --at iph10=1e-11 --at iph11=1e-11 --at iph12=1e-11 --at iph13=1e-11 --at iph14=1e-11 --at iph15=1e-11 --at iph8=1e-10 --out build/threshold-window/bright
+signoff sim signoff/ocore.toml placement --corner slow --samples 30 -j 7 --at thr=6,12 --out build/threshold-window/direct
 ```
