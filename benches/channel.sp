@@ -6,7 +6,7 @@ OCORE channel from a supply ramp: calibration, the power-up hold, then one scan 
 .param iph8=1n iph9=1n iph10=1n iph11=1n iph12=1n iph13=1n iph14=1n iph15=1n
 * end of light pattern
 
-.param period=1u thr=9
+.param period=1u thr=8
 
 * controller timing
 * hold is the product's HOLD_CYCLES. The bench runs a controller built with HOLD_CYCLES = 4

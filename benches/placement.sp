@@ -35,7 +35,7 @@ ipd15 pd15 0 {iph15}
 * Each pixel takes 4 + settle clock periods of 1 us, counted from the rising edge E0 after which
 * the address changes. The DAC sits at code + thr from E0 and at code - thr from E(2 + settle).
 * Lines switch 5 ns after their edge with 2 ns ramps, as the controller's registers would.
-.param thr=9 settle=6 ladder=0
+.param thr=8 settle=6 ladder=0
 .param period=1u skew=5n edge=2n
 .param slot={(4 + settle) * period}
 .csparam supply={vdd} thr={thr} settle={settle} period={period} ladder={ladder}

@@ -100,7 +100,7 @@ va2 a2 0 0
 va3 a3 0 0
 
 xch {pixel_list('pd')}
-+ a0 a1 a2 a3 cal vdd vdd d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
++ a0 a1 a2 a3 cal cal vdd vdd d0 d1 d2 d3 d4 d5 clk q ipr isf isat ird idac ilvl vdd 0 channel
 
 .control
 set num_threads=1

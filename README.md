@@ -100,8 +100,8 @@ so it puts no kickback on the read-out and the buses, and the co-simulated bench
 steps that every fire costs. The SR latch holds q between fires, and the controller samples it on
 the falling edge after a fire as before.
 
-The default threshold is thr = 9 LSB, and the placement and channel benches run at it
-(doc/attempts/placement_margin_6.md).
+The default threshold is thr = 8 LSB, and the placement and channel benches run at it
+(doc/attempts/placement_margin_9.md; the threshold window, below).
 
 ## Results
 
@@ -156,6 +156,12 @@ device after them in another order and these 30 samples are a new draw. On the d
 sample of 30 was at 0.92 mV. `make placement-yield` on the present circuit places 100 of 100 right
 and has 2 of its 100 samples under 1 mV (0.24 and 0.94 mV, doc/placement_yield.md), so the row
 can still miss on another draw. That stands in `signoff/pending` as placement_yield_margin.
+
+The threshold window (doc/threshold_window.md, `make threshold-window`, 30 samples at slow on the
+present circuit, derived from runs at thr 9 through the trim DAC's ladder): a 10:1 step on 100 pA
+is placed right in every sample at thr 7 to 9, a single bright pixel (100 pA on 10 pA) only at
+thr 5, and no code serves both. thr 8 gives the step its largest least margin, 1.03 mV, and is the
+default; the datasheet's section on the threshold window gives the trade.
 
 The trim offset's stretch row (2 mV at 3 sigma) is met at every corner. cal_offset fires its
 search from the controller's gated clock. Its two ramps run in reset and in the power-up hold, where

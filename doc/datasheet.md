@@ -57,7 +57,7 @@ two kit inverters inside the channel before any analog gate.
 | clk | logic | in | 1 MHz | clock of the logic |
 | rst_n | logic | in | logic | power-up reset, active low |
 | cmp | logic | in | logic | the channel's q |
-| thr[3:0] | logic | in | 0 to 15 | edge threshold in trim LSBs (default 9) |
+| thr[3:0] | logic | in | 0 to 15 | edge threshold in trim LSBs (default 8, see Threshold window) |
 | dac[5:0] | logic | out | 0 to 63 | trim code |
 | run | logic | out | logic | low for 16 cycles after reset release, then high until the next reset |
 | cal, cal_done | logic | out | logic | calibration in progress, trim code settled |
@@ -121,6 +121,29 @@ offset rows come from the cal_offset bench, whose search fires the comparator fr
 gated clock as in the channel. Its two ramps, before the search (in reset) and after it (in the
 power-up hold), run while the logic fires nothing, so the bench clocks the comparator itself there,
 at every edge.
+
+### Threshold window
+
+One thr must keep a step's bright-side neighbour out and still flag the side lobes of a small
+feature. `make threshold-window` (doc/threshold_window.md) gives the thr codes at which every one
+of 30 mismatch samples at slow (ss, 1.62 V, 0 C; extracted network, schematic elsewhere) places
+each pattern right. The placement runs were made at thr 9, and the other codes are derived from
+the trim DAC's ladder, read in the same runs; direct runs at thr 6 and 12 gave the same verdicts
+within 0.023 mV.
+
+| Pattern | thr codes, 30 of 30 samples right | Least margin at the best code |
+|---|---|---|
+| 10:1 step on 100 pA (pixel 8 positive, pixel 7 negative) | 7 to 9 | 1.03 mV at thr 8 |
+| single bright pixel, 100 pA on 10 pA (pixel 8 positive, 7 and 9 negative) | 5 | 0.08 mV at thr 5 |
+| both | none | |
+
+No thr code places both patterns right on all 30 samples. The default thr is 8, the code at which
+the step, the specification's placement pattern, has its largest least margin; there the single
+bright pixel is right in 17 of 30 samples. A user who must flag both side lobes of a one-pixel
+feature sets thr 5, where the step is right in 22 of 30. The limit on both sides is one pixel's own
+mismatch in raw minus smoothed (sample 15, pixel 7, whose lobe is -8.4 mV on the step and -5.5 mV beside the bright pixel,
+about 2 mV weaker than the mean of the 30 samples, at the compare's input),
+which the specification's calibration of the read-out's offset does not remove.
 
 ## Characteristics
 
