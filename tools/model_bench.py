@@ -85,7 +85,7 @@ def transistor_row_deck(header, netlist, vdd, control=None):
 vdd vdd 0 {vdd}
 {BIAS}iilvl ilvl 0 3n
 {light_sources(1e-10)}
-* logic lines held as in edge_light
+* logic lines held as in edge_light, the search line on cal as in the scan
 vcal cal 0 0
 vd0 d0 0 0
 vd1 d1 0 0
