@@ -15,8 +15,8 @@ make test          # builds everything, runs the project's tests and signoff
 first, each from 10 pA to 10 nA (`#` starts a comment). It runs the channel bench at tt with the
 pattern, so the channel powers up, trims its read-out and scans the row after the power-up hold.
 It runs one power-up, without the bench's second, dimmed one. It prints each pixel's photocurrent,
-edge response and decision, the two edge maps of the first frame and the run's length (2.8
-minutes on this machine), and writes `build/run/responses.png`. A bad file stops with the line that is wrong, before anything is
+edge response and decision, the two edge maps of the first frame and the run's length (3.1
+minutes on this machine at commit 95a7370, with other runs sharing its cores), and writes `build/run/responses.png`. A bad file stops with the line that is wrong, before anything is
 simulated.
 
 `signoff` is a tool that this project needs, and the last line of `make test` is its verdict.
@@ -273,9 +273,9 @@ followers, and through their gate capacitance its receptor output, for up to 5.2
 (doc/failures/mux_address_settling.md). The controller therefore waits six cycles before the
 first compare of a pair.
 
-`make run` at tt on a 10:1 step on 100 pA decides pixel 7 negative at -11.93 mV and pixel 8
-positive at 14.32 mV and nothing else (schematic blocks, extracted network, commit 450e350 with the
-channel bench's logic address), prints edge_pos_map 0000000100000000 and edge_neg_map
+`make run` at tt on a 10:1 step on 100 pA decides pixel 7 negative at -11.37 mV and pixel 8
+positive at 13.52 mV and nothing else (schematic blocks, extracted network, commit 95a7370 at the
+default thr 8), prints edge_pos_map 0000000100000000 and edge_neg_map
 0000000010000000 (pixel 15 first), and draws `doc/channel_step_tt.png`.
 
 ### Run time
