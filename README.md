@@ -254,11 +254,12 @@ released line under 50 mV over 30 mismatch samples at every corner.
 
 The controller then holds valid low for 1100 cycles. The startup bench releases the row as the
 logic does, with a 10:1 step on 10 pA. In the power-up record (`make power-up`, doc/power_up.md)
-the row settles within 0.5 mV in 384 us at tt, 401 us at slow and 399 us at fast, and on 100 pA in
-80 to 94 us. The slowest settling is at fast_rc_high (ff, 1.98 V, 70 C, res and cap high), 534 us
-on 10 pA, and the hold is about twice that. The dim settling goes about as one over the
-photocurrent, and on 5 pA it takes 939 us at fast_rc_high, so the hold covers backgrounds down to
-about 5 pA. startup_settle's project limit is the hold itself, so a slower row fails at once.
+of commit 95a7370 the row settles within 0.5 mV in 522 us at tt, 551 us at slow and 601 us at
+fast, and on 100 pA in 108 to 127 us. The slowest settling is at fast_rc_high (ff, 1.98 V, 70 C,
+res and cap high), 740 us on 10 pA, and the hold is about 1.5 times that. The receptors' longer
+feedback device, sized for mismatch, slowed it from 534 us. On 5 pA it takes 1206 us at
+fast_rc_high, past the hold, so the hold covers the specification's light range down to its
+10 pA and not below; a power law through the two runs puts the limit near 6 pA there. startup_settle's project limit is the hold itself, so a slower row fails at once.
 startup also judges the start line and the step pixels' final responses at the end of its run, so
 a row left parked fails there even though its settling time reads zero (design review, finding
 R41). In the power-up record the first valid flag comes 1178 us after the start of the supply

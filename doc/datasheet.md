@@ -182,19 +182,19 @@ corners unless a row says otherwise. Runs:
 | Offset after trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -1.04 | | 0.64 | mV | CI cal_offset, schematic |
 | Comparator trip point shift after 8 us or 1.1 ms idle, against 1 us, 10 samples a corner | 0 | | 0.055 | mV at its inputs | CI strongarm_idle, schematic |
 | Threshold at thr = N, input-referred | 0.830 N | 0.863 N | 0.906 N | mV | from the trim LSB |
-| Calibration, reset release to cal_done | 53 | 53 | 53 | cycles | make power-up channel, extracted |
+| Calibration, reset release to cal_done | 53 | 53 | 53 | cycles | make power-up channel at 95a7370, extracted |
 | Pair, address change to valid | 10 | 10 | 10 | cycles | logic |
 | Scan of the row | 160 | 160 | 160 | cycles | logic |
-| Row settling after cal_done, 10:1 step on 10 pA | 383.6 | 383.6 | 401.1 | us | make power-up startup, extracted |
-| Row settling after cal_done, 10:1 step on 5 pA, fast_rc_high | | 938.6 | | us | make power-up startup, extracted |
-| Row settling after cal_done, 10:1 step on 100 pA | 80.0 | 90.7 | 93.8 | us | make power-up startup, extracted |
+| Row settling after cal_done, 10:1 step on 10 pA | 522.0 | 522.0 | 601.3 | us | make power-up startup at 95a7370, extracted |
+| Row settling after cal_done, 10:1 step on 5 pA, fast_rc_high | | 1206 (past the 1100 us hold) | | us | make power-up startup at 95a7370, extracted |
+| Row settling after cal_done, 10:1 step on 100 pA | 108.2 | 126.7 | 126.7 | us | make power-up startup at 95a7370, extracted |
 | Start line after the row's release, 30 samples a corner | 0.0006 | 0.0026 | 0.0082 | mV | CI start_line, schematic |
-| Supply ramp to first valid | 1178 | 1178 | 1178 | us | make power-up channel, extracted |
+| Supply ramp to first valid | 1178 | 1178 | 1178 | us | make power-up channel at 95a7370, extracted |
 | Early valid pulses after power-up | 0 | 0 | 0 | | CI channel, extracted |
 | Receptor loop phase margin at 10 pA | 100.1 | 101.1 | 102.1 | deg | CI receptor_loop, schematic |
 | Receptor loop phase margin at 10 nA | 56.2 | 59.4 | 59.4 | deg | CI receptor_loop, schematic |
 | Level loop phase margin | 67.9 | 72.2 | 74.7 | deg | CI level_loop, schematic |
-| Supply current of the analog channel | 13.58 | 13.58 | 14.16 | uA | CI channel (tt), make power-up channel at slow and fast, extracted |
+| Supply current of the analog channel | 13.64 | 13.64 | 14.40 | uA | make power-up channel at 95a7370, extracted |
 | Placement, seeds right at slow | | 30 of 30 (b) | | | CI placement, extracted |
 | Least placement margin of 30 samples at slow | | 1.58 (b) | | mV | CI placement, extracted |
 | Logic power, flow default activity | 5.22 (fast) | | 5.51 (slow) | uW | Flow, CI logic_flow |
@@ -215,14 +215,18 @@ Miller capacitor and the bias boost changed. These figures were not read again f
 The supply ramp to the first valid is set by the logic. Reset is released 15 us into the ramp in
 the channel bench, calibration takes 53 cycles, the power-up hold 1100 and the first pair 10 more,
 so the first valid comes 1178 us after the ramp starts at every corner and on both lights
-(`make power-up`, doc/power_up.md). The hold is about twice the slowest row settling at 10 pA met
-over the corners and the crossings, 534 us at fast_rc_high (`make power-up` and `make
-crossings`). That settling is set by the receptor's 4 x 4 um Miller capacitor, which holds the
-loop's margin at slow_rc_low, and the slow start release keeps the photodiode nodes from
-overshooting (doc/attempts/first_valid_time_1 to 3). The dim settling goes about as one over the
-photocurrent. On a 10:1 step on 5 pA it takes 939 us at fast_rc_high, inside the 1100-cycle hold,
-so the hold covers backgrounds down to about 5 pA (`make power-up`, doc/power_up.md). Below
-that, the first scans after a power-up may decide on a row that has not settled.
+(`make power-up`, doc/power_up.md). The hold is about 1.5 times the slowest row settling at
+10 pA met over the corners and the crossings, 740 us at fast_rc_high (`make power-up` at commit
+95a7370, extracted network). That settling is set by the receptor's 4 x 4 um Miller capacitor,
+which holds the loop's margin at slow_rc_low, and by the receptor's feedback device, four times
+longer since the receptors were sized for mismatch; the slow start release keeps the photodiode
+nodes from overshooting (doc/attempts/first_valid_time_1 to 3). The dim settling grows faster
+than the photocurrent falls: on a 10:1 step on 5 pA it takes 1206 us at fast_rc_high, past the
+1100-cycle hold, and the startup_settle row is printed missed there in doc/power_up.md. Between
+the two runs, a power law through them puts the dimmest background that the hold covers at
+fast_rc_high near 6 pA; no run was made between 5 and 10 pA. Below 10 pA, the lower end of the
+specification's light range, the first scans after a power-up may decide on a row that has not
+settled.
 
 ## At the crossings of the ranges
 

@@ -10,14 +10,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | start_mv | step_lobe_mv | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|---|---|
-| tt background=1e-11 | 383.5 | 0.002567 | 11.78 | - | - | - | - | - | - |
-| tt background=1e-10 | 90.68 | 0.00365 | 11.93 | - | - | - | - | - | - |
+| tt background=1e-11 | 522 | 0.001617 | 11.18 | - | - | - | - | - | - |
+| tt background=1e-10 | 126.7 | 0.004683 | 11.37 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 383.542 us (at most 1100) at tt background=1e-11; 2 values from 90.678 to 383.54 |
-| startup_start_line | met on the schematic: 0.0036498 mV (at most 50) at tt background=1e-10; 2 values from 0.0025674 to 0.0036498 |
-| startup_lobes | met on the schematic: 11.7785 mV (at least 5) at tt background=1e-11; 2 values from 11.778 to 11.925 |
+| startup_settle | met on the schematic: 522.01 us (at most 1100) at tt background=1e-11; 2 values from 126.67 to 522.01 |
+| startup_start_line | met on the schematic: 0.00468276 mV (at most 50) at tt background=1e-10; 2 values from 0.001617 to 0.0046828 |
+| startup_lobes | met on the schematic: 11.1798 mV (at least 5) at tt background=1e-11; 2 values from 11.18 to 11.37 |
 
 ## startup at slow
 
@@ -25,14 +25,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | start_mv | step_lobe_mv | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|---|---|
-| slow background=1e-11 | 401.2 | 0.002616 | 11.09 | - | - | - | - | - | - |
-| slow background=1e-10 | 79.96 | 0.002016 | 11.23 | - | - | - | - | - | - |
+| slow background=1e-11 | 550.5 | 9.85e-06 | 10.52 | - | - | - | - | - | - |
+| slow background=1e-10 | 108.2 | 0.0009564 | 10.72 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 401.209 us (at most 1100) at slow background=1e-11; 2 values from 79.964 to 401.21 |
-| startup_start_line | met on the schematic: 0.00261649 mV (at most 50) at slow background=1e-11; 2 values from 0.0020157 to 0.0026165 |
-| startup_lobes | met on the schematic: 11.0853 mV (at least 5) at slow background=1e-11; 2 values from 11.085 to 11.227 |
+| startup_settle | met on the schematic: 550.531 us (at most 1100) at slow background=1e-11; 2 values from 108.16 to 550.53 |
+| startup_start_line | met on the schematic: 0.00095635 mV (at most 50) at slow background=1e-10; 2 values from 9.8503e-06 to 0.00095635 |
+| startup_lobes | met on the schematic: 10.5207 mV (at least 5) at slow background=1e-11; 2 values from 10.521 to 10.716 |
 
 ## startup at fast
 
@@ -40,29 +40,29 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Run | settle_us | start_mv | step_lobe_mv | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|---|---|
-| fast background=1e-11 | 399.1 | 0.007547 | 12.54 | - | - | - | - | - | - |
-| fast background=1e-10 | 93.85 | 0.009254 | 13.14 | - | - | - | - | - | - |
+| fast background=1e-11 | 601.3 | 0.008999 | 11.9 | - | - | - | - | - | - |
+| fast background=1e-10 | 120.5 | 0.006133 | 12.52 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 399.133 us (at most 1100) at fast background=1e-11; 2 values from 93.85 to 399.13 |
-| startup_start_line | met on the schematic: 0.00925365 mV (at most 50) at fast background=1e-10; 2 values from 0.0075472 to 0.0092537 |
-| startup_lobes | met on the schematic: 12.5423 mV (at least 5) at fast background=1e-11; 2 values from 12.542 to 13.141 |
+| startup_settle | met on the schematic: 601.333 us (at most 1100) at fast background=1e-11; 2 values from 120.51 to 601.33 |
+| startup_start_line | met on the schematic: 0.00899869 mV (at most 50) at fast background=1e-11; 2 values from 0.006133 to 0.0089987 |
+| startup_lobes | met on the schematic: 11.9021 mV (at least 5) at fast background=1e-11; 2 values from 11.902 to 12.523 |
 
 ## startup at fast_rc_high
 
-`signoff sim records/crossings.toml startup --corner fast_rc_high -j 1 --out build/records/power_up/startup-fast_rc_high --at background=5e-12,1e-11` exited with status 0.
+`signoff sim records/crossings.toml startup --corner fast_rc_high -j 1 --out build/records/power_up/startup-fast_rc_high --at background=5e-12,1e-11` exited with status 1.
 
 | Run | settle_us | start_mv | step_lobe_mv | cal_cycles | scan_start_us | scan_start_dim_us | early_valids | wrong_decisions | wrong_decisions_dim |
 |---|---|---|---|---|---|---|---|---|---|
-| fast_rc_high background=5e-12 | 938.6 | 0.007545 | 12.04 | - | - | - | - | - | - |
-| fast_rc_high background=1e-11 | 534.5 | 0.007564 | 12.54 | - | - | - | - | - | - |
+| fast_rc_high background=5e-12 | 1206 | 0.006011 | 11.34 | - | - | - | - | - | - |
+| fast_rc_high background=1e-11 | 740 | 0.00643 | 11.9 | - | - | - | - | - | - |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 938.647 us (at most 1100) at fast_rc_high background=5e-12; 2 values from 534.49 to 938.65 |
-| startup_start_line | met on the schematic: 0.00756428 mV (at most 50) at fast_rc_high background=1e-11; 2 values from 0.007545 to 0.0075643 |
-| startup_lobes | met on the schematic: 12.0378 mV (at least 5) at fast_rc_high background=5e-12; 2 values from 12.038 to 12.542 |
+| startup_settle | missed on the schematic: 1206.11 us (at most 1100) at fast_rc_high background=5e-12; 2 values from 740.05 to 1206.1, 1 outside |
+| startup_start_line | met on the schematic: 0.00643044 mV (at most 50) at fast_rc_high background=1e-11; 2 values from 0.0060111 to 0.0064304 |
+| startup_lobes | met on the schematic: 11.3405 mV (at least 5) at fast_rc_high background=5e-12; 2 values from 11.341 to 11.899 |
 
 ## channel at tt
 
@@ -85,8 +85,9 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_settle | met on the schematic: 53.0044 cycles (at most 100) at tt |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at tt |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at tt |
-| supply_current | met on the schematic: 13.5831 uA (at most 18) at tt |
+| supply_current | met on the schematic: 13.6395 uA (at most 18) at tt |
 | vref_first_compare | met on the schematic: 0 mV (at most 1) at tt |
+| edge_map | met on the schematic: 0 bits (at most 0) at tt |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at tt |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at tt |
 | early_valids | met on the schematic: 0 pulses (at most 0) at tt |
@@ -113,8 +114,9 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | cal_settle | met on the schematic: 53.0044 cycles (at most 100) at slow |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at slow |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at slow |
-| supply_current | met on the schematic: 13.6156 uA (at most 18) at slow |
+| supply_current | met on the schematic: 13.7064 uA (at most 18) at slow |
 | vref_first_compare | met on the schematic: 0 mV (at most 1) at slow |
+| edge_map | met on the schematic: 0 bits (at most 0) at slow |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at slow |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at slow |
 | early_valids | met on the schematic: 0 pulses (at most 0) at slow |
@@ -138,11 +140,12 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Row | Verdict |
 |---|---|
-| cal_settle | met on the schematic: 53.0043 cycles (at most 100) at fast |
+| cal_settle | met on the schematic: 53.0041 cycles (at most 100) at fast |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at fast |
-| supply_current | met on the schematic: 14.1627 uA (at most 18) at fast |
-| vref_first_compare | met on the schematic: 0.001 mV (at most 1) at fast |
+| supply_current | met on the schematic: 14.4034 uA (at most 18) at fast |
+| vref_first_compare | met on the schematic: 0.002 mV (at most 1) at fast |
+| edge_map | met on the schematic: 0 bits (at most 0) at fast |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at fast |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast |
 | early_valids | met on the schematic: 0 pulses (at most 0) at fast |
