@@ -256,8 +256,8 @@ The controller then holds valid low for 1100 cycles. The startup bench releases 
 logic does, with a 10:1 step on 10 pA. In the power-up record (`make power-up`, doc/power_up.md)
 of commit 95a7370 the row settles within 0.5 mV in 522 us at tt, 551 us at slow and 601 us at
 fast, and on 100 pA in 108 to 127 us. The slowest settling is at fast_rc_high (ff, 1.98 V, 70 C,
-res and cap high), 740 us on 10 pA, and the hold is about 1.5 times that. The receptors' longer
-feedback device, sized for mismatch, slowed it from 534 us. On 5 pA it takes 1206 us at
+res and cap high), 740 us on 10 pA, and the hold is about 1.5 times that. It was 534 us
+before the receptors were sized for mismatch (design review, finding R31). On 5 pA it takes 1206 us at
 fast_rc_high, past the hold, so the hold covers the specification's light range down to its
 10 pA and not below; a power law through the two runs puts the limit near 6 pA there. startup_settle's project limit is the hold itself, so a slower row fails at once.
 startup also judges the start line and the step pixels' final responses at the end of its run, so

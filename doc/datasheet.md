@@ -218,9 +218,9 @@ so the first valid comes 1178 us after the ramp starts at every corner and on bo
 (`make power-up`, doc/power_up.md). The hold is about 1.5 times the slowest row settling at
 10 pA met over the corners and the crossings, 740 us at fast_rc_high (`make power-up` at commit
 95a7370, extracted network). That settling is set by the receptor's 4 x 4 um Miller capacitor,
-which holds the loop's margin at slow_rc_low, and by the receptor's feedback device, four times
-longer since the receptors were sized for mismatch; the slow start release keeps the photodiode
-nodes from overshooting (doc/attempts/first_valid_time_1 to 3). The dim settling grows faster
+which holds the loop's margin at slow_rc_low; it was 534 us before the receptors were sized for
+mismatch (design review, finding R31), and the runs do not split that change between the
+receptor's devices. The slow start release keeps the photodiode nodes from overshooting (doc/attempts/first_valid_time_1 to 3). The dim settling grows faster
 than the photocurrent falls: on a 10:1 step on 5 pA it takes 1206 us at fast_rc_high, past the
 1100-cycle hold, and the startup_settle row is printed missed there in doc/power_up.md. Between
 the two runs, a power law through them puts the dimmest background that the hold covers at
