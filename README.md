@@ -328,10 +328,11 @@ doc/attempts/ci_core_minutes_1.md to ci_core_minutes_4.md.
 - receptor_dark_current: the photodiode node leaks 1.33 pA at fast with no light, against an aim
   of 1 pA. The best of three recorded attempts is kept (doc/attempts/receptor_dark_current_1.md to
   receptor_dark_current_3.md).
-- crossing_placement: in `make crossings` all 30 samples place the edge right at fast_low and at
-  slow_high. The least margin is 1.88 mV at fast_low, which meets the row, and 0.50 mV at
-  slow_high, where 3 samples are under 1 mV. Four recorded attempts are in doc/attempts/
-  (crossing_placement_1.md to crossing_placement_4.md).
+- crossing_placement: in `make crossings` at commit 95a7370 all 30 samples place the edge right
+  at fast_low and at slow_high. The least margin is 1.27 mV at fast_low, which meets the row, and
+  0.015 mV at slow_high, where one sample (15, pixel 7) is under 1 mV and the next is at 1.23 mV.
+  Five recorded attempts are in doc/attempts/ (crossing_placement_1.md to
+  crossing_placement_5.md).
 - threshold_half_width: the compare thresholds' one-sided half-widths spread by 0.37 mV (code +
   thr) and 0.41 mV (code - thr) sigma over CI's 30 samples at slow, against an aim of 0.2 mV. The
   trim DAC's ratio chain sets their mean, which now spreads by 0.175 mV. The rest comes from the

@@ -11,31 +11,32 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | Figure | fast_low |
 |---|---|
 | cal_cycles | 53 |
-| code_shift | 0 |
-| early_valids | 0 |
-| fires_off_decisions | 0 |
-| idd_ua | 13.71 |
-| lobe_min_mv | 13.48 |
-| nonedge_max_mv | 4.04 |
-| right | 1 |
-| scan_start_dim_us | 1178 |
-| scan_start_us | 1178 |
 | trim_code | 31 |
 | trim_code_dim | 31 |
-| vref_first_mv | 0.001 |
-| vref_v | 0.899 |
-| vsrc_v | 0.1792 |
-| window_mv | 9.436 |
+| code_shift | 0 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
+| right | 1 |
+| lobe_min_mv | 12.84 |
+| nonedge_max_mv | 3.806 |
+| window_mv | 9.035 |
+| early_valids | 0 |
+| fires_off_decisions | 0 |
+| vref_first_mv | 0.001 |
+| vref_v | 0.9014 |
+| vsrc_v | 0.1792 |
+| idd_ua | 13.86 |
+| scan_start_us | 1178 |
+| scan_start_dim_us | 1178 |
 
 | Row | Verdict |
 |---|---|
 | cal_settle | met on the schematic: 53.0044 cycles (at most 100) at fast_low |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at fast_low |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at fast_low |
-| supply_current | met on the schematic: 13.7122 uA (at most 18) at fast_low |
+| supply_current | met on the schematic: 13.8594 uA (at most 18) at fast_low |
 | vref_first_compare | met on the schematic: 0.001 mV (at most 1) at fast_low |
+| edge_map | met on the schematic: 0 bits (at most 0) at fast_low |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at fast_low |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at fast_low |
 | early_valids | met on the schematic: 0 pulses (at most 0) at fast_low |
@@ -48,31 +49,32 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 | Figure | slow_high |
 |---|---|
 | cal_cycles | 53 |
-| code_shift | 0 |
-| early_valids | 0 |
-| fires_off_decisions | 0 |
-| idd_ua | 13.79 |
-| lobe_min_mv | 10.87 |
-| nonedge_max_mv | 3.188 |
-| right | 1 |
-| scan_start_dim_us | 1178 |
-| scan_start_us | 1178 |
 | trim_code | 31 |
 | trim_code_dim | 31 |
-| vref_first_mv | 0.01 |
-| vref_v | 1.421 |
-| vsrc_v | 0.1489 |
-| window_mv | 7.68 |
+| code_shift | 0 |
 | wrong_decisions | 0 |
 | wrong_decisions_dim | 0 |
+| right | 1 |
+| lobe_min_mv | 10.37 |
+| nonedge_max_mv | 3.008 |
+| window_mv | 7.365 |
+| early_valids | 0 |
+| fires_off_decisions | 0 |
+| vref_first_mv | 0 |
+| vref_v | 1.411 |
+| vsrc_v | 0.1489 |
+| idd_ua | 13.85 |
+| scan_start_us | 1178 |
+| scan_start_dim_us | 1178 |
 
 | Row | Verdict |
 |---|---|
 | cal_settle | met on the schematic: 53.0044 cycles (at most 100) at slow_high |
 | edge_decisions_tt | met on the schematic: 0 pixels (at most 0) at slow_high |
 | edge_decisions | met on the schematic: 0 pixels (at most 0) at slow_high |
-| supply_current | met on the schematic: 13.7937 uA (at most 18) at slow_high |
-| vref_first_compare | met on the schematic: 0.01 mV (at most 1) at slow_high |
+| supply_current | met on the schematic: 13.8536 uA (at most 18) at slow_high |
+| vref_first_compare | met on the schematic: 0 mV (at most 1) at slow_high |
+| edge_map | met on the schematic: 0 bits (at most 0) at slow_high |
 | cal_code_dim | met on the schematic: 0 codes (at most 0) at slow_high |
 | edge_decisions_dim | met on the schematic: 0 pixels (at most 0) at slow_high |
 | early_valids | met on the schematic: 0 pulses (at most 0) at slow_high |
@@ -84,31 +86,21 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low |
 |---|---|
+| cal_cycles | 55 |
+| trim_code | 31 |
+| run_us | 18 |
+| first_compare_us | 42.98 |
+| vref_first_mv | 0.0008284 |
+| vref_release_mv | 501.3 |
 | bias_first_mv | 0.1262 |
 | bias_settle_us | 21.68 |
-| cal_cycles | 55 |
-| dbit | 3.8049e-13..1.62 |
-| doneerror | 2.0419e-11..7.952e-05 |
-| first_compare_us | 42.98 |
-| lineerror | 4.6778e-12..0.00012618 |
-| run_us | 18 |
-| tband | 1.0454e-05..3.168e-05 |
-| tcal | 1.3e-05 |
-| tdone | 6.4e-05 |
-| tmove | 5.4e-05 |
-| trim_code | 31 |
-| trun | 2.8e-05 |
-| vref_first_mv | 0.0008342 |
-| vref_release_mv | 498.9 |
-| vreffirst | 0.899 |
-| vrefparked | 0.4001 |
 
 | Row | Verdict |
 |---|---|
-| reset_vref_first | met on the schematic: 0.000834187 mV (at most 1) at fast_low |
-| bias_settle | met on the schematic: 21.6802 us (at most 42) at fast_low |
+| reset_vref_first | met on the schematic: 0.000828427 mV (at most 1) at fast_low |
+| bias_settle | met on the schematic: 21.6777 us (at most 42) at fast_low |
 | reset_run_time | met on the schematic: 18.0044 us (at least 17.5, at most 18.5) at fast_low |
-| replica_release_step | met on the schematic: 498.897 mV (at least 300) at fast_low |
+| replica_release_step | met on the schematic: 501.306 mV (at least 300) at fast_low |
 
 ## reset_release at slow_high
 
@@ -116,31 +108,21 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high |
 |---|---|
+| cal_cycles | 55 |
+| trim_code | 31 |
+| run_us | 18 |
+| first_compare_us | 42.98 |
+| vref_first_mv | 0.0005131 |
+| vref_release_mv | 736.1 |
 | bias_first_mv | 0.1709 |
 | bias_settle_us | 21.38 |
-| cal_cycles | 55 |
-| dbit | -1.3955e-14..1.98 |
-| doneerror | 1.3921e-12..0.0001016 |
-| first_compare_us | 42.98 |
-| lineerror | 8.7889e-12..0.00017087 |
-| run_us | 18 |
-| tband | 1.0209e-05..3.1381e-05 |
-| tcal | 1.3e-05 |
-| tdone | 6.4e-05 |
-| tmove | 5.4e-05 |
-| trim_code | 31 |
-| trun | 2.8e-05 |
-| vref_first_mv | 0.0005637 |
-| vref_release_mv | 746.8 |
-| vreffirst | 1.421 |
-| vrefparked | 0.6747 |
 
 | Row | Verdict |
 |---|---|
-| reset_vref_first | met on the schematic: 0.000563697 mV (at most 1) at slow_high |
-| bias_settle | met on the schematic: 21.3807 us (at most 42) at slow_high |
-| reset_run_time | met on the schematic: 18.0041 us (at least 17.5, at most 18.5) at slow_high |
-| replica_release_step | met on the schematic: 746.814 mV (at least 300) at slow_high |
+| reset_vref_first | met on the schematic: 0.000513053 mV (at most 1) at slow_high |
+| bias_settle | met on the schematic: 21.384 us (at most 42) at slow_high |
+| reset_run_time | met on the schematic: 18.0044 us (at least 17.5, at most 18.5) at slow_high |
+| replica_release_step | met on the schematic: 736.108 mV (at least 300) at slow_high |
 
 ## cal_offset at fast_low
 
@@ -148,31 +130,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low mismatch |
 |---|---|
-| above_after_v | -0.00075..0.00025(sigma 0.000281) |
-| above_before_v | -0.003..0.009(sigma 0.00304) |
-| below_after_v | -0.001..3.3881e-18(sigma 0.000281) |
-| below_before_v | -0.006..0.006(sigma 0.00304) |
-| bit0_v | 1.9217e-05..1.62(sigma 0.822) |
-| bit1_v | 1.8278e-05..1.62(sigma 0.824) |
-| bit2_v | 1.7886e-05..1.62(sigma 0.824) |
-| bit3_v | 2.0008e-05..1.62(sigma 0.816) |
-| bit4_v | 2.1412e-05..1.62(sigma 0.816) |
-| bit5_v | 1.8216e-05..1.62(sigma 0.816) |
+| code | 24..36(sigma 2.88) |
 | cal_cycles | 16 |
-| code | 24..38(sigma 3.51) |
-| done_s | 3.4003e-05..3.4003e-05(sigma 1.42e-10) |
-| offset_after_mv | -0.875..0.125(sigma 0.281) |
-| offset_before_mv | -4.5..7.5(sigma 3.04) |
-| release_s | 1.82e-05 |
-| trip_after_s | 4.6074e-05..5.0074e-05(sigma 1.12e-06) |
-| trip_before_s | 8.073e-06..1.2073e-05(sigma 1.01e-06) |
-| vref_v | 0.88509..0.91007(sigma 0.0071) |
+| offset_before_mv | -4.5..7.5(sigma 2.69) |
+| offset_after_mv | -0.625..0.125(sigma 0.245) |
+| vref_v | 0.88251..0.91311(sigma 0.00649) |
 
 | Row | Verdict |
 |---|---|
-| trim_offset | met on the schematic: -0.9937141 mV (at least -6, at most 6) at fast_low, 3sigma of 30 samples; 2 values from -0.99371 to 0.69371 |
-| trim_offset_stretch | met on the schematic: -0.9937141 mV (at least -2, at most 2) at fast_low, 3sigma of 30 samples; 2 values from -0.99371 to 0.69371 |
-| offset_before_trim | measured on the schematic: -8.433493 mV (no limit) at fast_low, 3sigma of 30 samples; 2 values from -8.4335 to 9.8335 |
+| trim_offset | met on the schematic: -1.043532 mV (at least -6, at most 6) at fast_low, 3sigma of 30 samples; 2 values from -1.0435 to 0.42687 |
+| trim_offset_stretch | met on the schematic: -1.043532 mV (at least -2, at most 2) at fast_low, 3sigma of 30 samples; 2 values from -1.0435 to 0.42687 |
+| offset_before_trim | measured on the schematic: -7.278708 mV (no limit) at fast_low, 3sigma of 30 samples; 2 values from -7.2787 to 8.8787 |
 
 ## cal_offset at slow_high
 
@@ -180,31 +148,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high mismatch |
 |---|---|
-| above_after_v | -0.0005..0.00025(sigma 0.000279) |
-| above_before_v | -0.003..0.009(sigma 0.00322) |
-| below_after_v | -0.00075..3.3881e-18(sigma 0.000279) |
-| below_before_v | -0.006..0.006(sigma 0.00322) |
-| bit0_v | -6.3193e-07..1.98(sigma 0.987) |
-| bit1_v | -1.1962e-06..1.98(sigma 0.987) |
-| bit2_v | -1.3908e-06..1.98(sigma 1.01) |
-| bit3_v | -1.8143e-06..1.98(sigma 1) |
-| bit4_v | -1.9793e-06..1.98(sigma 1.01) |
-| bit5_v | -1.2278e-06..1.98(sigma 1.01) |
+| code | 24..36(sigma 2.86) |
 | cal_cycles | 16 |
-| code | 23..38(sigma 3.57) |
-| done_s | 3.4003e-05..3.4003e-05(sigma 1.79e-10) |
-| offset_after_mv | -0.625..0.125(sigma 0.279) |
-| offset_before_mv | -4.5..7.5(sigma 3.22) |
-| release_s | 1.82e-05 |
-| trip_after_s | 4.7073e-05..5.0073e-05(sigma 1.11e-06) |
-| trip_before_s | 8.0722e-06..1.2073e-05(sigma 1.07e-06) |
-| vref_v | 1.4073..1.4327(sigma 0.0073) |
+| offset_before_mv | -4.5..7.5(sigma 2.78) |
+| offset_after_mv | -0.625..0.125(sigma 0.281) |
+| vref_v | 1.3918..1.423(sigma 0.00656) |
 
 | Row | Verdict |
 |---|---|
-| trim_offset | met on the schematic: -0.960629 mV (at least -6, at most 6) at slow_high, 3sigma of 30 samples; 2 values from -0.96063 to 0.71063 |
-| trim_offset_stretch | met on the schematic: -0.960629 mV (at least -2, at most 2) at slow_high, 3sigma of 30 samples; 2 values from -0.96063 to 0.71063 |
-| offset_before_trim | measured on the schematic: -8.853836 mV (no limit) at slow_high, 3sigma of 30 samples; 2 values from -8.8538 to 10.454 |
+| trim_offset | met on the schematic: -1.051664 mV (at least -6, at most 6) at slow_high, 3sigma of 30 samples; 2 values from -1.0517 to 0.635 |
+| trim_offset_stretch | met on the schematic: -1.051664 mV (at least -2, at most 2) at slow_high, 3sigma of 30 samples; 2 values from -1.0517 to 0.635 |
+| offset_before_trim | measured on the schematic: -7.950717 mV (no limit) at slow_high, 3sigma of 30 samples; 2 values from -7.9507 to 8.7507 |
 
 ## placement at fast_low
 
@@ -212,29 +166,21 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low mismatch |
 |---|---|
-| compare_gain | 3.7731..3.8967(sigma 0.0296) |
-| lobe_min_mv | 11.163..14.773(sigma 0.861) |
-| margin_mv | 1.8817..5.6171(sigma 0.849) |
-| margin_negative_compare | 0..1(sigma 0.466) |
-| margin_pixel | 6..10(sigma 1.38) |
-| minushigh | 1.1468..1.2313(sigma 0.0128) |
-| minuslow | 1.1168..1.2021(sigma 0.0128) |
-| nonedge_max_mv | 2.7541..5.7834(sigma 0.816) |
-| plushigh | 1.1231..1.2058(sigma 0.0123) |
-| pluslow | 1.1532..1.235(sigma 0.0123) |
-| rawhigh | 0.76212..0.86786(sigma 0.041) |
-| rawlow | 0.76211..0.86788(sigma 0.041) |
+| trim_code | 25..37(sigma 2.94) |
 | right | 1 |
-| smoothhigh | 0.76186..0.86681(sigma 0.0389) |
-| smoothlow | 0.76187..0.86681(sigma 0.0389) |
-| trim_code | 23..35(sigma 3.54) |
-| window_mv | 5.86..11.316(sigma 1.27) |
 | wrong_decisions | 0 |
+| margin_mv | 1.2721..4.015(sigma 0.813) |
+| margin_pixel | 6..11(sigma 1.25) |
+| margin_negative_compare | 0..1(sigma 0.407) |
+| compare_gain | 3.7851..3.925(sigma 0.0322) |
+| lobe_min_mv | 10.601..13.922(sigma 0.929) |
+| nonedge_max_mv | 2.5469..5.3014(sigma 0.8) |
+| window_mv | 6.1425..10.684(sigma 1.1) |
 
 | Row | Verdict |
 |---|---|
 | placement | met on the schematic: 1 (at least 0.9333) at fast_low, mean of 30 samples |
-| placement_margin | met on the schematic: 1.88169 mV (at least 1) at fast_low sample 19; 30 values from 1.8817 to 5.6171 |
+| placement_margin | met on the schematic: 1.27208 mV (at least 1) at fast_low sample 28; 30 values from 1.2721 to 4.015 |
 
 ## placement at slow_high
 
@@ -242,29 +188,21 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high mismatch |
 |---|---|
-| compare_gain | 4.438..4.5683(sigma 0.0315) |
-| lobe_min_mv | 8.559..12.204(sigma 0.838) |
-| margin_mv | 0.5034..4.5367(sigma 0.859) |
-| margin_negative_compare | 0..1(sigma 0.254) |
-| margin_pixel | 7..9(sigma 0.403) |
-| minushigh | 1.4048..1.4982(sigma 0.0141) |
-| minuslow | 1.3678..1.4625(sigma 0.0141) |
-| nonedge_max_mv | 1.878..4.844(sigma 0.774) |
-| plushigh | 1.3743..1.4647(sigma 0.0136) |
-| pluslow | 1.4114..1.5005(sigma 0.0136) |
-| rawhigh | 1.3073..1.3976(sigma 0.0328) |
-| rawlow | 1.3073..1.3976(sigma 0.0328) |
+| trim_code | 25..38(sigma 3.05) |
 | right | 1 |
-| smoothhigh | 1.3069..1.3967(sigma 0.0311) |
-| smoothlow | 1.3069..1.3968(sigma 0.0311) |
-| trim_code | 23..35(sigma 3.46) |
-| window_mv | 3.993..9.346(sigma 1.25) |
 | wrong_decisions | 0 |
+| margin_mv | 0.01471..4.3261(sigma 0.926) |
+| margin_pixel | 6..9(sigma 0.935) |
+| margin_negative_compare | 0..1(sigma 0.45) |
+| compare_gain | 4.4439..4.5959(sigma 0.0348) |
+| lobe_min_mv | 8.075..11.473(sigma 0.892) |
+| nonedge_max_mv | 1.896..4.485(sigma 0.74) |
+| window_mv | 4.381..8.996(sigma 1.07) |
 
 | Row | Verdict |
 |---|---|
 | placement | met on the schematic: 1 (at least 0.9333) at slow_high, mean of 30 samples |
-| placement_margin | missed on the schematic: 0.503402 mV (at least 1) at slow_high sample 27; 30 values from 0.5034 to 4.5367, 3 outside |
+| placement_margin | missed on the schematic: 0.0147102 mV (at least 1) at slow_high sample 15; 30 values from 0.01471 to 4.3261, 1 outside |
 
 ## edge_light at fast_rc_high
 
@@ -272,33 +210,33 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| dark_100p_mv | -13.14 |
-| dark_10p_mv | -12.54 |
-| dark_1n_mv | -13.41 |
-| decade_10n_mv | 83.3 |
-| decade_10p_mv | 78.29 |
-| flat_offset_mv | 0.0002995 |
-| follower_headroom_v | 1.041 |
-| gate_min_v | 0.2917 |
-| peak_100p_mv | 15.89 |
-| peak_100to1_mv | 27.52 |
-| peak_10p_mv | 15.04 |
-| peak_10to1_mv | 15.89 |
-| peak_1n_mv | 16.27 |
-| peak_3to1_mv | 7.592 |
-| peak_spread_pct | 4.439 |
+| peak_10p_mv | 14.12 |
+| peak_100p_mv | 14.99 |
+| peak_1n_mv | 15.56 |
+| peak_spread_pct | 5.167 |
 | tail_pct | 1.379 |
-| vref_v | 0.8957 |
+| peak_3to1_mv | 7.115 |
+| peak_10to1_mv | 14.99 |
+| peak_100to1_mv | 26.71 |
+| dark_10p_mv | -11.9 |
+| dark_100p_mv | -12.52 |
+| dark_1n_mv | -12.92 |
+| decade_10p_mv | 73.18 |
+| decade_10n_mv | 79.38 |
+| flat_offset_mv | 0.0002935 |
+| gate_min_v | 0.3104 |
+| follower_headroom_v | 1.039 |
 | vsrc_v | 0.1791 |
+| vref_v | 0.8997 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 4.43905 % (at most 25) at fast_rc_high |
-| edge_falloff | met on the schematic: 1.37855 % (at most 10) at fast_rc_high |
-| gate_min | met on the schematic: 0.291726 V (at least 0.15) at fast_rc_high |
-| flat_offset | met on the schematic: 0.000299497 mV (at most 0.3) at fast_rc_high |
+| edge_spread | met on the schematic: 5.16696 % (at most 25) at fast_rc_high |
+| edge_falloff | met on the schematic: 1.37878 % (at most 10) at fast_rc_high |
+| gate_min | met on the schematic: 0.31035 V (at least 0.15) at fast_rc_high |
+| flat_offset | met on the schematic: 0.000293529 mV (at most 0.3) at fast_rc_high |
 | vsrc_headroom | met on the schematic: 0.179112 V (at least 0.1) at fast_rc_high |
-| follower_headroom | met on the schematic: 1.04107 V (at least 0.15) at fast_rc_high |
+| follower_headroom | met on the schematic: 1.03895 V (at least 0.15) at fast_rc_high |
 
 ## edge_light at slow_rc_low
 
@@ -306,33 +244,33 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| dark_100p_mv | -11.23 |
-| dark_10p_mv | -11.09 |
-| dark_1n_mv | -11.43 |
-| decade_10n_mv | 66.31 |
-| decade_10p_mv | 65.21 |
-| flat_offset_mv | 5.628e-05 |
-| follower_headroom_v | 0.1654 |
-| gate_min_v | 0.7193 |
-| peak_100p_mv | 13.45 |
-| peak_100to1_mv | 24.58 |
-| peak_10p_mv | 13.25 |
-| peak_10to1_mv | 13.45 |
-| peak_1n_mv | 13.72 |
-| peak_3to1_mv | 6.404 |
-| peak_spread_pct | 1.859 |
-| tail_pct | 1.758 |
-| vref_v | 1.423 |
+| peak_10p_mv | 12.45 |
+| peak_100p_mv | 12.72 |
+| peak_1n_mv | 13.27 |
+| peak_spread_pct | 3.538 |
+| tail_pct | 1.745 |
+| peak_3to1_mv | 6.025 |
+| peak_10to1_mv | 12.72 |
+| peak_100to1_mv | 23.79 |
+| dark_10p_mv | -10.52 |
+| dark_100p_mv | -10.72 |
+| dark_1n_mv | -11.11 |
+| decade_10p_mv | 61.21 |
+| decade_10n_mv | 64.09 |
+| flat_offset_mv | 2.721e-05 |
+| gate_min_v | 0.7154 |
+| follower_headroom_v | 0.1782 |
 | vsrc_v | 0.1497 |
+| vref_v | 1.412 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 1.85915 % (at most 25) at slow_rc_low |
-| edge_falloff | met on the schematic: 1.75778 % (at most 10) at slow_rc_low |
-| gate_min | met on the schematic: 0.719285 V (at least 0.15) at slow_rc_low |
-| flat_offset | met on the schematic: 5.62769e-05 mV (at most 0.3) at slow_rc_low |
+| edge_spread | met on the schematic: 3.53814 % (at most 25) at slow_rc_low |
+| edge_falloff | met on the schematic: 1.74479 % (at most 10) at slow_rc_low |
+| gate_min | met on the schematic: 0.715366 V (at least 0.15) at slow_rc_low |
+| flat_offset | met on the schematic: 2.72126e-05 mV (at most 0.3) at slow_rc_low |
 | vsrc_headroom | met on the schematic: 0.149659 V (at least 0.1) at slow_rc_low |
-| follower_headroom | met on the schematic: 0.165366 V (at least 0.15) at slow_rc_low |
+| follower_headroom | met on the schematic: 0.178204 V (at least 0.15) at slow_rc_low |
 
 ## edge_light at fast_low
 
@@ -340,33 +278,33 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low |
 |---|---|
-| dark_100p_mv | -13.47 |
-| dark_10p_mv | -12.85 |
-| dark_1n_mv | -13.76 |
-| decade_10n_mv | 83.34 |
-| decade_10p_mv | 78.3 |
-| flat_offset_mv | 0.0003175 |
-| follower_headroom_v | 0.6794 |
-| gate_min_v | 0.3561 |
-| peak_100p_mv | 16.36 |
-| peak_100to1_mv | 28.54 |
-| peak_10p_mv | 15.46 |
-| peak_10to1_mv | 16.36 |
-| peak_1n_mv | 16.76 |
-| peak_3to1_mv | 7.8 |
-| peak_spread_pct | 4.514 |
+| peak_10p_mv | 14.52 |
+| peak_100p_mv | 15.43 |
+| peak_1n_mv | 16.02 |
+| peak_spread_pct | 5.249 |
 | tail_pct | 1.533 |
-| vref_v | 0.899 |
+| peak_3to1_mv | 7.309 |
+| peak_10to1_mv | 15.43 |
+| peak_100to1_mv | 27.67 |
+| dark_10p_mv | -12.2 |
+| dark_100p_mv | -12.84 |
+| dark_1n_mv | -13.26 |
+| decade_10p_mv | 73.18 |
+| decade_10n_mv | 79.43 |
+| flat_offset_mv | 0.0003061 |
+| gate_min_v | 0.3731 |
+| follower_headroom_v | 0.6788 |
 | vsrc_v | 0.1792 |
+| vref_v | 0.9014 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 4.51388 % (at most 25) at fast_low |
-| edge_falloff | met on the schematic: 1.53324 % (at most 10) at fast_low |
-| gate_min | met on the schematic: 0.356059 V (at least 0.15) at fast_low |
-| flat_offset | met on the schematic: 0.000317509 mV (at most 0.3) at fast_low |
+| edge_spread | met on the schematic: 5.24921 % (at most 25) at fast_low |
+| edge_falloff | met on the schematic: 1.53258 % (at most 10) at fast_low |
+| gate_min | met on the schematic: 0.373145 V (at least 0.15) at fast_low |
+| flat_offset | met on the schematic: 0.000306119 mV (at most 0.3) at fast_low |
 | vsrc_headroom | met on the schematic: 0.179243 V (at least 0.1) at fast_low |
-| follower_headroom | met on the schematic: 0.679366 V (at least 0.15) at fast_low |
+| follower_headroom | met on the schematic: 0.678792 V (at least 0.15) at fast_low |
 
 ## edge_light at slow_high
 
@@ -374,33 +312,33 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_high |
 |---|---|
-| dark_100p_mv | -10.87 |
-| dark_10p_mv | -10.73 |
-| dark_1n_mv | -11.07 |
-| decade_10n_mv | 66.26 |
-| decade_10p_mv | 65.21 |
-| flat_offset_mv | 3.671e-05 |
-| follower_headroom_v | 0.5271 |
-| gate_min_v | 0.6433 |
-| peak_100p_mv | 12.96 |
-| peak_100to1_mv | 23.54 |
-| peak_10p_mv | 12.78 |
-| peak_10to1_mv | 12.96 |
-| peak_1n_mv | 13.24 |
-| peak_3to1_mv | 6.184 |
-| peak_spread_pct | 1.915 |
-| tail_pct | 1.529 |
-| vref_v | 1.421 |
+| peak_10p_mv | 12.01 |
+| peak_100p_mv | 12.26 |
+| peak_1n_mv | 12.79 |
+| peak_spread_pct | 3.518 |
+| tail_pct | 1.519 |
+| peak_3to1_mv | 5.818 |
+| peak_10to1_mv | 12.26 |
+| peak_100to1_mv | 22.79 |
+| dark_10p_mv | -10.19 |
+| dark_100p_mv | -10.37 |
+| dark_1n_mv | -10.75 |
+| decade_10p_mv | 61.2 |
+| decade_10n_mv | 64.02 |
+| flat_offset_mv | 1.419e-05 |
+| gate_min_v | 0.6411 |
+| follower_headroom_v | 0.5387 |
 | vsrc_v | 0.1489 |
+| vref_v | 1.411 |
 
 | Row | Verdict |
 |---|---|
-| edge_spread | met on the schematic: 1.91494 % (at most 25) at slow_high |
-| edge_falloff | met on the schematic: 1.52923 % (at most 10) at slow_high |
-| gate_min | met on the schematic: 0.643265 V (at least 0.15) at slow_high |
-| flat_offset | met on the schematic: 3.67118e-05 mV (at most 0.3) at slow_high |
+| edge_spread | met on the schematic: 3.51809 % (at most 25) at slow_high |
+| edge_falloff | met on the schematic: 1.51927 % (at most 10) at slow_high |
+| gate_min | met on the schematic: 0.641111 V (at least 0.15) at slow_high |
+| flat_offset | met on the schematic: 1.41885e-05 mV (at most 0.3) at slow_high |
 | vsrc_headroom | met on the schematic: 0.148919 V (at least 0.1) at slow_high |
-| follower_headroom | met on the schematic: 0.527117 V (at least 0.15) at slow_high |
+| follower_headroom | met on the schematic: 0.538674 V (at least 0.15) at slow_high |
 
 ## readout_dc at fast_rc_high
 
@@ -408,17 +346,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| cm_v | 0.8941 |
-| gain | 4.358 |
-| lsb_mv | 1.065 |
-| offset_mid_mv | 0.47 |
-| out_cm_v | 1.378 |
-| pair_vds_v | 0.9315 |
-| trim_range_mv | 33.53 |
+| gain | 4.359 |
+| lsb_mv | 1.053 |
+| trim_range_mv | 33.18 |
+| offset_mid_mv | 0.465 |
+| cm_v | 0.898 |
+| out_cm_v | 1.379 |
+| pair_vds_v | 0.9288 |
 
 | Row | Verdict |
 |---|---|
-| readout_gain | met on the schematic: 4.35795 (at least 3.7, at most 4.9) at fast_rc_high |
+| readout_gain | met on the schematic: 4.359 (at least 3.7, at most 4.9) at fast_rc_high |
 
 ## readout_dc at slow_rc_low
 
@@ -426,17 +364,17 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| cm_v | 1.422 |
-| gain | 4.017 |
-| lsb_mv | 0.6999 |
-| offset_mid_mv | 0.2976 |
-| out_cm_v | 1.212 |
-| pair_vds_v | 0.3925 |
-| trim_range_mv | 22.05 |
+| gain | 4.016 |
+| lsb_mv | 0.6923 |
+| trim_range_mv | 21.81 |
+| offset_mid_mv | 0.2944 |
+| cm_v | 1.41 |
+| out_cm_v | 1.213 |
+| pair_vds_v | 0.4034 |
 
 | Row | Verdict |
 |---|---|
-| readout_gain | met on the schematic: 4.01661 (at least 3.7, at most 4.9) at slow_rc_low |
+| readout_gain | met on the schematic: 4.01562 (at least 3.7, at most 4.9) at slow_rc_low |
 
 ## readout_dc at fast_low
 
@@ -444,47 +382,47 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low |
 |---|---|
-| cm_v | 0.8973 |
-| gain | 3.865 |
-| lsb_mv | 0.8502 |
-| offset_mid_mv | 0.3696 |
+| gain | 3.866 |
+| lsb_mv | 0.8405 |
+| trim_range_mv | 26.48 |
+| offset_mid_mv | 0.3654 |
+| cm_v | 0.8997 |
 | out_cm_v | 1.173 |
-| pair_vds_v | 0.7256 |
-| trim_range_mv | 26.78 |
+| pair_vds_v | 0.7241 |
 
 | Row | Verdict |
 |---|---|
-| readout_gain | met on the schematic: 3.86505 (at least 3.7, at most 4.9) at fast_low |
+| readout_gain | met on the schematic: 3.86565 (at least 3.7, at most 4.9) at fast_low |
 
 ## receptor_loop at fast_rc_high
 
 `signoff sim records/crossings.toml receptor_loop --corner fast_rc_high -j 1 --out build/records/crossings/receptor_loop-fast_rc_high --at iph=1e-11,1e-10,1e-9,1e-8` exited with status 0.
 
-| Run | crossover_hz | crossover_receptor_hz | decade_10n_mv | decade_10p_mv | out_v | pd_dark_pa | pd_v | phase_margin_deg | phase_margin_receptor_deg | sm_v | step_mv | step_overshoot_pct | voltage_only_margin_receptor_deg | vsrc_v |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fast_rc_high iph=1e-11 | 899.8 | 899.8 | 83.21 | 78.21 | 0.4992 | 1.327 | 0.5037 | 99.83 | 99.83 | 0.7287 | 7.112 | 7.251e-05 | 99.85 | 0.1927 |
-| fast_rc_high iph=1e-10 | 8208 | 8208 | 83.21 | 78.21 | 0.5774 | 1.327 | 0.5028 | 102 | 102 | 0.8064 | 7.883 | 8.093e-06 | 102.2 | 0.1927 |
-| fast_rc_high iph=1e-09 | 8.206e+04 | 8.206e+04 | 83.21 | 78.21 | 0.6594 | 1.327 | 0.5019 | 101.4 | 101.4 | 0.888 | 8.012 | 4.804e-06 | 103 | 0.1927 |
-| fast_rc_high iph=1e-08 | 6.015e+05 | 6.015e+05 | 83.21 | 78.21 | 0.7426 | 1.327 | 0.501 | 63.48 | 63.48 | 0.9707 | 8.149 | 9.684 | 73.41 | 0.1927 |
+| Run | out_v | pd_v | sm_v | vsrc_v | pd_dark_pa | decade_10p_mv | decade_10n_mv | phase_margin_deg | crossover_hz | step_mv | step_overshoot_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| fast_rc_high iph=1e-11 | 0.5155 | 0.4764 | 0.7449 | 0.1927 | 1.327 | 73.13 | 79.32 | 114.2 | 828.2 | 6.643 | 3.153e-05 |
+| fast_rc_high iph=1e-10 | 0.5886 | 0.4755 | 0.8176 | 0.1927 | 1.327 | 73.13 | 79.32 | 127.1 | 8657 | 7.382 | 1.097e-05 |
+| fast_rc_high iph=1e-09 | 0.6657 | 0.4747 | 0.8942 | 0.1927 | 1.327 | 73.13 | 79.32 | 130.5 | 1.364e+05 | 7.567 | 3.542e-06 |
+| fast_rc_high iph=1e-08 | 0.745 | 0.4739 | 0.9731 | 0.1927 | 1.327 | 73.13 | 79.32 | 72.96 | 4.574e+05 | 7.889 | 2.907 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 63.48 deg (at least 45) at fast_rc_high iph=1e-08; 4 values from 63.48 to 102.01 |
+| receptor_stability | met on the schematic: 72.96 deg (at least 45) at fast_rc_high iph=1e-08; 4 values from 72.96 to 130.49 |
 
 ## receptor_loop at slow_rc_low
 
 `signoff sim records/crossings.toml receptor_loop --corner slow_rc_low -j 1 --out build/records/crossings/receptor_loop-slow_rc_low --at iph=1e-11,1e-10,1e-9,1e-8` exited with status 0.
 
-| Run | crossover_hz | crossover_receptor_hz | decade_10n_mv | decade_10p_mv | out_v | pd_dark_pa | pd_v | phase_margin_deg | phase_margin_receptor_deg | sm_v | step_mv | step_overshoot_pct | voltage_only_margin_receptor_deg | vsrc_v |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| slow_rc_low iph=1e-11 | 1326 | 1326 | 66.27 | 65.17 | 0.754 | 0.001305 | 0.5651 | 102.5 | 102.5 | 1.283 | 6.31 | 5.155e-05 | 102.6 | 0.1575 |
-| slow_rc_low iph=1e-10 | 1.347e+04 | 1.347e+04 | 66.27 | 65.17 | 0.8192 | 0.001277 | 0.5645 | 105.6 | 105.6 | 1.348 | 6.326 | 3.545e-05 | 105.9 | 0.1575 |
-| slow_rc_low iph=1e-09 | 1.392e+05 | 1.392e+05 | 66.27 | 65.17 | 0.8847 | 0.001305 | 0.5638 | 102.3 | 102.3 | 1.413 | 6.372 | 3.926e-06 | 105.2 | 0.1575 |
-| slow_rc_low iph=1e-08 | 6.933e+05 | 6.933e+05 | 66.27 | 65.17 | 0.9509 | 0.001277 | 0.5632 | 50.39 | 50.39 | 1.478 | 6.511 | 20.07 | 57.22 | 0.1575 |
+| Run | out_v | pd_v | sm_v | vsrc_v | pd_dark_pa | decade_10p_mv | decade_10n_mv | phase_margin_deg | crossover_hz | step_mv | step_overshoot_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_rc_low iph=1e-11 | 0.7508 | 0.5425 | 1.28 | 0.1575 | 0.001277 | 61.18 | 64.07 | 122.9 | 1264 | 5.914 | 2.513e-05 |
+| slow_rc_low iph=1e-10 | 0.812 | 0.5419 | 1.341 | 0.1575 | 0.001277 | 61.18 | 64.07 | 144.2 | 1.923e+04 | 5.955 | 1.689e-05 |
+| slow_rc_low iph=1e-09 | 0.8739 | 0.5413 | 1.402 | 0.1575 | 0.001277 | 61.18 | 64.07 | 116.5 | 3.002e+05 | 6.076 | 4.037e-06 |
+| slow_rc_low iph=1e-08 | 0.938 | 0.5407 | 1.466 | 0.1575 | 0.001277 | 61.18 | 64.07 | 65.84 | 5.312e+05 | 6.442 | 6.949 |
 
 | Row | Verdict |
 |---|---|
-| receptor_stability | met on the schematic: 50.39 deg (at least 45) at slow_rc_low iph=1e-08; 4 values from 50.39 to 105.64 |
+| receptor_stability | met on the schematic: 65.84 deg (at least 45) at slow_rc_low iph=1e-08; 4 values from 65.84 to 144.17 |
 
 ## level_loop at fast_rc_high
 
@@ -492,24 +430,20 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| crossover_hz | 1.195e+05 |
-| crossover_row10n_hz | 1.21e+05 |
-| crossover_row10p_hz | 1.195e+05 |
-| level_10n_v | 0.8957 |
-| level_10p_v | 0.8957 |
-| phase_margin_deg | 73.55 |
-| phase_margin_row10n_deg | 77.13 |
-| phase_margin_row10p_deg | 73.55 |
-| sm8_10n_v | 0.9389 |
-| sm8_10p_v | 0.6972 |
-| vref_v | 0.8957 |
-| vsrc_10n_v | 0.1791 |
-| vsrc_10p_v | 0.1791 |
+| vref_v | 0.8997 |
 | vsrc_v | 0.1791 |
+| level_10p_v | 0.8997 |
+| level_10n_v | 0.8997 |
+| vsrc_10p_v | 0.1791 |
+| vsrc_10n_v | 0.1791 |
+| sm8_10p_v | 0.7132 |
+| sm8_10n_v | 0.9411 |
+| phase_margin_deg | 69.78 |
+| crossover_hz | 1.161e+05 |
 
 | Row | Verdict |
 |---|---|
-| level_stability | met on the schematic: 73.55 deg (at least 45) at fast_rc_high |
+| level_stability | met on the schematic: 69.78 deg (at least 45) at fast_rc_high |
 
 ## level_loop at slow_rc_low
 
@@ -517,24 +451,20 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| crossover_hz | 1.592e+05 |
-| crossover_row10n_hz | 1.628e+05 |
-| crossover_row10p_hz | 1.592e+05 |
-| level_10n_v | 1.423 |
-| level_10p_v | 1.423 |
-| phase_margin_deg | 69.3 |
-| phase_margin_row10n_deg | 73.76 |
-| phase_margin_row10p_deg | 69.3 |
-| sm8_10n_v | 1.455 |
-| sm8_10p_v | 1.26 |
-| vref_v | 1.423 |
-| vsrc_10n_v | 0.1497 |
-| vsrc_10p_v | 0.1497 |
+| vref_v | 1.412 |
 | vsrc_v | 0.1497 |
+| level_10p_v | 1.412 |
+| level_10n_v | 1.412 |
+| vsrc_10p_v | 0.1497 |
+| vsrc_10n_v | 0.1497 |
+| sm8_10p_v | 1.257 |
+| sm8_10n_v | 1.442 |
+| phase_margin_deg | 65.89 |
+| crossover_hz | 1.526e+05 |
 
 | Row | Verdict |
 |---|---|
-| level_stability | met on the schematic: 69.3 deg (at least 45) at slow_rc_low |
+| level_stability | met on the schematic: 65.89 deg (at least 45) at slow_rc_low |
 
 ## trimdac_settle at fast_rc_high
 
@@ -542,10 +472,8 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| final_a | 1.471e-07 |
-| settle_s | 1.869e-05 |
-| settle_us | 18.69 |
-| unit_na | 4.598 |
+| settle_us | 26.32 |
+| unit_na | 4.55 |
 
 ## trimdac_settle at slow_rc_low
 
@@ -553,10 +481,8 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| final_a | 1.329e-07 |
-| settle_s | 2.605e-05 |
-| settle_us | 26.05 |
-| unit_na | 4.153 |
+| settle_us | 34.88 |
+| unit_na | 4.107 |
 
 ## startup at fast_rc_high
 
@@ -564,25 +490,19 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high |
 |---|---|
-| final | -0.012542..0.015035 |
-| final_drift_mv | 0.00058 |
-| last | 8.7508e-05..0.00059848 |
-| late | -0.012542..0.015034 |
-| pd_parked_v | 0.2064 |
-| pdpark | 0.2064 |
+| settle_us | 740 |
 | settle_pixel | 8 |
-| settle_us | 534.5 |
-| start_mv | 0.007564 |
-| startend | 7.564e-06 |
-| step_lobe_mv | 12.54 |
+| final_drift_mv | 0.00621 |
+| step_lobe_mv | 11.9 |
+| start_mv | 0.00643 |
+| pd_parked_v | 0.1686 |
 | vsrc_parked_v | 0.1791 |
-| vsrcpark | 0.1791 |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 534.485 us (at most 1100) at fast_rc_high |
-| startup_start_line | met on the schematic: 0.00756428 mV (at most 50) at fast_rc_high |
-| startup_lobes | met on the schematic: 12.5421 mV (at least 5) at fast_rc_high |
+| startup_settle | met on the schematic: 740.053 us (at most 1100) at fast_rc_high |
+| startup_start_line | met on the schematic: 0.00643044 mV (at most 50) at fast_rc_high |
+| startup_lobes | met on the schematic: 11.8991 mV (at least 5) at fast_rc_high |
 
 ## startup at slow_rc_low
 
@@ -590,25 +510,19 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | slow_rc_low |
 |---|---|
-| final | -0.011085..0.013252 |
-| final_drift_mv | 5.02e-06 |
-| last | 8.5053e-05..0.00023515 |
-| late | -0.011085..0.013252 |
-| pd_parked_v | 0.1831 |
-| pdpark | 0.1831 |
-| settle_pixel | 7 |
-| settle_us | 171.2 |
-| start_mv | 0.002839 |
-| startend | 2.839e-06 |
-| step_lobe_mv | 11.09 |
+| settle_us | 135 |
+| settle_pixel | 8 |
+| final_drift_mv | 0.00017 |
+| step_lobe_mv | 10.52 |
+| start_mv | 0.0006341 |
+| pd_parked_v | 0.1662 |
 | vsrc_parked_v | 0.1497 |
-| vsrcpark | 0.1497 |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 171.148 us (at most 1100) at slow_rc_low |
-| startup_start_line | met on the schematic: 0.00283911 mV (at most 50) at slow_rc_low |
-| startup_lobes | met on the schematic: 11.0854 mV (at least 5) at slow_rc_low |
+| startup_settle | met on the schematic: 134.976 us (at most 1100) at slow_rc_low |
+| startup_start_line | met on the schematic: 0.000634105 mV (at most 50) at slow_rc_low |
+| startup_lobes | met on the schematic: 10.5219 mV (at least 5) at slow_rc_low |
 
 ## startup at fast_low
 
@@ -616,25 +530,19 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low |
 |---|---|
-| final | -0.012854..0.015464 |
-| final_drift_mv | 4e-05 |
-| last | 8.2443e-05..0.00045309 |
-| late | -0.012854..0.015464 |
-| pd_parked_v | 0.2196 |
-| pdpark | 0.2196 |
+| settle_us | 598.4 |
 | settle_pixel | 8 |
-| settle_us | 389.1 |
-| start_mv | 0.001145 |
-| startend | 1.145e-06 |
-| step_lobe_mv | 12.85 |
+| final_drift_mv | 0.00243 |
+| step_lobe_mv | 12.2 |
+| start_mv | 0.002767 |
+| pd_parked_v | 0.181 |
 | vsrc_parked_v | 0.1792 |
-| vsrcpark | 0.1792 |
 
 | Row | Verdict |
 |---|---|
-| startup_settle | met on the schematic: 389.094 us (at most 1100) at fast_low |
-| startup_start_line | met on the schematic: 0.00114501 mV (at most 50) at fast_low |
-| startup_lobes | met on the schematic: 12.8543 mV (at least 5) at fast_low |
+| startup_settle | met on the schematic: 598.388 us (at most 1100) at fast_low |
+| startup_start_line | met on the schematic: 0.00276656 mV (at most 50) at fast_low |
+| startup_lobes | met on the schematic: 12.1958 mV (at least 5) at fast_low |
 
 ## start_line at fast_low
 
@@ -642,14 +550,14 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_low mismatch |
 |---|---|
-| isat_v | 0.44801..0.45178(sigma 0.000948) |
-| out_min_v | 0.46158..0.49148(sigma 0.00682) |
-| start_mv | 0.0010459..0.0012636(sigma 5.17e-05) |
-| vsrc_v | 0.16556..0.18599(sigma 0.00491) |
+| start_mv | 0.0010098..0.0012864(sigma 6.5e-05) |
+| out_min_v | 0.48213..0.50437(sigma 0.00552) |
+| isat_v | 0.44801..0.45178(sigma 0.000947) |
+| vsrc_v | 0.1692..0.18425(sigma 0.00398) |
 
 | Row | Verdict |
 |---|---|
-| start_line | met on the schematic: 0.00126355 mV (at most 50) at fast_low sample 5; 30 values from 0.0010459 to 0.0012636 |
+| start_line | met on the schematic: 0.00128637 mV (at most 50) at fast_low sample 9; 30 values from 0.0010098 to 0.0012864 |
 
 ## start_line at fast_rc_high
 
@@ -657,11 +565,11 @@ Written by `tools/record.py` from the runs below (schematic blocks, network from
 
 | Figure | fast_rc_high mismatch |
 |---|---|
-| isat_v | 0.44801..0.45178(sigma 0.000948) |
-| out_min_v | 0.45827..0.48814(sigma 0.00682) |
-| start_mv | 0.0069444..0.0082404(sigma 0.000331) |
-| vsrc_v | 0.16545..0.18585(sigma 0.00491) |
+| start_mv | 0.0066701..0.0085171(sigma 0.000423) |
+| out_min_v | 0.48038..0.50257(sigma 0.00551) |
+| isat_v | 0.44801..0.45178(sigma 0.000947) |
+| vsrc_v | 0.16908..0.18409(sigma 0.00397) |
 
 | Row | Verdict |
 |---|---|
-| start_line | met on the schematic: 0.00824041 mV (at most 50) at fast_rc_high sample 30; 30 values from 0.0069444 to 0.0082404 |
+| start_line | met on the schematic: 0.00851712 mV (at most 50) at fast_rc_high sample 9; 30 values from 0.0066701 to 0.0085171 |

@@ -231,7 +231,7 @@ settled.
 ## At the crossings of the ranges
 
 The signoff corners pair the slow process with the low supply and cold and the fast process with
-the high supply and hot. `make crossings` (doc/crossing_runs.md, extracted network, schematic
+the high supply and hot. `make crossings` at commit 95a7370 (doc/crossing_runs.md, extracted network, schematic
 elsewhere) also ran fast_low (ff, 1.62 V, 70 C), slow_high (ss, 1.98 V, 0 C), and the resistors
 and capacitors at the other corner from the transistors: fast_rc_high (ff, 1.98 V, 70 C, high) and
 slow_rc_low (ss, 1.62 V, 0 C, low).
@@ -240,27 +240,29 @@ slow_rc_low (ss, 1.62 V, 0 C, low).
 |---|---|---|---|---|
 | Wrong decisions, both power-ups | 0 | 0 | | |
 | Calibration, cycles | 53 | 53 | | |
-| vref at the search's first compare less settled, mV (at most 1) | 0.001 | 0.010 | | |
-| Same, reset released at the ramp's end (reset_release), mV (at most 1) | 0.0008 | 0.0006 | | |
+| vref at the search's first compare less settled, mV (at most 1) | 0.001 | 0.000 | | |
+| Same, reset released at the ramp's end (reset_release), mV (at most 1) | 0.0008 | 0.0005 | | |
 | Latest bias line within 1 mV, us after the ramp (at most 42) | 21.7 | 21.4 | | |
-| Supply current, uA | 13.71 | 13.79 | | |
-| Offset after trim, 3 sigma of 30 samples, mV | -0.99 to 0.69 | -0.96 to 0.71 | | |
+| Supply current, uA | 13.86 | 13.85 | | |
+| Offset after trim, 3 sigma of 30 samples, mV | -1.04 to 0.43 | -1.05 to 0.64 | | |
 | Placement, seeds right of 30 | 30 | 30 | | |
-| Least placement margin of 30 samples, mV (at least 1) | 1.88 | 0.50, missed (a) | | |
-| Edge peak spread, % (at most 25) | 4.51 | 1.92 | 4.44 | 1.86 |
-| Edge response 3 pixels out, % of peak | 1.53 | 1.53 | 1.38 | 1.76 |
+| Least placement margin of 30 samples, mV (at least 1) | 1.27 | 0.015, missed (a) | | |
+| Edge peak spread, % (at most 25) | 5.25 | 3.52 | 5.17 | 3.54 |
+| Edge response 3 pixels out, % of peak | 1.53 | 1.52 | 1.38 | 1.75 |
 | vsrc, V | 0.179 | 0.149 | 0.179 | 0.150 |
-| Follower-load headroom, V (at least 0.15) | 0.679 | 0.527 | 1.042 | 0.165 |
+| Follower-load headroom, V (at least 0.15) | 0.679 | 0.539 | 1.039 | 0.178 |
 | Read-out gain | 3.87 | | 4.36 | 4.02 |
-| Receptor phase margin at 10 nA, deg | | | 63.5 | 50.4 |
-| Level loop phase margin, deg | | | 73.6 | 69.3 |
-| Row settling at 10 pA, us | 389 | | 534 | 171 |
-| Start line after the release, mV (at most 50) | 0.0013 (30 samples) | | 0.0082 (30 samples) | |
-| Replica release step, vref from run to the first compare, mV (at least 300) | 499 | 747 | | |
+| Receptor phase margin at 10 nA, deg | | | 73.0 | 65.8 |
+| Level loop phase margin, deg | | | 69.8 | 65.9 |
+| Row settling at 10 pA, us | 598 | | 740 | 135 |
+| Start line after the release, mV (at most 50) | 0.0013 (30 samples) | | 0.0085 (30 samples) | |
+| Replica release step, vref from run to the first compare, mV (at least 300) | 501 | 736 | | |
 
-(a) Three of the 30 samples at slow_high are under the placement margin row's 1 mV, sample 27
-the least, and the item stands in `signoff/pending` (crossing_placement). vref at the first
-compare is within 0.01 mV of its
+(a) One of the 30 samples at slow_high is under the placement margin row's 1 mV: sample 15, whose
+pixel 7 (the step's dark-side lobe) comes within 0.015 mV of code - thr, the same sample that has
+the least margin at slow. The next is at 1.23 mV. The item stands in `signoff/pending`
+(crossing_placement, doc/attempts/crossing_placement_5.md). vref at the first compare is within
+0.001 mV of its
 settled value at both supply crossings, with reset released 5 us after the ramp (channel) and at
 its end (reset_release).
 
