@@ -320,11 +320,12 @@ doc/attempts/ci_core_minutes_1.md to ci_core_minutes_4.md.
 
 `signoff/pending` lists what is not met, each with its reason:
 
-- placement_yield_margin: `make placement-yield` places 100 of 100 right at slow
-  (doc/placement_yield.md), and 2 of its 100 samples are under the placement margin row's 1 mV
-  (0.24 mV in sample 54 and 0.94 mV in sample 49, as `signoff/pending` gives them, since the record
-  holds only the count). CI's 30 samples meet the row. Eight recorded attempts on the row are in
-  doc/attempts/ (placement_margin_1.md to placement_margin_8.md).
+- placement_yield_margin: `make placement-yield` at commit 95a7370 places 100 of 100 right at
+  slow (doc/placement_yield.md), and 1 of its 100 samples is under the placement margin row's
+  1 mV: 0.21 mV in sample 96 at pixel 9, the neighbour on the bright side (as `signoff/pending`
+  gives it, since the record holds only the count); the next is 1.03 mV. CI's 30 samples meet the
+  row. Nine recorded attempts on the row are in doc/attempts/ (placement_margin_1.md to
+  placement_margin_9.md).
 - receptor_dark_current: the photodiode node leaks 1.33 pA at fast with no light, against an aim
   of 1 pA. The best of three recorded attempts is kept (doc/attempts/receptor_dark_current_1.md to
   receptor_dark_current_3.md).

@@ -206,8 +206,8 @@ corners unless a row says otherwise. Runs:
 | Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | earlier CI run (c), model, extracted |
 
 (b) All 30 samples place the edge right and meet the placement margin row's 1 mV. Over 100
-samples (`make placement-yield`, doc/placement_yield.md) all place it right, and 2 are under 1 mV
-(0.24 and 0.94 mV), so the margin can miss on another draw of 30.
+samples (`make placement-yield` at commit 95a7370, doc/placement_yield.md) all place it right,
+and 1 is under 1 mV (0.21 mV, sample 96, pixel 9), so the margin can miss on another draw of 30.
 
 (c) From the clean-clone CI run of commit a875194, on the circuit before the receptor's load, its
 Miller capacitor and the bias boost changed. These figures were not read again from a later run.
