@@ -43,8 +43,12 @@ xstart out start vsrc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0
 * Miller capacitor across the amplifier, about 35 fF of MiM (29 to 41 fF over the cap corners)
 * It makes pd the dominant pole at every light level, so the crossover follows the photocurrent
 * and stays under the output pole up to 10 nA. It also sets the dim row's settling, whose time
-* constant is about this capacitance over the feedback device's gm at 10 pA. With the load above,
-* 4 x 4 um keeps 50.4 deg at 10 nA and slow_rc_low (5 x 5 um gave 58.8, 3.5 x 3.5 um 46.4).
+* constant is about this capacitance over the feedback device's gm at 10 pA. It was sized on the
+* receptor before its amplifier, load and feedback device were sized for mismatch: 4 x 4 um kept
+* 50.4 deg at 10 nA and slow_rc_low there (5 x 5 um gave 58.8, 3.5 x 3.5 um 46.4). On the devices
+* above the loop keeps 65.8 deg at 10 nA and slow_rc_low (make crossings at 95a7370), and with
+* this capacitor wired to vsrc instead it still keeps 55 to 57 deg at 10 nA at tt, slow and fast
+* (the receptor_miller_node fault run), so the loop now leans on it little; it was not resized.
 xcm out pd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * output wiring to the two follower inputs, at 0.1 fF/um

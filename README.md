@@ -20,10 +20,11 @@ minutes on this machine at commit 95a7370, with other runs sharing its cores), a
 simulated.
 
 `signoff` is a tool that this project needs, and the last line of `make test` is its verdict.
-Only SIGNOFF PASS is signed off. At present both the network configuration and the channel end
-SIGNOFF PASS (see Results). `signoff/pending` lists the project's own open items, which are runs
-outside CI that still miss a project row and an aim that is not a row. `make test` prints it
-first.
+Only SIGNOFF PASS is signed off. At present the network configuration ends SIGNOFF PASS and the
+channel SIGNOFF OPEN, which is not signed off: every row is met, and one planted fault is no longer
+caught and stands in `signoff/pending` (see Results). That list also holds the project's own open
+items, which are runs outside CI that still miss a project row, and aims that are not rows.
+`make test` prints it first.
 
 ## Block diagram
 
@@ -105,57 +106,66 @@ The default threshold is thr = 8 LSB, and the placement and channel benches run 
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of commit 859cc5e, unless the text names
-another run. That run ended SIGNOFF PASS for the network configuration and for the channel, with
-all 36 rows met, and it caught all five planted faults of `signoff/ocore.toml`. The network is simulated from its drawn layout's
+Every figure below was printed by the clean-clone CI run of commit 3c7389a, unless the text names
+another run. That run ended SIGNOFF PASS for the network configuration. For the channel all 37 rows
+were met at tt, slow and fast, and 4 of the 5 planted faults of `signoff/ocore.toml` were caught:
+the receptor's Miller capacitor wired to vsrc no longer fails receptor_stability on the receptor
+sized for mismatch, so that run ended SIGNOFF FAIL, and the miss now stands in `signoff/pending`
+(open items, below), under which `signoff run` ends SIGNOFF OPEN. The network is simulated from its drawn layout's
 extraction (capacitance only) and every other block from its schematic. Corners are tt (1.8 V,
 27 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 1.86 % | 1.86 % | 4.44 % |
-| edge_falloff | at most 10 % | 1.54 % | 1.76 % | 1.38 % |
-| trim_offset, 3 sigma of 30 samples | within 6 mV | -0.83 to 0.56 mV | -1.04 to 0.64 mV | -1.03 to 0.58 mV |
-| offset_before_trim, 3 sigma of 30 samples | reported | -8.3 to 9.9 mV | -9.2 to 11.0 mV | -10.0 to 11.2 mV |
+| edge_spread (10:1 on 10 pA, 100 pA, 1 nA) | at most 25 % | 3.18 % | 3.54 % | 5.17 % |
+| edge_falloff | at most 10 % | 1.53 % | 1.74 % | 1.38 % |
+| trim_offset, 3 sigma of 30 samples | within 6 mV | -1.02 to 0.58 mV | -0.87 to 0.63 mV | -0.98 to 0.53 mV |
+| offset_before_trim, 3 sigma of 30 samples | reported | -7.6 to 8.8 mV | -7.3 to 8.5 mV | -8.8 to 8.8 mV |
 | cal_settle | at most 100 cycles | 53 | 53 | 53 |
 | edge_decisions (wrong pixels) | 0 | 0 | 0 | 0 |
 | placement, 30 samples | at least 28 of 30 | | 30 of 30 | |
 | supply_current | at most 18 uA | 13.6 uA | | |
-| receptor_stability, 10 pA / 10 nA | at least 45 deg | 101.1 / 59.4 | 100.1 / 56.2 | 102.1 / 56.9 |
-| level_stability | at least 45 deg | 72.2 | 74.7 | 67.9 |
-| readout_gain (project row) | 3.7 to 4.9 | 4.25 | 4.45 | 3.88 |
-| gate_min (project row) | at least 0.15 V | 0.522 V | 0.719 V | 0.291 V |
-| flat_offset (project row) | at most 0.3 mV | 0.00002 mV | 0.00002 mV | 0.0003 mV |
+| receptor_stability, 10 pA / 10 nA | at least 45 deg | 118.1 / 71.1 | 117.1 / 69.3 | 118.8 / 69.1 |
+| level_stability | at least 45 deg | 68.5 | 71.3 | 64.2 |
+| readout_gain (project row) | 3.7 to 4.9 | 4.25 | 4.46 | 3.88 |
+| gate_min (project row) | at least 0.15 V | 0.528 V | 0.715 V | 0.310 V |
+| flat_offset (project row) | at most 0.3 mV | 0.00005 mV | 0.00002 mV | 0.0003 mV |
 | vsrc_headroom (project row) | at least 0.1 V | 0.160 V | 0.150 V | 0.179 V |
-| follower_headroom (project row) | at least 0.15 V | 0.576 V | 0.165 V | 1.042 V |
-| vref_first_compare (project row) | at most 1 mV | 0.000 mV | 0.000 mV | 0.001 mV |
-| reset_vref_first, reset released at the ramp's end (project row) | at most 1 mV | 0.0017 mV | 0.0003 mV | 0.0009 mV |
-| bias_settle, latest bias line within 1 mV after the ramp (project row) | at most 42 us | 21.5 us | 21.5 us | 27.7 us |
+| follower_headroom (project row) | at least 0.15 V | 0.582 V | 0.178 V | 1.039 V |
+| vref_first_compare (project row) | at most 1 mV | 0.000 mV | 0.000 mV | 0.002 mV |
+| reset_vref_first, reset released at the ramp's end (project row) | at most 1 mV | 0.0002 mV | 0.0003 mV | 0.0010 mV |
+| bias_settle, latest bias line within 1 mV after the ramp (project row) | at most 42 us | 21.5 us | 21.4 us | 27.7 us |
 | cal_code_dim (project row) | 0 codes | 0 | 0 | 0 |
 | edge_decisions_dim, 10:1 on 10 pA after a power-up (project row) | 0 | 0 | 0 | 0 |
 | early_valids (project row) | 0 | 0 | 0 | 0 |
-| startup_settle at 10 pA (project row) | at most 1100 us | 384 us | 401 us | 399 us |
-| startup_start_line, 2 ms after the release (project row) | at most 50 mV | 0.0026 mV | 0.0030 mV | 0.0075 mV |
-| startup_lobes, smaller step lobe after the release (project row) | at least 5 mV | 11.78 mV | 11.09 mV | 12.54 mV |
-| start_line, released start line, each of 30 samples (project row) | at most 50 mV | 0.0026 mV | 0.0008 mV | 0.0082 mV |
+| edge_map, map bits against the flags read on valid, and frame pulses, both power-ups (project row) | 0 bits | 0 | 0 | 0 |
+| startup_settle at 10 pA (project row) | at most 1100 us | 522 us | 551 us | 601 us |
+| startup_start_line, 2 ms after the release (project row) | at most 50 mV | 0.0016 mV | 0.00001 mV | 0.0090 mV |
+| startup_lobes, smaller step lobe after the release (project row) | at least 5 mV | 11.18 mV | 10.52 mV | 11.90 mV |
+| start_line, released start line, each of 30 samples (project row) | at most 50 mV | 0.0027 mV | 0.0008 mV | 0.0085 mV |
 | reset_run_time, run's rise after the ramp (project row) | 17.5 to 18.5 us | 18.0 us | 18.0 us | 18.0 us |
-| replica_release_step, vref from run to the first compare (project row) | at least 300 mV | 641 mV | 747 mV | 497 mV |
+| replica_release_step, vref from run to the first compare (project row) | at least 300 mV | 636 mV | 735 mV | 501 mV |
 | comparator_fires, fires less decisions, both power-ups (project row) | 0 | 0 | 0 | 0 |
 | comparator_idle, trip point shift after 8 us or 1.1 ms idle, each of 10 samples (project row) | at most 0.1 mV | 0.039 mV | 0.039 mV | 0.055 mV |
-| placement_margin, each of 30 samples (project row) | at least 1 mV | | 1.58 mV (a) | |
-| model_agreement | at most 10 % | 2.56 % | 2.86 % | 4.51 % |
+| placement_margin, each of 30 samples (project row) | at least 1 mV | | 1.03 mV (a) | |
+| model_agreement | at most 10 % | 4.10 % | 4.76 % | 5.06 % |
 | element_k, fitted by the model bench (project row) | 1.5 to 2.5 | 1.91 | 1.88 | 1.95 |
 | logic_bench (failures) | 0 | 0 | | |
-| logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 199.40 ns | | |
-| logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.119 ns | | |
+| logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 199.43 ns | | |
+| logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.145 ns | | |
 | logic_route (violations) | 0 | 0 | | |
 
-(a) All 30 samples place the edge right. The compare closest to its threshold is 1.58 mV away
-(sample 29). The bias boost's units are now eight devices, so ngspice draws the mismatch of every
-device after them in another order and these 30 samples are a new draw. On the draw before, one
-sample of 30 was at 0.92 mV. `make placement-yield` on the present circuit places 100 of 100 right
-and has 2 of its 100 samples under 1 mV (0.24 and 0.94 mV, doc/placement_yield.md), so the row
-can still miss on another draw. That stands in `signoff/pending` as placement_yield_margin.
+(a) All 30 samples place the edge right. The compare closest to its threshold is 1.03 mV away
+(sample 15, pixel 7, its compare at code - thr), at the default thr 8, and the 30 samples' least
+margins span 1.03 to 4.30 mV. The placement window of a sample, its smaller step lobe less its
+largest other response (window_mv), is 4.48 mV at the least (sample 15) and 9.10 mV at the most. The resized receptors and trim DAC chain change
+the order in which ngspice draws the mismatch, so these 30 samples are another draw from those of
+commit 859cc5e (least 1.58 mV). `make placement-yield` on the present circuit places 100 of 100
+right and has 1 of its 100 samples under 1 mV (0.21 mV, sample 96, pixel 9, doc/placement_yield.md),
+so the row can still miss on another draw. That stands in `signoff/pending` as
+placement_yield_margin. Each sample's two effective half-widths, compare input less output over
+gain, spread by 0.36 mV (code + thr) and 0.40 mV (code - thr) sigma over these 30 samples
+(threshold_half_width in `signoff/pending`).
 
 The threshold window (doc/threshold_window.md, `make threshold-window`, 30 samples at slow on the
 present circuit, derived from runs at thr 9 through the trim DAC's ladder): a 10:1 step on 100 pA
@@ -197,7 +207,7 @@ decision read without a fire since the DAC last moved. The reset test samples cl
 phase of clk and fails a fire outside the read cycles. Every Icarus build takes the clock gate's
 functional model from the PDK's own Verilog. The controller is routed on sky130hd by the stock
 OpenROAD flow (`make flow`, about 2 minutes on 2 cores, doc/logic_flow.md), where clk_cmp is a
-clock generated at the gate's output. In the logic_flow bench at 9fadcc3 it has 5257.5 um2 of
+clock generated at the gate's output. In CI's logic_flow bench (clean-clone run of 3c7389a) it has 5257.5 um2 of
 standard cells in 603 cells (81 flip-flops, 32 of them the maps) and draws 9.13 uW at slow and
 8.64 uW at fast with the flow's default activity. The worst slack over slow and fast with a 5%
 derate is 199.43 ns for setup and 0.145 ns for hold, with no detailed-route violation. Yosys merges
@@ -281,29 +291,34 @@ default thr 8), prints edge_pos_map 0000000100000000 and edge_neg_map
 
 ### Run time
 
-The clean-clone `.ci/run` of commit 859cc5e took 745 s (12.4 minutes) of wall time on this 8-core
-machine with nothing else running, and 78.6 core-minutes of user time and 2.2 of system time (GNU
+The clean-clone `.ci/run` of commit 3c7389a took 824 s (13.7 minutes) of wall time on this 8-core
+machine with nothing else running, and 83.2 core-minutes of user time and 2.4 of system time (GNU
 time). That covers pytest, `signoff run signoff/network.toml` and `signoff run
 signoff/ocore.toml`, and it is under the 100 core-minutes that a 2-core CI machine allows within
 CI's 120 minutes. The table gives each bench's core-minutes by its run folders' file times, before
-the comparator's clock was gated (the same kind of run at commit c24dbcf) and now. The user time of
-a whole run varies by up to about a quarter between quiet runs on this machine.
+the comparator's clock was gated (the same kind of run at commit c24dbcf), after it (commit
+859cc5e) and now, with the receptors and the trim DAC's chain sized for mismatch and the logic's
+scan. The user time of a whole run varies by up to about a quarter between quiet runs on this
+machine.
 
-| Bench | Runs | c24dbcf | 859cc5e |
-|---|---|---|---|
-| channel | 3 | 45.1 | 19.0 |
-| cal_offset | 90 | 31.6 | 23.4 |
-| placement | 30 | 30.8 | 20.7 |
-| strongarm_idle | 30 | | 2.7 |
-| reset_release | 3 | 4.8 | 1.7 |
-| edge_light | 3 | 1.3 | 1.4 |
-| start_line | 90 | 1.1 | 0.8 |
-| startup | 3 | 0.7 | 0.6 |
-| level_loop, readout_dc, receptor_loop | 3 each | 0.3 | 0.3 |
-| all deck benches | | 115.6 | 70.5 |
-| planted faults | | 1.0 | 1.2 |
-| `.ci/run`, user time | | 121.0 | 78.6 |
+| Bench | Runs | c24dbcf | 859cc5e | 3c7389a |
+|---|---|---|---|---|
+| channel | 3 | 45.1 | 19.0 | 16.9 |
+| cal_offset | 90 | 31.6 | 23.4 | 30.6 |
+| placement | 30 | 30.8 | 20.7 | 18.4 |
+| strongarm_idle | 30 | | 2.7 | 3.3 |
+| reset_release | 3 | 4.8 | 1.7 | 1.8 |
+| edge_light | 3 | 1.3 | 1.4 | 1.0 |
+| start_line | 90 | 1.1 | 0.8 | 1.0 |
+| startup | 3 | 0.7 | 0.6 | 0.6 |
+| level_loop, readout_dc, receptor_loop | 3 each | 0.3 | 0.3 | 0.4 |
+| all deck benches | | 115.6 | 70.5 | 74.0 |
+| planted faults | | 1.0 | 1.2 | 2.4 |
+| `.ci/run`, user time | | 121.0 | 78.6 | 83.2 |
 
+cal_offset rose by about a third between 859cc5e and 3c7389a, a span in which the trim DAC's ratio
+chain grew; no run split that rise by its causes.
+The rest of this section compares c24dbcf and 859cc5e.
 Most of the saving comes from the comparator's fires. About 145 time points follow each fire, and
 the comparator now fires on 2 of each pair's 10 cycles and on the search's 6 trials, instead of on
 every edge. placement re-parses its deck no more and steps its transient up to 1 us (it moved
@@ -334,12 +349,22 @@ doc/attempts/ci_core_minutes_1.md to ci_core_minutes_4.md.
   0.015 mV at slow_high, where one sample (15, pixel 7) is under 1 mV and the next is at 1.23 mV.
   Five recorded attempts are in doc/attempts/ (crossing_placement_1.md to
   crossing_placement_5.md).
-- threshold_half_width: the compare thresholds' one-sided half-widths spread by 0.37 mV (code +
-  thr) and 0.41 mV (code - thr) sigma over CI's 30 samples at slow, against an aim of 0.2 mV. The
+- threshold_half_width: the compare thresholds' one-sided half-widths spread by 0.36 mV (code +
+  thr) and 0.40 mV (code - thr) sigma over CI's 30 samples at slow (CI run of commit 3c7389a, on
+  placement's 10:1 step; 0.37 and 0.41 mV in a flat 100 pA field, `make flat-field`), against an
+  aim of 0.2 mV. The
   trim DAC's ratio chain sets their mean, which now spreads by 0.175 mV. The rest comes from the
   read-out: its trim residual and its offset between the calibration's common mode and the
   scan's. Three recorded attempts are in doc/attempts/ (threshold_half_width_1.md to
   threshold_half_width_3.md).
+- threshold_window: no thr code places both a 10:1 step on 100 pA and a single bright pixel right
+  in all 30 samples at slow (doc/threshold_window.md); the default thr 8 places the bright pixel
+  right in 17 of 30. The limit is one pixel's own mismatch in raw minus smoothed, which the
+  specification's calibration does not remove.
+- ocore:faults:receptor_miller_node: the planted fault that wires the receptor's Miller capacitor
+  to vsrc is no longer caught. On the receptor sized for mismatch the loop keeps 55 to 57 deg at
+  10 nA at tt, slow and fast with it (CI run of commit 3c7389a), above receptor_stability's 45.
+  The case stays in as planted, and a row that catches it is still to be found.
 
 Calibration with reset released at the end of the supply ramp (design review, finding R34) is
 held by the reset_release bench and its rows reset_vref_first and bias_settle at tt, slow and

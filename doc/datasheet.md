@@ -151,7 +151,7 @@ Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast 
 res and cap low). Min, typ and max are the least, the tt and the greatest figure over the three
 corners unless a row says otherwise. Runs:
 
-- CI: the clean-clone `.ci/run` of commit 859cc5e, whose `signoff run signoff/ocore.toml` figures
+- CI: the clean-clone `.ci/run` of commit 3c7389a, whose `signoff run signoff/ocore.toml` figures
   the README's results table gives. The network is simulated from its drawn layout's extraction
   (capacitance only) and every other block from its schematic.
 - Records: `make receptor-sweep` (doc/receptor_light_sweep.md), `make crossings`
@@ -166,51 +166,48 @@ corners unless a row says otherwise. Runs:
 
 | Characteristic | Min | Typ | Max | Unit | Run, netlist |
 |---|---|---|---|---|---|
-| Edge peak, 10:1 step on 10 pA | 13.25 | 14.13 | 15.03 | mV | CI edge_light, extracted |
-| Edge peak, 10:1 step on 100 pA | 13.45 | 14.33 | 15.89 | mV | CI edge_light, extracted |
-| Edge peak, 10:1 step on 1 nA | 13.72 | 14.63 | 16.27 | mV | CI edge_light, extracted |
-| Edge peak spread over the three backgrounds | 1.86 | 1.86 | 4.44 | % of mean | CI edge_light, extracted |
-| Edge response 3 pixels from the step | 1.38 | 1.54 | 1.76 | % of peak | CI edge_light, extracted |
-| Edge peak on 100 pA, 3:1 step | 6.40 | 6.84 | 7.59 | mV | CI edge_light, extracted |
-| Edge peak on 100 pA, 100:1 step | 24.58 | 25.59 | 27.52 | mV | CI edge_light, extracted |
-| Receptor slope at 10 pA | 65.2 | 71.7 | 78.2 | mV/decade | CI receptor_loop, schematic |
-| Receptor slope at 10 nA | 66.3 | 72.8 | 83.2 | mV/decade | CI receptor_loop, schematic |
+| Edge peak, 10:1 step on 10 pA | 12.45 | 13.27 | 14.12 | mV | CI edge_light, extracted |
+| Edge peak, 10:1 step on 100 pA | 12.72 | 13.53 | 15.00 | mV | CI edge_light, extracted |
+| Edge peak, 10:1 step on 1 nA | 13.27 | 14.05 | 15.56 | mV | CI edge_light, extracted |
+| Edge peak spread over the three backgrounds | 3.18 | 3.18 | 5.17 | % of mean | CI edge_light, extracted |
+| Edge response 3 pixels from the step | 1.38 | 1.53 | 1.74 | % of peak | CI edge_light, extracted |
+| Edge peak on 100 pA, 3:1 step | 6.02 | 6.43 | 7.12 | mV | CI edge_light, extracted |
+| Edge peak on 100 pA, 100:1 step | 23.79 | 24.78 | 26.71 | mV | CI edge_light, extracted |
+| Receptor slope at 10 pA | 61.2 | 67.2 | 73.1 | mV/decade | CI receptor_loop, schematic |
+| Receptor slope at 10 nA | 64.1 | 69.9 | 79.3 | mV/decade | CI receptor_loop, schematic |
 | Photodiode node dark current | 0.001 | 0.009 | 1.33 | pA | CI receptor_loop, schematic |
-| Read-out gain | 3.88 | 4.25 | 4.45 | | CI readout_dc, schematic |
-| Trim LSB, input-referred | 0.830 | 0.863 | 0.906 | mV | earlier CI run (c), readout_dc, schematic |
-| Offset before trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -10.0 | | 11.2 | mV | CI cal_offset, schematic |
-| Offset after trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -1.04 | | 0.64 | mV | CI cal_offset, schematic |
+| Read-out gain | 3.88 | 4.25 | 4.46 | | CI readout_dc, schematic |
+| Trim LSB, input-referred | 0.820 | 0.853 | 0.895 | mV | CI readout_dc, schematic |
+| Offset before trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -8.76 | | 8.84 | mV | CI cal_offset, schematic |
+| Offset after trim, mean - 3 sigma to mean + 3 sigma, 30 samples | -1.02 | | 0.63 | mV | CI cal_offset, schematic |
 | Comparator trip point shift after 8 us or 1.1 ms idle, against 1 us, 10 samples a corner | 0 | | 0.055 | mV at its inputs | CI strongarm_idle, schematic |
-| Threshold at thr = N, input-referred | 0.830 N | 0.863 N | 0.906 N | mV | from the trim LSB |
+| Threshold at thr = N, input-referred | 0.820 N | 0.853 N | 0.895 N | mV | from the trim LSB |
 | Calibration, reset release to cal_done | 53 | 53 | 53 | cycles | make power-up channel at 95a7370, extracted |
 | Pair, address change to valid | 10 | 10 | 10 | cycles | logic |
 | Scan of the row | 160 | 160 | 160 | cycles | logic |
 | Row settling after cal_done, 10:1 step on 10 pA | 522.0 | 522.0 | 601.3 | us | make power-up startup at 95a7370, extracted |
 | Row settling after cal_done, 10:1 step on 5 pA, fast_rc_high | | 1206 (past the 1100 us hold) | | us | make power-up startup at 95a7370, extracted |
 | Row settling after cal_done, 10:1 step on 100 pA | 108.2 | 126.7 | 126.7 | us | make power-up startup at 95a7370, extracted |
-| Start line after the row's release, 30 samples a corner | 0.0006 | 0.0026 | 0.0082 | mV | CI start_line, schematic |
+| Start line after the row's release, 30 samples a corner | 0.0008 | 0.0027 | 0.0085 | mV | CI start_line, schematic |
 | Supply ramp to first valid | 1178 | 1178 | 1178 | us | make power-up channel at 95a7370, extracted |
 | Early valid pulses after power-up | 0 | 0 | 0 | | CI channel, extracted |
-| Receptor loop phase margin at 10 pA | 100.1 | 101.1 | 102.1 | deg | CI receptor_loop, schematic |
-| Receptor loop phase margin at 10 nA | 56.2 | 59.4 | 59.4 | deg | CI receptor_loop, schematic |
-| Level loop phase margin | 67.9 | 72.2 | 74.7 | deg | CI level_loop, schematic |
+| Receptor loop phase margin at 10 pA | 117.1 | 118.1 | 118.8 | deg | CI receptor_loop, schematic |
+| Receptor loop phase margin at 10 nA | 69.1 | 71.1 | 71.1 | deg | CI receptor_loop, schematic |
+| Level loop phase margin | 64.2 | 68.5 | 71.3 | deg | CI level_loop, schematic |
 | Supply current of the analog channel | 13.64 | 13.64 | 14.40 | uA | make power-up channel at 95a7370, extracted |
 | Placement, seeds right at slow | | 30 of 30 (b) | | | CI placement, extracted |
-| Least placement margin of 30 samples at slow | | 1.58 (b) | | mV | CI placement, extracted |
-| Logic power, flow default activity | 5.22 (fast) | | 5.51 (slow) | uW | Flow, CI logic_flow |
-| Logic area, standard cells | | 3450.8 | | um2 | Flow, CI logic_flow |
+| Least placement margin of 30 samples at slow | | 1.03 (b) | | mV | CI placement, extracted |
+| Logic power, flow default activity | 8.64 (fast) | | 9.13 (slow) | uW | Flow, CI logic_flow |
+| Logic area, standard cells | | 5257.5 | | um2 | Flow, CI logic_flow |
 | Network area, 1219.85 x 61.41 um | | 74917 | | um2 | layout/network.py |
-| Model edge peak error against the transistors, 10:1 on three backgrounds | 2.56 | 2.56 | 4.51 | % | CI model, model and extracted |
+| Model edge peak error against the transistors, 10:1 on three backgrounds | 4.10 | 4.10 | 5.06 | % | CI model, model and extracted |
 | Element K, fitted | 1.88 | 1.91 | 1.95 | | CI model, extracted |
-| Element Ibias, fitted | 25.9 | 26.4 | 26.9 | nA | earlier CI run (c), model, extracted |
-| Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | earlier CI run (c), model, extracted |
+| Element Ibias, fitted | 25.95 | 26.44 | 26.93 | nA | CI model, extracted |
+| Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | CI model, extracted |
 
 (b) All 30 samples place the edge right and meet the placement margin row's 1 mV. Over 100
 samples (`make placement-yield` at commit 95a7370, doc/placement_yield.md) all place it right,
 and 1 is under 1 mV (0.21 mV, sample 96, pixel 9), so the margin can miss on another draw of 30.
-
-(c) From the clean-clone CI run of commit a875194, on the circuit before the receptor's load, its
-Miller capacitor and the bias boost changed. These figures were not read again from a later run.
 
 The supply ramp to the first valid is set by the logic. Reset is released 15 us into the ramp in
 the channel bench, calibration takes 53 cycles, the power-up hold 1100 and the first pair 10 more,
@@ -251,7 +248,7 @@ slow_rc_low (ss, 1.62 V, 0 C, low).
 | Edge response 3 pixels out, % of peak | 1.53 | 1.52 | 1.38 | 1.75 |
 | vsrc, V | 0.179 | 0.149 | 0.179 | 0.150 |
 | Follower-load headroom, V (at least 0.15) | 0.679 | 0.539 | 1.039 | 0.178 |
-| Read-out gain | 3.87 | | 4.36 | 4.02 |
+| Read-out gain | 3.88 | 4.25 | 4.46 | | CI readout_dc, schematic |
 | Receptor phase margin at 10 nA, deg | | | 73.0 | 65.8 |
 | Level loop phase margin, deg | | | 69.8 | 65.9 |
 | Row settling at 10 pA, us | 598 | | 740 | 135 |

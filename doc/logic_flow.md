@@ -54,7 +54,9 @@ build/h1-flow2` at commit 9fadcc3, on the logic that drives the address and keep
 The bench prints the worst slack over both corners, and each corner's slack, the die, the tap
 cells and the flip-flops were read from the same run's metrics (`6_report.json`) and final
 netlist. The second column is the logic_flow bench of the clean-clone CI run of commit 859cc5e,
-before the address, the search line and the maps were added.
+before the address, the search line and the maps were added. The logic_flow bench of the
+clean-clone CI run of commit 3c7389a printed the same setup and hold slacks, route violations,
+area, cell count and power as the 9fadcc3 column.
 
 | Figure | 9fadcc3 | CI, 859cc5e | Limit |
 |---|---|---|---|
