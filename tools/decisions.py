@@ -19,21 +19,30 @@ class DecisionError(ValueError):
     pass
 
 
+def numbered_lines(text, prefix, line_format, what):
+    """The line and its matched groups as numbers, for each line that starts with prefix.
+
+    A line with the prefix that does not match line_format, or whose groups are not numbers, fails.
+    """
+    for line in text.splitlines():
+        if not line.startswith(prefix):
+            continue
+        match = line_format.match(line.strip())
+        if not match:
+            raise DecisionError(f"unreadable {what} line: {line!r}")
+        try:
+            numbers = [float(group) for group in match.groups()]
+        except ValueError:
+            raise DecisionError(f"unreadable {what} line: {line!r}") from None
+        yield line, numbers
+
+
 def read_decisions(text, label=FIRST):
     """Each pixel's (pos, neg, response in mV) from the lines that start with label."""
     line_format = re.compile(rf"^{re.escape(label)} pixel (\d+) pos (\S+) neg (\S+) response_mv (\S+)\s*$")
     rows = {}
-    for line in text.splitlines():
-        if not line.startswith(label + " "):
-            continue
-        match = line_format.match(line.strip())
-        if not match:
-            raise DecisionError(f"unreadable decision line: {line!r}")
-        pixel = int(match.group(1))
-        try:
-            positive, negative, response = (float(match.group(i)) for i in (2, 3, 4))
-        except ValueError:
-            raise DecisionError(f"unreadable decision line: {line!r}") from None
+    for line, (pixel, positive, negative, response) in numbered_lines(text, label + " ", line_format, "decision"):
+        pixel = int(pixel)
         if positive not in (0, 1) or negative not in (0, 1):
             raise DecisionError(f"decision flags must be 0 or 1: {line!r}")
         if pixel in rows:
@@ -53,19 +62,10 @@ def read_maps(text, label=MAP):
     """Each pixel's (pos, neg) bits of the edge maps, from the lines that start with label."""
     line_format = re.compile(rf"^{re.escape(label)} pixel (\d+) pos (\S+) neg (\S+)\s*$")
     rows = {}
-    for line in text.splitlines():
-        if not line.startswith(label + " "):
-            continue
-        match = line_format.match(line.strip())
-        if not match:
-            raise DecisionError(f"unreadable map line: {line!r}")
-        try:
-            bits = tuple(float(match.group(i)) for i in (2, 3))
-        except ValueError:
-            raise DecisionError(f"unreadable map line: {line!r}") from None
+    for line, (pixel, *bits) in numbered_lines(text, label + " ", line_format, "map"):
         if any(bit not in (0, 1) for bit in bits):
             raise DecisionError(f"map bits must be 0 or 1: {line!r}")
-        pixel = int(match.group(1))
+        pixel = int(pixel)
         if pixel in rows:
             raise DecisionError(f"pixel {pixel} has two {label} lines")
         rows[pixel] = tuple(int(bit) for bit in bits)
@@ -83,18 +83,9 @@ def read_frame_gaps(text):
     """Each power-up's time from the 16th valid to the frame pulse, in ns."""
     line_format = re.compile(r"^frame power_up (\d+) valid_gap_ns (\S+)\s*$")
     gaps = {}
-    for line in text.splitlines():
-        # ngspice's operating point listing also names the frame node
-        if not line.startswith("frame power_up"):
-            continue
-        match = line_format.match(line.strip())
-        if not match:
-            raise DecisionError(f"unreadable frame line: {line!r}")
-        try:
-            gap = float(match.group(2))
-        except ValueError:
-            raise DecisionError(f"unreadable frame line: {line!r}") from None
-        power_up = int(match.group(1))
+    # the prefix is longer than "frame", since ngspice's operating point listing also names the frame node
+    for _, (power_up, gap) in numbered_lines(text, "frame power_up", line_format, "frame"):
+        power_up = int(power_up)
         if power_up in gaps:
             raise DecisionError(f"power-up {power_up} has two frame lines")
         gaps[power_up] = gap
@@ -117,17 +108,8 @@ def read_vref_settling(text):
     """Each power-up's (vref at the first compare, settled vref) in volts, from its vref_settling line."""
     line_format = re.compile(r"^vref_settling power_up (\d+) first_v (\S+) settled_v (\S+)\s*$")
     rows = {}
-    for line in text.splitlines():
-        if not line.startswith("vref_settling"):
-            continue
-        match = line_format.match(line.strip())
-        if not match:
-            raise DecisionError(f"unreadable vref line: {line!r}")
-        try:
-            first, settled = float(match.group(2)), float(match.group(3))
-        except ValueError:
-            raise DecisionError(f"unreadable vref line: {line!r}") from None
-        power_up = int(match.group(1))
+    for _, (power_up, first, settled) in numbered_lines(text, "vref_settling", line_format, "vref"):
+        power_up = int(power_up)
         if power_up in rows:
             raise DecisionError(f"power-up {power_up} has two vref lines")
         rows[power_up] = (first, settled)

@@ -4,7 +4,7 @@ import argparse
 import re
 import sys
 
-from benchlog import pixel_gaps, read_log
+from benchlog import PIXELS, pixel_gaps, read_log
 
 NUMBER = r"(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
 LINE = re.compile(
@@ -31,7 +31,7 @@ def read_compares(text):
         rows[pixel] = tuple(float(match.group(i)) for i in (2, 3, 4, 5))
     missing, extra = pixel_gaps(rows)
     if missing:
-        raise MarginError(f"no compares for pixels {missing}")
+        raise MarginError(f"no compares for pixels {missing}: compares for {sorted(rows)}, not 0 to {PIXELS - 1}")
     if extra:
         raise MarginError(f"compares for pixels outside the row: {extra}")
     return rows

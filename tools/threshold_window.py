@@ -5,14 +5,11 @@ import re
 import sys
 from pathlib import Path
 
-PIXELS = 16
+from benchlog import PIXELS
+from margin import NUMBER, MarginError, read_compares
+
 CODES = range(16)
 TOP_CODE = 63
-NUMBER = r"(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
-COMPARE = re.compile(
-    rf"^compare pixel (\d+) positive_out_mv {NUMBER} positive_in_mv {NUMBER}"
-    rf" negative_out_mv {NUMBER} negative_in_mv {NUMBER}\s*$"
-)
 LADDER = re.compile(rf"^ladder code (\d+) out_mv {NUMBER}\s*$")
 LADDER_THR = re.compile(r"^ladder thr (\d+)\s*$")
 TRIM = re.compile(r"^trim_code = (\d+)\s*$")
@@ -52,19 +49,10 @@ def one_match(pattern, text, what, name):
 def read_run(text, name):
     """Trim code and each pixel's (positive out, positive in, negative out, negative in) in mV."""
     code = int(one_match(TRIM, text, "'trim_code = '", name).group(1))
-    rows = {}
-    for line in text.splitlines():
-        if not line.startswith("compare "):
-            continue
-        match = COMPARE.match(line.strip())
-        if not match:
-            raise WindowError(f"{name}: unreadable compare line: {line!r}")
-        pixel = int(match.group(1))
-        if pixel in rows:
-            raise WindowError(f"{name}: pixel {pixel} is compared twice")
-        rows[pixel] = tuple(float(match.group(i)) for i in (2, 3, 4, 5))
-    if sorted(rows) != list(range(PIXELS)):
-        raise WindowError(f"{name}: compares for pixels {sorted(rows)}, not 0 to {PIXELS - 1}")
+    try:
+        rows = read_compares(text)
+    except MarginError as error:
+        raise WindowError(f"{name}: {error}") from None
     return code, rows
 
 
