@@ -111,9 +111,10 @@ another run. That run ended SIGNOFF PASS for the network configuration. For the 
 were met at tt, slow and fast, and 4 of the 5 planted faults of `signoff/ocore.toml` were caught:
 the receptor's Miller capacitor wired to vsrc no longer fails receptor_stability on the receptor
 sized for mismatch, so that run ended SIGNOFF FAIL, and the miss now stands in `signoff/pending`
-(open items, below). The clean-clone CI run of commit ae27047, with that row in the list and
-only comments, the fault's text and documents changed, printed the same figures and ended SIGNOFF
-OPEN with exit 0 (803 s of wall time, 79.6 core-minutes of user time). The network is simulated from its drawn layout's
+(open items, below). The clean-clone CI runs of commit ae27047, with that row in the list and
+only comments, the fault's text and documents changed, and of commit 3dd75a0, with the log readers
+sharing their line loops, printed the same figures and ended SIGNOFF OPEN with exit 0 (803 s and
+810 s of wall time, 79.6 and 81.7 core-minutes of user time). The network is simulated from its drawn layout's
 extraction (capacitance only) and every other block from its schematic. Corners are tt (1.8 V,
 27 C), slow (ss, 1.62 V, 0 C) and fast (ff, 1.98 V, 70 C).
 
