@@ -431,3 +431,9 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - signoff sim placement at slow, 30 samples: all 210 operating points converged; startup,
        reset_release and channel at slow start from 0 V supply
        (doc/failures/bias_boost_floating_unit_node.md); CI runs opcheck on every deck bench
+   * - P6
+     - receptor_loop's 10 nA phase margin, taken with no network on the smoothed follower, read
+       as a receptor's in the row, where the network lowers it.
+     - minor
+     - Each figure named the receptor's with two followers, no network.
+     - Datasheet and README tables

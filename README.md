@@ -128,7 +128,7 @@ extraction (capacitance only) and every other block from its schematic. Corners 
 | edge_decisions (wrong pixels) | 0 | 0 | 0 | 0 |
 | placement, 30 samples | at least 28 of 30 | | 30 of 30 | |
 | supply_current | at most 18 uA | 13.6 uA | | |
-| receptor_stability, 10 pA / 10 nA | at least 45 deg | 118.1 / 71.1 | 117.1 / 69.3 | 118.8 / 69.1 |
+| receptor_stability, 10 pA / 10 nA, receptor and its two followers, no network | at least 45 deg | 118.1 / 71.1 | 117.1 / 69.3 | 118.8 / 69.1 |
 | level_stability | at least 45 deg | 68.5 | 71.3 | 64.2 |
 | readout_gain (project row) | 3.7 to 4.9 | 4.25 | 4.46 | 3.88 |
 | gate_min (project row) | at least 0.15 V | 0.528 V | 0.715 V | 0.310 V |

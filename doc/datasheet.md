@@ -191,8 +191,8 @@ corners unless a row says otherwise. Runs:
 | Start line after the row's release, 30 samples a corner | 0.0008 | 0.0027 | 0.0085 | mV | CI start_line, schematic |
 | Supply ramp to first valid | 1178 | 1178 | 1178 | us | make power-up channel at 95a7370, extracted |
 | Early valid pulses after power-up | 0 | 0 | 0 | | CI channel, extracted |
-| Receptor loop phase margin at 10 pA | 117.1 | 118.1 | 118.8 | deg | CI receptor_loop, schematic |
-| Receptor loop phase margin at 10 nA | 69.1 | 71.1 | 71.1 | deg | CI receptor_loop, schematic |
+| Receptor loop phase margin at 10 pA (receptor and its two followers, no network) | 117.1 | 118.1 | 118.8 | deg | CI receptor_loop, schematic |
+| Receptor loop phase margin at 10 nA (receptor and its two followers, no network) | 69.1 | 71.1 | 71.1 | deg | CI receptor_loop, schematic |
 | Level loop phase margin | 64.2 | 68.5 | 71.3 | deg | CI level_loop, schematic |
 | Supply current of the analog channel | 13.64 | 13.64 | 14.40 | uA | make power-up channel at 95a7370, extracted |
 | Placement, seeds right at slow | | 30 of 30 (b) | | | CI placement, extracted |
@@ -204,6 +204,10 @@ corners unless a row says otherwise. Runs:
 | Element K, fitted | 1.88 | 1.91 | 1.95 | | CI model, extracted |
 | Element Ibias, fitted | 25.95 | 26.44 | 26.93 | nA | CI model, extracted |
 | Element slope factor n, fitted | 1.50 | 1.62 | 1.71 | | CI model, extracted |
+
+These margins are the receptor's with each follower on 20 fF and vsrc through 10 kOhm. In the row
+the network behind the smoothed follower lowers the margin at 10 nA, and no run of the project
+measures it there.
 
 (b) All 30 samples place the edge right and meet the placement margin row's 1 mV. Over 100
 samples (`make placement-yield` at commit 95a7370, doc/placement_yield.md) all place it right,
@@ -249,7 +253,7 @@ slow_rc_low (ss, 1.62 V, 0 C, low).
 | vsrc, V | 0.179 | 0.149 | 0.179 | 0.150 |
 | Follower-load headroom, V (at least 0.15) | 0.679 | 0.539 | 1.039 | 0.178 |
 | Read-out gain | 3.88 | 4.25 | 4.46 | | CI readout_dc, schematic |
-| Receptor phase margin at 10 nA, deg | | | 73.0 | 65.8 |
+| Receptor phase margin at 10 nA (receptor and its two followers, no network), deg | | | 73.0 | 65.8 |
 | Level loop phase margin, deg | | | 69.8 | 65.9 |
 | Row settling at 10 pA, us | 598 | | 740 | 135 |
 | Start line after the release, mV (at most 50) | 0.0013 (30 samples) | | 0.0085 (30 samples) | |
@@ -275,8 +279,9 @@ corner (CI cal_offset, schematic):
 
 ![offset](datasheet_offset.png)
 
-The gain and phase of the receptor loop at 10 pA and 10 nA and of the level loop with the row at
-10 pA and 10 nA (CI receptor_loop and level_loop, schematic, Tian's method):
+The gain and phase of the receptor loop at 10 pA and 10 nA (receptor and its two followers, no
+network) and of the level loop with the row at 10 pA and 10 nA (CI receptor_loop and level_loop,
+schematic, Tian's method):
 
 ![loops](datasheet_loops.png)
 
