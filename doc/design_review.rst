@@ -435,5 +435,5 @@ built yet, the case stands in ``signoff/pending``. Rows marked P are the project
      - receptor_loop's 10 nA phase margin, taken with no network on the smoothed follower, read
        as a receptor's in the row, where the network lowers it.
      - minor
-     - Each figure named the receptor's with two followers, no network.
-     - Datasheet and README tables
+     - Datasheet and README name the bench's configuration.
+     - none; no run measures the row's margin
